@@ -1,0 +1,28 @@
+# lipole
+
+TCLSH ?= tclsh
+SIGNOFF ?= signoff
+
+.PHONY: all drivers report test check clean
+
+all: drivers report
+
+drivers:
+	$(TCLSH) bin/lipole drivers
+
+report:
+	$(TCLSH) bin/lipole report
+
+test:
+	$(TCLSH) tests/all.tcl
+
+# Rebuild the driver models from their runs, then sign off and show what is still open.
+check: test
+	rm -rf build/fit build/models
+	$(TCLSH) bin/lipole drivers
+	$(TCLSH) bin/lipole check-pending
+	@status=0; $(SIGNOFF) run signoff/lipole.toml || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,362 @@
+# Fit of the output dipole
+
+package require math::linearalgebra
+
+namespace eval lipole::fit {
+    variable pass_limit 20
+    variable stop_share 0.01
+    variable refine_passes 200
+    variable damping_tries 40
+}
+
+# Supply family results: for each supply, the 101 points of the sweep indexed
+# by |Vd| as a share of the supply, each {vd id} in magnitudes.
+proc lipole::fit::read_sweep {path network supplies} {
+    set curves {}
+    foreach row [lipole::run::read_table $path] {
+        if {[llength $row] != 4} { error "$path: expected 4 columns, found [llength $row]" }
+        lassign $row share vdd vout current
+        set supply [format %.2f $vdd]
+        set index [expr {round($share * 100)}]
+        if {$network eq "pulldown"} {
+            set vd $vout
+            set id [expr {-$current}]
+        } else {
+            set index [expr {100 - $index}]
+            set vd [expr {$vdd - $vout}]
+            set id $current
+        }
+        dict set curves $supply $index [list $vd $id]
+    }
+    set result {}
+    foreach supply $supplies {
+        set key [format %.2f $supply]
+        if {![dict exists $curves $key]} { error "$path holds no sweep at $key V" }
+        set points {}
+        for {set index 0} {$index < $lipole::sweep_points} {incr index} {
+            if {![dict exists $curves $key $index]} {
+                error "$path: sweep at $key V lacks point $index"
+            }
+            lappend points [dict get $curves $key $index]
+        }
+        dict set result $key $points
+    }
+    return $result
+}
+
+proc lipole::fit::read_threshold {path network} {
+    set points {}
+    foreach row [lipole::run::read_table $path] {
+        if {[llength $row] != 3} { error "$path: expected 3 columns, found [llength $row]" }
+        lassign $row sweep vdd current
+        lappend points [list $vdd [expr {$network eq "pulldown" ? -$current : $current}]]
+    }
+    if {[llength $points] < 3} { error "$path: threshold family has [llength $points] points" }
+    return $points
+}
+
+proc lipole::fit::even {points} {
+    set result {}
+    for {set index 0} {$index < [llength $points]} {incr index 2} {
+        lappend result [lindex $points $index]
+    }
+    return $result
+}
+
+# Straight line through points by least squares: {slope intercept}.
+proc lipole::fit::line {points} {
+    set count [llength $points]
+    if {$count < 2} { error "a straight line needs two points, not $count" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set determinant [expr {$count * $sxx - $sx * $sx}]
+    if {$determinant == 0.0} { error "a straight line needs two distinct abscissas" }
+    set slope [expr {($count * $sxy - $sx * $sy) / $determinant}]
+    return [list $slope [expr {($sy - $slope * $sx) / $count}]]
+}
+
+proc lipole::fit::interpolate {points x} {
+    set previous [lindex $points 0]
+    if {$x < [lindex $previous 0]} { error "$x lies below the curve's first point" }
+    foreach point [lrange $points 1 end] {
+        lassign $previous x0 y0
+        lassign $point x1 y1
+        if {$x <= $x1} {
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+        set previous $point
+    }
+    if {$x == [lindex $previous 0]} { return [lindex $previous 1] }
+    error "$x lies beyond the curve's last point"
+}
+
+# Step 1: Vt is where the straight line through sqrt(Idsat) crosses zero, fitted
+# over the points in strong inversion (sqrt(Idsat) at least half its largest value).
+proc lipole::fit::strong_inversion {threshold} {
+    set largest 0.0
+    foreach point $threshold {
+        set largest [expr {max($largest, [lindex $point 1])}]
+    }
+    if {$largest <= 0.0} { error "the threshold family carries no current" }
+    set strong {}
+    foreach point $threshold {
+        if {[lindex $point 1] >= 0.25 * $largest} { lappend strong $point }
+    }
+    return $strong
+}
+
+proc lipole::fit::threshold_voltage {threshold} {
+    set roots [lmap point [strong_inversion $threshold] {
+        list [lindex $point 0] [expr {sqrt([lindex $point 1])}]
+    }]
+    lassign [line $roots] slope intercept
+    if {$slope <= 0.0} { error "sqrt(Idsat) does not rise with the gate voltage" }
+    return [expr {-$intercept / $slope}]
+}
+
+# Step 2: Rd(0) = 1/(k (Vg - Vt)) + theta/k at the two fit supplies.
+proc lipole::fit::k_theta {curves vt} {
+    set points {}
+    dict for {supply curve} $curves {
+        lassign [lindex $curve 0] v0 i0
+        lassign [lindex $curve 1] v1 i1
+        lassign [lindex $curve 2] v2 i2
+        set conductance [expr {(-3.0 * $i0 + 4.0 * $i1 - $i2) / ($v2 - $v0)}]
+        if {$conductance <= 0.0} { error "Rd(0) at $supply V is not positive" }
+        lappend points [list [expr {1.0 / ($supply - $vt)}] [expr {1.0 / $conductance}]]
+    }
+    lassign [line $points] slope intercept
+    if {$slope <= 0.0} { error "Rd(0) does not fall with the gate drive" }
+    set k [expr {1.0 / $slope}]
+    return [list $k [expr {$intercept * $k}]]
+}
+
+# Step 3: alpha and delta by successive approximation of the two saturation
+# voltages, stopped when both move by less than 1%.
+proc lipole::fit::alpha_delta {curves vt k theta} {
+    variable pass_limit
+    variable stop_share
+    lassign [dict keys $curves] supply1 supply2
+    set u1 [expr {$supply1 - $vt}]
+    set u2 [expr {$supply2 - $vt}]
+    set vd1 $u1
+    set vd2 $u2
+    for {set pass 1} {$pass <= $pass_limit} {incr pass} {
+        set i1 [interpolate [dict get $curves $supply1] $vd1]
+        set i2 [interpolate [dict get $curves $supply2] $vd2]
+        set a [expr {($u1 - $u2) * $i1 * $i2 / (($u2 * $i1 - $u1 * $i2) * $u1 * $u2)}]
+        set b [expr {(1.0 - ($u2 / $u1) ** 2 * $i1 / $i2) / ($u2 * (($u2 / $u1) * $i1 / $i2 - 1.0))}]
+        set alpha [expr {$k * ($b - $theta) / (2.0 * $a)}]
+        set delta [expr {($k - 2.0 * $a) / (2.0 * $a)}]
+        set p [dict create theta $theta alpha $alpha delta $delta]
+        set next1 [lipole::dipole::vdsat_theory $p $u1]
+        set next2 [lipole::dipole::vdsat_theory $p $u2]
+        if {$next1 eq {} || $next2 eq {} || $next1 <= 0.0 || $next2 <= 0.0} {
+            error "alpha and delta give no saturation voltage at pass $pass"
+        }
+        if {$next1 > $supply1 || $next2 > $supply2} {
+            error "alpha and delta put the saturation voltage beyond the supply at pass $pass"
+        }
+        set moved [expr {max(abs($next1 - $vd1) / $next1, abs($next2 - $vd2) / $next2)}]
+        set vd1 $next1
+        set vd2 $next2
+        if {$moved < $stop_share} {
+            return [list $alpha $delta $pass [dict create $supply1 $vd1 $supply2 $vd2]]
+        }
+    }
+    error "alpha and delta did not settle within $pass_limit passes"
+}
+
+# Step 4: A1 and r1 from the slope of Rd in saturation at the two fit supplies.
+proc lipole::fit::a1_r1 {curves vt vdsats} {
+    set points {}
+    dict for {supply curve} $curves {
+        set vdsat [dict get $vdsats $supply]
+        set rd {}
+        for {set index 1} {$index < [llength $curve] - 1} {incr index} {
+            lassign [lindex $curve [expr {$index - 1}]] v0 i0
+            lassign [lindex $curve [expr {$index + 1}]] v1 i1
+            set vd [lindex $curve $index 0]
+            if {$vd >= $vdsat && $i1 > $i0} {
+                lappend rd [list $vd [expr {($v1 - $v0) / ($i1 - $i0)}]]
+            }
+        }
+        if {[llength $rd] < 3} { error "fewer than 3 saturated points at $supply V" }
+        set slope [lindex [line $rd] 0]
+        if {$slope <= 0.0} { error "Rd does not grow in saturation at $supply V" }
+        lappend points [list [expr {log($supply - $vt)}] [expr {log($slope)}]]
+    }
+    lassign [line $points] slope intercept
+    return [list [expr {exp($intercept)}] [expr {-$slope}]]
+}
+
+proc lipole::fit::protocol {curves threshold} {
+    if {[dict size $curves] != 2} { error "the protocol needs exactly two fit supplies" }
+    set vt [threshold_voltage $threshold]
+    lassign [k_theta $curves $vt] k theta
+    lassign [alpha_delta $curves $vt $k $theta] alpha delta passes vdsats
+    lassign [a1_r1 $curves $vt $vdsats] A1 r1
+    set p [dict create vt $vt k $k theta $theta alpha $alpha delta $delta A1 $A1 r1 $r1]
+    return [list $p $passes]
+}
+
+# Current errors on fit points, as shares of the saturated current of each supply.
+proc lipole::fit::current_residuals {p curves} {
+    set result {}
+    dict for {supply curve} $curves {
+        set point [lipole::dipole::saturation $p $supply]
+        set isat [lindex $curve end 1]
+        foreach sample $curve {
+            lassign $sample vd id
+            set model [lipole::dipole::current_at $p $point $vd]
+            lappend result [expr {$model eq {} ? 1.0 : ($model - $id) / $isat}]
+        }
+    }
+    return $result
+}
+
+# Residuals of the refinement: the current errors and, at every inner fit
+# point, the logarithm of the ratio of the model's Rd to the measured Rd, both
+# by central differences over the fit points.
+proc lipole::fit::residuals {p curves} {
+    set result [current_residuals $p $curves]
+    dict for {supply curve} $curves {
+        set point [lipole::dipole::saturation $p $supply]
+        set model {}
+        foreach sample $curve {
+            lappend model [lipole::dipole::current_at $p $point [lindex $sample 0]]
+        }
+        for {set index 1} {$index < [llength $curve] - 1} {incr index} {
+            lassign [lindex $curve [expr {$index - 1}]] v0 i0
+            lassign [lindex $curve [expr {$index + 1}]] v1 i1
+            if {$i1 <= $i0} {
+                error "measured current does not rise with Vd at $supply V, [lipole::fmt $v0 4] V"
+            }
+            set m0 [lindex $model [expr {$index - 1}]]
+            set m1 [lindex $model [expr {$index + 1}]]
+            if {$m0 eq {} || $m1 eq {} || $m1 <= $m0} {
+                lappend result 1.0
+            } else {
+                lappend result [expr {log(($i1 - $i0) / ($m1 - $m0))}]
+            }
+        }
+    }
+    return $result
+}
+
+proc lipole::fit::cost {residuals} {
+    set sum 0.0
+    foreach value $residuals { set sum [expr {$sum + $value * $value}] }
+    return $sum
+}
+
+proc lipole::fit::worst_share {residuals} {
+    set worst 0.0
+    foreach value $residuals { set worst [expr {max($worst, abs($value))}] }
+    return $worst
+}
+
+proc lipole::fit::vector_dict {values} {
+    set p {}
+    foreach name $lipole::dipole::names value $values { dict set p $name $value }
+    return $p
+}
+
+# Least-squares refinement (Levenberg-Marquardt) on the same fit points, with
+# a pass limit; it stops early once a pass gains less than 1e-10 of the cost.
+proc lipole::fit::refine {p curves} {
+    variable refine_passes
+    variable damping_tries
+    set names $lipole::dipole::names
+    set x [lmap name $names {dict get $p $name}]
+    set r [residuals $p $curves]
+    set c [cost $r]
+    set lambda 1e-3
+    set passes 0
+    for {set pass 1} {$pass <= $refine_passes} {incr pass} {
+        set passes $pass
+
+        # build the Jacobian by forward differences
+        set columns {}
+        for {set index 0} {$index < [llength $x]} {incr index} {
+            set value [lindex $x $index]
+            set h [expr {1e-6 * max(abs($value), 1e-3)}]
+            set shifted [lreplace $x $index $index [expr {$value + $h}]]
+            set rh [residuals [vector_dict $shifted] $curves]
+            lappend columns [lmap a $rh b $r {expr {($a - $b) / $h}}]
+        }
+        set count [llength $x]
+        set normal {}
+        set gradient {}
+        for {set i 0} {$i < $count} {incr i} {
+            set row {}
+            for {set j 0} {$j < $count} {incr j} {
+                set sum 0.0
+                foreach a [lindex $columns $i] b [lindex $columns $j] { set sum [expr {$sum + $a * $b}] }
+                lappend row $sum
+            }
+            lappend normal $row
+            set sum 0.0
+            foreach a [lindex $columns $i] b $r { set sum [expr {$sum + $a * $b}] }
+            lappend gradient [expr {-$sum}]
+        }
+        set largest 0.0
+        for {set i 0} {$i < $count} {incr i} { set largest [expr {max($largest, [lindex $normal $i $i])}] }
+
+        # raise the damping until a step lowers the cost
+        set improved 0
+        for {set try 0} {$try < $damping_tries} {incr try} {
+            set damped $normal
+            for {set i 0} {$i < $count} {incr i} {
+                set diagonal [lindex $normal $i $i]
+                lset damped $i $i [expr {$diagonal + $lambda * ($diagonal + 1e-12 * $largest)}]
+            }
+            if {[catch {math::linearalgebra::solveGauss $damped $gradient} step]} {
+                set lambda [expr {$lambda * 4.0}]
+                continue
+            }
+            set trial [lmap a $x b $step {expr {$a + $b}}]
+            set trial_r [residuals [vector_dict $trial] $curves]
+            set trial_c [cost $trial_r]
+            if {$trial_c < $c} {
+                set gain [expr {($c - $trial_c) / $c}]
+                set x $trial
+                set r $trial_r
+                set c $trial_c
+                set lambda [expr {max($lambda / 3.0, 1e-12)}]
+                set improved 1
+                break
+            }
+            set lambda [expr {$lambda * 4.0}]
+        }
+        if {!$improved || $gain < 1e-10} break
+    }
+    return [list [vector_dict $x] $passes]
+}
+
+# Protocol, then refinement; the refined dipole is written when it lowers the
+# refinement's cost on the fit points.
+proc lipole::fit::dipole {curves threshold} {
+    lassign [protocol $curves $threshold] protocol passes
+    lassign [refine $protocol $curves] refined refine_passes
+    set written [expr {[cost [residuals $refined $curves]] < [cost [residuals $protocol $curves]]
+        ? "refined" : "protocol"}]
+    set protocol_r [current_residuals $protocol $curves]
+    set refined_r [current_residuals $refined $curves]
+    return [dict create written $written \
+        parameters [expr {$written eq "refined" ? $refined : $protocol}] \
+        protocol $protocol refined $refined \
+        alpha_delta_passes $passes refine_passes $refine_passes \
+        fit_worst_pct [dict create protocol [pct [worst_share $protocol_r]] \
+            refined [pct [worst_share $refined_r]]]]
+}
+
+proc lipole::fit::pct {share} {
+    return [format %.3f [expr {100.0 * $share}]]
+}

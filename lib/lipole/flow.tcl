@@ -1,0 +1,182 @@
+# Driver stage: logic, sweeps, fit, proof and delivery
+
+namespace eval lipole::flow {}
+
+proc lipole::flow::log {message} {
+    puts stderr "lipole: $message"
+    flush stderr
+}
+
+proc lipole::flow::pending_keys {} {
+    set path [file join $lipole::root signoff pending]
+    if {![file readable $path]} { error "cannot read $path" }
+    set keys {}
+    foreach line [split [lipole::read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} continue
+        lappend keys [lindex [regexp -inline {^\S+} $line] 0]
+    }
+    return $keys
+}
+
+# A model is delivered unless signoff/pending leaves it out by name.
+proc lipole::flow::delivered {cell corner} {
+    return [expr {"lipole-driver:$cell/$corner" ni [pending_keys]}]
+}
+
+# Every miss must stand in signoff/pending, and every such row must still miss.
+proc lipole::flow::check_pending {cells corners} {
+    set problems {}
+    foreach corner $corners {
+        foreach cell $cells {
+            set model [lipole::driver::load [lipole::driver::path $corner $cell fit]]
+            set worst [dict get $model worst_pct]
+            set missed [expr {$worst > $lipole::proof::bound_pct}]
+            set listed [expr {![delivered $cell $corner]}]
+            if {$missed && !$listed} {
+                lappend problems "$cell at $corner misses with $worst% and is not in signoff/pending"
+            } elseif {$listed && !$missed} {
+                lappend problems "$cell at $corner meets the bound ($worst%) but signoff/pending leaves it out"
+            }
+        }
+    }
+    return $problems
+}
+
+proc lipole::flow::family_decks {target topology arc network} {
+    set corner [dict get $target corner]
+    return [list \
+        supply [lipole::deck::sweep $target $topology $arc $network supply \
+            [lipole::proof::proof_supplies $corner]] \
+        near [lipole::deck::sweep $target $topology $arc $network near-threshold \
+            [lipole::corner $corner near]] \
+        threshold [lipole::deck::threshold $target $topology $arc $network]]
+}
+
+# Curves of every family of one network, keyed by supply.
+proc lipole::flow::curves {entries network corner} {
+    set curves [lipole::fit::read_sweep [file join [dict get $entries supply] sweep.txt] \
+        $network [lipole::proof::proof_supplies $corner]]
+    set near [lipole::fit::read_sweep [file join [dict get $entries near] sweep.txt] \
+        $network [lipole::corner $corner near]]
+    return [dict merge $curves $near]
+}
+
+# The fit reads the even points of the two fit-supply curves and the threshold family.
+proc lipole::flow::fit_points {curves corner} {
+    set fit {}
+    foreach supply [lsort -real [lipole::corner $corner fit]] {
+        set key [format %.2f $supply]
+        dict set fit $key [lipole::fit::even [dict get $curves $key]]
+    }
+    return $fit
+}
+
+proc lipole::flow::drivers {cells corners} {
+    set jobs {}
+
+    # find each cell's logic and arcs at each corner
+    set logic_decks {}
+    foreach corner $corners {
+        set target [lipole::deck::kit_target $corner]
+        foreach cell $cells {
+            set topology [lipole::kit::prepare $cell]
+            dict set jobs $corner $cell topology $topology
+            dict set jobs $corner $cell target $target
+        }
+    }
+    foreach corner $corners {
+        foreach cell $cells {
+            set topology [dict get $jobs $corner $cell topology]
+            set truth [lipole::logic::truth [dict get $jobs $corner $cell target] $topology]
+            dict set jobs $corner $cell truth $truth
+            dict set jobs $corner $cell arcs [lipole::logic::arcs $topology $truth]
+        }
+    }
+
+    # build every sweep deck and run them together
+    set decks {}
+    set slots {}
+    foreach corner $corners {
+        foreach cell $cells {
+            set target [dict get $jobs $corner $cell target]
+            set topology [dict get $jobs $corner $cell topology]
+            foreach arc [dict get $jobs $corner $cell arcs] {
+                foreach network {pulldown pullup} {
+                    dict for {family deck} [family_decks $target $topology $arc $network] {
+                        lappend slots [list $corner $cell [dict get $arc id] $network $family]
+                        lappend decks $deck
+                    }
+                }
+            }
+        }
+    }
+    log "running [llength $decks] sweep decks on [lipole::run::jobs] workers"
+    set entries {}
+    foreach slot $slots entry [lipole::run::batch $decks] {
+        dict set entries {*}$slot $entry
+    }
+
+    # fit and prove each network, then write and deliver the models
+    set summary {}
+    foreach corner $corners {
+        foreach cell $cells {
+            set model [model_of $corner $cell [dict get $jobs $corner $cell] \
+                [dict get $entries $corner $cell]]
+            lipole::driver::write [lipole::driver::path $corner $cell fit] $model \
+                "lipole drivers (lib/lipole/flow.tcl)"
+            set delivered [lipole::driver::path $corner $cell models]
+            file delete $delivered
+            if {[delivered $cell $corner]} {
+                file mkdir [file dirname $delivered]
+                file copy [lipole::driver::path $corner $cell fit] $delivered
+            }
+            log "$cell at $corner: worst [dict get $model worst_pct]% of Idsat at [dict get $model worst_at]"
+            dict set summary $corner $cell [dict get $model worst_pct]
+        }
+    }
+    return $summary
+}
+
+proc lipole::flow::model_of {corner cell job entries} {
+    set topology [dict get $job topology]
+    set model [dict create cell $cell corner $corner kit $lipole::kit::kit \
+        flavour [lipole::kit::flavour $cell] \
+        supply [lipole::corner $corner supply] temp [lipole::corner $corner temp] \
+        fit_supplies [lipole::corner $corner fit] \
+        validation_supplies [lipole::corner $corner validation] \
+        near_supplies [lipole::corner $corner near] \
+        inputs [dict get $topology inputs] outputs [dict get $topology outputs] \
+        truth [dict get $job truth]]
+    set arcs {}
+    foreach arc [dict get $job arcs] {
+        set id [dict get $arc id]
+        set record [dict create pin [dict get $arc pin] output [dict get $arc output] \
+            when [dict get $arc when] sense [dict get $arc sense]]
+        foreach network {pulldown pullup} {
+            set files [dict get $entries $id $network]
+            if {[catch {dipole_record $corner $network $files} dipole]} {
+                error "$cell $id $network at $corner: $dipole"
+            }
+            dict set dipole vector [dict get $arc $network]
+            dict set record $network $dipole
+        }
+        dict set arcs $id $record
+    }
+    dict set model arcs $arcs
+    lassign [lipole::proof::model_worst $model] worst where
+    dict set model worst_pct $worst
+    dict set model worst_at $where
+    return $model
+}
+
+proc lipole::flow::dipole_record {corner network entries} {
+    set curves [curves $entries $network $corner]
+    set threshold [lipole::fit::read_threshold \
+        [file join [dict get $entries threshold] threshold.txt] $network]
+    set fit [lipole::fit::dipole [fit_points $curves $corner] $threshold]
+    dict set fit proof [lipole::proof::dipole [dict get $fit parameters] $corner $curves]
+    dict set fit protocol_proof [lipole::proof::dipole [dict get $fit protocol] $corner $curves]
+    dict set fit refined_proof [lipole::proof::dipole [dict get $fit refined] $corner $curves]
+    return $fit
+}

@@ -1,0 +1,260 @@
+# Runs and the cache
+
+package require sha256
+
+namespace eval lipole::run {
+    variable memo {}
+    variable version {}
+    variable finished {}
+    variable error_pattern {(?i)(^|\s)error|aborted|timestep too small|no such vector|stepping failed|singular matrix|cannot|can't}
+}
+
+proc lipole::run::jobs {} {
+    if {[info exists ::env(LIPOLE_JOBS)] && $::env(LIPOLE_JOBS) ne {}} {
+        set jobs $::env(LIPOLE_JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "LIPOLE_JOBS must be a whole number of at least 1, not '$jobs'"
+        }
+        return $jobs
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+        return 1
+    }
+    return $count
+}
+
+proc lipole::run::spiceinit {} {
+    return "set num_threads=1\nosdi [lipole::kit::osdi_file]\n"
+}
+
+proc lipole::run::cache_dir {} {
+    if {[info exists ::env(LIPOLE_CACHE)] && $::env(LIPOLE_CACHE) ne {}} {
+        return [file normalize $::env(LIPOLE_CACHE)]
+    }
+    return [lipole::build_dir cache]
+}
+
+# Hash a file by content, remembered by path, size and time of change.
+proc lipole::run::file_hash {path} {
+    variable memo
+    if {![file readable $path]} { error "cannot read $path" }
+    file stat $path status
+    set stamp [list [file normalize $path] $status(size) $status(mtime)]
+    if {[dict exists $memo $stamp]} { return [dict get $memo $stamp] }
+    set store [file join [cache_dir] hashes [sha2::sha256 -hex $stamp]]
+    if {[file readable $store]} {
+        set hash [string trim [lipole::read_file $store]]
+    } else {
+        set hash [sha2::sha256 -hex -filename $path]
+        lipole::write_file $store $hash\n
+    }
+    dict set memo $stamp $hash
+    return $hash
+}
+
+proc lipole::run::ngspice_version {} {
+    variable version
+    if {$version ne {}} { return $version }
+    if {[catch {exec ngspice -v 2>@1} text]} {
+        if {![regexp {ngspice-\S+} $text]} {
+            error "ngspice is not on PATH or does not start: $text"
+        }
+    }
+    foreach line [split $text \n] {
+        if {[regexp {ngspice-\S+} $line]} {
+            set version [string trim $line " *"]
+            return $version
+        }
+    }
+    error "ngspice -v printed no version line"
+}
+
+# Replace every include path with the hash of that file's text, whose own
+# includes are replaced the same way.
+proc lipole::run::normalize {text {depth 0}} {
+    if {$depth > 8} { error "includes nest deeper than 8 levels" }
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?(.*)$} $line -> keyword path rest]} {
+            if {![file readable $path]} {
+                error "included file $path is missing"
+            }
+            set inner [normalize [lipole::read_file $path] [expr {$depth + 1}]]
+            set line ".$keyword [sha2::sha256 -hex $inner]$rest"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc lipole::run::key {text} {
+    set parts [list [normalize $text] [spiceinit] \
+        [file_hash [lipole::kit::osdi_file]] [ngspice_version]]
+    return [sha2::sha256 -hex [join $parts \n---\n]]
+}
+
+# Read a wrdata file as rows of numbers; header lines are skipped.
+proc lipole::run::read_table {path} {
+    set rows {}
+    set width 0
+    set number 0
+    foreach line [split [lipole::read_file $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} continue
+        if {![string is double -strict [lindex $words 0]]} continue
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                error "unparsed line $number of $path: $line"
+            }
+        }
+        if {$width && [llength $words] != $width} {
+            error "line $number of $path has [llength $words] columns, not $width"
+        }
+        set width [llength $words]
+        lappend rows $words
+    }
+    return $rows
+}
+
+# Check a finished run: exit status, error lines in the log, every output
+# present with the expected number of rows.
+proc lipole::run::check {folder deck status} {
+    variable error_pattern
+    set name [dict get $deck name]
+    set log [file join $folder run.log]
+    if {$status ne {}} {
+        return "ngspice failed on deck $name ($status); log $log"
+    }
+    if {![file readable $log]} {
+        return "deck $name left no log $log"
+    }
+    foreach line [split [lipole::read_file $log] \n] {
+        if {[regexp $error_pattern $line]} {
+            return "deck $name: error line in log $log: [string trim $line]"
+        }
+    }
+    dict for {file rows} [dict get $deck outputs] {
+        set path [file join $folder $file]
+        if {![file readable $path]} {
+            return "deck $name wrote no $file; log $log"
+        }
+        if {[catch {read_table $path} table]} {
+            return "deck $name: $table; log $log"
+        }
+        if {[llength $table] != $rows} {
+            return "deck $name: $file holds [llength $table] rows, not $rows; log $log"
+        }
+    }
+    return {}
+}
+
+proc lipole::run::start {folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    lipole::write_file [file join $folder .spiceinit] [spiceinit]
+    lipole::write_file [file join $folder deck.sp] [dict get $deck text]
+    set here [pwd]
+    cd $folder
+    set channel [open "|ngspice -b deck.sp -o run.log 2>@1" r]
+    cd $here
+    fconfigure $channel -blocking 0
+    return $channel
+}
+
+proc lipole::run::drain {channel worker} {
+    variable finished
+    read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status {}
+    if {[catch {close $channel} message]} { set status $message }
+    lappend finished [list $worker $status]
+}
+
+# Keep a failed run's deck and log where the next run cannot overwrite them.
+proc lipole::run::keep_failure {folder deck} {
+    set target [lipole::build_dir failed [dict get $deck name]]
+    file delete -force $target
+    file mkdir [file dirname $target]
+    file copy -force $folder $target
+    return $target
+}
+
+proc lipole::run::store {folder deck key} {
+    set entry [file join [cache_dir] $key]
+    set temporary $entry.[pid].tmp
+    file delete -force $temporary
+    file mkdir $temporary
+    foreach file [list deck.sp run.log {*}[dict keys [dict get $deck outputs]]] {
+        file copy -force [file join $folder $file] $temporary
+    }
+    if {[file isdirectory $entry]} {
+        file delete -force $temporary
+    } else {
+        file rename $temporary $entry
+    }
+    return $entry
+}
+
+# Run decks through the pool; each deck is a dict of name, text and outputs
+# (file and expected rows). Returns the cache entry of each deck in order.
+proc lipole::run::batch {decks {runs {}}} {
+    variable finished
+    if {$runs eq {}} { set runs [lipole::build_dir runs] }
+    set entries {}
+    set queue {}
+    set index 0
+    foreach deck $decks {
+        set key [key [dict get $deck text]]
+        set entry [file join [cache_dir] $key]
+        if {[file isdirectory $entry]} {
+            lappend entries $entry
+        } else {
+            lappend entries {}
+            lappend queue [list $index $key $deck]
+        }
+        incr index
+    }
+    if {![llength $queue]} { return $entries }
+
+    # hand decks to free workers until the queue is empty
+    set workers [expr {min([jobs], [llength $queue])}]
+    set free {}
+    for {set worker 0} {$worker < $workers} {incr worker} { lappend free $worker }
+    set busy {}
+    set failures {}
+    set finished {}
+    while {[llength $queue] || [dict size $busy]} {
+        while {[llength $free] && [llength $queue]} {
+            set worker [lindex $free 0]
+            set free [lrange $free 1 end]
+            set job [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set folder [file join $runs w$worker]
+            set channel [start $folder [lindex $job 2]]
+            fileevent $channel readable [list lipole::run::drain $channel $worker]
+            dict set busy $worker $job
+        }
+        if {![llength $finished]} { vwait lipole::run::finished }
+        foreach done $finished {
+            lassign $done worker status
+            lassign [dict get $busy $worker] index key deck
+            dict unset busy $worker
+            lappend free $worker
+            set folder [file join $runs w$worker]
+            set problem [check $folder $deck $status]
+            if {$problem ne {}} {
+                set kept [keep_failure $folder $deck]
+                lappend failures [string map [list $folder $kept] $problem]
+            } else {
+                lset entries $index [store $folder $deck $key]
+            }
+        }
+        set finished {}
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $entries
+}
