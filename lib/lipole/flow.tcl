@@ -7,8 +7,8 @@ proc lipole::flow::log {message} {
     flush stderr
 }
 
-proc lipole::flow::pending_keys {} {
-    set path [file join $lipole::root signoff pending]
+proc lipole::flow::pending_keys {{path {}}} {
+    if {$path eq {}} { set path [file join $lipole::root signoff pending] }
     if {![file readable $path]} { error "cannot read $path" }
     set keys {}
     foreach line [split [lipole::read_file $path] \n] {
@@ -20,27 +20,38 @@ proc lipole::flow::pending_keys {} {
 }
 
 # A model is delivered unless signoff/pending leaves it out by name.
-proc lipole::flow::delivered {cell corner} {
-    return [expr {"lipole-driver:$cell/$corner" ni [pending_keys]}]
+proc lipole::flow::delivered {cell corner {keys {}}} {
+    if {$keys eq {}} { set keys [pending_keys] }
+    return [expr {"lipole-driver:$cell/$corner" ni $keys}]
 }
 
-# Every miss must stand in signoff/pending, and every such row must still miss.
-proc lipole::flow::check_pending {cells corners} {
+# Every miss must stand in signoff/pending, and every such row must still
+# miss; worsts maps CELL/CORNER to its worst error in percent.
+proc lipole::flow::pending_problems {worsts keys} {
     set problems {}
-    foreach corner $corners {
-        foreach cell $cells {
-            set model [lipole::driver::load [lipole::driver::path $corner $cell fit]]
-            set worst [dict get $model worst_pct]
-            set missed [expr {$worst > $lipole::proof::bound_pct}]
-            set listed [expr {![delivered $cell $corner]}]
-            if {$missed && !$listed} {
-                lappend problems "$cell at $corner misses with $worst% and is not in signoff/pending"
-            } elseif {$listed && !$missed} {
-                lappend problems "$cell at $corner meets the bound ($worst%) but signoff/pending leaves it out"
-            }
+    dict for {name worst} $worsts {
+        if {![string is double -strict $worst]} { error "$name has no worst error: '$worst'" }
+        lassign [split $name /] cell corner
+        set missed [expr {$worst > $lipole::proof::bound_pct}]
+        set listed [expr {![delivered $cell $corner $keys]}]
+        if {$missed && !$listed} {
+            lappend problems "$cell at $corner misses with $worst% and is not in signoff/pending"
+        } elseif {$listed && !$missed} {
+            lappend problems "$cell at $corner meets the bound ($worst%) but signoff/pending leaves it out"
         }
     }
     return $problems
+}
+
+proc lipole::flow::check_pending {cells corners} {
+    set worsts {}
+    foreach corner $corners {
+        foreach cell $cells {
+            set model [lipole::driver::load [lipole::driver::path $corner $cell fit]]
+            dict set worsts $cell/$corner [dict get $model worst_pct]
+        }
+    }
+    return [pending_problems $worsts [pending_keys]]
 }
 
 proc lipole::flow::family_decks {target topology arc network} {
