@@ -20,8 +20,8 @@ proc lipole::flow::pending_keys {{path {}}} {
 }
 
 # A model is delivered unless signoff/pending leaves it out by name.
-proc lipole::flow::delivered {cell corner {keys {}}} {
-    if {$keys eq {}} { set keys [pending_keys] }
+proc lipole::flow::delivered {cell corner {keys -}} {
+    if {$keys eq "-"} { set keys [pending_keys] }
     return [expr {"lipole-driver:$cell/$corner" ni $keys}]
 }
 
