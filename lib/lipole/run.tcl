@@ -123,17 +123,29 @@ proc lipole::run::check {folder deck status} {
     variable error_pattern
     set name [dict get $deck name]
     set log [file join $folder run.log]
-    if {$status ne {}} {
-        return "ngspice failed on deck $name ($status); log $log"
-    }
     if {![file readable $log]} {
         return "deck $name left no log $log"
     }
-    foreach line [split [lipole::read_file $log] \n] {
+
+    # find the first error line of the log or the console
+    set text [lipole::read_file $log]
+    set console [file join $folder console.txt]
+    if {[file readable $console]} { append text \n [lipole::read_file $console] }
+    set first {}
+    foreach line [split $text \n] {
         if {[regexp $error_pattern $line]} {
-            return "deck $name: error line in log $log: [string trim $line]"
+            set first [string trim $line]
+            break
         }
     }
+    if {$status ne {}} {
+        return "ngspice failed on deck $name ($status): $first; log $log"
+    }
+    if {$first ne {}} {
+        return "deck $name: error line in log $log: $first"
+    }
+
+    # check that every output holds its rows
     dict for {file rows} [dict get $deck outputs] {
         set path [file join $folder $file]
         if {![file readable $path]} {
@@ -164,7 +176,8 @@ proc lipole::run::start {folder deck} {
 
 proc lipole::run::drain {channel worker} {
     variable finished
-    read $channel
+    variable console
+    append console($worker) [read $channel]
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
     set status {}
@@ -186,7 +199,7 @@ proc lipole::run::store {folder deck key} {
     set temporary $entry.[pid].tmp
     file delete -force $temporary
     file mkdir $temporary
-    foreach file [list deck.sp run.log {*}[dict keys [dict get $deck outputs]]] {
+    foreach file [list deck.sp run.log console.txt {*}[dict keys [dict get $deck outputs]]] {
         file copy -force [file join $folder $file] $temporary
     }
     if {[file isdirectory $entry]} {
@@ -201,6 +214,7 @@ proc lipole::run::store {folder deck key} {
 # (file and expected rows). Returns the cache entry of each deck in order.
 proc lipole::run::batch {decks {runs {}}} {
     variable finished
+    variable console
     if {$runs eq {}} { set runs [lipole::build_dir runs] }
     set entries {}
     set queue {}
@@ -233,6 +247,7 @@ proc lipole::run::batch {decks {runs {}}} {
             set queue [lrange $queue 1 end]
             set folder [file join $runs w$worker]
             set channel [start $folder [lindex $job 2]]
+            set console($worker) {}
             fileevent $channel readable [list lipole::run::drain $channel $worker]
             dict set busy $worker $job
         }
@@ -243,6 +258,8 @@ proc lipole::run::batch {decks {runs {}}} {
             dict unset busy $worker
             lappend free $worker
             set folder [file join $runs w$worker]
+            lipole::write_file [file join $folder console.txt] $console($worker)
+            unset console($worker)
             set problem [check $folder $deck $status]
             if {$problem ne {}} {
                 set kept [keep_failure $folder $deck]
