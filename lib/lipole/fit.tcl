@@ -75,8 +75,11 @@ proc lipole::fit::line {points} {
         set sxx [expr {$sxx + $x * $x}]
         set sxy [expr {$sxy + $x * $y}]
     }
+    set xs [lmap point $points {lindex $point 0}]
+    if {[tcl::mathfunc::min {*}$xs] == [tcl::mathfunc::max {*}$xs]} {
+        error "a straight line needs two distinct abscissas"
+    }
     set determinant [expr {$count * $sxx - $sx * $sx}]
-    if {$determinant == 0.0} { error "a straight line needs two distinct abscissas" }
     set slope [expr {($count * $sxy - $sx * $sy) / $determinant}]
     return [list $slope [expr {($sy - $slope * $sx) / $count}]]
 }

@@ -56,7 +56,7 @@ proc lipole::pdk_root {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
         error "PDK_ROOT is not set; it must name the folder that holds the asap7 kit"
     }
-    return $::env(PDK_ROOT)
+    return [file normalize $::env(PDK_ROOT)]
 }
 
 proc lipole::read_file {path} {

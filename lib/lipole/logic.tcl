@@ -65,12 +65,12 @@ proc lipole::logic::when {side} {
 # Arcs: for each output, input and side state of the other inputs where a
 # change of that input changes the output.
 proc lipole::logic::arcs {topology table} {
+    set inputs [dict get $topology inputs]
     set lookup {}
     foreach entry $table {
         lassign $entry vector levels
-        dict set lookup [dict values $vector] $levels
+        dict set lookup [lmap input $inputs {dict get $vector $input}] $levels
     }
-    set inputs [dict get $topology inputs]
     set arcs {}
     foreach output [dict get $topology outputs] {
         foreach pin $inputs {
@@ -87,8 +87,8 @@ proc lipole::logic::arcs {topology table} {
                         dict set high $input [dict get $side $input]
                     }
                 }
-                set out_low [dict get [dict get $lookup [dict values $low]] $output]
-                set out_high [dict get [dict get $lookup [dict values $high]] $output]
+                set out_low [dict get $lookup [dict values $low] $output]
+                set out_high [dict get $lookup [dict values $high] $output]
                 if {$out_low == $out_high} continue
                 set condition [when $side]
                 set id "$pin->$output[expr {$condition eq {} ? {} : "/$condition"}]"

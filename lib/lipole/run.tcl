@@ -34,19 +34,18 @@ proc lipole::run::cache_dir {} {
     return [lipole::build_dir cache]
 }
 
-# Hash a file by content, remembered by path, size and time of change.
+# Hash a file by content, remembered in the process by path, size and time of
+# change; sha256sum is used where it exists because the pure-Tcl hash of the
+# OSDI binary takes seconds.
 proc lipole::run::file_hash {path} {
     variable memo
     if {![file readable $path]} { error "cannot read $path" }
+    set path [file normalize $path]
     file stat $path status
-    set stamp [list [file normalize $path] $status(size) $status(mtime)]
+    set stamp [list $path $status(size) $status(mtime)]
     if {[dict exists $memo $stamp]} { return [dict get $memo $stamp] }
-    set store [file join [cache_dir] hashes [sha2::sha256 -hex $stamp]]
-    if {[file readable $store]} {
-        set hash [string trim [lipole::read_file $store]]
-    } else {
+    if {[catch {exec sha256sum $path} line] || ![regexp {^([0-9a-f]{64})\s} $line -> hash]} {
         set hash [sha2::sha256 -hex -filename $path]
-        lipole::write_file $store $hash\n
     }
     dict set memo $stamp $hash
     return $hash
@@ -102,9 +101,9 @@ proc lipole::run::read_table {path} {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {![llength $words]} continue
-        if {![string is double -strict [lindex $words 0]]} continue
+        if {![string is double -strict [lindex $words 0]] && ![regexp -nocase {nan|inf} [lindex $words 0]]} continue
         foreach word $words {
-            if {![string is double -strict $word]} {
+            if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
                 error "unparsed line $number of $path: $line"
             }
         }
