@@ -1,0 +1,30 @@
+# lipole
+
+lipole models the output stage of an ASAP7 standard cell as two fitted nonlinear dipoles, the pull-up and the pull-down network seen from the output pin. The dipole and the protocol that fits its seven parameters come from the doctoral thesis *Phenomenological study and modelling of elementary TTL and CMOS logic functions under electromagnetically coupled disturbances* (B. Heddebaut, University of Lille, 1992), chapter IV. lipole runs ngspice sweeps of the kit's transistor netlists, fits each dipole to them, proves it on supplies and points that the fit never read, and writes it as a Tcl model that can be queried in `tclsh` and in OpenSTA's `sta`. The timing model, Liberty, nets, delay calculation and timed paths of the plan are not built yet. They stand in `signoff/pending`.
+
+## Getting started
+
+```
+make
+make check
+```
+
+`make` runs the main job on the embedded default set (INVx1_ASAP7_75t_R and NAND2x2_ASAP7_75t_L at the tt, ss and ff corners) and writes `reports/drivers.md`. `make check` runs the unit tests, rebuilds the driver models, checks `signoff/pending` against them, runs `signoff run signoff/lipole.toml` and prints `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| `tclsh` and `make` | the package, the command line `bin/lipole` and the targets above |
+| ngspice | every operating point and DC sweep, with the kit's BSIM-CMG model loaded through OSDI |
+| OpenSTA (`sta`) | loading the package next to a timed design to query a driver model |
+| Yosys | not used yet, but needed by the plan's mapping test (pending row `lipole-mapping`) |
+| tcllib | `sha256` for the run cache and `math::linearalgebra` for the fit (`.ci/run` installs it from Debian) |
+| `signoff` | the machine's sign-off command, run by `make check` |
+| `$PDK_ROOT/asap7` | cell netlists, ngspice device models and the compiled `bsimcmg.osdi` |
+
+## Sign-off
+
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that open items remain, and that every check that failed stands in `signoff/pending`. At present `signoff/lipole.toml` judges only the delivered driver models, and a pass does not cover the parts that `signoff/pending` lists as not built.
+
+The user guide is `doc/guide.md`, and the project's review of its plan is `doc/design_review.rst`.
