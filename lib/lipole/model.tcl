@@ -5,7 +5,10 @@ namespace eval lipole::dipole {
     variable names {vt k theta alpha delta A1 r1}
 }
 
-namespace eval lipole::driver {}
+namespace eval lipole::driver {
+    namespace export load current resistance path write
+    namespace ensemble create
+}
 
 # Every value is a magnitude: the pull-up is held as |Vg|, |Vd| and |Id| of
 # its own source, so its vt, k, theta and A1 are positive like the pull-down's.

@@ -165,9 +165,11 @@ proc lipole::run::start {folder deck} {
     file mkdir $folder
     lipole::write_file [file join $folder .spiceinit] [spiceinit]
     lipole::write_file [file join $folder deck.sp] [dict get $deck text]
+    # Run ngspice under a shell that reports its exit status, because ngspice
+    # closes its own output early and the pipe would end before the run does.
     set here [pwd]
     cd $folder
-    set channel [open "|ngspice -b deck.sp -o run.log 2>@1" r]
+    set channel [open [list | sh -c {ngspice -b deck.sp -o run.log 2>&1; echo "lipole-exit $?"}] r]
     cd $here
     fconfigure $channel -blocking 0
     return $channel
@@ -181,6 +183,11 @@ proc lipole::run::drain {channel worker} {
     fconfigure $channel -blocking 1
     set status {}
     if {[catch {close $channel} message]} { set status $message }
+    if {![regexp {lipole-exit (\d+)\s*$} $console($worker) -> code]} {
+        set status "no exit status"
+    } elseif {$code != 0} {
+        set status "exit status $code"
+    }
     lappend finished [list $worker $status]
 }
 
