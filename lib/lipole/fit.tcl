@@ -163,9 +163,11 @@ proc lipole::fit::alpha_delta {curves vt k theta} {
         if {$next1 eq {} || $next2 eq {} || $next1 <= 0.0 || $next2 <= 0.0} {
             error "alpha and delta give no saturation voltage at pass $pass"
         }
-        if {$next1 > $supply1 || $next2 > $supply2} {
-            error "alpha and delta put the saturation voltage beyond the supply at pass $pass"
-        }
+
+        # Read the current at the supply when a saturation voltage passes it,
+        # because the sweep ends there and the curve is flat by then.
+        set next1 [expr {min($next1, double($supply1))}]
+        set next2 [expr {min($next2, double($supply2))}]
         set moved [expr {max(abs($next1 - $vd1) / $next1, abs($next2 - $vd2) / $next2)}]
         set vd1 $next1
         set vd2 $next2
@@ -177,6 +179,9 @@ proc lipole::fit::alpha_delta {curves vt k theta} {
 }
 
 # Step 4: A1 and r1 from the slope of Rd in saturation at the two fit supplies.
+# The slope is taken over the inner fit points above the saturation voltage,
+# or over the last three when fewer lie above it (a wide driver whose output
+# wiring keeps it resistive almost to the supply).
 proc lipole::fit::a1_r1 {curves vt vdsats} {
     set points {}
     dict for {supply curve} $curves {
@@ -185,13 +190,12 @@ proc lipole::fit::a1_r1 {curves vt vdsats} {
         for {set index 1} {$index < [llength $curve] - 1} {incr index} {
             lassign [lindex $curve [expr {$index - 1}]] v0 i0
             lassign [lindex $curve [expr {$index + 1}]] v1 i1
-            set vd [lindex $curve $index 0]
-            if {$vd >= $vdsat && $i1 > $i0} {
-                lappend rd [list $vd [expr {($v1 - $v0) / ($i1 - $i0)}]]
-            }
+            if {$i1 <= $i0} { error "current does not rise with Vd at $supply V" }
+            lappend rd [list [lindex $curve $index 0] [expr {($v1 - $v0) / ($i1 - $i0)}]]
         }
-        if {[llength $rd] < 3} { error "fewer than 3 saturated points at $supply V" }
-        set slope [lindex [line $rd] 0]
+        set saturated [lmap point $rd {expr {[lindex $point 0] >= $vdsat ? $point : [continue]}}]
+        if {[llength $saturated] < 3} { set saturated [lrange $rd end-2 end] }
+        set slope [lindex [line $saturated] 0]
         if {$slope <= 0.0} { error "Rd does not grow in saturation at $supply V" }
         lappend points [list [expr {log($supply - $vt)}] [expr {log($slope)}]]
     }

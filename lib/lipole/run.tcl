@@ -6,7 +6,9 @@ namespace eval lipole::run {
     variable memo {}
     variable version {}
     variable finished {}
-    variable error_pattern {(?i)(^|\s)error|aborted|timestep too small|no such vector|stepping failed|singular matrix|cannot|can't}
+    # A homotopy step that fails is not an error when a later one converges;
+    # a run that does not converge at all prints an error or stops short.
+    variable error_pattern {(?i)(^|\s)error|aborted|timestep too small|no such vector|singular matrix|no convergence|cannot|can't}
 }
 
 proc lipole::run::jobs {} {

@@ -5,8 +5,8 @@ lappend auto_path [file join [file dirname [file dirname $cases]] lib]
 package require lipole
 
 # Load the inverter model
-set model [lipole::driver::load [file join $cases inverter.tcl]]
+set model [lipole::driver load [file join $cases inverter.tcl]]
 puts "sta_current: loaded [dict get $model cell] at [dict get $model corner]"
 
 # Print the pull-down current at one point
-puts "current [lipole::driver::current $model A->Y pulldown 0.70 0.35]"
+puts "current [lipole::driver current $model A->Y pulldown 0.70 0.35]"

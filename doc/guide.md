@@ -132,23 +132,23 @@ This objective was chosen after three objectives were tried and compared on thes
 
 A network record holds `parameters` (the written set), `written` (`refined` or `protocol`), both sets as `protocol` and `refined`, the pass counts, `fit_worst_pct` (the worst current error on the fit points for each set), the proof of the written set and of each set (`proof`, `protocol_proof`, `refined_proof`) and the input `vector` of the network.
 
-The API is a set of namespace procedures. VG and VD are magnitudes in V from the network's rail. For the pull-up, VG is VDD less the gate voltage and VD is VDD less the output voltage.
+The API is the ensemble command `lipole::driver` (each subcommand is also the procedure `lipole::driver::NAME`). VG and VD are magnitudes in V from the network's rail. For the pull-up, VG is VDD less the gate voltage and VD is VDD less the output voltage.
 
-| procedure | returns |
+| command | returns |
 | --- | --- |
-| `lipole::driver::load PATH` | the model dict, or an error if the file is not a driver model |
-| `lipole::driver::current MODEL ARC NETWORK VG VD` | the current in A, 0.0 in cut-off |
-| `lipole::driver::resistance MODEL ARC NETWORK VG VD` | Rd in ohm, `Inf` in cut-off |
-| `lipole::driver::path CORNER CELL ?SET?` | the file of the `fit` set (default) or the `models` set |
+| `lipole::driver load PATH` | the model dict, or an error if the file is not a driver model |
+| `lipole::driver current MODEL ARC NETWORK VG VD` | the current in A, 0.0 in cut-off |
+| `lipole::driver resistance MODEL ARC NETWORK VG VD` | Rd in ohm, `Inf` in cut-off |
+| `lipole::driver path CORNER CELL ?SET?` | the file of the `fit` set (default) or the `models` set |
 
 A point outside the model's domain raises an error that names the cell, the arc and the point. The same script runs in `tclsh` and in OpenSTA. Save these lines as `query.tcl` in the project's root:
 
 ```
 lappend auto_path lib
 package require lipole
-set model [lipole::driver::load build/models/tt/INVx1_ASAP7_75t_R.tcl]
-puts [lipole::driver::current $model A->Y pulldown 0.70 0.35]
-puts [lipole::driver::resistance $model A->Y pulldown 0.20 0.35]
+set model [lipole::driver load build/models/tt/INVx1_ASAP7_75t_R.tcl]
+puts [lipole::driver current $model A->Y pulldown 0.70 0.35]
+puts [lipole::driver resistance $model A->Y pulldown 0.20 0.35]
 ```
 
 `tclsh query.tcl` prints `9.552529515242414e-5` and `Inf` for the models of the current run (see Results). `sta -no_init -exit query.tcl` prints the same after OpenSTA's banner, and `tests/sta.test` checks that both shells give the same current. The lines can be typed at the `sta` prompt as well, next to a design that is being timed.
@@ -165,8 +165,8 @@ The figures below come from `tclsh bin/lipole drivers` at commit 7027ee3, and `r
 
 | cell | tt | ss | ff |
 | --- | --- | --- | --- |
-| INVx1_ASAP7_75t_R | 4.29 | 11.57 | 4.90 |
-| NAND2x2_ASAP7_75t_L | 5.46 | 3.68 | 5.84 |
+| INVx1_ASAP7_75t_R | 4.28 | 11.56 | 4.90 |
+| NAND2x2_ASAP7_75t_L | 5.46 | 3.67 | 5.84 |
 
 Every miss is on a pull-up at an end of the validation range. INVx1_ASAP7_75t_R misses at ss at 0.38 V (Vd 0.376 V), and NAND2x2_ASAP7_75t_L misses on arc `B->Y/A` at 0.80 V (tt) and 0.87 V (ff), both at Vd equal to the supply. The refined set was written for every network, and the protocol set alone misses the bound on every network, with figures from 7.66% to 36.80%. Every network exceeds the 2% fit target of the plan's error budget at one supply or more, mostly at the highest or the lowest validation supply. Near threshold the model does not hold (the INVx1_ASAP7_75t_R pull-up misses by 67.29% at 0.35 V at tt, and both its networks by more than 99% at 0.28 V at ss).
 
