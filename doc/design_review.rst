@@ -24,7 +24,7 @@ Findings of the first review
      - Leaving a missed cell or arc out inside a run hides the planted faults. With theta flipped, INVx1's fit would not be written and the bench would crash, which signoff does not count as a catch.
      - high
      - Measurement is never filtered. The bench prints every cell's figure whatever ``signoff/pending`` says, a point outside the model's domain counts as a 100% miss instead of stopping the run, and delivery reads only ``signoff/pending``.
-     - ``tests/model.test`` (a point outside the domain counts as 100%), ``tests/flow.test`` (pending rows against the bound), and the bench output of ``signoff run signoff/lipole.toml`` at commit 7027ee3, which gives both cells at every corner. The theta fault is not planted yet (``lipole-fault:flip_theta``).
+     - ``tests/model.test`` (a point outside the domain counts as 100%), ``tests/flow.test`` (pending rows against the bound), and the bench output of ``signoff run signoff/lipole.toml`` at commit 070c1da, which gives both cells at every corner. The theta fault is not planted yet (``lipole-fault:flip_theta``).
    * - DR3
      - Yosys cannot place every cell of a library in a mapped design, because ABC skips multi-output cells and inserts no buffers.
      - medium

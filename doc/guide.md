@@ -151,7 +151,7 @@ puts [lipole::driver current $model A->Y pulldown 0.70 0.35]
 puts [lipole::driver resistance $model A->Y pulldown 0.20 0.35]
 ```
 
-`tclsh query.tcl` prints `9.552529515242414e-5` and `Inf` for the models of the current run (see Results). `sta -no_init -exit query.tcl` prints the same after OpenSTA's banner, and `tests/sta.test` checks that both shells give the same current. The lines can be typed at the `sta` prompt as well, next to a design that is being timed.
+`tclsh query.tcl` prints `9.552602736435324e-5` and `Inf` for the models of the current run (see Results). `sta -no_init -exit query.tcl` prints the same after OpenSTA's banner, and `tests/sta.test` checks that both shells give the same current. The lines can be typed at the `sta` prompt as well, next to a design that is being timed.
 
 ## Proof and the driver report
 
@@ -161,14 +161,14 @@ The validation points of a network are the odd points at the two fit supplies an
 
 ## Results
 
-The figures below come from `tclsh bin/lipole drivers` at commit 7027ee3, and `reports/drivers.md` holds the same tables. Each entry is the model's worst error on the validation points, in % of Idsat.
+The figures below come from `tclsh bin/lipole drivers` at commit 070c1da, and `reports/drivers.md` holds the same tables. Each entry is the model's worst error on the validation points, in % of Idsat.
 
 | cell | tt | ss | ff |
 | --- | --- | --- | --- |
 | INVx1_ASAP7_75t_R | 4.28 | 11.56 | 4.90 |
 | NAND2x2_ASAP7_75t_L | 5.46 | 3.67 | 5.84 |
 
-Every miss is on a pull-up at an end of the validation range. INVx1_ASAP7_75t_R misses at ss at 0.38 V (Vd 0.376 V), and NAND2x2_ASAP7_75t_L misses on arc `B->Y/A` at 0.80 V (tt) and 0.87 V (ff), both at Vd equal to the supply. The refined set was written for every network, and the protocol set alone misses the bound on every network, with figures from 7.66% to 36.80%. Every network exceeds the 2% fit target of the plan's error budget at one supply or more, mostly at the highest or the lowest validation supply. Near threshold the model does not hold (the INVx1_ASAP7_75t_R pull-up misses by 67.29% at 0.35 V at tt, and both its networks by more than 99% at 0.28 V at ss).
+Every miss is on a pull-up at an end of the validation range. INVx1_ASAP7_75t_R misses at ss at 0.38 V (Vd 0.376 V), and NAND2x2_ASAP7_75t_L misses on arc `B->Y/A` at 0.80 V (tt) and 0.87 V (ff), both at Vd equal to the supply. The refined set was written for every network, and the protocol set alone misses the bound on every network, with figures from 7.67% to 36.87%. Every network exceeds the 2% fit target of the plan's error budget at one supply or more, mostly at the highest or the lowest validation supply. Near threshold the model does not hold (the INVx1_ASAP7_75t_R pull-up misses by 67.26% at 0.35 V at tt, and both its networks by more than 99% at 0.28 V at ss).
 
 With the three misses left out by `signoff/pending`, the delivered set is as follows.
 
@@ -190,4 +190,4 @@ The sign-off is the machine's `signoff` command, configured in `signoff/lipole.t
 
 The one spec row, `driver_delivered`, holds `driver.delivered_worst_pct` within the bound at every corner. A spec row must hold at every corner, and each cell misses at one corner or more, so the configuration has no row for each cell. Each miss stands instead in `signoff/pending` as `lipole-driver:CELL/CORNER` with its error, and `lipole check-pending` fails when a miss lacks its row or a row no longer misses. The other rows of `signoff/pending` name the parts that are not built yet, the cells not yet configured and the faults not yet planted.
 
-`signoff run signoff/lipole.toml` at commit 7027ee3 ended with SIGNOFF PASS. The bench's per-cell figures equal those of the results above, and `delivered_worst_pct` was 4.29 at tt, 3.68 at ss and 4.90 at ff. That pass covers the delivered driver models only.
+`signoff run signoff/lipole.toml` at commit 070c1da ended with SIGNOFF PASS. The bench's per-cell figures equal those of the results above, and `delivered_worst_pct` was 4.28 at tt, 3.67 at ss and 4.90 at ff. That pass covers the delivered driver models only.
