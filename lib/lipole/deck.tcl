@@ -63,7 +63,9 @@ proc lipole::deck::common_map {target cell} {
         @NETLIST@ [netlist $target $cell] @SUPPLY@ [lipole::corner $corner supply]]
 }
 
-proc lipole::deck::logic {target topology vectors} {
+# One instance for each input vector; the probes are the outputs, or the
+# given internal nodes of the cell.
+proc lipole::deck::logic {target topology vectors {internal {}}} {
     set cell [dict get $topology cell]
     set instances {}
     set probes {}
@@ -71,15 +73,20 @@ proc lipole::deck::logic {target topology vectors} {
     foreach vector $vectors {
         set nodes [port_nodes $topology $vector {} v${index}_]
         lappend instances "x$index [join $nodes] $cell"
-        foreach output [dict get $topology outputs] {
-            lappend probes v(v${index}_[string tolower $output])
+        if {[llength $internal]} {
+            foreach node $internal { lappend probes v(x$index.[string tolower $node]) }
+        } else {
+            foreach output [dict get $topology outputs] {
+                lappend probes v(v${index}_[string tolower $output])
+            }
         }
         incr index
     }
     set map [concat [common_map $target $cell] \
         [list @INSTANCES@ [join $instances \n] @PROBES@ [join $probes]]]
     set text [string map $map [template logic]]
-    return [dict create name [safe logic-$cell-[dict get $target corner]] \
+    set kind [expr {[llength $internal] ? "nets" : "logic"}]
+    return [dict create name [safe $kind-$cell-[dict get $target corner]] \
         text $text outputs {logic.txt 1}]
 }
 
@@ -115,4 +122,42 @@ proc lipole::deck::threshold {target topology arc network} {
     set rows [expr {round(($stop - $start) / $step) + 1}]
     set name [safe threshold-$cell-$corner-[dict get $arc id]-$network]
     return [dict create name $name text $text outputs [list threshold.txt $rows]]
+}
+
+# Gate levels of the gate family: 0.30 V up in 50 mV steps, and the supply.
+proc lipole::deck::gate_levels {corner} {
+    set supply [lipole::corner $corner supply]
+    set levels {}
+    for {set millivolts 300} {$millivolts < round(1000 * $supply)} {incr millivolts 50} {
+        lappend levels [format %.2f [expr {$millivolts / 1000.0}]]
+    }
+    lappend levels [format %.2f $supply]
+    return $levels
+}
+
+# Gate family of one arc at the nominal supply: a source steps the stage's
+# gate (the input, another output or an internal net) and the output is swept.
+proc lipole::deck::gate {target topology arc stage} {
+    set cell [dict get $topology cell]
+    set corner [dict get $target corner]
+    set gate [dict get $stage gate]
+    set vector [dict get $arc pulldown]
+    set subckt $cell
+    set netlist [netlist $target $cell]
+    set ports [port_nodes $topology $vector [dict get $arc output]]
+    if {$gate in [dict get $topology inputs] || $gate in [dict get $topology outputs]} {
+        set ports [lreplace $ports [lsearch -exact [dict get $topology ports] $gate] \
+            [lsearch -exact [dict get $topology ports] $gate] gate]
+    } else {
+        lassign [lipole::kit::expose $topology $gate [lipole::logic::net_node $topology $gate]] \
+            netlist subckt
+        lappend ports gate
+    }
+    set levels [gate_levels $corner]
+    set map [concat [common_map $target $cell] [list @NETLIST@ $netlist @SUBCKT@ $subckt \
+        @ARC@ [dict get $arc id] @GATE@ $gate @PORTS@ [join $ports] @GATES@ [join $levels]]]
+    set text [string map $map [template gate]]
+    set rows [expr {[llength $levels] * $lipole::sweep_points}]
+    set name [safe gate-$cell-$corner-[dict get $arc id]]
+    return [dict create name $name text $text outputs [list gate.txt $rows]]
 }

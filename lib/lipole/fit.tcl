@@ -215,29 +215,28 @@ proc lipole::fit::protocol {curves threshold} {
 
 # Current errors on fit points, as shares of the saturated current of each supply.
 proc lipole::fit::current_residuals {p curves} {
-    set result {}
-    dict for {supply curve} $curves {
-        set point [lipole::dipole::saturation $p $supply]
-        set isat [lindex $curve end 1]
-        foreach sample $curve {
-            lassign $sample vd id
-            set model [lipole::dipole::current_at $p $point $vd]
-            lappend result [expr {$model eq {} ? 1.0 : ($model - $id) / $isat}]
-        }
-    }
-    return $result
+    return [lindex [both_residuals $p $curves] 0]
 }
 
 # Residuals of the refinement: the current errors and, at every inner fit
 # point, the logarithm of the ratio of the model's Rd to the measured Rd, both
 # by central differences over the fit points.
 proc lipole::fit::residuals {p curves} {
-    set result [current_residuals $p $curves]
+    return [concat {*}[both_residuals $p $curves]]
+}
+
+proc lipole::fit::both_residuals {p curves} {
+    set currents {}
+    set resistances {}
     dict for {supply curve} $curves {
         set point [lipole::dipole::saturation $p $supply]
+        set isat [lindex $curve end 1]
         set model {}
         foreach sample $curve {
-            lappend model [lipole::dipole::current_at $p $point [lindex $sample 0]]
+            lassign $sample vd id
+            set value [lipole::dipole::current_at $p $point $vd]
+            lappend model $value
+            lappend currents [expr {$value eq {} ? 1.0 : ($value - $id) / $isat}]
         }
         for {set index 1} {$index < [llength $curve] - 1} {incr index} {
             lassign [lindex $curve [expr {$index - 1}]] v0 i0
@@ -248,13 +247,13 @@ proc lipole::fit::residuals {p curves} {
             set m0 [lindex $model [expr {$index - 1}]]
             set m1 [lindex $model [expr {$index + 1}]]
             if {$m0 eq {} || $m1 eq {} || $m1 <= $m0} {
-                lappend result 1.0
+                lappend resistances 1.0
             } else {
-                lappend result [expr {log(($i1 - $i0) / ($m1 - $m0))}]
+                lappend resistances [expr {log(($i1 - $i0) / ($m1 - $m0))}]
             }
         }
     }
-    return $result
+    return [list $currents $resistances]
 }
 
 proc lipole::fit::cost {residuals} {

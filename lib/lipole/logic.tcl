@@ -108,3 +108,123 @@ proc lipole::logic::arcs {topology table} {
     }
     return $arcs
 }
+
+# Node of a net inside the cell: the first device terminal on it.
+proc lipole::logic::net_node {topology net} {
+    lassign [split [lindex [dict get $topology terminals $net] 0] .] device terminal
+    return [dict get $topology devices $device $terminal]
+}
+
+# Level of every internal net at every input vector: 0, 1, or x for a node
+# that sits away from both rails (between two devices that are off).
+proc lipole::logic::nets {target topology} {
+    set vectors [vectors [dict get $topology inputs]]
+    set internal [dict get $topology internal]
+    if {![llength $internal]} { return [lrepeat [llength $vectors] {}] }
+    set nodes [lmap net $internal {net_node $topology $net}]
+    set deck [lipole::deck::logic $target $topology $vectors $nodes]
+    set entry [lindex [lipole::run::batch [list $deck] [dict get $target runs]] 0]
+    set row [lindex [lipole::run::read_table [file join $entry logic.txt]] 0]
+    set expected [expr {1 + [llength $vectors] * [llength $internal]}]
+    if {[llength $row] != $expected} {
+        error "net run of [dict get $topology cell] gave [llength $row] values, not $expected"
+    }
+    set supply [lipole::corner [dict get $target corner] supply]
+    set result {}
+    set column 1
+    foreach vector $vectors {
+        set levels {}
+        foreach net $internal {
+            if {[catch {level [lindex $row $column] $supply} bit]} { set bit x }
+            dict set levels $net $bit
+            incr column
+        }
+        lappend result $levels
+    }
+    return $result
+}
+
+# Devices that conduct from an output to a rail at one input vector, found by
+# switch levels: a device is on when its gate is at the level that opens it.
+proc lipole::logic::conducting {topology levels output rail} {
+    set on {}
+    dict for {device pins} [dict get $topology devices] {
+        set gate [net_of $topology $device g]
+        if {![dict exists $levels $gate]} continue
+        set level [dict get $levels $gate]
+        set pmos [string match -nocase pmos* [dict get $pins model]]
+        if {$level eq (1 - $pmos)} { lappend on $device }
+    }
+
+    # grow the net set from the output through devices that are on
+    set reached [list $output]
+    set used {}
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach device $on {
+            if {$device in $used} continue
+            set drain [net_of $topology $device d]
+            set source [net_of $topology $device s]
+            foreach {from to} [list $drain $source $source $drain] {
+                if {$from in $reached && $from ni {VDD VSS}} {
+                    lappend used $device
+                    if {$to ni $reached} { lappend reached $to }
+                    set grown 1
+                    break
+                }
+            }
+        }
+    }
+    if {$rail ni $reached} { return {} }
+    return $used
+}
+
+proc lipole::logic::net_of {topology device terminal} {
+    dict for {net terminals} [dict get $topology terminals] {
+        if {"$device.$terminal" in $terminals} { return $net }
+    }
+    error "device $device has no $terminal terminal"
+}
+
+# Stage of an arc: the gate net of the devices that switch between its two
+# vectors in the conducting networks. single: the input itself; two-stage:
+# one internal net; gated: the input together with other nets.
+proc lipole::logic::stage {topology arc table nets} {
+    set inputs [dict get $topology inputs]
+    set index {}
+    set position 0
+    foreach entry $table {
+        dict set index [lmap input $inputs {dict get [lindex $entry 0] $input}] $position
+        incr position
+    }
+    set switching {}
+    foreach {network rail} {pulldown VSS pullup VDD} other {pullup pulldown} {
+        set here [dict get $arc $network]
+        set there [dict get $arc $other]
+        set levels_here [levels $topology $table $nets $index $here]
+        set levels_there [levels $topology $table $nets $index $there]
+        foreach device [conducting $topology $levels_here [dict get $arc output] $rail] {
+            set gate [net_of $topology $device g]
+            if {[dict get $levels_here $gate] ne [dict get $levels_there $gate]} {
+                if {$gate ni $switching} { lappend switching $gate }
+            }
+        }
+    }
+    set pin [dict get $arc pin]
+    if {$switching eq [list $pin]} {
+        return [dict create kind single gate $pin]
+    }
+    if {[llength $switching] == 1 && $pin ni $switching} {
+        return [dict create kind two-stage gate [lindex $switching 0]]
+    }
+    if {$pin in $switching} {
+        return [dict create kind gated gate $pin with [lsearch -all -inline -not $switching $pin]]
+    }
+    error "[dict get $topology cell] [dict get $arc id]: no single gate net switches the output ($switching)"
+}
+
+proc lipole::logic::levels {topology table nets index vector} {
+    set position [dict get $index [lmap input [dict get $topology inputs] {dict get $vector $input}]]
+    return [dict merge $vector [lindex $table $position 1] [lindex $nets $position] {VDD 1 VSS 0}]
+}

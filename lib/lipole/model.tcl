@@ -149,7 +149,7 @@ proc lipole::driver::dict_text {value depth} {
 }
 
 proc lipole::driver::is_nested {key item} {
-    if {$key in {arcs pullup pulldown parameters protocol refined proof protocol_proof refined_proof}} {
+    if {$key in {arcs pullup pulldown parameters protocol refined proof protocol_proof refined_proof gate_family}} {
         return [expr {[llength $item] % 2 == 0 && [llength $item] > 0}]
     }
     return [string match *->* $key]

@@ -62,6 +62,7 @@ proc lipole::proof::point_errors {p supply curve indices} {
 proc lipole::proof::judge {p corner curves supplies} {
     set by_supply {}
     set all {}
+    set points {}
     foreach supply $supplies {
         set key [format %.2f $supply]
         if {![dict exists $curves $key]} { error "no sweep at $key V to judge" }
@@ -69,9 +70,12 @@ proc lipole::proof::judge {p corner curves supplies} {
         lassign [worst $pairs] share where
         dict set by_supply $key [pct $share]
         lappend all [list $share $where]
+        foreach pair $pairs {
+            lappend points [list {*}[lindex $pair 1] [format %.4f [expr {100.0 * [lindex $pair 0]}]]]
+        }
     }
     lassign [worst $all] share where
-    return [dict create worst_pct [pct $share] worst_at $where supplies $by_supply]
+    return [dict create worst_pct [pct $share] worst_at $where supplies $by_supply points $points]
 }
 
 proc lipole::proof::proof_supplies {corner} {
@@ -79,6 +83,8 @@ proc lipole::proof::proof_supplies {corner} {
 }
 
 # Proof of one dipole: the bound's figure and the near-threshold report.
+# The points of the proof ({supply vd pct} each) are returned apart from the
+# rest, because they go to the error list and not to the model file.
 proc lipole::proof::dipole {p corner curves} {
     set proof [judge $p $corner $curves [proof_supplies $corner]]
     set near [judge $p $corner $curves [lipole::corner $corner near]]
@@ -99,6 +105,61 @@ proc lipole::proof::model_worst {model {key proof}} {
             lappend pairs [list [dict get $proof worst_pct] \
                 [list $arc $network {*}[dict get $proof worst_at]]]
         }
+    }
+    return [worst $pairs]
+}
+
+# Gate family results: for each gate level, the 101 points {vout current},
+# the current positive when the cell sources it.
+proc lipole::proof::read_gate {path levels} {
+    set rows {}
+    foreach row [lipole::run::read_table $path] {
+        if {[llength $row] != 4} { error "$path: expected 4 columns, found [llength $row]" }
+        lassign $row share gate vout current
+        dict lappend rows [format %.2f $gate] [list $vout $current]
+    }
+    foreach level $levels {
+        if {![dict exists $rows $level] || [llength [dict get $rows $level]] != $lipole::sweep_points} {
+            error "$path: no full sweep at gate level $level V"
+        }
+    }
+    return $rows
+}
+
+# Stage current of the two dipoles together (the pull-up's current less the
+# pull-down's) against ngspice, as a share of the larger saturated current of
+# the gate level; a point outside a dipole's domain counts as 100%.
+proc lipole::proof::stage {pullup pulldown supply rows} {
+    set result {}
+    dict for {level points} $rows {
+        set up [lipole::dipole::saturation $pullup [expr {$supply - $level}]]
+        set down [lipole::dipole::saturation $pulldown $level]
+        set isat [expr {max(abs([lindex $points 0 1]), abs([lindex $points end 1]))}]
+        if {$isat <= 0.0} { error "no stage current at gate level $level V" }
+        set pairs {}
+        foreach point $points {
+            lassign $point vout current
+            set source [lipole::dipole::current_at $pullup $up [expr {$supply - $vout}]]
+            set sink [lipole::dipole::current_at $pulldown $down $vout]
+            if {$source eq {} || $sink eq {}} {
+                set share 1.0
+            } else {
+                set share [expr {abs($source - $sink - $current) / $isat}]
+            }
+            lappend pairs [list $share $vout]
+        }
+        dict set result $level [pct [lindex [worst $pairs] 0]]
+    }
+    return $result
+}
+
+# Worst stage error from the budget's first gate level (the nominal supply
+# less 0.25 V) up.
+proc lipole::proof::stage_worst {errors corner} {
+    set start [expr {[lipole::corner $corner supply] - 0.25 - 1e-9}]
+    set pairs {}
+    dict for {level pct} $errors {
+        if {$level >= $start} { lappend pairs [list $pct $level] }
     }
     return [worst $pairs]
 }

@@ -1,6 +1,8 @@
 # Reports
 
-namespace eval lipole::report {}
+namespace eval lipole::report {
+    variable stage_target 2.0
+}
 
 proc lipole::report::commit {} {
     if {[catch {exec git -C $lipole::root rev-parse --short HEAD} hash]} {
@@ -61,6 +63,7 @@ proc lipole::report::drivers {cells corners command} {
         }
         lappend lines ""
     }
+    lappend lines {*}[gate_family $cells $corners]
     lappend lines "## Misses" ""
     if {[llength $misses]} {
         foreach miss $misses { lappend lines "- $miss" }
@@ -69,4 +72,40 @@ proc lipole::report::drivers {cells corners command} {
     }
     lappend lines ""
     return [join $lines \n]
+}
+
+# Gate family: the stage current of both dipoles against ngspice at each gate
+# level of the nominal supply, reported against the budget's 2% target.
+proc lipole::report::gate_family {cells corners} {
+    set lines [list "## Gate family" "" \
+        "At each corner's nominal supply the stage's gate is stepped from 0.30 V to the\
+        supply and the output is swept from 0 to the supply. Each figure is the worst\
+        error of the stage current of the two fitted dipoles (the pull-up's current less\
+        the pull-down's) against ngspice, in % of the larger saturated current at that\
+        gate level. The stage is single (the input drives the output stage), two-stage\
+        (a source forces the internal gate net or the other output named) or gated (the\
+        input switches the output stage together with the nets named). These figures\
+        are reported against the error budget's target of $lipole::report::stage_target%\
+        from the nominal supply less 0.25 V up and gate nothing." ""]
+    foreach corner $corners {
+        set levels [lipole::deck::gate_levels $corner]
+        set header [list cell arc stage gate "worst in budget"]
+        foreach level $levels { lappend header "$level V" }
+        lappend lines "### $corner" "" [row $header] [row [lrepeat [llength $header] ---]]
+        foreach cell $cells {
+            set model [lipole::driver::load [lipole::driver::path $corner $cell fit]]
+            dict for {id record} [dict get $model arcs] {
+                set stage [dict get $record stage]
+                set gate [dict get $stage gate]
+                if {[dict exists $stage with]} { append gate " with [join [dict get $stage with] {, }]" }
+                set family [dict get $record gate_family]
+                set cells_of_row [list $cell $id [dict get $stage kind] $gate \
+                    "[dict get $family budget_worst_pct] at [dict get $family budget_worst_at] V"]
+                foreach level $levels { lappend cells_of_row [dict get $family errors $level] }
+                lappend lines [row $cells_of_row]
+            }
+        }
+        lappend lines ""
+    }
+    return $lines
 }
