@@ -154,8 +154,8 @@ proc lipole::deck::gate {target topology arc stage} {
         lappend ports gate
     }
     set levels [gate_levels $corner]
-    set map [concat [common_map $target $cell] [list @NETLIST@ $netlist @SUBCKT@ $subckt \
-        @ARC@ [dict get $arc id] @GATE@ $gate @PORTS@ [join $ports] @GATES@ [join $levels]]]
+    set map [concat [list @NETLIST@ $netlist @SUBCKT@ $subckt @ARC@ [dict get $arc id] \
+        @GATE@ $gate @PORTS@ [join $ports] @GATES@ [join $levels]] [common_map $target $cell]]
     set text [string map $map [template gate]]
     set rows [expr {[llength $levels] * $lipole::sweep_points}]
     set name [safe gate-$cell-$corner-[dict get $arc id]]

@@ -222,8 +222,10 @@ proc lipole::flow::dipole_record {corner network entries} {
 proc lipole::flow::gate_record {corner record entry} {
     set levels [lipole::deck::gate_levels $corner]
     set rows [lipole::proof::read_gate [file join $entry gate.txt] $levels]
+    set inverting [expr {[dict get $record stage kind] eq "two-stage"
+        || [dict get $record sense] eq "negative_unate"}]
     set errors [lipole::proof::stage [dict get $record pullup parameters] \
-        [dict get $record pulldown parameters] [lipole::corner $corner supply] $rows]
+        [dict get $record pulldown parameters] [lipole::corner $corner supply] $rows $inverting]
     lassign [lipole::proof::stage_worst $errors $corner] worst level
     return [dict create errors $errors budget_worst_pct $worst budget_worst_at $level]
 }

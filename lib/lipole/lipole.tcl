@@ -6,7 +6,8 @@ namespace eval lipole {
     variable root [file dirname [file dirname $libdir]]
 
     # cells of the main job
-    variable cells {INVx1_ASAP7_75t_R NAND2x2_ASAP7_75t_L}
+    variable cells {INVx1_ASAP7_75t_R NAND2x2_ASAP7_75t_L AOI22x1_ASAP7_75t_SL XOR2xp5_ASAP7_75t_R
+        FAx1_ASAP7_75t_L BUFx8_ASAP7_75t_SL}
 
     # corners: models, nominal supply, temperature and the sweep families
     variable corners {

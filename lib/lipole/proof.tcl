@@ -128,12 +128,15 @@ proc lipole::proof::read_gate {path levels} {
 
 # Stage current of the two dipoles together (the pull-up's current less the
 # pull-down's) against ngspice, as a share of the larger saturated current of
-# the gate level; a point outside a dipole's domain counts as 100%.
-proc lipole::proof::stage {pullup pulldown supply rows} {
+# the gate level; a point outside a dipole's domain counts as 100%. A stage
+# that inverts its gate drives the pull-down with the gate level and the
+# pull-up with the supply less it; a stage that follows its gate, the reverse.
+proc lipole::proof::stage {pullup pulldown supply rows inverting} {
     set result {}
     dict for {level points} $rows {
-        set up [lipole::dipole::saturation $pullup [expr {$supply - $level}]]
-        set down [lipole::dipole::saturation $pulldown $level]
+        set high [expr {$inverting ? $level : $supply - $level}]
+        set up [lipole::dipole::saturation $pullup [expr {$supply - $high}]]
+        set down [lipole::dipole::saturation $pulldown $high]
         set isat [expr {max(abs([lindex $points 0 1]), abs([lindex $points end 1]))}]
         if {$isat <= 0.0} { error "no stage current at gate level $level V" }
         set pairs {}

@@ -6,9 +6,10 @@ namespace eval lipole::run {
     variable memo {}
     variable version {}
     variable finished {}
-    # A homotopy step that fails is not an error when a later one converges;
-    # a run that does not converge at all prints an error or stops short.
-    variable error_pattern {(?i)(^|\s)error|aborted|timestep too small|no such vector|singular matrix|no convergence|cannot|can't}
+    # A singular matrix or a failed homotopy step is not an error when a later
+    # step converges; a run that does not converge at all prints an error or
+    # stops short of its rows.
+    variable error_pattern {(?i)(^|\s)error|aborted|timestep too small|no such vector|no convergence|cannot|can't}
 }
 
 proc lipole::run::jobs {} {
