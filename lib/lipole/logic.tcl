@@ -177,6 +177,33 @@ proc lipole::logic::conducting {topology levels output rail} {
         }
     }
     if {$rail ni $reached} { return {} }
+
+    # prune branches that end at an off device or at the other rail
+    set pruned 1
+    while {$pruned} {
+        set pruned 0
+        foreach device $used {
+            foreach terminal {d s} {
+                set net [net_of $topology $device $terminal]
+                if {$net eq $output || $net eq $rail} continue
+                set dead [expr {$net in {VDD VSS}}]
+                if {!$dead} {
+                    set dead 1
+                    foreach other $used {
+                        if {$other ne $device && $net in [list [net_of $topology $other d] [net_of $topology $other s]]} {
+                            set dead 0
+                            break
+                        }
+                    }
+                }
+                if {$dead} {
+                    set used [lsearch -all -inline -exact -not $used $device]
+                    set pruned 1
+                    break
+                }
+            }
+        }
+    }
     return $used
 }
 
