@@ -29,11 +29,17 @@ proc lipole::deck::netlist {target cell} {
 }
 
 # Node of each port: supplies, inputs tied to a rail by the vector, the
-# forced output, and other outputs left open.
-proc lipole::deck::port_nodes {topology vector {forced {}} {prefix {}}} {
+# forced output, and other outputs left open. A supply pin may be moved to
+# another node (rails maps VSS or VDD to it) so that its current can be read.
+proc lipole::deck::port_nodes {topology vector {forced {}} {prefix {}} {rails {}}} {
     set nodes {}
     foreach port [dict get $topology ports] {
-        switch -exact -- [string toupper $port] {
+        set name [string toupper $port]
+        if {[dict exists $rails $name]} {
+            lappend nodes [dict get $rails $name]
+            continue
+        }
+        switch -exact -- $name {
             VSS { lappend nodes 0 }
             VDD { lappend nodes vdd }
             default {
@@ -105,18 +111,33 @@ proc lipole::deck::sweep {target topology arc network family supplies} {
     return [dict create name $name text $text outputs [list sweep.txt $rows]]
 }
 
-# Supply swept with the output held at the far rail, so the network is saturated.
+# Supply swept with the output held at the far rail, so the network is
+# saturated; below the hold level the drain is held at the lower fit supply
+# instead, and the current is read at the network's own rail.
 proc lipole::deck::threshold {target topology arc network} {
     set cell [dict get $topology cell]
     set corner [dict get $target corner]
     set vector [dict get $arc $network]
-    set ports [port_nodes $topology $vector [dict get $arc output]]
     set start $lipole::threshold_start
     set step $lipole::threshold_step
     set stop [lindex [lsort -real [lipole::corner $corner fit]] 0]
-    set held [expr {$network eq "pulldown" ? "v(vdd)" : "0"}]
+    set hold $lipole::threshold_hold
+    set last_held [format %.4g [expr {$hold - $step}]]
+    if {$network eq "pulldown"} {
+        set rails {VSS rail}
+        set meter "rail 0"
+        set held "v(vdd)"
+        set held_low $stop
+    } else {
+        set rails {VDD rail}
+        set meter "vdd rail"
+        set held 0
+        set held_low "v(vdd)-$stop"
+    }
+    set ports [port_nodes $topology $vector [dict get $arc output] {} $rails]
     set map [concat [common_map $target $cell] [list @ARC@ [dict get $arc id] \
-        @NETWORK@ $network @OUTPUT@ out @HELD@ $held @PORTS@ [join $ports] \
+        @NETWORK@ $network @RAIL@ [lindex $rails 0] @METER@ $meter @HOLD@ $hold \
+        @LAST_HELD@ $last_held @HELD@ $held @HELD_LOW@ $held_low @PORTS@ [join $ports] \
         @START@ $start @STOP@ $stop @STEP@ $step]]
     set text [string map $map [template threshold]]
     set rows [expr {round(($stop - $start) / $step) + 1}]
@@ -124,11 +145,12 @@ proc lipole::deck::threshold {target topology arc network} {
     return [dict create name $name text $text outputs [list threshold.txt $rows]]
 }
 
-# Gate levels of the gate family: 0.30 V up in 50 mV steps, and the supply.
+# Gate levels of the gate family: 0 V up in 50 mV steps, and the supply.
 proc lipole::deck::gate_levels {corner} {
     set supply [lipole::corner $corner supply]
+    set step [expr {round(1000 * $lipole::gate_step)}]
     set levels {}
-    for {set millivolts 300} {$millivolts < round(1000 * $supply)} {incr millivolts 50} {
+    for {set millivolts 0} {$millivolts < round(1000 * $supply)} {incr millivolts $step} {
         lappend levels [format %.2f [expr {$millivolts / 1000.0}]]
     }
     lappend levels [format %.2f $supply]
@@ -160,4 +182,47 @@ proc lipole::deck::gate {target topology arc stage} {
     set rows [expr {[llength $levels] * $lipole::sweep_points}]
     set name [safe gate-$cell-$corner-[dict get $arc id]]
     return [dict create name $name text $text outputs [list gate.txt $rows]]
+}
+
+# Transient of the slowest table edge on one arc: the input ramps at the
+# kit's slowest slew into the lightest load, and the stage's gate is probed.
+# The output falls on the edge that turns the pull-down on.
+proc lipole::deck::start {target topology arc stage edge} {
+    set cell [dict get $topology cell]
+    set corner [dict get $target corner]
+    set supply [lipole::corner $corner supply]
+    set pin [dict get $arc pin]
+    set gate [dict get $stage gate]
+    set on [expr {$edge eq "fall" ? "pulldown" : "pullup"}]
+    set off [expr {$edge eq "fall" ? "pullup" : "pulldown"}]
+    set from [expr {[dict get $arc $off $pin] ? $supply : 0}]
+    set to [expr {[dict get $arc $on $pin] ? $supply : 0}]
+
+    # place the input on its own node
+    set ports [port_nodes $topology [dict get $arc $on] [dict get $arc output]]
+    set position [lsearch -exact [dict get $topology ports] $pin]
+    set ports [lreplace $ports $position $position in]
+
+    # probe the stage's gate: the input, another output or an internal net
+    if {$gate eq $pin} {
+        set probe v(in)
+    } elseif {$gate in [dict get $topology outputs]} {
+        set probe v([string tolower $gate])
+    } else {
+        set probe v(xdut.[string tolower [lipole::logic::net_node $topology $gate]])
+    }
+
+    lassign $lipole::slew_shares lower upper
+    set ramp [expr {$lipole::start_slew / ($upper - $lower)}]
+    set begin 20e-12
+    set stop [expr {$begin + 2.5 * $ramp}]
+    set step 1e-12
+    set map [concat [common_map $target $cell] [list @ARC@ [dict get $arc id] @EDGE@ $edge \
+        @GATE@ $gate @PORTS@ [join $ports] @FROM@ $from @TO@ $to @BEGIN@ $begin \
+        @END@ [expr {$begin + $ramp}] @LOAD@ $lipole::start_load @STEP@ $step \
+        @STOP@ $stop @PROBE@ $probe]]
+    set text [string map $map [template start]]
+    set rows [expr {round($stop / $step) + 1}]
+    set name [safe start-$cell-$corner-[dict get $arc id]-$edge]
+    return [dict create name $name text $text outputs [list start.txt $rows]]
 }

@@ -7,6 +7,8 @@ namespace eval lipole::fit {
     variable stop_share 0.01
     variable refine_passes 200
     variable damping_tries 40
+    variable subthreshold_points 4
+    variable n_range {1.0 2.0}
 }
 
 # Supply family results: for each supply, the 101 points of the sweep indexed
@@ -44,12 +46,15 @@ proc lipole::fit::read_sweep {path network supplies} {
     return $result
 }
 
+# Threshold family results: {vg vd id} in magnitudes, the current read at
+# the network's own rail.
 proc lipole::fit::read_threshold {path network} {
     set points {}
     foreach row [lipole::run::read_table $path] {
-        if {[llength $row] != 3} { error "$path: expected 3 columns, found [llength $row]" }
-        lassign $row sweep vdd current
-        lappend points [list $vdd [expr {$network eq "pulldown" ? -$current : $current}]]
+        if {[llength $row] != 4} { error "$path: expected 4 columns, found [llength $row]" }
+        lassign $row sweep vdd vout current
+        set vd [expr {$network eq "pulldown" ? $vout : $vdd - $vout}]
+        lappend points [list $vdd $vd $current]
     }
     if {[llength $points] < 3} { error "$path: threshold family has [llength $points] points" }
     return $points
@@ -104,27 +109,58 @@ proc lipole::fit::interpolate {points x} {
 proc lipole::fit::strong_inversion {threshold} {
     set largest 0.0
     foreach point $threshold {
-        set largest [expr {max($largest, [lindex $point 1])}]
+        set largest [expr {max($largest, [lindex $point 2])}]
     }
     if {$largest <= 0.0} { error "the threshold family carries no current" }
     set strong {}
     foreach point $threshold {
-        if {[lindex $point 1] >= 0.25 * $largest} { lappend strong $point }
+        if {[lindex $point 2] >= 0.25 * $largest} { lappend strong $point }
     }
     return $strong
 }
 
 proc lipole::fit::threshold_voltage {threshold} {
     set roots [lmap point [strong_inversion $threshold] {
-        list [lindex $point 0] [expr {sqrt([lindex $point 1])}]
+        list [lindex $point 0] [expr {sqrt([lindex $point 2])}]
     }]
     lassign [line $roots] slope intercept
     if {$slope <= 0.0} { error "sqrt(Idsat) does not rise with the gate voltage" }
     return [expr {-$intercept / $slope}]
 }
 
-# Step 2: Rd(0) = 1/(k (Vg - Vt)) + theta/k at the two fit supplies.
-proc lipole::fit::k_theta {curves vt} {
+# Step 2: n from the steepest slope of ln Id against Vg below Vt. Two
+# neighbouring points are paired only when both hold the drain at the gate or
+# both hold it apart, because the family changes its drain voltage at one level.
+proc lipole::fit::slope_factor {threshold vt phit} {
+    variable subthreshold_points
+    set below {}
+    foreach point $threshold {
+        lassign $point vg vd id
+        if {$vg < $vt && $id > 0.0} { lappend below $point }
+    }
+    if {[llength $below] < $subthreshold_points} {
+        error "the threshold family holds [llength $below] points below Vt = [format %.4f $vt] V,\
+            fewer than the $subthreshold_points that the n step needs"
+    }
+    set steepest 0.0
+    foreach first [lrange $below 0 end-1] second [lrange $below 1 end] {
+        lassign $first vg1 vd1 id1
+        lassign $second vg2 vd2 id2
+        if {(abs($vd1 - $vg1) > 1e-3) != (abs($vd2 - $vg2) > 1e-3)} continue
+        set slope [expr {(log($id2) - log($id1)) / ($vg2 - $vg1)}]
+        set steepest [expr {max($steepest, $slope)}]
+    }
+    if {$steepest <= 0.0} { error "ln Id does not rise with the gate voltage below Vt" }
+    return [expr {1.0 / ($phit * $steepest)}]
+}
+
+# Smoothed overdrive of each supply for the protocol's steps.
+proc lipole::fit::drive {vt n phit vg} {
+    return [lipole::dipole::overdrive [dict create vt $vt n $n phit $phit] $vg]
+}
+
+# Step 3: Rd(0) = 1/(k u) + theta/k at the two fit supplies, u the overdrive.
+proc lipole::fit::k_theta {curves drives} {
     set points {}
     dict for {supply curve} $curves {
         lassign [lindex $curve 0] v0 i0
@@ -132,7 +168,7 @@ proc lipole::fit::k_theta {curves vt} {
         lassign [lindex $curve 2] v2 i2
         set conductance [expr {(-3.0 * $i0 + 4.0 * $i1 - $i2) / ($v2 - $v0)}]
         if {$conductance <= 0.0} { error "Rd(0) at $supply V is not positive" }
-        lappend points [list [expr {1.0 / ($supply - $vt)}] [expr {1.0 / $conductance}]]
+        lappend points [list [expr {1.0 / [dict get $drives $supply]}] [expr {1.0 / $conductance}]]
     }
     lassign [line $points] slope intercept
     if {$slope <= 0.0} { error "Rd(0) does not fall with the gate drive" }
@@ -140,14 +176,14 @@ proc lipole::fit::k_theta {curves vt} {
     return [list $k [expr {$intercept * $k}]]
 }
 
-# Step 3: alpha and delta by successive approximation of the two saturation
+# Step 4: alpha and delta by successive approximation of the two saturation
 # voltages, stopped when both move by less than 1%.
-proc lipole::fit::alpha_delta {curves vt k theta} {
+proc lipole::fit::alpha_delta {curves drives k theta} {
     variable pass_limit
     variable stop_share
     lassign [dict keys $curves] supply1 supply2
-    set u1 [expr {$supply1 - $vt}]
-    set u2 [expr {$supply2 - $vt}]
+    set u1 [dict get $drives $supply1]
+    set u2 [dict get $drives $supply2]
     set vd1 $u1
     set vd2 $u2
     for {set pass 1} {$pass <= $pass_limit} {incr pass} {
@@ -158,8 +194,8 @@ proc lipole::fit::alpha_delta {curves vt k theta} {
         set alpha [expr {$k * ($b - $theta) / (2.0 * $a)}]
         set delta [expr {($k - 2.0 * $a) / (2.0 * $a)}]
         set p [dict create theta $theta alpha $alpha delta $delta]
-        set next1 [lipole::dipole::vdsat_theory $p $u1]
-        set next2 [lipole::dipole::vdsat_theory $p $u2]
+        set next1 [lipole::dipole::vdsat_theory $p $u1 [expr {1.0 + $theta * $u1}]]
+        set next2 [lipole::dipole::vdsat_theory $p $u2 [expr {1.0 + $theta * $u2}]]
         if {$next1 eq {} || $next2 eq {} || $next1 <= 0.0 || $next2 <= 0.0} {
             error "alpha and delta give no saturation voltage at pass $pass"
         }
@@ -178,11 +214,11 @@ proc lipole::fit::alpha_delta {curves vt k theta} {
     error "alpha and delta did not settle within $pass_limit passes"
 }
 
-# Step 4: A1 and r1 from the slope of Rd in saturation at the two fit supplies.
+# Step 5: A1 and r1 from the slope of Rd in saturation at the two fit supplies.
 # The slope is taken over the inner fit points above the saturation voltage,
 # or over the last three when fewer lie above it (a wide driver whose output
 # wiring keeps it resistive almost to the supply).
-proc lipole::fit::a1_r1 {curves vt vdsats} {
+proc lipole::fit::a1_r1 {curves drives vdsats} {
     set points {}
     dict for {supply curve} $curves {
         set vdsat [dict get $vdsats $supply]
@@ -197,35 +233,44 @@ proc lipole::fit::a1_r1 {curves vt vdsats} {
         if {[llength $saturated] < 3} { set saturated [lrange $rd end-2 end] }
         set slope [lindex [line $saturated] 0]
         if {$slope <= 0.0} { error "Rd does not grow in saturation at $supply V" }
-        lappend points [list [expr {log($supply - $vt)}] [expr {log($slope)}]]
+        lappend points [list [expr {log([dict get $drives $supply])}] [expr {log($slope)}]]
     }
     lassign [line $points] slope intercept
     return [list [expr {exp($intercept)}] [expr {-$slope}]]
 }
 
-proc lipole::fit::protocol {curves threshold} {
+proc lipole::fit::protocol {curves threshold phit} {
     if {[dict size $curves] != 2} { error "the protocol needs exactly two fit supplies" }
     set vt [threshold_voltage $threshold]
-    lassign [k_theta $curves $vt] k theta
-    lassign [alpha_delta $curves $vt $k $theta] alpha delta passes vdsats
-    lassign [a1_r1 $curves $vt $vdsats] A1 r1
-    set p [dict create vt $vt k $k theta $theta alpha $alpha delta $delta A1 $A1 r1 $r1]
+    set n [slope_factor $threshold $vt $phit]
+    set drives {}
+    foreach supply [dict keys $curves] {
+        set u [drive $vt $n $phit $supply]
+        if {$u <= 0.0} { error "no gate drive at the fit supply $supply V (Vt [format %.4f $vt] V)" }
+        dict set drives $supply $u
+    }
+    lassign [k_theta $curves $drives] k theta
+    lassign [alpha_delta $curves $drives $k $theta] alpha delta passes vdsats
+    lassign [a1_r1 $curves $drives $vdsats] A1 r1
+    set p [dict create vt $vt k $k theta $theta alpha $alpha delta $delta A1 $A1 r1 $r1 \
+        n $n beta 0.0 phit $phit]
     return [list $p $passes]
 }
 
 # Current errors on fit points, as shares of the saturated current of each supply.
 proc lipole::fit::current_residuals {p curves} {
-    return [lindex [both_residuals $p $curves] 0]
+    return [lindex [all_residuals $p $curves {}] 0]
 }
 
-# Residuals of the refinement: the current errors and, at every inner fit
-# point, the logarithm of the ratio of the model's Rd to the measured Rd, both
-# by central differences over the fit points.
-proc lipole::fit::residuals {p curves} {
-    return [concat {*}[both_residuals $p $curves]]
+# Residuals of the refinement: the current errors, at every inner fit point
+# the logarithm of the ratio of the model's Rd to the measured Rd (both by
+# central differences over the fit points), and the threshold family's
+# currents as shares of the lower fit supply's saturated current.
+proc lipole::fit::residuals {p curves threshold} {
+    return [concat {*}[all_residuals $p $curves $threshold]]
 }
 
-proc lipole::fit::both_residuals {p curves} {
+proc lipole::fit::all_residuals {p curves threshold} {
     set currents {}
     set resistances {}
     dict for {supply curve} $curves {
@@ -253,7 +298,17 @@ proc lipole::fit::both_residuals {p curves} {
             }
         }
     }
-    return [list $currents $resistances]
+    set thresholds {}
+    if {[llength $threshold]} {
+        set lower [lindex [lsort -real [dict keys $curves]] 0]
+        set isat [lindex [dict get $curves $lower] end 1]
+        foreach sample $threshold {
+            lassign $sample vg vd id
+            set value [lipole::dipole::current $p $vg $vd]
+            lappend thresholds [expr {$value eq {} ? 1.0 : ($value - $id) / $isat}]
+        }
+    }
+    return [list $currents $resistances $thresholds]
 }
 
 proc lipole::fit::cost {residuals} {
@@ -268,20 +323,69 @@ proc lipole::fit::worst_share {residuals} {
     return $worst
 }
 
-proc lipole::fit::vector_dict {values} {
+proc lipole::fit::vector_dict {values phit} {
     set p {}
-    foreach name $lipole::dipole::names value $values { dict set p $name $value }
+    foreach name $lipole::dipole::fitted value $values { dict set p $name $value }
+    dict set p phit $phit
     return $p
+}
+
+# Keep n within its range, and theta and beta at or above 0: the
+# refinement's only bounds.
+proc lipole::fit::project {values} {
+    variable n_range
+    lassign $n_range lowest highest
+    set n [lsearch -exact $lipole::dipole::fitted n]
+    lset values $n [expr {min(max([lindex $values $n], $lowest), $highest)}]
+    foreach name {theta beta} {
+        set index [lsearch -exact $lipole::dipole::fitted $name]
+        lset values $index [expr {max([lindex $values $index], 0.0)}]
+    }
+    return $values
+}
+
+# Indices of the bounded parameters that sit on a bound while the descent
+# direction (the negative gradient of the cost) points past it.
+proc lipole::fit::held {values descent} {
+    variable n_range
+    lassign $n_range lowest highest
+    set held {}
+    set n [lsearch -exact $lipole::dipole::fitted n]
+    if {([lindex $values $n] <= $lowest && [lindex $descent $n] < 0.0)
+            || ([lindex $values $n] >= $highest && [lindex $descent $n] > 0.0)} {
+        lappend held $n
+    }
+    foreach name {theta beta} {
+        set index [lsearch -exact $lipole::dipole::fitted $name]
+        if {[lindex $values $index] <= 0.0 && [lindex $descent $index] < 0.0} { lappend held $index }
+    }
+    return $held
+}
+
+# Bounds that a refined dipole sits on: n at either end of its range, theta
+# or beta held at 0.
+proc lipole::fit::limits {p} {
+    variable n_range
+    set on {}
+    lassign $n_range lowest highest
+    if {[dict get $p n] <= $lowest} { lappend on "n at $lowest" }
+    if {[dict get $p n] >= $highest} { lappend on "n at $highest" }
+    foreach name {theta beta} {
+        if {[dict get $p $name] <= 0.0} { lappend on "$name held at 0" }
+    }
+    return $on
 }
 
 # Least-squares refinement (Levenberg-Marquardt) on the same fit points, with
 # a pass limit; it stops early once a pass gains less than 1e-10 of the cost.
-proc lipole::fit::refine {p curves} {
+# Every trial step is projected into the bounds of n and beta.
+proc lipole::fit::refine {p curves threshold} {
     variable refine_passes
     variable damping_tries
-    set names $lipole::dipole::names
-    set x [lmap name $names {dict get $p $name}]
-    set r [residuals $p $curves]
+    set phit [dict get $p phit]
+    dict set p beta 0.0
+    set x [project [lmap name $lipole::dipole::fitted {dict get $p $name}]]
+    set r [residuals [vector_dict $x $phit] $curves $threshold]
     set c [cost $r]
     set lambda 1e-3
     set passes 0
@@ -294,7 +398,7 @@ proc lipole::fit::refine {p curves} {
             set value [lindex $x $index]
             set h [expr {1e-6 * max(abs($value), 1e-3)}]
             set shifted [lreplace $x $index $index [expr {$value + $h}]]
-            set rh [residuals [vector_dict $shifted] $curves]
+            set rh [residuals [vector_dict $shifted $phit] $curves $threshold]
             lappend columns [lmap a $rh b $r {expr {($a - $b) / $h}}]
         }
         set count [llength $x]
@@ -315,6 +419,16 @@ proc lipole::fit::refine {p curves} {
         set largest 0.0
         for {set i 0} {$i < $count} {incr i} { set largest [expr {max($largest, [lindex $normal $i $i])}] }
 
+        # hold a bounded parameter where the descent pushes it past its bound
+        foreach i [held $x $gradient] {
+            for {set j 0} {$j < $count} {incr j} {
+                lset normal $i $j 0.0
+                lset normal $j $i 0.0
+            }
+            lset normal $i $i $largest
+            lset gradient $i 0.0
+        }
+
         # raise the damping until a step lowers the cost
         set improved 0
         for {set try 0} {$try < $damping_tries} {incr try} {
@@ -327,8 +441,8 @@ proc lipole::fit::refine {p curves} {
                 set lambda [expr {$lambda * 4.0}]
                 continue
             }
-            set trial [lmap a $x b $step {expr {$a + $b}}]
-            set trial_r [residuals [vector_dict $trial] $curves]
+            set trial [project [lmap a $x b $step {expr {$a + $b}}]]
+            set trial_r [residuals [vector_dict $trial $phit] $curves $threshold]
             set trial_c [cost $trial_r]
             if {$trial_c < $c} {
                 set gain [expr {($c - $trial_c) / $c}]
@@ -343,21 +457,21 @@ proc lipole::fit::refine {p curves} {
         }
         if {!$improved || $gain < 1e-10} break
     }
-    return [list [vector_dict $x] $passes]
+    return [list [vector_dict $x $phit] $passes]
 }
 
 # Protocol, then refinement; the refined dipole is written when it lowers the
 # refinement's cost on the fit points.
-proc lipole::fit::dipole {curves threshold} {
-    lassign [protocol $curves $threshold] protocol passes
-    lassign [refine $protocol $curves] refined refine_passes
-    set written [expr {[cost [residuals $refined $curves]] < [cost [residuals $protocol $curves]]
-        ? "refined" : "protocol"}]
+proc lipole::fit::dipole {curves threshold phit} {
+    lassign [protocol $curves $threshold $phit] protocol passes
+    lassign [refine $protocol $curves $threshold] refined refine_passes
+    set written [expr {[cost [residuals $refined $curves $threshold]]
+        < [cost [residuals $protocol $curves $threshold]] ? "refined" : "protocol"}]
     set protocol_r [current_residuals $protocol $curves]
     set refined_r [current_residuals $refined $curves]
     return [dict create written $written \
         parameters [expr {$written eq "refined" ? $refined : $protocol}] \
-        protocol $protocol refined $refined \
+        protocol $protocol refined $refined limits [limits $refined] \
         alpha_delta_passes $passes refine_passes $refine_passes \
         fit_worst_pct [dict create protocol [pct [worst_share $protocol_r]] \
             refined [pct [worst_share $refined_r]]]]

@@ -105,6 +105,7 @@ proc lipole::flow::drivers {cells corners} {
             set arcs {}
             foreach arc [lipole::logic::arcs $topology $truth] {
                 dict set arc stage [lipole::logic::stage $topology $arc $truth $nets]
+                dict set arc structure [lipole::logic::structure $topology $arc $truth $nets]
                 lappend arcs $arc
             }
             dict set jobs $corner $cell truth $truth
@@ -129,6 +130,13 @@ proc lipole::flow::drivers {cells corners} {
                 lappend slots [list $corner $cell [dict get $arc id] gate]
                 lappend decks [lipole::deck::gate $target $topology $arc [dict get $arc stage]]
             }
+
+            # one transient of the slowest edge a cell, on its first arc
+            set arc [lindex [dict get $jobs $corner $cell arcs] 0]
+            foreach edge {fall rise} {
+                lappend slots [list $corner $cell start $edge]
+                lappend decks [lipole::deck::start $target $topology $arc [dict get $arc stage] $edge]
+            }
         }
     }
     log "running [llength $decks] sweep decks on [lipole::run::jobs] workers"
@@ -137,7 +145,20 @@ proc lipole::flow::drivers {cells corners} {
         dict set entries {*}$slot $entry
     }
 
-    # fit and prove each network, then write and deliver the models
+    # fit and prove every network on the worker pool
+    set commands {}
+    foreach slot $slots {
+        lassign $slot corner cell id network
+        if {$network ni {pulldown pullup} || [lindex $slot 4] ne "supply"} continue
+        set out [network_path $corner $cell $id $network]
+        file delete $out
+        lappend commands [list [info nameofexecutable] [file join $lipole::root bin lipole] \
+            fit-network $corner $cell $id $network [dict get $entries $corner $cell $id $network] $out]
+    }
+    log "fitting [llength $commands] networks on [lipole::run::jobs] workers"
+    lipole::run::commands $commands
+
+    # gather each model, then write and deliver it
     set summary {}
     foreach corner $corners {
         foreach cell $cells {
@@ -168,25 +189,24 @@ proc lipole::flow::model_of {corner cell job entries} {
         near_supplies [lipole::corner $corner near] \
         inputs [dict get $topology inputs] outputs [dict get $topology outputs] \
         truth [dict get $job truth]]
+    set starts [starts $corner [lindex [dict get $job arcs] 0] [dict get $entries start]]
+    dict set model start $starts
     set arcs {}
     set errors {}
     foreach arc [dict get $job arcs] {
         set id [dict get $arc id]
         set record [dict create pin [dict get $arc pin] output [dict get $arc output] \
-            when [dict get $arc when] sense [dict get $arc sense] stage [dict get $arc stage]]
+            when [dict get $arc when] sense [dict get $arc sense] stage [dict get $arc stage] \
+            structure [dict get $arc structure]]
         foreach network {pulldown pullup} {
-            set files [dict get $entries $id $network]
-            if {[catch {dipole_record $corner $network $files} result]} {
-                error "$cell $id $network at $corner: $result"
-            }
-            lassign $result dipole points
+            lassign [lipole::read_file [network_path $corner $cell $id $network]] dipole points
             foreach point $points {
                 lappend errors "[list $id] $network $point"
             }
             dict set dipole vector [dict get $arc $network]
             dict set record $network $dipole
         }
-        dict set record gate_family [gate_record $corner $record [dict get $entries $id gate]]
+        dict set record gate_family [gate_record $corner $record [dict get $entries $id gate] $starts]
         dict set arcs $id $record
     }
     dict set model arcs $arcs
@@ -202,13 +222,26 @@ proc lipole::flow::errors_path {corner cell} {
     return [lipole::build_dir errors $corner $cell.txt]
 }
 
+proc lipole::flow::network_path {corner cell id network} {
+    return [lipole::build_dir fit networks $corner $cell [lipole::deck::safe $id]-$network.txt]
+}
+
+# Fit and proof of one network, written where the model's gathering reads it.
+proc lipole::flow::fit_network {corner cell id network entries out} {
+    if {[catch {dipole_record $corner $network $entries} result]} {
+        error "$cell $id $network at $corner: $result"
+    }
+    lipole::write_file $out $result
+}
+
 # Fit and proof of one network: the model record and the written set's
 # error at every validation point.
 proc lipole::flow::dipole_record {corner network entries} {
     set curves [curves $entries $network $corner]
     set threshold [lipole::fit::read_threshold \
         [file join [dict get $entries threshold] threshold.txt] $network]
-    set fit [lipole::fit::dipole [fit_points $curves $corner] $threshold]
+    set phit [lipole::dipole::thermal_voltage [lipole::corner $corner temp]]
+    set fit [lipole::fit::dipole [fit_points $curves $corner] $threshold $phit]
     foreach {key set} {proof parameters protocol_proof protocol refined_proof refined} {
         set proof [lipole::proof::dipole [dict get $fit $set] $corner $curves]
         if {$key eq "proof"} { set points [dict get $proof points] }
@@ -218,14 +251,30 @@ proc lipole::flow::dipole_record {corner network entries} {
     return [list $fit $points]
 }
 
+# Inverting stage: the gate's high level turns the pull-down on.
+proc lipole::flow::inverting {record} {
+    return [expr {[dict get $record stage kind] eq "two-stage"
+        || [dict get $record sense] eq "negative_unate"}]
+}
+
+# Lowest drive of the turning-on network during the output swing of the
+# slowest edge, for each edge, from the cell's transients on its first arc.
+proc lipole::flow::starts {corner arc entries} {
+    set supply [lipole::corner $corner supply]
+    set result [dict create arc [dict get $arc id]]
+    foreach edge {fall rise} {
+        set rows [lipole::run::read_table [file join [dict get $entries $edge] start.txt]]
+        dict set result $edge [lipole::proof::swing_drive $rows $edge $supply [inverting $arc]]
+    }
+    return $result
+}
+
 # Stage current of the fitted dipoles on the gate family of one arc.
-proc lipole::flow::gate_record {corner record entry} {
+proc lipole::flow::gate_record {corner record entry starts} {
     set levels [lipole::deck::gate_levels $corner]
     set rows [lipole::proof::read_gate [file join $entry gate.txt] $levels]
-    set inverting [expr {[dict get $record stage kind] eq "two-stage"
-        || [dict get $record sense] eq "negative_unate"}]
     set errors [lipole::proof::stage [dict get $record pullup parameters] \
-        [dict get $record pulldown parameters] [lipole::corner $corner supply] $rows $inverting]
-    lassign [lipole::proof::stage_worst $errors $corner] worst level
-    return [dict create errors $errors budget_worst_pct $worst budget_worst_at $level]
+        [dict get $record pulldown parameters] [lipole::corner $corner supply] $rows \
+        [inverting $record]]
+    return [dict create errors $errors budget [lipole::proof::stage_worst $errors $starts]]
 }

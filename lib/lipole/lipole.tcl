@@ -12,20 +12,29 @@ namespace eval lipole {
     # corners: models, nominal supply, temperature and the sweep families
     variable corners {
         tt {models 7nm_TT.pm supply 0.70 temp 25
-            fit {0.50 0.70} validation {0.45 0.55 0.60 0.65 0.75 0.80}
+            fit {0.45 0.70} validation {0.50 0.55 0.60 0.65 0.75 0.80}
             near {0.35 0.40}}
         ss {models 7nm_SS.pm supply 0.63 temp 100
-            fit {0.43 0.63} validation {0.38 0.48 0.53 0.58 0.68 0.73}
+            fit {0.38 0.63} validation {0.43 0.48 0.53 0.58 0.68 0.73}
             near {0.28 0.33}}
         ff {models 7nm_FF.pm supply 0.77 temp 0
-            fit {0.57 0.77} validation {0.52 0.62 0.67 0.72 0.82 0.87}
+            fit {0.52 0.77} validation {0.57 0.62 0.67 0.72 0.82 0.87}
             near {0.42 0.47}}
     }
 
-    # threshold family start and step, output sweep step as a share of supply
-    variable threshold_start 0.15
+    # threshold family: start, step, and the level below which the drain is
+    # held at the lower fit supply; output sweep points of the other families
+    variable threshold_start 0.05
     variable threshold_step 0.01
+    variable threshold_hold 0.15
     variable sweep_points 101
+
+    # gate family step, and the slowest edge of the kit's delay template
+    # (10-90% slew into the lightest load) that sets the stage-current target
+    variable gate_step 0.05
+    variable start_slew 320e-12
+    variable start_load 0.72e-15
+    variable slew_shares {0.1 0.9}
 }
 
 proc lipole::corner {name {key {}}} {

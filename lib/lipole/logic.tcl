@@ -255,3 +255,30 @@ proc lipole::logic::levels {topology table nets index vector} {
     set position [dict get $index [lmap input [dict get $topology inputs] {dict get $vector $input}]]
     return [dict merge $vector [lindex $table $position 1] [lindex $nets $position] {VDD 1 VSS 0}]
 }
+
+# Series structure of an arc's two networks: 1 where the devices that conduct
+# from the output to the rail under the network's vector pass through a net
+# other than the output and the rail (a stack), 0 where each such device
+# joins the output to the rail directly.
+proc lipole::logic::structure {topology arc table nets} {
+    set inputs [dict get $topology inputs]
+    set index {}
+    set position 0
+    foreach entry $table {
+        dict set index [lmap input $inputs {dict get [lindex $entry 0] $input}] $position
+        incr position
+    }
+    set output [dict get $arc output]
+    set result {}
+    foreach {network rail} {pulldown VSS pullup VDD} {
+        set levels [levels $topology $table $nets $index [dict get $arc $network]]
+        set series 0
+        foreach device [conducting $topology $levels $output $rail] {
+            foreach terminal {d s} {
+                if {[net_of $topology $device $terminal] ni [list $output $rail]} { set series 1 }
+            }
+        }
+        dict set result $network $series
+    }
+    return $result
+}

@@ -1,8 +1,11 @@
 # Output dipole and driver models
 
 namespace eval lipole::dipole {
-    variable bisection_steps 60
-    variable names {vt k theta alpha delta A1 r1}
+    variable bisection_steps 40
+    variable names {vt k theta alpha delta A1 r1 n beta phit}
+    variable fitted {vt k theta alpha delta A1 r1 n beta}
+    variable boltzmann_over_charge 8.617333262e-5
+    variable smallest_drive 1e-12
 }
 
 namespace eval lipole::driver {
@@ -13,69 +16,104 @@ namespace eval lipole::driver {
 # Every value is a magnitude: the pull-up is held as |Vg|, |Vd| and |Id| of
 # its own source, so its vt, k, theta and A1 are positive like the pull-down's.
 
-proc lipole::dipole::resistive_current {p u vd} {
+proc lipole::dipole::thermal_voltage {temp} {
+    variable boltzmann_over_charge
+    return [expr {$boltzmann_over_charge * ($temp + 273.15)}]
+}
+
+# Gate overdrive Vg - Vt, smoothed through threshold as
+# 2 n phiT ln(1 + exp((Vg - Vt) / (2 n phiT))); n = 0 is the thesis's hard cut-off.
+proc lipole::dipole::overdrive {p vg} {
+    set excess [expr {$vg - [dict get $p vt]}]
+    set n [dict get $p n]
+    if {$n == 0.0} { return [expr {max($excess, 0.0)}] }
+    set scale [expr {2.0 * $n * [dict get $p phit]}]
+    set ratio [expr {$excess / $scale}]
+    if {$ratio > 40.0} { return $excess }
+    if {$ratio < -40.0} { return [expr {$scale * exp($ratio)}] }
+    return [expr {$scale * log(1.0 + exp($ratio))}]
+}
+
+# Gate factor of the denominator, 1 + theta u + beta u^2, at a drive u.
+proc lipole::dipole::gate_factor {p u} {
+    return [expr {1.0 + [dict get $p theta] * $u + [dict get $p beta] * $u * $u}]
+}
+
+proc lipole::dipole::resistive_current {p u g vd} {
     dict with p {}
-    set denominator [expr {1.0 + $theta * $u + $alpha * $vd}]
+    set denominator [expr {$g + $alpha * $vd}]
     if {$denominator <= 0.0} { return {} }
     return [expr {0.5 * $k * (2.0 * $u - (1.0 + $delta) * $vd) * $vd / $denominator}]
 }
 
-proc lipole::dipole::resistive_rd {p u vd} {
+proc lipole::dipole::resistive_rd {p u g vd} {
     dict with p {}
-    set d [expr {1.0 + $theta * $u + $alpha * $vd}]
-    set n [expr {2.0 * (1.0 + $theta * $u) * ($u - $vd * (1.0 + $delta))
-                 - $alpha * (1.0 + $delta) * $vd * $vd}]
-    if {$n <= 0.0} { return Inf }
-    return [expr {2.0 * $d * $d / ($k * $n)}]
+    set d [expr {$g + $alpha * $vd}]
+    set numerator [expr {2.0 * $g * ($u - $vd * (1.0 + $delta)) - $alpha * (1.0 + $delta) * $vd * $vd}]
+    if {$numerator <= 0.0} { return Inf }
+    return [expr {2.0 * $d * $d / ($k * $numerator)}]
 }
 
 # Slope of the resistive Rd against Vd; +Inf where Rd has no finite value.
-proc lipole::dipole::resistive_slope {p u vd} {
+proc lipole::dipole::resistive_slope {p u g vd} {
     dict with p {}
-    set d [expr {1.0 + $theta * $u + $alpha * $vd}]
-    set n [expr {2.0 * (1.0 + $theta * $u) * ($u - $vd * (1.0 + $delta))
-                 - $alpha * (1.0 + $delta) * $vd * $vd}]
-    if {$n <= 0.0} { return Inf }
-    set dn [expr {-2.0 * (1.0 + $theta * $u) * (1.0 + $delta) - 2.0 * $alpha * (1.0 + $delta) * $vd}]
-    return [expr {2.0 / $k * (2.0 * $d * $alpha * $n - $d * $d * $dn) / ($n * $n)}]
+    set d [expr {$g + $alpha * $vd}]
+    set numerator [expr {2.0 * $g * ($u - $vd * (1.0 + $delta)) - $alpha * (1.0 + $delta) * $vd * $vd}]
+    if {$numerator <= 0.0} { return Inf }
+    set change [expr {-2.0 * $g * (1.0 + $delta) - 2.0 * $alpha * (1.0 + $delta) * $vd}]
+    return [expr {2.0 / $k * (2.0 * $d * $alpha * $numerator - $d * $d * $change)
+                  / ($numerator * $numerator)}]
 }
 
-proc lipole::dipole::vdsat_theory {p u} {
+proc lipole::dipole::vdsat_theory {p u g} {
     dict with p {}
     set first [expr {1.0 + $delta}]
-    set second [expr {1.0 + ($theta + $alpha / (1.0 + $delta)) * $u}]
-    if {$first <= 0.0 || $second <= 0.0 || 1.0 + $theta * $u <= 0.0} { return {} }
-    return [expr {(1.0 + $theta * $u) * $u / ($first * $second)}]
+    set denominator [expr {$first * $g + $alpha * $u}]
+    if {$first <= 0.0 || $denominator <= 0.0 || $g <= 0.0} { return {} }
+    return [expr {$g * $u / $denominator}]
 }
 
 # Saturation point of a gate drive: Vdsat_sim is where the resistive slope of
-# Rd meets A1/u^r1, found by bisection below the theoretical Vdsat.
+# Rd meets A1/u^r1, found by bisection below the theoretical Vdsat. A drive
+# under 1 pV is taken as cut off, because it carries less than 1e-24 A and
+# its saturation slope would overflow. The slope is written out inside the
+# loop, because the fit evaluates this bisection millions of times.
 proc lipole::dipole::saturation {p vg} {
     variable bisection_steps
-    set u [expr {$vg - [dict get $p vt]}]
-    if {$u <= 0.0} { return {state cutoff} }
-    if {[dict get $p k] <= 0.0} { return {state outside} }
+    variable smallest_drive
+    set u [overdrive $p $vg]
+    if {$u <= $smallest_drive} { return {state cutoff} }
+    set k [dict get $p k]
+    set alpha [dict get $p alpha]
+    set g [gate_factor $p $u]
+    if {$k <= 0.0 || $g <= 0.0} { return {state outside} }
     set slope [expr {[dict get $p A1] / pow($u, [dict get $p r1])}]
-    set high [vdsat_theory $p $u]
-    if {$high eq {} || $slope <= 0.0} { return {state outside} }
+    set high [vdsat_theory $p $u $g]
+    if {$high eq {} || $slope <= 0.0 || $slope == Inf} { return {state outside} }
+    set e [expr {1.0 + [dict get $p delta]}]
     set low 0.0
-    if {[resistive_slope $p $u $low] >= $slope} {
+    if {[resistive_slope $p $u $g $low] >= $slope} {
         set high 0.0
     } else {
         for {set step 0} {$step < $bisection_steps} {incr step} {
-            set middle [expr {0.5 * ($low + $high)}]
-            if {[resistive_slope $p $u $middle] < $slope} {
-                set low $middle
+            set vd [expr {0.5 * ($low + $high)}]
+            set d [expr {$g + $alpha * $vd}]
+            set numerator [expr {2.0 * $g * ($u - $vd * $e) - $alpha * $e * $vd * $vd}]
+            if {$numerator <= 0.0
+                    || 2.0 / $k * (2.0 * $d * $alpha * $numerator
+                        + $d * $d * (2.0 * $g * $e + 2.0 * $alpha * $e * $vd))
+                        / ($numerator * $numerator) >= $slope} {
+                set high $vd
             } else {
-                set high $middle
+                set low $vd
             }
         }
     }
     set vdsat [expr {0.5 * ($low + $high)}]
-    set isat [resistive_current $p $u $vdsat]
-    set rdsat [resistive_rd $p $u $vdsat]
+    set isat [resistive_current $p $u $g $vdsat]
+    set rdsat [resistive_rd $p $u $g $vdsat]
     if {$isat eq {} || $rdsat == Inf || $rdsat <= 0.0} { return {state outside} }
-    return [dict create state on u $u vdsat $vdsat isat $isat rdsat $rdsat slope $slope]
+    return [dict create state on u $u g $g vdsat $vdsat isat $isat rdsat $rdsat slope $slope]
 }
 
 # Current at one drain voltage of a gate drive's saturation point; an empty
@@ -87,7 +125,7 @@ proc lipole::dipole::current_at {p point vd} {
     }
     dict with point {}
     if {$vd <= $vdsat} {
-        return [resistive_current $p $u $vd]
+        return [resistive_current $p $u $g $vd]
     }
     set argument [expr {1.0 + $slope * ($vd - $vdsat) / $rdsat}]
     if {$argument <= 0.0} { return {} }
@@ -105,8 +143,16 @@ proc lipole::dipole::resistance {p vg vd} {
         outside { return {} }
     }
     dict with point {}
-    if {$vd <= $vdsat} { return [resistive_rd $p $u $vd] }
+    if {$vd <= $vdsat} { return [resistive_rd $p $u $g $vd] }
     return [expr {$rdsat + $slope * ($vd - $vdsat)}]
+}
+
+# Region of a point: cut-off, resistive or saturated, or outside the domain.
+proc lipole::dipole::region {p vg vd} {
+    set point [saturation $p $vg]
+    set state [dict get $point state]
+    if {$state ne "on"} { return $state }
+    return [expr {$vd <= [dict get $point vdsat] ? "resistive" : "saturated"}]
 }
 
 proc lipole::dipole::check {p} {
@@ -117,6 +163,8 @@ proc lipole::dipole::check {p} {
             error "dipole parameter $name is not a number: [dict get $p $name]"
         }
     }
+    if {[dict get $p n] < 0.0} { error "dipole parameter n is negative: [dict get $p n]" }
+    if {[dict get $p phit] <= 0.0} { error "dipole parameter phit is not positive: [dict get $p phit]" }
     return $p
 }
 
@@ -149,7 +197,8 @@ proc lipole::driver::dict_text {value depth} {
 }
 
 proc lipole::driver::is_nested {key item} {
-    if {$key in {arcs pullup pulldown parameters protocol refined proof protocol_proof refined_proof gate_family}} {
+    if {$key in {arcs pullup pulldown parameters protocol refined proof protocol_proof refined_proof
+            gate_family budget start}} {
         return [expr {[llength $item] % 2 == 0 && [llength $item] > 0}]
     }
     return [string match *->* $key]

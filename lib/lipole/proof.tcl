@@ -17,8 +17,10 @@ proc lipole::proof::worst {pairs} {
     return $best
 }
 
+# The threshold family holds the point Vd = Vg of every supply from the hold
+# level to the lower fit supply, so the fit has read that point.
 proc lipole::proof::threshold_passes {corner supply} {
-    set start $lipole::threshold_start
+    set start $lipole::threshold_hold
     set stop [lindex [lsort -real [lipole::corner $corner fit]] 0]
     return [expr {$supply >= $start - 1e-9 && $supply <= $stop + 1e-9}]
 }
@@ -127,42 +129,106 @@ proc lipole::proof::read_gate {path levels} {
 }
 
 # Stage current of the two dipoles together (the pull-up's current less the
-# pull-down's) against ngspice, as a share of the larger saturated current of
-# the gate level; a point outside a dipole's domain counts as 100%. A stage
-# that inverts its gate drives the pull-down with the gate level and the
-# pull-up with the supply less it; a stage that follows its gate, the reverse.
+# pull-down's) against ngspice at each gate level. A stage that inverts its
+# gate drives the pull-down with the gate level and the pull-up with the
+# supply less it; a stage that follows its gate, the reverse. Each level gives
+# the worst error as a share of the larger saturated current of the level
+# (pct), and as a share of each network's own saturated current (fall for the
+# pull-down, read at an output at the supply; rise for the pull-up, at 0 V),
+# with the drives of both networks. A point outside a dipole's domain counts
+# as 100%; a network with no saturated current has no share.
 proc lipole::proof::stage {pullup pulldown supply rows inverting} {
     set result {}
     dict for {level points} $rows {
         set high [expr {$inverting ? $level : $supply - $level}]
         set up [lipole::dipole::saturation $pullup [expr {$supply - $high}]]
         set down [lipole::dipole::saturation $pulldown $high]
-        set isat [expr {max(abs([lindex $points 0 1]), abs([lindex $points end 1]))}]
+        set rise [expr {abs([lindex $points 0 1])}]
+        set fall [expr {abs([lindex $points end 1])}]
+        set isat [expr {max($rise, $fall)}]
         if {$isat <= 0.0} { error "no stage current at gate level $level V" }
-        set pairs {}
+        set worst 0.0
         foreach point $points {
             lassign $point vout current
             set source [lipole::dipole::current_at $pullup $up [expr {$supply - $vout}]]
             set sink [lipole::dipole::current_at $pulldown $down $vout]
             if {$source eq {} || $sink eq {}} {
-                set share 1.0
-            } else {
-                set share [expr {abs($source - $sink - $current) / $isat}]
+                set worst Inf
+                break
             }
-            lappend pairs [list $share $vout]
+            set worst [expr {max($worst, abs($source - $sink - $current))}]
         }
-        dict set result $level [pct [lindex [worst $pairs] 0]]
+        set record [dict create pct [share $worst $isat] \
+            fall [share $worst $fall] rise [share $worst $rise] \
+            down [format %.4f $high] up [format %.4f [expr {$supply - $high}]]]
+        dict set result $level $record
     }
     return $result
 }
 
-# Worst stage error from the budget's first gate level (the nominal supply
-# less 0.25 V) up.
-proc lipole::proof::stage_worst {errors corner} {
-    set start [expr {[lipole::corner $corner supply] - 0.25 - 1e-9}]
-    set pairs {}
-    dict for {level pct} $errors {
-        if {$level >= $start} { lappend pairs [list $pct $level] }
+# An error as a percentage of a current: 100.00 outside the domain, empty
+# where the current is zero.
+proc lipole::proof::share {error current} {
+    if {$error == Inf} { return 100.00 }
+    if {$current <= 0.0} { return {} }
+    return [pct [expr {$error / $current}]]
+}
+
+# Worst stage error of each edge over the levels whose turning-on network
+# (the pull-down for a falling output, the pull-up for a rising one) has at
+# least the drive that the slowest edge reaches during the output swing:
+# {fall {pct level} rise {pct level}}.
+proc lipole::proof::stage_worst {errors starts} {
+    set result {}
+    foreach edge {fall rise} network {down up} {
+        set start [dict get $starts $edge]
+        set pairs {}
+        dict for {level record} $errors {
+            if {[dict get $record $network] >= $start - 1e-9 && [dict get $record $edge] ne {}} {
+                lappend pairs [list [dict get $record $edge] $level]
+            }
+        }
+        dict set result $edge [worst $pairs]
     }
-    return [worst $pairs]
+    return $result
+}
+
+# Lowest drive of the turning-on network while the output swings between
+# the slew thresholds, from a transient of the slowest table edge: rows of
+# {time input gate output}. The drive is the pull-down's (the stage's high
+# level) on a falling output and the pull-up's on a rising one.
+proc lipole::proof::swing_drive {rows edge supply inverting} {
+    lassign $lipole::slew_shares lower upper
+    if {$edge eq "fall"} {
+        set first [expr {$upper * $supply}]
+        set last [expr {$lower * $supply}]
+    } else {
+        set first [expr {$lower * $supply}]
+        set last [expr {$upper * $supply}]
+    }
+    set sign [expr {$edge eq "fall" ? -1.0 : 1.0}]
+    set lowest {}
+    set previous {}
+    set inside 0
+    foreach row $rows {
+        lassign $row time input gate output
+        set high [expr {$inverting ? $gate : $supply - $gate}]
+        set drive [expr {$edge eq "fall" ? $high : $supply - $high}]
+        if {!$inside && $sign * ($output - $first) >= 0.0} {
+            set inside 1
+            if {$previous ne {}} {
+                lassign $previous drive0 output0
+                set part [expr {($first - $output0) / ($output - $output0)}]
+                set lowest [expr {$drive0 + $part * ($drive - $drive0)}]
+            }
+        }
+        if {$inside} {
+            if {$lowest eq {} || $drive < $lowest} { set lowest $drive }
+            if {$sign * ($output - $last) >= 0.0} {
+                return [format %.4f $lowest]
+            }
+        }
+        set previous [list $drive $output]
+    }
+    error "the output does not swing from [format %.3f $first] V to [format %.3f $last] V"
 }

@@ -4,6 +4,7 @@ package require sha256
 
 namespace eval lipole::run {
     variable memo {}
+    variable nested {}
     variable version {}
     variable finished {}
     # A singular matrix or a failed homotopy step is not an error when a later
@@ -37,9 +38,10 @@ proc lipole::run::cache_dir {} {
     return [lipole::build_dir cache]
 }
 
-# Hash a file by content, remembered in the process by path, size and time of
-# change; sha256sum is used where it exists because the pure-Tcl hash of the
-# OSDI binary takes seconds.
+# Hash a file by content with sha256sum, remembered in the process by path,
+# size and time of change, because the pure-Tcl hash of a model card takes
+# 0.3 s and every deck includes one. A file rewritten with the same size
+# within the same second keeps its old hash until the process ends.
 proc lipole::run::file_hash {path} {
     variable memo
     if {![file readable $path]} { error "cannot read $path" }
@@ -71,22 +73,31 @@ proc lipole::run::ngspice_version {} {
     error "ngspice -v printed no version line"
 }
 
-# Replace every include path with the hash of that file's text, whose own
-# includes are replaced the same way.
+# Replace every include path with the hash of that file, whose own includes
+# are replaced the same way.
 proc lipole::run::normalize {text {depth 0}} {
     if {$depth > 8} { error "includes nest deeper than 8 levels" }
     set lines {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?(.*)$} $line -> keyword path rest]} {
-            if {![file readable $path]} {
-                error "included file $path is missing"
-            }
-            set inner [normalize [lipole::read_file $path] [expr {$depth + 1}]]
-            set line ".$keyword [sha2::sha256 -hex $inner]$rest"
+            set line ".$keyword [include_hash $path $depth]$rest"
         }
         lappend lines $line
     }
     return [join $lines \n]
+}
+
+# Hash of an included file: its content hash, or for a file that includes
+# others, the hash of its text with those includes replaced.
+proc lipole::run::include_hash {path depth} {
+    variable nested
+    if {![file readable $path]} { error "included file $path is missing" }
+    set hash [file_hash $path]
+    if {![dict exists $nested $hash]} {
+        dict set nested $hash [regexp -nocase -line {^\s*\.(include|inc|lib)\s} [lipole::read_file $path]]
+    }
+    if {![dict get $nested $hash]} { return $hash }
+    return [sha2::sha256 -hex [normalize [lipole::read_file $path] [expr {$depth + 1}]]]
 }
 
 proc lipole::run::key {text} {
@@ -283,4 +294,51 @@ proc lipole::run::batch {decks {runs {}}} {
         error [join $failures \n]
     }
     return $entries
+}
+
+# Run commands (each a list of words) on the pool, as many at once as there
+# are workers. A command that exits non-zero is an error that names it and
+# gives its output.
+proc lipole::run::commands {commands} {
+    variable ended
+    variable output
+    set queue {}
+    set index 0
+    foreach command $commands { lappend queue [list $index $command]; incr index }
+    set running 0
+    set failures {}
+    set ended {}
+    while {[llength $queue] || $running} {
+        while {$running < [jobs] && [llength $queue]} {
+            lassign [lindex $queue 0] index command
+            set queue [lrange $queue 1 end]
+            set channel [open [list | {*}$command 2>@1] r]
+            fconfigure $channel -blocking 0
+            set output($index) {}
+            fileevent $channel readable [list lipole::run::collect $channel $index]
+            incr running
+        }
+        if {![llength $ended]} { vwait lipole::run::ended }
+        foreach finish $ended {
+            lassign $finish index status
+            incr running -1
+            if {$status ne {}} {
+                lappend failures "[lindex $commands $index] failed ($status): [string trim $output($index)]"
+            }
+            unset output($index)
+        }
+        set ended {}
+    }
+    if {[llength $failures]} { error [join $failures \n] }
+}
+
+proc lipole::run::collect {channel index} {
+    variable ended
+    variable output
+    append output($index) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status {}
+    if {[catch {close $channel} message]} { set status $message }
+    lappend ended [list $index $status]
 }
