@@ -51,9 +51,11 @@ test flow-3.1 {fit_points keeps 51 even points of each fit supply} -body {
         dict set full $supply [helpers::sweep $p $supply 0.01]
     }
     set fit [lipole::flow::fit_points $full tt]
-    set points [dict get $fit 0.70]
-    list [dict keys $fit] [llength $points] \
-        [format %.4f [lindex $points 1 0]] [format %.4f [lindex $points end 0]]
-} -result {{0.50 0.70} 51 0.0140 0.7000}
+    set lower [dict get $fit 0.45]
+    set upper [dict get $fit 0.70]
+    list [dict keys $fit] [llength $lower] [llength $upper] \
+        [format %.4f [lindex $lower 1 0]] [format %.4f [lindex $lower end 0]] \
+        [format %.4f [lindex $upper 1 0]] [format %.4f [lindex $upper end 0]]
+} -result {{0.45 0.70} 51 51 0.0090 0.4500 0.0140 0.7000}
 
 helpers::finish

@@ -177,6 +177,28 @@ test gate-2.5 {an on device on a branch that an off device cuts does not conduct
     lsort [lipole::logic::conducting $aoi21 {A 1 B 1 C 0 VDD 1 VSS 0} Y VSS]
 } -result {MA}
 
+# Hand-made NAND2 (Y = !(A & B)) with two NMOS on B in parallel above the one on A
+set nand2 {
+    cell NAND2_hand ports {VSS VDD A B Y} inputs {A B} outputs Y internal n1
+    devices {
+        MB1 {d n_mb1_d g n_mb1_g s n_mb1_s b VSS model nmos_rvt}
+        MB2 {d n_mb2_d g n_mb2_g s n_mb2_s b VSS model nmos_rvt}
+        MA {d n_ma_d g n_ma_g s VSS b VSS model nmos_rvt}
+        PA {d n_pa_d g n_pa_g s VDD b VDD model pmos_rvt}
+        PB {d n_pb_d g n_pb_g s VDD b VDD model pmos_rvt}
+    }
+    terminals {
+        Y {MB1.d MB2.d PA.d PB.d} A {MA.g PA.g} B {MB1.g MB2.g PB.g}
+        n1 {MB1.s MB2.s MA.d} VSS MA.s VDD {PA.s PB.s}
+    }
+}
+
+# MB1 and MB2 are on and share n1, but MA is off and cuts their branch, so
+# only PA carries current from Y to VDD.
+test gate-2.6 {parallel on devices on a branch that an off device cuts do not conduct} -body {
+    lsort [lipole::logic::conducting $nand2 {A 0 B 1 Y 1 n1 1 VDD 1 VSS 0} Y VDD]
+} -result {PA}
+
 # Take the hand-made dipoles at the tt supply
 set pullup [helpers::dipole pullup]
 set pulldown [helpers::dipole pulldown]
@@ -219,43 +241,51 @@ proc larger_end {points} {
 # At an output of 0.35 V the pull-down sees 0.40 V on its gate and 0.35 V on
 # its drain, and the pull-up 0.30 V and 0.35 V. The ends of the sweep give the
 # saturated currents, the pull-up's at an output of 0 V and the pull-down's at
-# 0.70 V.
-set hand_current [expr {[lipole::dipole::current $pullup 0.30 0.35]
-    - [lipole::dipole::current $pulldown 0.40 0.35]}]
-set hand_isat [expr {max([lipole::dipole::current $pullup 0.30 0.70],
-    [lipole::dipole::current $pulldown 0.40 0.70])}]
-set hand_pct [format %.2f [expr {100.0 * abs($hand_current) / $hand_isat}]]
+# 0.70 V. The error of the zeroed point is its whole stage current, taken as a
+# share of the larger saturated current (pct) and of each network's own.
+set hand_current [expr {abs([lipole::dipole::current $pullup 0.30 0.35]
+    - [lipole::dipole::current $pulldown 0.40 0.35])}]
+set hand_rise [lipole::dipole::current $pullup 0.30 0.70]
+set hand_fall [lipole::dipole::current $pulldown 0.40 0.70]
+set hand_shares [lmap current [list [expr {max($hand_rise, $hand_fall)}] $hand_fall $hand_rise] {
+    format %.2f [expr {100.0 * $hand_current / $current}]
+}]
 
 # Stage current against the two dipoles
 test gate-3.1 {rows made from the two dipoles give no error at either level} -body {
     lipole::proof::stage $pullup $pulldown $supply [stage_rows {0.30 0.40} 1] 1
-} -result {0.30 0.00 0.40 0.00}
+} -result {0.30 {pct 0.00 fall 0.00 rise 0.00 down 0.3000 up 0.4000} 0.40 {pct 0.00 fall 0.00 rise 0.00 down 0.4000 up 0.3000}}
 
-test gate-3.2 {one perturbed point gives its share of the larger saturated current} -body {
+# At 0.30 V the pull-up's saturated current is the larger, so pct and rise agree.
+test gate-3.2 {one perturbed point gives its share of each saturated current} -body {
     set rows [stage_rows {0.30 0.40} 1]
     set isat [larger_end [dict get $rows 0.30]]
+    set fall [expr {abs([lindex [dict get $rows 0.30] end 1])}]
     set amount [expr {0.0375 * $isat}]
     set rows [perturb $rows 0.30 40 $amount]
     set errors [lipole::proof::stage $pullup $pulldown $supply $rows 1]
-    list [dict get $errors 0.30] \
-        [expr {abs([dict get $errors 0.30] - 100.0 * $amount / $isat) < 1e-9}] \
-        [dict get $errors 0.40]
-} -result {3.75 1 0.00}
+    list [dict get $errors 0.30 pct] [dict get $errors 0.30 rise] \
+        [expr {[dict get $errors 0.30 fall] eq [format %.2f [expr {100.0 * $amount / $fall}]]}] \
+        [dict get $errors 0.40 pct]
+} -result {3.75 3.75 1 0.00}
 
 test gate-3.3 {the inverting flag swaps the drives of the two dipoles} -body {
     set following [stage_rows {0.30 0.40} 0]
     set inverting [stage_rows {0.30 0.40} 1]
+    set matched [lipole::proof::stage $pullup $pulldown $supply $following 0]
     set crossed [lipole::proof::stage $pullup $pulldown $supply $following 1]
     set reversed [lipole::proof::stage $pullup $pulldown $supply $inverting 0]
-    list [lipole::proof::stage $pullup $pulldown $supply $following 0] \
-        [expr {[dict get $crossed 0.40] > 1.0}] [expr {[dict get $reversed 0.40] > 1.0}]
-} -result {{0.30 0.00 0.40 0.00} 1 1}
+    list [dict get $matched 0.30 pct] [dict get $matched 0.40 pct] \
+        [dict get $matched 0.30 down] [dict get $matched 0.30 up] \
+        [expr {[dict get $crossed 0.40 pct] > 1.0}] [expr {[dict get $reversed 0.40 pct] > 1.0}]
+} -result {0.00 0.00 0.4000 0.3000 1 1}
 
 test gate-3.4 {a zeroed point misses by the stage current worked out by hand} -body {
     set rows [stage_rows 0.40 1]
     set rows [perturb $rows 0.40 50 [expr {-[lindex [dict get $rows 0.40] 50 1]}]]
-    lipole::proof::stage $pullup $pulldown $supply $rows 1
-} -result [list 0.40 $hand_pct]
+    set record [dict get [lipole::proof::stage $pullup $pulldown $supply $rows 1] 0.40]
+    lmap key {pct fall rise} { dict get $record $key }
+} -result $hand_shares
 
 test gate-3.5 {a level whose saturated currents are both zero fails} -body {
     set rows [stage_rows 0.40 1]
@@ -271,22 +301,59 @@ test gate-3.6 {a pull-down outside its domain counts 100.00 at that level only} 
     set outside [dict replace $pulldown k -1e-3 vt 0.35]
     set rows [stage_rows {0.30 0.40} 1]
     set errors [lipole::proof::stage $pullup $outside $supply $rows 1]
-    list [dict get $errors 0.40] [expr {[dict get $errors 0.30] < 100.0}]
-} -result {100.00 1}
+    list [dict get $errors 0.40 pct] [dict get $errors 0.40 fall] [dict get $errors 0.40 rise] \
+        [expr {[dict get $errors 0.30 pct] < 100.0}]
+} -result {100.00 100.00 100.00 1}
 
-# Worst stage error within the budget
+# At a gate level of 0 V the pull-down is cut off and carries no current.
+test gate-3.7 {a level with the pull-down cut off has no fall share} -body {
+    lipole::proof::stage $pullup $pulldown $supply [stage_rows 0.00 1] 1
+} -result {0.00 {pct 0.00 fall {} rise 0.00 down 0.0000 up 0.7000}}
+
+# Build one level's record of an inverting stage at 0.70 V
+proc level_record {level fall rise {down {}}} {
+    if {$down eq {}} { set down $level }
+    set up [expr {0.70 - $down}]
+    return [dict create pct [expr {max($fall, $rise)}] fall $fall rise $rise \
+        down [format %.4f $down] up [format %.4f $up]]
+}
+
+# Worst stage error from the start drive
 # The values are chosen so that string order and numeric order disagree.
 test gate-4.1 {unequal errors in both orders give the same worst level} -body {
-    list [lipole::proof::stage_worst {0.45 9.50 0.50 10.25 0.70 2.75} tt] \
-        [lipole::proof::stage_worst {0.70 2.75 0.50 10.25 0.45 9.50} tt]
-} -result {{10.25 0.50} {10.25 0.50}}
+    set errors [dict create 0.45 [level_record 0.45 9.50 2.75] 0.50 [level_record 0.50 10.25 9.50] \
+        0.55 [level_record 0.55 2.75 10.25]]
+    set reversed [dict create 0.55 [dict get $errors 0.55] 0.50 [dict get $errors 0.50] \
+        0.45 [dict get $errors 0.45]]
+    list [lipole::proof::stage_worst $errors {fall 0.0 rise 0.0}] \
+        [lipole::proof::stage_worst $reversed {fall 0.0 rise 0.0}]
+} -result {{fall {10.25 0.50} rise {10.25 0.55}} {fall {10.25 0.50} rise {10.25 0.55}}}
 
-test gate-4.2 {at tt 0.40 V is left out and 0.45 V is counted} -body {
-    lipole::proof::stage_worst {0.40 50.00 0.45 3.00 0.70 1.00} tt
-} -result {3.00 0.45}
+# Against a fall start of 0.45 V the pull-down drives 0.4499 V at 0.44 and
+# 0.4500 V at 0.45, and against a rise start of 0.25 V the pull-up drives
+# 0.2499 V at 0.46 and 0.2500 V at 0.45. Each level left out carries the
+# larger error of its edge, so counting it would show.
+test gate-4.2 {a drive just below the start is left out and one at the start counted} -body {
+    set errors [dict create \
+        0.44 [level_record 0.44 50.00 1.00 0.4499] \
+        0.45 [level_record 0.45 3.00 2.00 0.4500] \
+        0.46 [level_record 0.46 1.00 40.00 0.4501]]
+    lipole::proof::stage_worst $errors {fall 0.45 rise 0.25}
+} -result {fall {3.00 0.45} rise {2.00 0.45}}
 
-test gate-4.3 {an empty dict fails} -body {
-    lipole::proof::stage_worst {} tt
+# A level without a share of its edge is passed over
+test gate-4.3 {a level with an empty share is left out} -body {
+    set errors [dict create 0.00 {pct 0.00 fall {} rise 5.00 down 0.0000 up 0.7000} \
+        0.70 {pct 1.00 fall 1.00 rise {} down 0.7000 up 0.0000}]
+    lipole::proof::stage_worst $errors {fall 0.0 rise 0.0}
+} -result {fall {1.00 0.70} rise {5.00 0.00}}
+
+test gate-4.4 {an empty set fails} -body {
+    lipole::proof::stage_worst {} {fall 0.45 rise 0.25}
+} -returnCodes error -result {no values to pick the worst from}
+
+test gate-4.5 {a set whose drives all lie below the start fails} -body {
+    lipole::proof::stage_worst [dict create 0.40 [level_record 0.40 1.00 1.00]] {fall 0.45 rise 0.45}
 } -returnCodes error -result {no values to pick the worst from}
 
 # Read gate family files
@@ -308,18 +375,20 @@ test gate-5.3 {the same file gives a full sweep at each level it holds} -body {
 } -result {{0.60 0.70} 101 101}
 
 # Gate levels of each corner
-test gate-6.1 {tt steps from 0.30 V to 0.70 V by 50 mV} -body {
+test gate-6.1 {tt steps from 0.00 V to 0.70 V by 50 mV} -body {
     set levels [lipole::deck::gate_levels tt]
     list [llength $levels] $levels
-} -result {9 {0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70}}
+} -result {15 {0.00 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70}}
 
-test gate-6.2 {ss ends at its supply after 0.60 V} -body {
-    lrange [lipole::deck::gate_levels ss] end-1 end
-} -result {0.60 0.63}
+test gate-6.2 {ss starts at 0.00 V and ends at its supply after 0.60 V} -body {
+    set levels [lipole::deck::gate_levels ss]
+    list [llength $levels] [lindex $levels 0] [lrange $levels end-1 end]
+} -result {14 0.00 {0.60 0.63}}
 
-test gate-6.3 {ff ends at its supply after 0.75 V} -body {
-    lrange [lipole::deck::gate_levels ff] end-1 end
-} -result {0.75 0.77}
+test gate-6.3 {ff starts at 0.00 V and ends at its supply after 0.75 V} -body {
+    set levels [lipole::deck::gate_levels ff]
+    list [llength $levels] [lindex $levels 0] [lrange $levels end-1 end]
+} -result {17 0.00 {0.75 0.77}}
 
 # Expose net 4 of BUFx8
 test gate-7.1 {the exposed copy ends its ports with the node of the net's first terminal} -body {
@@ -341,5 +410,40 @@ test gate-7.2 {the gate deck of A->Y includes the exposed copy and instantiates 
     list [expr {".include $exposed" in $lines}] [expr {".include $plain" in $lines}] \
         [lsearch -inline $lines xdut*]
 } -result {1 0 {xdut 0 vdd 0 out gate BUFx8_ASAP7_75t_SL_gate_4}}
+
+# Series structure of each network
+test gate-8.1 {the hand inverter has no stack in either network} -body {
+    set arc [lindex [lipole::logic::arcs $inverter $inverter_table] 0]
+    lipole::logic::structure $inverter $arc $inverter_table $inverter_nets
+} -result {pulldown 0 pullup 0}
+
+# INVx1 joins Y to each rail through one device
+test gate-8.2 {INVx1_ASAP7_75t_R A->Y has no stack in either network} -body {
+    set run [cell_run INVx1_ASAP7_75t_R]
+    set arc [lindex [dict get $run arcs] 0]
+    list [dict get $arc id] \
+        [lipole::logic::structure [dict get $run topology] $arc [dict get $run truth] [dict get $run nets]]
+} -result {A->Y {pulldown 0 pullup 0}}
+
+# Find the structure of every arc of a cell
+proc structures {cell} {
+    set run [cell_run $cell]
+    set found {}
+    foreach arc [dict get $run arcs] {
+        dict set found [dict get $arc id] [lipole::logic::structure [dict get $run topology] $arc \
+            [dict get $run truth] [dict get $run nets]]
+    }
+    return [helpers::sorted $found]
+}
+
+# NAND2x2 reaches VSS through an NMOS on B in series with one on A
+test gate-8.3 {NAND2x2_ASAP7_75t_L has a series pull-down on both arcs} -body {
+    dict map {id structure} [structures NAND2x2_ASAP7_75t_L] { dict get $structure pulldown }
+} -result {A->Y/B 1 B->Y/A 1}
+
+# Every PMOS of NAND2x2 joins Y to VDD on its own
+test gate-8.4 {NAND2x2_ASAP7_75t_L has a single-device pull-up on both arcs} -body {
+    dict map {id structure} [structures NAND2x2_ASAP7_75t_L] { dict get $structure pullup }
+} -result {A->Y/B 0 B->Y/A 0}
 
 helpers::finish

@@ -59,12 +59,19 @@ proc helpers::sweep {p supply {step 0.02}} {
     return $points
 }
 
-# Build the threshold family, drain held at the gate
-proc helpers::threshold {p} {
+# Build the threshold family as its deck runs it at a corner
+# The gate runs from 0.05 V to the lower fit supply in 10 mV steps. The drain
+# is held at the lower fit supply below 0.15 V and at the gate from there up.
+proc helpers::threshold {p {corner tt}} {
+    set start $lipole::threshold_start
+    set step $lipole::threshold_step
+    set stop [lindex [lsort -real [lipole::corner $corner fit]] 0]
+    set count [expr {round(($stop - $start) / $step)}]
     set points {}
-    for {set index 0} {$index <= 35} {incr index} {
-        set vg [expr {0.15 + 0.01 * $index}]
-        lappend points [list $vg [lipole::dipole::current $p $vg $vg]]
+    for {set index 0} {$index <= $count} {incr index} {
+        set vg [expr {round(1e4 * ($start + $index * $step)) / 1e4}]
+        set vd [expr {$vg < $lipole::threshold_hold - 1e-9 ? $stop : $vg}]
+        lappend points [list $vg $vd [lipole::dipole::current $p $vg $vd]]
     }
     return $points
 }

@@ -7,12 +7,12 @@ helpers::isolate model
 
 set p [helpers::dipole pulldown]
 
-# Resistive point, Vg 0.70 V and Vd 0.10 V:
+# Resistive point, Vg 0.70 V and Vd 0.10 V, with n and beta at 0:
 #   u = 0.70 - 0.28 = 0.4200 V
 #   k/2 (2u - (1+delta) Vd) Vd = 1.100e-3 * (0.8400 - 0.08900) * 0.1000 = 8.261e-5
 #   1 + theta u + alpha Vd = 1 + 0.6720 + 0.1200 = 1.792
 #   Id = 8.261e-5 / 1.792 = 4.610e-5 A
-#   Rd = 2 (1.792)^2 / (k n), n = 2 (1.672)(0.4200 - 0.08900) - 1.2 (0.8900)(0.01000) = 1.096
+#   Rd = 2 (1.792)^2 / (k N), N = 2 (1.672)(0.4200 - 0.08900) - 1.2 (0.8900)(0.01000) = 1.096
 #   Rd = 6.423 / 2.412e-3 = 2663 ohm
 test model-1.1 {resistive current matches the hand calculation} -body {
     format %.3e [lipole::dipole::current $p 0.70 0.10]
@@ -23,6 +23,7 @@ test model-1.2 {resistive Rd matches the hand calculation} -body {
 } -result 2.663e+03
 
 # Saturated point, Vg 0.70 V and Vd 0.60 V:
+#   g = 1 + theta u = 1 + 1.6 (0.4200) = 1.672
 #   S = A1 / u^r1 = 2.6e4 / 0.2722 = 9.552e4 per A
 #   Vdsat = 0.3037 V, where the slope of the resistive Rd reaches S
 #   Isat = 1.100e-3 * (0.8400 - 0.2703) * 0.3037 / (1.672 + 0.3644) = 9.346e-5 A
@@ -30,15 +31,16 @@ test model-1.2 {resistive Rd matches the hand calculation} -body {
 #   Id = Isat + ln(1 + 9.552e4 * 0.2963 / 9373) / S = 9.346e-5 + 1.391 / 9.552e4 = 1.080e-4 A
 test model-2.1 {saturation point matches the hand calculation} -body {
     set point [lipole::dipole::saturation $p 0.70]
-    lmap key {state slope vdsat isat rdsat} {
+    lmap key {state g slope vdsat isat rdsat} {
         set value [dict get $point $key]
         if {$key eq "state"} { set value } else { format %.3e $value }
     }
-} -result {on 9.552e+04 3.037e-01 9.346e-05 9.373e+03}
+} -result {on 1.672e+00 9.552e+04 3.037e-01 9.346e-05 9.373e+03}
 
 test model-2.2 {resistive slope of Rd equals S at Vdsat} -body {
     set point [lipole::dipole::saturation $p 0.70]
-    set slope [lipole::dipole::resistive_slope $p [dict get $point u] [dict get $point vdsat]]
+    set slope [lipole::dipole::resistive_slope $p [dict get $point u] [dict get $point g] \
+        [dict get $point vdsat]]
     expr {[helpers::relative $slope [dict get $point slope]] < 1e-6}
 } -result 1
 
@@ -46,7 +48,7 @@ test model-2.3 {saturated current matches the hand calculation} -body {
     format %.3e [lipole::dipole::current $p 0.70 0.60]
 } -result 1.080e-04
 
-# Check the cut-off guard
+# Check the cut-off guard at n 0
 test model-3.1 {current is exactly zero and Rd infinite at Vg = Vt} -body {
     list [lipole::dipole::current $p 0.28 0.30] [lipole::dipole::resistance $p 0.28 0.30]
 } -result {0.0 Inf}
@@ -55,7 +57,7 @@ test model-3.2 {current is exactly zero and Rd infinite just below Vt} -body {
     list [lipole::dipole::current $p 0.2799 0.30] [lipole::dipole::resistance $p 0.2799 0.30]
 } -result {0.0 Inf}
 
-# Make 1 + theta u negative at 0.70 V with theta -3
+# Make the gate factor 1 + theta u negative at 0.70 V with theta -3
 set outside [dict replace $p theta -3.0]
 
 test model-4.1 {a point outside the domain gives the empty string} -body {
@@ -112,5 +114,106 @@ test model-6.2 {driver::load reads back the written parameters} -body {
     list [helpers::sorted [lipole::driver::dipole $loaded A->Y pulldown]] \
         [helpers::sorted [lipole::driver::dipole $loaded A->Y pullup]]
 } -result [list [helpers::sorted [helpers::dipole pulldown]] [helpers::sorted [helpers::dipole pullup]]]
+
+# Take the pull-down with a smooth overdrive
+set smooth [dict replace $p n 1.3]
+
+# Smooth overdrive above threshold, Vg 0.70 V, n 1.3 and phiT 0.025693 V:
+#   2 n phiT = 2 (1.3)(0.025693) = 0.066802 V
+#   (Vg - Vt) / (2 n phiT) = 0.4200 / 0.066802 = 6.2873
+#   ln(1 + exp(6.2873)) = 6.2873 + ln(1 + 1.861e-3) = 6.2891
+#   u = 0.066802 (6.2891) = 0.42012 V, 0.03% above Vg - Vt
+test model-7.1 {the smooth overdrive above threshold matches the hand calculation} -body {
+    format %.4e [lipole::dipole::overdrive $smooth 0.70]
+} -result 4.2012e-01
+
+# n phiT is 0.033 V against a Vg - Vt of 0.42 V here, so the current must
+# stay within 0.1% of the thesis's in both regions.
+test model-7.2 {above threshold the current stays within 0.1% of the thesis's} -body {
+    lmap vd {0.10 0.60} {
+        expr {[helpers::relative [lipole::dipole::current $smooth 0.70 $vd] \
+            [lipole::dipole::current $p 0.70 $vd]] < 1e-3}
+    }
+} -result {1 1}
+
+# Smooth overdrive below threshold, Vg 0.20 V and Vd 5 mV:
+#   (Vg - Vt) / (2 n phiT) = -0.0800 / 0.066802 = -1.1976
+#   u = 0.066802 ln(1 + 0.30193) = 0.066802 (0.26384) = 0.017625 V
+#   Vd lies below Vdsat (12.6 mV), so the resistive branch holds
+#   g = 1 + 1.6 (0.017625) = 1.0282
+#   k/2 (2u - (1+delta) Vd) Vd = 1.100e-3 (0.035251 - 0.004450)(0.005) = 1.6940e-7
+#   Id = 1.6940e-7 / (1.0282 + 1.2 (0.005)) = 1.638e-7 A
+test model-7.3 {the smooth overdrive below threshold matches the hand calculation} -body {
+    list [format %.4e [lipole::dipole::overdrive $smooth 0.20]] \
+        [lipole::dipole::region $smooth 0.20 0.005] \
+        [format %.3e [lipole::dipole::current $smooth 0.20 0.005]]
+} -result {1.7625e-02 resistive 1.638e-07}
+
+# Thesis's resistive current, theta alone in the gate factor
+proc thesis_current {p vg vd} {
+    dict with p {}
+    set u [expr {$vg - $vt}]
+    return [expr {0.5 * $k * (2.0 * $u - (1.0 + $delta) * $vd) * $vd / (1.0 + $theta * $u + $alpha * $vd)}]
+}
+
+# n 0 is the hard cut-off
+test model-7.4 {n 0 gives Vg - Vt and the thesis's current above threshold} -body {
+    list [expr {[lipole::dipole::overdrive $p 0.70] == 0.70 - 0.28}] \
+        [expr {[lipole::dipole::current $p 0.70 0.10] == [thesis_current $p 0.70 0.10]}] \
+        [lipole::dipole::overdrive $p 0.28] [lipole::dipole::overdrive $p 0.20]
+} -result {1 1 0.0 0.0}
+
+# A tiny n must reproduce the thesis's current above threshold
+test model-7.5 {n 1e-4 stays within 1e-9 of the thesis's current above Vt} -body {
+    set tiny [dict replace $p n 1e-4]
+    lmap {vg vd} {0.70 0.10 0.70 0.60 0.30 0.30 0.2802 0.2802} {
+        expr {[helpers::relative [lipole::dipole::current $tiny $vg $vd] \
+            [lipole::dipole::current $p $vg $vd]] < 1e-9}
+    }
+} -result {1 1 1 1}
+
+# With n 0.1 the drive at 0.05 V is 0.0051 exp(-44.8) = 1.9e-22 V, under 1 pV.
+test model-7.6 {a drive under 1 pV counts as cut off} -body {
+    set steep [dict replace $p n 0.1]
+    list [lipole::dipole::saturation $steep 0.05] [lipole::dipole::current $steep 0.05 0.45] \
+        [lipole::dipole::resistance $steep 0.05 0.45]
+} -result {{state cutoff} 0.0 Inf}
+
+# beta 0 must leave the thesis's denominator untouched
+test model-8.1 {beta 0 gives exactly the thesis's current} -body {
+    lmap {vg vd} {0.70 0.10 0.50 0.05 0.40 0.02} {
+        expr {[lipole::dipole::current $p $vg $vd] == [thesis_current $p $vg $vd]}
+    }
+} -result {1 1 1}
+
+# Gate factor with beta 2.0, Vg 0.70 V and Vd 0.10 V:
+#   g = 1 + 1.6 (0.42) + 2.0 (0.42)^2 = 1 + 0.6720 + 0.3528 = 2.0248
+#   Vd lies below Vdsat (0.3035 V), so the resistive branch holds
+#   Id = 8.261e-5 / (2.0248 + 0.1200) = 3.852e-5 A
+test model-8.2 {beta 2.0 matches the hand calculation} -body {
+    set bent [dict replace $p beta 2.0]
+    list [format %.4f [lipole::dipole::gate_factor $bent 0.42]] \
+        [lipole::dipole::region $bent 0.70 0.10] \
+        [format %.3e [lipole::dipole::current $bent 0.70 0.10]]
+} -result {2.0248 resistive 3.852e-05}
+
+# Name the region of a point
+test model-9.1 {region gives cutoff, resistive, saturated and outside} -body {
+    list [lipole::dipole::region $p 0.28 0.30] [lipole::dipole::region $p 0.70 0.10] \
+        [lipole::dipole::region $p 0.70 0.60] [lipole::dipole::region $outside 0.70 0.10]
+} -result {cutoff resistive saturated outside}
+
+# Check the new parameters
+test model-9.2 {a negative n fails the check} -body {
+    lipole::dipole::check [dict replace $p n -0.5]
+} -returnCodes error -result {dipole parameter n is negative: -0.5}
+
+test model-9.3 {a phit of 0 fails the check} -body {
+    lipole::dipole::check [dict replace $p phit 0]
+} -returnCodes error -result {dipole parameter phit is not positive: 0}
+
+test model-9.4 {a dipole without beta fails the check} -body {
+    lipole::dipole::check [dict remove $p beta]
+} -returnCodes error -result {dipole has no parameter beta}
 
 helpers::finish

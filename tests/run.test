@@ -100,6 +100,60 @@ test run-3.3 {read_sweep fails when a point is missing} -body {
     lipole::fit::read_sweep $sweep pulldown {0.50 0.70}
 } -returnCodes error -result "$sweep: sweep at 0.70 V lacks point 37"
 
+# Round threshold points to four digits
+proc rounded {points} {
+    return [lmap point $points { lmap value $point { format %.4g $value } }]
+}
+
+# Write the threshold family as its deck does, in two tables
+# The drain is held at the lower fit supply of 0.45 V below 0.15 V, and at the
+# far rail from there up.
+set threshold_text [join {
+    " v-sweep         v(vdd)          v(out)          i(vrail)"
+    " 5.00000000e-02  5.00000000e-02  @LOW@  2.50000000e-08"
+    " 1.40000000e-01  1.40000000e-01  @LOW_END@  1.85000000e-07"
+    " v-sweep         v(vdd)          v(out)          i(vrail)"
+    " 1.50000000e-01  1.50000000e-01  @HIGH@  1.96000000e-07"
+    " 4.50000000e-01  4.50000000e-01  @HIGH_END@  2.96000000e-05"
+} \n]\n
+
+# Read threshold families
+test run-3.4 {read_threshold gives {vg vd id} of the pull-down, Vd the output} -setup {
+    set path [makeFile [string map {@LOW@ 4.5e-01 @LOW_END@ 4.5e-01 @HIGH@ 1.5e-01 @HIGH_END@ 4.5e-01} \
+        $threshold_text] threshold-down.txt]
+} -body {
+    rounded [lipole::fit::read_threshold $path pulldown]
+} -cleanup {
+    removeFile threshold-down.txt
+} -result {{0.05 0.45 2.5e-08} {0.14 0.45 1.85e-07} {0.15 0.15 1.96e-07} {0.45 0.45 2.96e-05}}
+
+# The pull-up's output sits at the supply less 0.45 V, then at 0 V.
+test run-3.5 {read_threshold gives {vg vd id} of the pull-up, Vd the supply less the output} -setup {
+    set path [makeFile [string map {@LOW@ -4.0e-01 @LOW_END@ -3.1e-01 @HIGH@ 0.0e+00 @HIGH_END@ 0.0e+00} \
+        $threshold_text] threshold-up.txt]
+} -body {
+    rounded [lipole::fit::read_threshold $path pullup]
+} -cleanup {
+    removeFile threshold-up.txt
+} -result {{0.05 0.45 2.5e-08} {0.14 0.45 1.85e-07} {0.15 0.15 1.96e-07} {0.45 0.45 2.96e-05}}
+
+test run-3.6 {a threshold table of three columns fails} -setup {
+    set path [makeFile " v-sweep  v(vdd)  i(bout)\n 1.5e-01  1.5e-01  -1.9e-07\n 1.6e-01  1.6e-01  -2.4e-07\n 1.7e-01  1.7e-01  -3.1e-07" threshold-old.txt]
+} -body {
+    lipole::fit::read_threshold $path pulldown
+} -cleanup {
+    removeFile threshold-old.txt
+} -returnCodes error -result "[file join [temporaryDirectory] threshold-old.txt]: expected 4 columns, found 3"
+
+test run-3.7 {a garbled threshold table fails as an unparsed line} -setup {
+    set path [makeFile [string map {@LOW@ 4.5e-01 @LOW_END@ 4.5O0e-01 @HIGH@ 1.5e-01 @HIGH_END@ 4.5e-01} \
+        $threshold_text] threshold-garbled.txt]
+} -body {
+    lipole::fit::read_threshold $path pulldown
+} -cleanup {
+    removeFile threshold-garbled.txt
+} -returnCodes error -match glob -result "unparsed line 3 of *threshold-garbled.txt: *4.5O0e-01*"
+
 # Compare cache keys
 test run-4.1 {a changed OSDI file gives a new key} -setup {
     set saved $::env(PDK_ROOT)
@@ -148,6 +202,48 @@ test run-4.4 {the run folder's .spiceinit holds one thread and the osdi line} -b
     list [lindex $lines 0] [string equal [lindex $lines 1] "osdi [lipole::kit::osdi_file]"]
 } -result {{set num_threads=1} 1}
 
+# Include one card that the tests below rewrite
+set card [file join [makeDirectory include-changing] card.sp]
+lipole::write_file $card "r2 out 0 1k\n"
+set changing [dict get [divider changing [list ".include $card"]] text]
+
+test run-4.5 {the key is the same after the memo is cleared} -body {
+    set before [lipole::run::key $changing]
+    set lipole::run::memo {}
+    set lipole::run::nested {}
+    string equal $before [lipole::run::key $changing]
+} -result 1
+
+test run-4.6 {an include changed in size gives a new key} -body {
+    lipole::write_file $card "r2 out 0 1k\n"
+    set before [lipole::run::key $changing]
+    lipole::write_file $card "r2 out 0 10k\n"
+    string equal $before [lipole::run::key $changing]
+} -result 0
+
+# Set the time of change forward, because a rewrite within the same second
+# keeps the old stamp.
+test run-4.7 {an include rewritten with the same size and a new time of change gives a new key} -body {
+    lipole::write_file $card "r2 out 0 1k\n"
+    set before [lipole::run::key $changing]
+    set stamp [file mtime $card]
+    lipole::write_file $card "r2 out 0 2k\n"
+    file mtime $card [expr {$stamp + 10}]
+    string equal $before [lipole::run::key $changing]
+} -result 0
+
+# Wrap the card in an include of its own
+set outer [file join [file dirname $card] outer.sp]
+lipole::write_file $outer ".include $card\n"
+set wrapped [dict get [divider wrapped [list ".include $outer"]] text]
+
+test run-4.8 {a change inside a nested include gives a new key} -body {
+    lipole::write_file $card "r2 out 0 1k\n"
+    set before [lipole::run::key $wrapped]
+    lipole::write_file $card "r2 out 0 33k\n"
+    string equal $before [lipole::run::key $wrapped]
+} -result 0
+
 # Keep failed runs out of the cache
 proc failed_run {deck} {
     set code [catch {lipole::run::batch [list $deck] [makeDirectory runs-[dict get $deck name]]} message]
@@ -184,5 +280,19 @@ test run-6.1 {a relative PDK_ROOT still reaches ngspice from the run folder} -se
     cd $here
     set ::env(PDK_ROOT) $saved
 } -result 1
+
+# Run commands on the pool
+test run-7.1 {a command that exits non-zero fails with a message naming it} -body {
+    lipole::run::commands [list [list sh -c {echo first; exit 0}] [list sh -c {echo broken; exit 3}]]
+} -returnCodes error -result {sh -c {echo broken; exit 3} failed (child process exited abnormally): broken}
+
+test run-7.2 {two commands that succeed both run and return} -setup {
+    set folder [makeDirectory commands]
+} -body {
+    set result [lipole::run::commands [list \
+        [list sh -c "echo one > [file join $folder one.txt]"] \
+        [list sh -c "echo two > [file join $folder two.txt]"]]]
+    list $result [lipole::read_file [file join $folder one.txt]] [lipole::read_file [file join $folder two.txt]]
+} -result [list {} "one\n" "two\n"]
 
 helpers::finish

@@ -59,8 +59,10 @@ proc lipole::deck::port_nodes {topology vector {forced {}} {prefix {}} {rails {}
     return $nodes
 }
 
+# File name of a deck or arc; a negated pin keeps a mark of its own, because
+# A->Y/!B and A->Y/B would otherwise share a name.
 proc lipole::deck::safe {text} {
-    return [regsub -all {[^A-Za-z0-9_.]+} $text _]
+    return [regsub -all {[^A-Za-z0-9_.]+} [string map {! not_} $text] _]
 }
 
 proc lipole::deck::common_map {target cell} {

@@ -7,6 +7,10 @@ proc lipole::flow::log {message} {
     flush stderr
 }
 
+proc lipole::flow::seconds {start} {
+    return [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
 proc lipole::flow::pending_keys {{path {}}} {
     if {$path eq {}} { set path [file join $lipole::root signoff pending] }
     if {![file readable $path]} { error "cannot read $path" }
@@ -140,10 +144,12 @@ proc lipole::flow::drivers {cells corners} {
         }
     }
     log "running [llength $decks] sweep decks on [lipole::run::jobs] workers"
+    set start [clock milliseconds]
     set entries {}
     foreach slot $slots entry [lipole::run::batch $decks] {
         dict set entries {*}$slot $entry
     }
+    log "ran or found [llength $decks] decks in [seconds $start] s"
 
     # fit and prove every network on the worker pool
     set commands {}
@@ -156,7 +162,9 @@ proc lipole::flow::drivers {cells corners} {
             fit-network $corner $cell $id $network [dict get $entries $corner $cell $id $network] $out]
     }
     log "fitting [llength $commands] networks on [lipole::run::jobs] workers"
+    set start [clock milliseconds]
     lipole::run::commands $commands
+    log "fitted [llength $commands] networks in [seconds $start] s"
 
     # gather each model, then write and deliver it
     set summary {}

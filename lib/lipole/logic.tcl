@@ -145,7 +145,9 @@ proc lipole::logic::nets {target topology} {
 }
 
 # Devices that conduct from an output to a rail at one input vector, found by
-# switch levels: a device is on when its gate is at the level that opens it.
+# switch levels: a device is on when its gate is at the level that opens it,
+# and it conducts when it lies on a path of on devices from the output to the
+# rail that passes no net twice and no other supply.
 proc lipole::logic::conducting {topology levels output rail} {
     set on {}
     dict for {device pins} [dict get $topology devices] {
@@ -153,58 +155,37 @@ proc lipole::logic::conducting {topology levels output rail} {
         if {![dict exists $levels $gate]} continue
         set level [dict get $levels $gate]
         set pmos [string match -nocase pmos* [dict get $pins model]]
-        if {$level eq (1 - $pmos)} { lappend on $device }
+        if {$level eq (1 - $pmos)} {
+            dict set on $device [list [net_of $topology $device d] [net_of $topology $device s]]
+        }
     }
-
-    # grow the net set from the output through devices that are on
-    set reached [list $output]
     set used {}
-    set grown 1
-    while {$grown} {
-        set grown 0
-        foreach device $on {
-            if {$device in $used} continue
-            set drain [net_of $topology $device d]
-            set source [net_of $topology $device s]
-            foreach {from to} [list $drain $source $source $drain] {
-                if {$from in $reached && $from ni {VDD VSS}} {
-                    lappend used $device
-                    if {$to ni $reached} { lappend reached $to }
-                    set grown 1
-                    break
-                }
-            }
-        }
-    }
-    if {$rail ni $reached} { return {} }
+    walk $on $output $rail [list $output] {} used
+    return [lsort -unique $used]
+}
 
-    # prune branches that end at an off device or at the other rail
-    set pruned 1
-    while {$pruned} {
-        set pruned 0
-        foreach device $used {
-            foreach terminal {d s} {
-                set net [net_of $topology $device $terminal]
-                if {$net eq $output || $net eq $rail} continue
-                set dead [expr {$net in {VDD VSS}}]
-                if {!$dead} {
-                    set dead 1
-                    foreach other $used {
-                        if {$other ne $device && $net in [list [net_of $topology $other d] [net_of $topology $other s]]} {
-                            set dead 0
-                            break
-                        }
-                    }
-                }
-                if {$dead} {
-                    set used [lsearch -all -inline -exact -not $used $device]
-                    set pruned 1
-                    break
-                }
-            }
+# Follow every simple path of on devices from a net, adding the devices of
+# each path that reaches the rail to used.
+proc lipole::logic::walk {on net rail visited path usedName} {
+    upvar 1 $usedName used
+    dict for {device ends} $on {
+        if {$device in $path} continue
+        lassign $ends drain source
+        if {$drain eq $net} {
+            set next $source
+        } elseif {$source eq $net} {
+            set next $drain
+        } else {
+            continue
         }
+        if {$next in $visited} continue
+        if {$next eq $rail} {
+            lappend used {*}$path $device
+            continue
+        }
+        if {$next in {VDD VSS}} continue
+        walk $on $next $rail [concat $visited [list $next]] [concat $path [list $device]] used
     }
-    return $used
 }
 
 proc lipole::logic::net_of {topology device terminal} {

@@ -211,7 +211,14 @@ proc lipole::proof::swing_drive {rows edge supply inverting} {
     set previous {}
     set inside 0
     foreach row $rows {
+        if {[llength $row] != 4} { error "'$row' is not a time, an input, a gate and an output" }
+        foreach value $row {
+            if {![string is double -strict $value]} { error "'$value' is not a number" }
+        }
         lassign $row time input gate output
+        if {$previous eq {} && $sign * ($output - $first) >= 0.0} {
+            error "the output starts at [format %.3f $output] V, already past [format %.3f $first] V"
+        }
         set high [expr {$inverting ? $gate : $supply - $gate}]
         set drive [expr {$edge eq "fall" ? $high : $supply - $high}]
         if {!$inside && $sign * ($output - $first) >= 0.0} {

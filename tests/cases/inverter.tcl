@@ -19,6 +19,9 @@ arcs {
                 delta -0.11
                 A1 2.6e4
                 r1 1.5
+                n 0
+                beta 0
+                phit 0.025693
             }
             vector {A 1}
         }
@@ -31,6 +34,9 @@ arcs {
                 delta -0.05
                 A1 3.3e4
                 r1 1.3
+                n 0
+                beta 0
+                phit 0.025693
             }
             vector {A 0}
         }
