@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and each finding came with a failing case. The first table gives, for each finding, the case in short, its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A part that is not built yet is named by its row in ``signoff/pending``. The figures of the failing cases are those of the review, unless a row says otherwise.
+The plan was reviewed three times, once before any design work, once more against the requirements and once after the driver model was revised. Each finding came with a failing case. The tables give, for each finding, the case in short, its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A part that is not built yet is named by its row in ``signoff/pending``. The figures of the failing cases are those of the review, unless a row says otherwise.
+
+Two runs are named below. The driver run of this work is ``tclsh bin/lipole drivers; tclsh bin/lipole report`` at commit 798f1dd with uncommitted changes, as the report records, and it made ``reports/drivers.md``. The sign-off run of this work is the ``signoff run signoff/lipole.toml`` whose verdict file ``build/signoff/lipole/report.json`` and bench logs were read for this document. Its fault patch has the hash of the present ``tests/faults/flip_theta.patch``, and its bench figures equal those of the driver run.
 
 Findings of the first review
 ----------------------------
@@ -24,7 +26,7 @@ Findings of the first review
      - Leaving a missed cell or arc out inside a run hides the planted faults. With theta flipped, INVx1's fit would not be written and the bench would crash, which signoff does not count as a catch.
      - high
      - Measurement is never filtered. The bench prints every cell's figure whatever ``signoff/pending`` says, a point outside the model's domain counts as a 100% miss instead of stopping the run, and delivery reads only ``signoff/pending``.
-     - ``tests/model.test`` (a point outside the domain counts as 100%), ``tests/flow.test`` (pending rows against the bound), and ``signoff run signoff/lipole.toml`` at commit 726852a. In that run the driver bench printed the figures of all six cells at every corner, including the four cells that ``signoff/pending`` leaves out at one corner or more. The fault ``tests/faults/flip_theta.patch`` was caught on a value (spec row ``driver_AOI22x1_ASAP7_75t_SL`` at 702.29% of Idsat at tt), and the run ended with SIGNOFF PASS, with that row at 2.32 to 2.53%, ``driver_FAx1_ASAP7_75t_L`` at 2.64 to 4.62% and ``driver_delivered`` at 4.28 to 4.90%.
+     - ``tests/model.test`` (a point outside the domain counts as 100%), ``tests/flow.test`` (pending rows against the bound), and the sign-off run of this work. In that run the driver bench printed the figures of all six cells at every corner, including XOR2xp5_ASAP7_75t_R and FAx1_ASAP7_75t_L at ss and INVx1_ASAP7_75t_R at ff, which ``signoff/pending`` leaves out. The fault ``tests/faults/flip_theta.patch`` was caught on a value (spec row ``driver_AOI22x1_ASAP7_75t_SL`` at 260.54% of Idsat at tt), and the run ended with PASS, with ``driver_NAND2x2_ASAP7_75t_L`` at 2.82 to 4.35%, ``driver_AOI22x1_ASAP7_75t_SL`` at 1.82 to 2.53%, ``driver_BUFx8_ASAP7_75t_SL`` at 1.89 to 2.61% and ``driver_delivered`` at 2.82 to 4.36%.
    * - DR3
      - Yosys cannot place every cell of a library in a mapped design, because ABC skips multi-output cells and inserts no buffers.
      - medium
@@ -33,33 +35,33 @@ Findings of the first review
    * - DR4
      - The proof never saw the gate drives that the timing tables use. On a slow edge INVx1's output swings while its gate is between 0.36 and 0.44 V, and the plan validated only from 0.55 V.
      - high
-     - The proof range starts at the nominal supply less 0.25 V, a near-threshold family is reported without a bound, and a gate family at the nominal supply checks the stage current of both dipoles.
-     - ``tests/proof.test`` (the lowest validation supply at tt is judged), ``tests/gate.test`` (the budget range at tt begins at 0.45 V), and ``reports/drivers.md`` from ``tclsh bin/lipole drivers; tclsh bin/lipole report`` at commit 1c3d54e. Its near-threshold columns give the supply family below the proof range, and the bench prints the worst of them for every cell. Its Gate family section gives the stage current at every gate level, for INVx1_ASAP7_75t_R ``A->Y`` at tt 2.64% at 0.45 V, 14.67% at 0.40 V and 67.59% at 0.35 V. Only that arc and the two XOR2xp5_ASAP7_75t_R arcs on net 5 meet the 2% target in the budget range, and only at ff. The gate family is reported without a bound (``lipole-gate-family``).
+     - The proof range starts at the nominal supply less 0.25 V, a near-threshold family is reported without a bound, and a gate family at the nominal supply checks the stage current of both dipoles. The bottom of the proof range is now the lower fit supply, so only its odd points are judged there.
+     - ``tests/proof.test`` (the odd points of both fit supplies are judged, and the saturated point of a near-threshold supply is left out), ``tests/gate.test`` (gate levels from 0 V and the budget figure from the start drive), and ``reports/drivers.md`` of the driver run of this work. Its near-threshold columns give the supply family below the proof range (worst 11.49% at tt, 36.03% at ss and 2.54% at ff), and the bench prints the worst of them for every cell. Its Gate family section gives the stage current at every gate level, for INVx1_ASAP7_75t_R ``A->Y`` at tt 1.71% at 0.45 V, 2.50% at 0.40 V and 14.09% at 0.35 V (2.64%, 14.67% and 67.59% at commit 1c3d54e). No arc meets the 2% target from its start drive, and the gate family is reported without a bound (``lipole-gate-family``).
    * - DR5
      - FAx1's sum output SN is gated by its carry output CON, so its delay depends on CON's load (A to SN at tt took 37 ps unloaded and 118 ps with 11.5 fF on CON).
      - high
      - Arcs gated by another output are integrated together with that output at its actual load.
-     - The stage of each arc, from a switch-level walk over the internal net levels of the logic run. The walk classes the six SN arcs of FAx1_ASAP7_75t_L on which the other two inputs differ as two-stage on CON, and ``tests/gate.test`` checks every arc of the six cells at tt against the hand list ``tests/cases/stages.txt``. In ``reports/drivers.md`` at commit 1c3d54e, the gate family forces CON for those arcs, and their budget figures are 19.50 to 19.84% at 0.45 V (tt), 24.04 to 24.31% at 0.40 V (ss) and 11.63 to 11.93% at 0.55 V (ff). Integration at CON's actual load is not built (``lipole-liberty``).
+     - The stage of each arc, from a switch-level walk over the internal net levels of the logic run. The walk classes the six SN arcs of FAx1_ASAP7_75t_L on which the other two inputs differ as two-stage on CON, and ``tests/gate.test`` checks every arc of the six cells at tt against the hand list ``tests/cases/stages.txt``. In ``reports/drivers.md`` of the driver run of this work, the gate family forces CON for those arcs, and their budget figures lie between 30.69% (ss, falling output) and 80.59% (ff, falling output). Integration at CON's actual load is not built (``lipole-liberty``, with the rule of DR12).
    * - DR6
      - The dipole had no cut-off region. Below Vt the resistive expression changes sign (-93 uA for a turning-off NMOS at Vg = 0 and Vd = 0.2 V), which roughly doubles the drive at the end of every edge.
      - medium
-     - Id = 0 and Rd infinite for abs(Vg) <= abs(Vt), in every evaluator.
-     - ``tests/model.test`` (cut-off guard in the Tcl evaluator). The playback evaluator is not built (``lipole-playback``).
+     - The smooth overdrive u = 2 n phiT ln(1 + exp((Vg - Vt)/(2 n phiT))) takes the place of Vg - Vt in every evaluator. It is positive at every gate voltage, and its limit at n = 0 is exactly the hard cut-off (Id = 0 and Rd infinite for abs(Vg) <= abs(Vt)). A drive below 1 pV counts as cut off.
+     - ``tests/model.test`` (the cut-off at n = 0, the smooth overdrive against hand calculations, n = 0 and a small n against the thesis's current, and a drive under 1 pV). Every written dipole of the driver run of this work was also evaluated in ``tclsh`` at 21 gate voltages from 0 to its Vt and 20 drain voltages up to the supply. None gave a negative current or a point outside the domain, and the INVx1_ASAP7_75t_R pull-down at tt carries 1.28 nA at Vg = 0 and Vd = 0.2 V. The playback evaluator is not built (``lipole-playback``, which is to carry the smooth overdrive).
    * - DR7
      - The cache key left out the compiled device model, and decks with absolute include paths missed the cache in every copy of the project.
      - medium
-     - The key hashes the deck with include paths replaced by content hashes, the ``.spiceinit`` text, the OSDI binary and the ngspice version line.
-     - ``tests/run.test`` (a changed OSDI file, the same include from two folders)
+     - The key hashes the deck with include paths replaced by content hashes, the ``.spiceinit`` text, the OSDI binary and the ngspice version line. Included files are hashed with ``sha256sum`` once a process and remembered by path, size and time of change.
+     - ``tests/run.test`` (a changed OSDI file, the same include from two folders, a second runs folder that hits the first one's cache, the key after the memo is cleared, an include changed in size or rewritten with a new time of change, and a change inside a nested include).
    * - DR8
      - Without ``set num_threads=1`` ngspice runs two threads for every run, and two runs at once on two cores did not finish in 120 s.
      - high
      - Every run folder's ``.spiceinit`` holds ``set num_threads=1``.
-     - ``tests/run.test`` (the run folder's ``.spiceinit``)
+     - ``tests/run.test`` (the run folder's ``.spiceinit``).
    * - DR9
      - A fit that only just meets 5% of Idsat uses the whole timing budget (a current shift of 5% of Idsat moved delay by 5.5% and slew by 8 to 10%).
      - high
      - An error budget gives each step a target, 2% of Idsat for the fit.
-     - ``reports/drivers.md`` gives the dipole's error at each supply and the stage current at each gate level, to be read against their 2% targets. The fit of a stack's switching transistor on the gate family is not built (``lipole-gate-family``), and neither are the timing steps (``lipole-liberty``, ``lipole-dcalc``).
+     - ``reports/drivers.md`` of the driver run of this work gives the dipole's error at each supply and the stage current at each gate level, to be read against their 2% targets. 150 of the 228 networks meet the fit target at every proof supply (55 at commit 1c3d54e). No arc meets the stage-current target from its start drive, and stacks miss by up to 121.44% (ss, rising output). The composition of stacks is not built (``lipole-stacks``), and neither are the timing steps (``lipole-liberty``, ``lipole-dcalc``).
    * - DR10
      - The pi-swap fault is not caught on the far-end row of a wire-dominated net (BUFx8 on 200 um of M2, -4.3% clean and +4.2% swapped, both inside the bound).
      - high
@@ -71,10 +73,70 @@ Findings of the first review
      - Paths in CI hold a net of real length in every stage and report each stage's delay. The bound is not changed.
      - Not built (``lipole-paths``).
 
+Findings of the later reviews
+-----------------------------
+
+DR12 to DR15 come from the second review, which read the plan against the requirements. DR16 to DR20 come from the review of the revised driver model, which worked the new fit supplies, the smooth overdrive, the beta term and one dipole per device of a stack through the rest of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - SN tables of FAx1 made with both outputs at one load give the wrong delay when the loads differ. With 0.72 fF on SN and 11.5 fF on CON, OpenSTA looks up SN's own load and returns a delay near the 37 ps of a light CON, where ngspice gives about 118 ps. A ``related_output_pin`` with a ``related_out_total_output_net_capacitance`` axis does not help, because OpenSTA 3.1 reads it without a message but looks it up at 0 fF, and ABC aborts on such a template.
+     - high
+     - SN arcs written from the CON pin, as the kit writes them, follow CON's load in OpenSTA but draw warning 1212 on each, and signoff's liberty check failed the kit's own FAx1 on seven such warnings. FAx1 is therefore left out of lipole's Liberty at every corner with that reason listed, and SN's delay at unequal loads (0.72 fF on SN with 0 and 11.5 fF on CON) is checked against ngspice through lipole's own model.
+     - Not built (``lipole-liberty``).
+   * - DR13
+     - The far-end and path rows were held at tt only, so a miss at ss (0.63 V, nearer threshold) would ship with a green CI, although signoff calls every bench once for each corner.
+     - high
+     - The far-end and path rows hold at tt, ss and ff inside ``signoff run``, with fewer nets at ss and ff.
+     - Not built (``lipole-nets``, ``lipole-paths``).
+   * - DR14
+     - A stack's dipole fitted on the supply family cannot serve timing, because that family holds every gate of the stack at the supply, while in a transition only the switching gate moves. On the gate family at tt, NAND2x2_ASAP7_75t_L ``A->Y/B`` missed by 42%, AOI22x1_ASAP7_75t_SL ``B1->Y`` by 38% and FAx1_ASAP7_75t_L ``B->SN/A&CI`` by 57% at 0.45 V, against 2.6% for INVx1_ASAP7_75t_R, and a probe that fitted one dipole for each arc on the gate family itself still left 5 to 24%.
+     - high
+     - A network with devices in series becomes the series and parallel composition of one dipole for each device. Each is fitted by the thesis's protocol at the two fit supplies, on families that force the device's own drain and source nets, and the internal nodes are solved by Newton steps limited by count. The composed network is proved on its own supply family, which no device fit sees, and its stage current on the gate family.
+     - Not built (``lipole-stacks``). In the driver run of this work the stacks, still one dipole for each network, miss the gate family by up to 100.61% at tt, 121.44% at ss and 118.71% at ff from the start drive.
+   * - DR15
+     - The stage-current target began at 0.45 V (tt), above the gate voltages at which slow inputs switch the output (0.36 to 0.44 V for INVx1 at 320 ps and 0.72 fF), and the hard cut-off at Vt left errors of 15 to 100% there. The gate family began at 0.30 V, so the pull-up's drives below 0.40 V (tt) were never measured.
+     - high
+     - A smooth overdrive through threshold, with its slope factor n from the subthreshold slope of the threshold family. The gate family runs from 0 V, and the target starts at the lowest drive reached during the output swing at the slowest table slew.
+     - ``tests/model.test`` (the smooth overdrive), ``tests/fit.test`` (the point count and the pairing of the n step), ``tests/gate.test`` (gate levels from 0 V), and the driver run of this work. The n step does not give back the n of a dipole made by the evaluator (1.657 for 1.3), because the dipole's current below Vt rises at about r1/(2 n phiT) and not at the 1/(n phiT) that the step assumes, and that test stands in ``signoff/pending`` as ``lipole-test:fit-6.1``. The refinement recovers n within 0.1%. Near threshold the worst error fell from 71.79% to 11.49% at tt and from 99.85% to 36.03% at ss, and it is 2.54% at ff. The ss figure is far above the 13% of the plan's probe and lies at 0.28 V, below the threshold of that R-flavour output stage (about 0.30 V).
+   * - DR16
+     - Composed stacks make the Liberty integration too slow for CI, because each device evaluation finds Vdsat_sim again by bisection (about 3.5 hours on two cores for 11,172 integrations, against a line of 8 minutes). ngspice's B-sources of the playback cannot bisect at all.
+     - high
+     - Vdsat_sim is tabulated once for each device against the overdrive and interpolated, in Tcl and as a ``pwl()`` in the playback. The Liberty line of the budget is set from a timed integration of a stack arc.
+     - Not built (``lipole-stacks``). The present single dipole still finds Vdsat_sim by 40 bisection steps.
+   * - DR17
+     - A DC composition loses the charge of a stack's internal node. On NAND2x2_ASAP7_75t_L, A to Y falling with B high, the internal net holds about 0.42 fF, 0.19 fC at 0.45 V, which is 30% of the 0.63 fC that the output loses on its way to 50% at 1.44 fF.
+     - high
+     - Each internal node of a composed network gets its small-signal capacitance and is integrated as a state from the arc's DC solution, in Tcl and in the playback.
+     - Not built (``lipole-stacks``).
+   * - DR18
+     - The refinement undoes a theta flip planted before it, so the fault would pass. A stack whose flipped theta stops a Newton solve at its count would stop the run instead of failing a value.
+     - high
+     - The fault flips theta where the model file is written, after the refinement, in every device dipole. A Newton solve that reaches its count is a 100% miss at that point.
+     - ``tests/faults/flip_theta.patch``, which now patches ``lipole::driver::write``. In the sign-off run of this work it was caught on ``driver_AOI22x1_ASAP7_75t_SL`` at 260.54% of Idsat at tt. Note that the flip leaves a network whose theta is held at 0 unchanged, so BUFx8_ASAP7_75t_SL, whose networks all hold theta at 0, stayed at 2.52% in the fault's bench. The device dipoles and the Newton count are not built (``lipole-stacks``).
+   * - DR19
+     - The new step for n had no data on SLVT devices, whose sqrt(Id) line meets zero at 0.09 to 0.11 V, below the threshold family's start at 0.15 V.
+     - medium
+     - The threshold family starts at 0.05 V, with the drain held at the lower fit supply below 0.15 V, and the n step needs at least 4 points below Vt. With fewer it stops the fit with a message that names the network. Because the other network conducts backwards through the output while the drain is held apart from the gate, the current is read at the network's own rail pin.
+     - ``tests/fit.test`` (too few points below Vt, and no pair across the change of drain condition), ``tests/deck.test`` (the rail pin, the drain held below 0.15 V and the row counts of the threshold deck), and the driver run of this work, in which the n step found enough points on all 228 networks.
+   * - DR20
+     - The target's start (0.36 V at tt) was taken from a rising input only. On a falling input the pull-up turns on, and the output swings at gate levels of 0.26 to 0.34 V.
+     - medium
+     - The start is the drive of the network that turns on (the level for the pull-down, the supply less the level for the pull-up), from one transient for each cell, corner and edge.
+     - ``tests/proof.test`` (the start drive of both edges and of a following stage from transient rows), ``tests/gate.test`` (a drive just below the start is left out and one at the start counted), and the driver run of this work, whose report gives both start drives of every cell at every corner (INVx1_ASAP7_75t_R at tt 0.3597 V for the pull-down and 0.3652 V for the pull-up).
+
 Cases of the second review
 --------------------------
 
-A second review read the plan and raised four more cases. The reviewer simulated none of them. R3 and R4 were then held on probe runs of the kit netlist at tt with ngspice, which are not committed tests, and the gate family of ``reports/drivers.md`` now reports on both.
+The second review first raised its four cases as R1 to R4, which are DR12 to DR15 in that order. The reviewer simulated none of them at first. R3 and R4 were then held on probe runs of the kit netlist at tt with ngspice, which are not committed tests, and the gate family of ``reports/drivers.md`` now reports on both.
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +147,13 @@ A second review read the plan and raised four more cases. The reviewer simulated
      - Status
    * - R1
      - FAx1's sum delay is taken at the wrong carry load when its Liberty tables are made at equal loads on both outputs.
-     - Not built yet. The rule stands in ``lipole-liberty``. The SN arcs get a CON-load axis (``related_out_total_output_net_capacitance``) and are checked at unequal loads in OpenSTA and in ngspice, or they stay out with their own pending row.
+     - Not built yet. The rule of DR12 stands in ``lipole-liberty``. FAx1_ASAP7_75t_L is left out of the Liberty at every corner with its own row, and SN at unequal loads is checked against ngspice through lipole's own model.
    * - R2
      - The far-end and path rows would be gated at tt only.
      - Not built yet. The rule stands in ``lipole-nets`` and ``lipole-paths``. Those rows hold at tt, ss and ff inside ``signoff run``, with fewer nets at ss and ff if time is short, but never none.
    * - R3
      - The dipole of a stack seen by the gate family differs from the one that the supply family proves, because a transition drives only the switching transistor of the stack.
-     - Held on a probe run, and shown by the gate family. The NAND2x2_ASAP7_75t_L pull-down at tt, with the output at 0.56 V, A at 0.55 V and B and the supply at 0.70 V, carries 246 uA, against 173 uA at the saturated point of the 0.55 V supply curve (both gates at 0.55 V), so one dipole cannot match both. In the tt table of the gate family at commit 1c3d54e, the arcs of NAND2x2_ASAP7_75t_L miss by 19.36% (``B->Y/A``) and 42.10% (``A->Y/B``) at 0.45 V, and those of AOI22x1_ASAP7_75t_SL by 14.81 to 14.85% (B2 and A2) and 38.09 to 38.10% (B1 and A1), while all of them are within 1.78% at the supply. Fitting the switching transistor on the gate family is not built. The rule stands in ``lipole-gate-family``. Such arcs run the gate family at both fit supplies and at the validation supplies, are fitted on the first two, and are held on the unseen points of the rest.
+     - Not built yet. The NAND2x2_ASAP7_75t_L pull-down at tt, with the output at 0.56 V, A at 0.55 V and B and the supply at 0.70 V, carried 246 uA on a probe, against 173 uA at the saturated point of the 0.55 V supply curve (both gates at 0.55 V), so one dipole cannot match both. The plan now composes one dipole for each device instead of fitting one dipole on the gate family, and the rule stands in ``lipole-stacks``. In the driver run of this work every arc is within 2.72% at the supply, while the stacks miss by up to 121.44% from the start drive.
    * - R4
      - The stage-current target of the error budget starts at 0.45 V (tt), above the gate voltages that slow input edges reach while the output switches.
-     - Still open and listed. On a probe run of INVx1_ASAP7_75t_R at tt with 320 ps of input slew (a 400 ps linear ramp) into 0.72 fF, the falling output passes 90% and 10% of its swing while the gate is at 0.360 V and 0.442 V (0.301 V to 0.462 V between 99% and 1%). The near-threshold columns of ``reports/drivers.md`` give the supply family's error at 0.40 V, and its gate family gives the stage current below the target's start as well (INVx1_ASAP7_75t_R ``A->Y`` at tt, 14.67% at 0.40 V and 67.59% at 0.35 V). The start of the target, the lowest gate voltage reached during the output swing at the slowest table slew of each corner, stands in ``lipole-gate-family``. A smooth gate overdrive near threshold would change the thesis's cut-off, which DR6 keeps in every evaluator, so it is not planned here and the case stays open.
+     - Fixed by the smooth overdrive, the gate family from 0 V and a start drive for each cell, corner and edge. On a probe of INVx1_ASAP7_75t_R at tt with 320 ps of input slew (a 400 ps linear ramp) into 0.72 fF, the falling output passed 90% and 10% of its swing while the gate was at 0.360 V and 0.442 V. The start transient of the driver run of this work gives 0.3597 V for the same edge, and the stage current of that arc is 2.50% at 0.40 V and 14.09% at 0.35 V (14.67% and 67.59% at commit 1c3d54e). The target is met by no arc yet (``lipole-gate-family``).

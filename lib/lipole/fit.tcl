@@ -378,7 +378,7 @@ proc lipole::fit::limits {p} {
 
 # Least-squares refinement (Levenberg-Marquardt) on the same fit points, with
 # a pass limit; it stops early once a pass gains less than 1e-10 of the cost.
-# Every trial step is projected into the bounds of n and beta.
+# Every trial step is projected into the bounds of n, theta and beta.
 proc lipole::fit::refine {p curves threshold} {
     variable refine_passes
     variable damping_tries
