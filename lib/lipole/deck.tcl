@@ -228,3 +228,87 @@ proc lipole::deck::start {target topology arc stage edge} {
     set name [safe start-$cell-$corner-[dict get $arc id]-$edge]
     return [dict create name $name text $text outputs [list start.txt $rows]]
 }
+
+# Family of one device element of a network: the element's drain net is
+# forced from 0 to the supply, its source net held at the rail, its gates at
+# the supply, and the other rail pin tied to the output. Its own current is
+# read at the meter on its source terminals.
+proc lipole::deck::device {target topology element network vector family supplies} {
+    set cell [dict get $topology cell]
+    set corner [dict get $target corner]
+    lassign [lipole::stack::device_netlist $topology $element] netlist subckt added
+    set from [dict get $element from]
+    set to [dict get $element to]
+    set gates [dict get $element gates]
+    set pulldown [expr {$network eq "pulldown"}]
+    set gate_node [expr {$pulldown ? "vdd" : "0"}]
+    set output [dict get $element output]
+    set output_node [expr {$from eq $output ? "out" : "yout"}]
+
+    # connect the cell's ports
+    set ports {}
+    foreach port [dict get $topology ports] {
+        switch -exact -- [string toupper $port] {
+            VSS { lappend ports [expr {$pulldown ? "0" : $output_node}] }
+            VDD { lappend ports [expr {$pulldown ? $output_node : "vdd"}] }
+            default {
+                if {$port in $gates} {
+                    lappend ports $gate_node
+                } elseif {$port in [dict get $topology inputs]} {
+                    if {![dict exists $vector $port]} { error "input vector gives no level for pin $port" }
+                    lappend ports [expr {[dict get $vector $port] ? "vdd" : "0"}]
+                } elseif {$port eq $output} {
+                    lappend ports $output_node
+                } else {
+                    lappend ports open_[string tolower $port]
+                }
+            }
+        }
+    }
+    foreach port $added {
+        switch -glob -- $port {
+            m_* { lappend ports [expr {[string range $port 2 end] eq $from ? "mf" : "mt"}] }
+            o_* { lappend ports [expr {[string range $port 2 end] eq $from ? "of" : "ot"}] }
+            g_* { lappend ports $gate_node }
+        }
+    }
+
+    # force the drain, hold the source at the rail and meter it
+    set lower [lindex [lsort -real [lipole::corner $corner fit]] 0]
+    if {$family eq "supply"} {
+        set magnitude "v(frac)*v(vdd)"
+    } else {
+        set magnitude "v(held)*$lower + (1 - v(held))*v(vdd)"
+    }
+    set drain [expr {$pulldown ? $magnitude : "v(vdd) - ($magnitude)"}]
+    set drain_node [expr {$from eq $output ? "out" : "mf"}]
+    set forces [list "bdrain $drain_node 0 V = $drain"]
+    if {$from ne $output} { lappend forces "bothers of 0 V = $drain" }
+    lappend forces [expr {$pulldown ? "vmeter mt 0 0" : "vmeter vdd mt 0"}]
+    if {"o_$to" in $added} { lappend forces [expr {$pulldown ? "vothers ot 0 0" : "vothers vdd ot 0"}] }
+
+    # sweep the family
+    if {$family eq "supply"} {
+        set sweep [list "foreach supply [join $supplies]" "  alter vsup dc = \$supply" \
+            "  dc vfrac 0 1 0.01" "  wrdata sweep.txt v(vdd) v($drain_node) i(vmeter)" end]
+        set rows [expr {[llength $supplies] * $lipole::sweep_points}]
+        set file sweep.txt
+    } else {
+        set start $lipole::threshold_start
+        set step $lipole::threshold_step
+        set hold $lipole::threshold_hold
+        set sweep [list "dc vsup $start [format %.4g [expr {$hold - $step}]] $step" \
+            "wrdata threshold.txt v(vdd) v($drain_node) i(vmeter)" "alter vheld dc = 0" \
+            "dc vsup $hold $lower $step" "wrdata threshold.txt v(vdd) v($drain_node) i(vmeter)"]
+        set rows [expr {round(($lower - $start) / $step) + 1}]
+        set file threshold.txt
+    }
+    set forced "$from and $to"
+    set map [concat [list @NETLIST@ $netlist @SUBCKT@ $subckt \
+        @FAMILY@ $family @ELEMENT@ [lipole::stack::name $element] @NETWORK@ $network \
+        @FORCED@ $forced @FORCES@ [join $forces \n] @PORTS@ [join $ports] \
+        @SWEEP@ [join $sweep \n]] [common_map $target $cell]]
+    set text [string map $map [template device]]
+    set name [safe device-$family-$cell-$corner-$network-[lipole::stack::name $element]]
+    return [dict create name $name text $text outputs [list $file $rows]]
+}

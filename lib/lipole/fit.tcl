@@ -480,3 +480,27 @@ proc lipole::fit::dipole {curves threshold phit} {
 proc lipole::fit::pct {share} {
     return [format %.3f [expr {100.0 * $share}]]
 }
+
+# Device supply family results: for each supply, the 101 points {vd id} in
+# magnitudes, the current read at the element's own meter.
+proc lipole::fit::read_device_sweep {path network supplies} {
+    set curves {}
+    foreach row [lipole::run::read_table $path] {
+        if {[llength $row] != 4} { error "$path: expected 4 columns, found [llength $row]" }
+        lassign $row share vdd drain current
+        set vd [expr {$network eq "pulldown" ? $drain : $vdd - $drain}]
+        dict set curves [format %.2f $vdd] [expr {round($share * 100)}] [list $vd $current]
+    }
+    set result {}
+    foreach supply $supplies {
+        set key [format %.2f $supply]
+        if {![dict exists $curves $key]} { error "$path holds no sweep at $key V" }
+        set points {}
+        for {set index 0} {$index < $lipole::sweep_points} {incr index} {
+            if {![dict exists $curves $key $index]} { error "$path: sweep at $key V lacks point $index" }
+            lappend points [dict get $curves $key $index]
+        }
+        dict set result $key $points
+    }
+    return $result
+}

@@ -73,47 +73,66 @@ proc lipole::dipole::vdsat_theory {p u g} {
     return [expr {$g * $u / $denominator}]
 }
 
-# Saturation point of a gate drive: Vdsat_sim is where the resistive slope of
-# Rd meets A1/u^r1, found by bisection below the theoretical Vdsat. A drive
-# under 1 pV is taken as cut off, because it carries less than 1e-24 A and
-# its saturation slope would overflow. The slope is written out inside the
-# loop, because the fit evaluates this bisection millions of times.
-proc lipole::dipole::saturation {p vg} {
-    variable bisection_steps
+# Saturation point of a gate drive. Vdsat_sim is where the resistive slope of
+# Rd meets A1/u^r1: found by bisection, or read from a table of the dipole
+# when one is given. A drive under 1 pV is taken as cut off, because it
+# carries less than 1e-24 A and its saturation slope would overflow.
+proc lipole::dipole::saturation {p vg {table {}}} {
     variable smallest_drive
     set u [overdrive $p $vg]
     if {$u <= $smallest_drive} { return {state cutoff} }
     set k [dict get $p k]
-    set alpha [dict get $p alpha]
     set g [gate_factor $p $u]
     if {$k <= 0.0 || $g <= 0.0} { return {state outside} }
     set slope [expr {[dict get $p A1] / pow($u, [dict get $p r1])}]
-    set high [vdsat_theory $p $u $g]
-    if {$high eq {} || $slope <= 0.0 || $slope == Inf} { return {state outside} }
-    set e [expr {1.0 + [dict get $p delta]}]
-    set low 0.0
-    if {[resistive_slope $p $u $g $low] >= $slope} {
-        set high 0.0
+    if {$slope <= 0.0 || $slope == Inf} { return {state outside} }
+    if {$table eq {}} {
+        set vdsat [vdsat_search $p $u $g $slope]
     } else {
-        for {set step 0} {$step < $bisection_steps} {incr step} {
-            set vd [expr {0.5 * ($low + $high)}]
-            set d [expr {$g + $alpha * $vd}]
-            set numerator [expr {2.0 * $g * ($u - $vd * $e) - $alpha * $e * $vd * $vd}]
-            if {$numerator <= 0.0
-                    || 2.0 / $k * (2.0 * $d * $alpha * $numerator
-                        + $d * $d * (2.0 * $g * $e + 2.0 * $alpha * $e * $vd))
-                        / ($numerator * $numerator) >= $slope} {
-                set high $vd
-            } else {
-                set low $vd
-            }
-        }
+        set vdsat [lipole::stack::table_vdsat $table $u]
     }
-    set vdsat [expr {0.5 * ($low + $high)}]
+    if {$vdsat eq {}} { return {state outside} }
     set isat [resistive_current $p $u $g $vdsat]
     set rdsat [resistive_rd $p $u $g $vdsat]
     if {$isat eq {} || $rdsat == Inf || $rdsat <= 0.0} { return {state outside} }
     return [dict create state on u $u g $g vdsat $vdsat isat $isat rdsat $rdsat slope $slope]
+}
+
+# Vdsat_sim of a drive by bisection; empty outside the domain.
+proc lipole::dipole::vdsat_bisection {p u} {
+    set k [dict get $p k]
+    set g [gate_factor $p $u]
+    if {$k <= 0.0 || $g <= 0.0} { return {} }
+    set slope [expr {[dict get $p A1] / pow($u, [dict get $p r1])}]
+    if {$slope <= 0.0 || $slope == Inf} { return {} }
+    return [vdsat_search $p $u $g $slope]
+}
+
+# Bisection below the theoretical Vdsat. The slope is written out inside the
+# loop, because the fit evaluates this bisection millions of times.
+proc lipole::dipole::vdsat_search {p u g slope} {
+    variable bisection_steps
+    set high [vdsat_theory $p $u $g]
+    if {$high eq {}} { return {} }
+    set k [dict get $p k]
+    set alpha [dict get $p alpha]
+    set e [expr {1.0 + [dict get $p delta]}]
+    set low 0.0
+    if {[resistive_slope $p $u $g $low] >= $slope} { return 0.0 }
+    for {set step 0} {$step < $bisection_steps} {incr step} {
+        set vd [expr {0.5 * ($low + $high)}]
+        set d [expr {$g + $alpha * $vd}]
+        set numerator [expr {2.0 * $g * ($u - $vd * $e) - $alpha * $e * $vd * $vd}]
+        if {$numerator <= 0.0
+                || 2.0 / $k * (2.0 * $d * $alpha * $numerator
+                    + $d * $d * (2.0 * $g * $e + 2.0 * $alpha * $e * $vd))
+                    / ($numerator * $numerator) >= $slope} {
+            set high $vd
+        } else {
+            set low $vd
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
 }
 
 # Current at one drain voltage of a gate drive's saturation point; an empty
@@ -132,8 +151,8 @@ proc lipole::dipole::current_at {p point vd} {
     return [expr {$isat + log($argument) / $slope}]
 }
 
-proc lipole::dipole::current {p vg vd} {
-    return [current_at $p [saturation $p $vg] $vd]
+proc lipole::dipole::current {p vg vd {table {}}} {
+    return [current_at $p [saturation $p $vg $table] $vd]
 }
 
 proc lipole::dipole::resistance {p vg vd} {
