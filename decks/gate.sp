@@ -1,4 +1,4 @@
-lipole gate family: @CELL@ @ARC@ at @CORNER@, gate on @GATE@
+lipole gate family: @CELL@ @ARC@ at @CORNER@, gate on @GATE@, other inputs at the @HELD@ vector
 @HEADER@
 .include @NETLIST@
 * Tie every node to ground through 10 Gohm: a stack node between two off devices

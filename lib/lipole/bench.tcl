@@ -17,8 +17,8 @@ proc lipole::bench::topology {netlist cell} {
         [lipole::kit::topology $cell [dict get $blocks $cell]]]
 }
 
-# Driver bench: every fitted model of the corner proved again on signoff's
-# netlist. Figures are printed for every cell, delivered or not.
+# Driver bench: every composed network of the corner proved again on
+# signoff's netlist. Figures are printed for every cell, delivered or not.
 proc lipole::bench::driver {cells} {
     set corner [environment SIGNOFF_CORNER]
     set header [environment SIGNOFF_HEADER]
@@ -48,13 +48,14 @@ proc lipole::bench::driver {cells} {
     }
     set entries [lipole::run::batch $decks [dict get $target runs]]
 
-    # judge each network with the written parameters
+    # judge each composed network with the written device dipoles
     set figures {}
     foreach slot $slots {supply near} $entries {
         lassign $slot cell id network
         set model [dict get $models $cell]
         set curves [lipole::flow::curves [dict create supply $supply near $near] $network $corner]
-        set proof [lipole::proof::dipole [dict get $model arcs $id $network parameters] $corner $curves]
+        lassign [lipole::driver::network $model $id $network] tree devices
+        set proof [lipole::proof::composed $tree $devices $corner $curves]
         dict lappend figures $cell [list [dict get $proof worst_pct] $id/$network]
         set near_worst [lipole::proof::worst [lmap {supply pct} [dict get $proof near_pct] {list $pct $supply}]]
         dict lappend near_figures $cell [list [lindex $near_worst 0] $id/$network]

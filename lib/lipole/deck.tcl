@@ -161,11 +161,11 @@ proc lipole::deck::gate_levels {corner} {
 
 # Gate family of one arc at the nominal supply: a source steps the stage's
 # gate (the input, another output or an internal net) and the output is swept.
-proc lipole::deck::gate {target topology arc stage} {
+proc lipole::deck::gate {target topology arc stage {held pulldown}} {
     set cell [dict get $topology cell]
     set corner [dict get $target corner]
     set gate [dict get $stage gate]
-    set vector [dict get $arc pulldown]
+    set vector [dict get $arc $held]
     set subckt $cell
     set netlist [netlist $target $cell]
     set ports [port_nodes $topology $vector [dict get $arc output]]
@@ -179,10 +179,11 @@ proc lipole::deck::gate {target topology arc stage} {
     }
     set levels [gate_levels $corner]
     set map [concat [list @NETLIST@ $netlist @SUBCKT@ $subckt @ARC@ [dict get $arc id] \
-        @GATE@ $gate @PORTS@ [join $ports] @GATES@ [join $levels]] [common_map $target $cell]]
+        @GATE@ $gate @HELD@ $held @PORTS@ [join $ports] @GATES@ [join $levels]] \
+        [common_map $target $cell]]
     set text [string map $map [template gate]]
     set rows [expr {[llength $levels] * $lipole::sweep_points}]
-    set name [safe gate-$cell-$corner-[dict get $arc id]]
+    set name [safe gate-$cell-$corner-[dict get $arc id]-$held]
     return [dict create name $name text $text outputs [list gate.txt $rows]]
 }
 
@@ -311,4 +312,21 @@ proc lipole::deck::device {target topology element network vector family supplie
     set text [string map $map [template device]]
     set name [safe device-$family-$cell-$corner-$network-[lipole::stack::name $element]]
     return [dict create name $name text $text outputs [list $file $rows]]
+}
+
+# Small-signal capacitance of an internal node of a network, at the network's
+# vector with the output held at half the supply.
+proc lipole::deck::capacitance {target topology arc network net} {
+    set cell [dict get $topology cell]
+    set corner [dict get $target corner]
+    lassign [lipole::kit::expose $topology $net [lipole::logic::net_node $topology $net]] netlist subckt
+    set ports [port_nodes $topology [dict get $arc $network] [dict get $arc output]]
+    lappend ports node
+    set level [format %.4g [expr {0.5 * [lipole::corner $corner supply]}]]
+    set map [concat [list @NETLIST@ $netlist @SUBCKT@ $subckt @ARC@ [dict get $arc id] \
+        @NETWORK@ $network @NET@ $net @OUTPUT_LEVEL@ $level @PORTS@ [join $ports] \
+        @FREQUENCY@ 1e9] [common_map $target $cell]]
+    set text [string map $map [template capacitance]]
+    set name [safe capacitance-$cell-$corner-[dict get $arc id]-$network-$net]
+    return [dict create name $name text $text outputs {capacitance.txt 1}]
 }

@@ -64,8 +64,7 @@ proc lipole::flow::family_decks {target topology arc network} {
         supply [lipole::deck::sweep $target $topology $arc $network supply \
             [lipole::proof::proof_supplies $corner]] \
         near [lipole::deck::sweep $target $topology $arc $network near-threshold \
-            [lipole::corner $corner near]] \
-        threshold [lipole::deck::threshold $target $topology $arc $network]]
+            [lipole::corner $corner near]]]
 }
 
 # Curves of every family of one network, keyed by supply.
@@ -90,8 +89,7 @@ proc lipole::flow::fit_points {curves corner} {
 proc lipole::flow::drivers {cells corners} {
     set jobs {}
 
-    # find each cell's logic and arcs at each corner
-    set logic_decks {}
+    # find each cell's logic, arcs and the structure of every network
     foreach corner $corners {
         set target [lipole::deck::kit_target $corner]
         foreach cell $cells {
@@ -110,6 +108,7 @@ proc lipole::flow::drivers {cells corners} {
             foreach arc [lipole::logic::arcs $topology $truth] {
                 dict set arc stage [lipole::logic::stage $topology $arc $truth $nets]
                 dict set arc structure [lipole::logic::structure $topology $arc $truth $nets]
+                dict set arc networks [networks $topology $arc $truth $nets]
                 lappend arcs $arc
             }
             dict set jobs $corner $cell truth $truth
@@ -117,22 +116,46 @@ proc lipole::flow::drivers {cells corners} {
         }
     }
 
-    # build every sweep deck and run them together
+    # build every deck and run them together
     set decks {}
     set slots {}
     foreach corner $corners {
+        set supplies [lipole::proof::proof_supplies $corner]
         foreach cell $cells {
             set target [dict get $jobs $corner $cell target]
             set topology [dict get $jobs $corner $cell topology]
             foreach arc [dict get $jobs $corner $cell arcs] {
+                set id [dict get $arc id]
                 foreach network {pulldown pullup} {
                     dict for {family deck} [family_decks $target $topology $arc $network] {
-                        lappend slots [list $corner $cell [dict get $arc id] $network $family]
+                        lappend slots [list $corner $cell $id $network $family]
                         lappend decks $deck
                     }
+                    set vector [dict get $arc $network]
+                    set tree [dict get $arc networks $network tree]
+                    foreach net [lipole::stack::joints $tree] {
+                        lappend slots [list $corner $cell $id $network capacitance $net]
+                        lappend decks [lipole::deck::capacitance $target $topology $arc $network $net]
+                    }
+                    foreach element [lipole::stack::leaves $tree] {
+                        dict set element output [dict get $arc output]
+                        set name [lipole::stack::name $element]
+                        foreach family {supply threshold} {
+                            lappend slots [list $corner $cell $id $network device $name $family]
+                            lappend decks [lipole::deck::device $target $topology $element $network \
+                                $vector $family $supplies]
+                        }
+                    }
                 }
-                lappend slots [list $corner $cell [dict get $arc id] gate]
+                lappend slots [list $corner $cell $id gate]
                 lappend decks [lipole::deck::gate $target $topology $arc [dict get $arc stage]]
+
+                # A two-stage arc's input moves before its output stage does, so the
+                # rising output is read with the inputs at the pull-up's vector.
+                if {[dict get $arc stage kind] eq "two-stage"} {
+                    lappend slots [list $corner $cell $id gate_rise]
+                    lappend decks [lipole::deck::gate $target $topology $arc [dict get $arc stage] pullup]
+                }
             }
 
             # one transient of the slowest edge a cell, on its first arc
@@ -143,7 +166,7 @@ proc lipole::flow::drivers {cells corners} {
             }
         }
     }
-    log "running [llength $decks] sweep decks on [lipole::run::jobs] workers"
+    log "running [llength $decks] decks on [lipole::run::jobs] workers"
     set start [clock milliseconds]
     set entries {}
     foreach slot $slots entry [lipole::run::batch $decks] {
@@ -151,27 +174,53 @@ proc lipole::flow::drivers {cells corners} {
     }
     log "ran or found [llength $decks] decks in [seconds $start] s"
 
-    # fit and prove every network on the worker pool
+    # fit every distinct device family once, on the worker pool
     set commands {}
+    set fitted {}
     foreach slot $slots {
-        lassign $slot corner cell id network
-        if {$network ni {pulldown pullup} || [lindex $slot 4] ne "supply"} continue
-        set out [network_path $corner $cell $id $network]
+        lassign $slot corner cell id network kind name family
+        if {$kind ne "device" || $family ne "supply"} continue
+        set files [dict get $entries $corner $cell $id $network device $name]
+        set out [device_path $corner [dict get $files supply]]
+        if {$out in $fitted} continue
+        lappend fitted $out
         file delete $out
         lappend commands [list [info nameofexecutable] [file join $lipole::root bin lipole] \
-            fit-network $corner $cell $id $network [dict get $entries $corner $cell $id $network] $out]
+            fit-device $corner $network [dict get $files supply] [dict get $files threshold] $out]
     }
-    log "fitting [llength $commands] networks on [lipole::run::jobs] workers"
+    log "fitting [llength $commands] device families on [lipole::run::jobs] workers"
     set start [clock milliseconds]
     lipole::run::commands $commands
-    log "fitted [llength $commands] networks in [seconds $start] s"
+    log "fitted [llength $commands] device families in [seconds $start] s"
+
+    # compose and prove every arc on the worker pool
+    set commands {}
+    foreach corner $corners {
+        foreach cell $cells {
+            set job [dict get $jobs $corner $cell]
+            set cell_entries [dict get $entries $corner $cell]
+            set starts [starts $corner [lindex [dict get $job arcs] 0] [dict get $cell_entries start]]
+            dict set jobs $corner $cell starts $starts
+            foreach arc [dict get $job arcs] {
+                set path [arc_path $corner $cell [dict get $arc id] job]
+                set out [arc_path $corner $cell [dict get $arc id] result]
+                file delete $out
+                lipole::write_file $path [arc_job $corner $arc [dict get $cell_entries [dict get $arc id]] $starts]
+                lappend commands [list [info nameofexecutable] [file join $lipole::root bin lipole] \
+                    prove-arc $path $out]
+            }
+        }
+    }
+    log "composing and proving [llength $commands] arcs on [lipole::run::jobs] workers"
+    set start [clock milliseconds]
+    lipole::run::commands $commands
+    log "proved [llength $commands] arcs in [seconds $start] s"
 
     # gather each model, then write and deliver it
     set summary {}
     foreach corner $corners {
         foreach cell $cells {
-            set model [model_of $corner $cell [dict get $jobs $corner $cell] \
-                [dict get $entries $corner $cell]]
+            set model [model_of $corner $cell [dict get $jobs $corner $cell]]
             lipole::driver::write [lipole::driver::path $corner $cell fit] $model \
                 "lipole drivers (lib/lipole/flow.tcl)"
             set delivered [lipole::driver::path $corner $cell models]
@@ -187,7 +236,143 @@ proc lipole::flow::drivers {cells corners} {
     return $summary
 }
 
-proc lipole::flow::model_of {corner cell job entries} {
+# Structure of an arc's two networks: the oriented tree of the devices that
+# conduct under each network's vector, and the logic level of every gate net
+# of either tree at the pull-down vector, which the gate family holds.
+proc lipole::flow::networks {topology arc truth nets} {
+    set inputs [dict get $topology inputs]
+    set index {}
+    set position 0
+    foreach entry $truth {
+        dict set index [lmap input $inputs {dict get [lindex $entry 0] $input}] $position
+        incr position
+    }
+    set output [dict get $arc output]
+    set result {}
+    set gates {}
+    foreach {network rail} {pulldown VSS pullup VDD} {
+        set levels [lipole::logic::levels $topology $truth $nets $index [dict get $arc $network]]
+        set tree [lipole::stack::tree [lipole::stack::elements $topology $levels $output $rail] $output $rail]
+        dict set result $network tree $tree
+        foreach element [lipole::stack::leaves $tree] { lappend gates {*}[dict get $element gates] }
+    }
+    foreach network {pulldown pullup} {
+        set held [lipole::logic::levels $topology $truth $nets $index [dict get $arc $network]]
+        foreach gate [lsort -unique $gates] {
+            dict set result held $network $gate [dict get $held $gate]
+        }
+    }
+    return $result
+}
+
+proc lipole::flow::device_path {corner entry} {
+    return [lipole::build_dir fit devices $corner [file tail $entry].txt]
+}
+
+proc lipole::flow::arc_path {corner cell id kind} {
+    return [lipole::build_dir fit arcs $corner $cell [lipole::deck::safe $id]-$kind.txt]
+}
+
+# Everything a worker needs to compose and prove one arc.
+proc lipole::flow::arc_job {corner arc entries starts} {
+    set rise [expr {[dict exists $entries gate_rise] ? [dict get $entries gate_rise] : [dict get $entries gate]}]
+    set job [dict create corner $corner starts $starts gate [dict get $entries gate] gate_rise $rise \
+        record [dict create id [dict get $arc id] pin [dict get $arc pin] \
+            output [dict get $arc output] when [dict get $arc when] sense [dict get $arc sense] \
+            stage [dict get $arc stage] structure [dict get $arc structure] \
+            held [dict get $arc networks held]]]
+    foreach network {pulldown pullup} {
+        set tree [dict get $arc networks $network tree]
+        set devices {}
+        foreach element [lipole::stack::leaves $tree] {
+            set name [lipole::stack::name $element]
+            dict set devices $name [device_path $corner \
+                [dict get $entries $network device $name supply]]
+        }
+        set capacitances {}
+        foreach net [lipole::stack::joints $tree] {
+            set row [lindex [lipole::run::read_table \
+                [file join [dict get $entries $network capacitance $net] capacitance.txt]] 0]
+            set value [lindex $row end]
+            if {$value <= 0.0} { error "net $net of [dict get $arc id] $network: capacitance $value F is not positive" }
+            dict set capacitances $net [format %.4g [expr {$value * 1e15}]]
+        }
+        dict set job $network [dict create vector [dict get $arc $network] tree $tree \
+            devices $devices supply [dict get $entries $network supply] \
+            near [dict get $entries $network near] capacitances $capacitances]
+    }
+    return $job
+}
+
+# Fit and proof of one device family, written where the arcs read it.
+proc lipole::flow::fit_device {corner network supply threshold out} {
+    set curves [lipole::fit::read_device_sweep [file join $supply sweep.txt] $network \
+        [lipole::proof::proof_supplies $corner]]
+    set points [lipole::fit::read_threshold [file join $threshold threshold.txt] $network]
+    set phit [lipole::dipole::thermal_voltage [lipole::corner $corner temp]]
+    if {[catch {lipole::fit::dipole [fit_points $curves $corner] $points $phit} fit]} {
+        error "device family [file tail $supply] at $corner: $fit"
+    }
+    foreach {key set} {proof parameters protocol_proof protocol refined_proof refined} {
+        set proof [lipole::proof::judge [dict get $fit $set] $corner $curves \
+            [lipole::proof::proof_supplies $corner]]
+        dict unset proof points
+        dict set fit $key $proof
+    }
+    dict set fit key [file tail $supply]
+    lipole::write_file $out $fit
+}
+
+# Composition and proof of one arc: each network's device dipoles composed on
+# the network's own supply family, and the stage current on the gate family.
+proc lipole::flow::prove_arc {path out} {
+    set job [lipole::read_file $path]
+    set corner [dict get $job corner]
+    set supply [lipole::corner $corner supply]
+    set record [dict get $job record]
+    set id [dict get $record id]
+    set errors {}
+    set composed {}
+    foreach network {pulldown pullup} {
+        set part [dict get $job $network]
+        set devices {}
+        set records {}
+        dict for {name file} [dict get $part devices] {
+            set fit [lipole::read_file $file]
+            dict set devices $name [dict get $fit parameters]
+            dict set records $name $fit
+        }
+        set curves [curves [dict create supply [dict get $part supply] near [dict get $part near]] \
+            $network $corner]
+        set proof [lipole::proof::composed [dict get $part tree] $devices $corner $curves]
+        foreach point [dict get $proof points] { lappend errors "[list $id] $network $point" }
+        dict unset proof points
+        dict set record $network [dict create vector [dict get $part vector] \
+            structure [dict get $part tree] capacitances_fF [dict get $part capacitances] \
+            devices $records proof $proof]
+        dict set composed $network [list [dict get $part tree] $devices]
+    }
+
+    # stage current of both composed networks on the gate family, the rising
+    # output read on the family held at the pull-up's vector
+    set levels [lipole::deck::gate_levels $corner]
+    set stage [dict get $record stage]
+    foreach {edge file network} {fall gate pulldown rise gate_rise pullup} {
+        set rows [lipole::proof::read_gate [file join [dict get $job $file] gate.txt] $levels]
+        set held {}
+        dict for {net level} [dict get $record held $network] { dict set held $net [expr {$level * $supply}] }
+        set edge_errors($edge) [lipole::proof::stage_composed [dict get $composed pullup] \
+            [dict get $composed pulldown] $supply $rows [dict get $stage gate] $held [inverting $record]]
+    }
+    set gate_errors [dict map {level values} $edge_errors(fall) {
+        dict set values rise [dict get $edge_errors(rise) $level rise]
+    }]
+    dict set record gate_family [dict create errors $gate_errors \
+        budget [lipole::proof::stage_worst $gate_errors [dict get $job starts]]]
+    lipole::write_file $out [list $record $errors]
+}
+
+proc lipole::flow::model_of {corner cell job} {
     set topology [dict get $job topology]
     set model [dict create cell $cell corner $corner kit $lipole::kit::kit \
         flavour [lipole::kit::flavour $cell] \
@@ -196,67 +381,27 @@ proc lipole::flow::model_of {corner cell job entries} {
         validation_supplies [lipole::corner $corner validation] \
         near_supplies [lipole::corner $corner near] \
         inputs [dict get $topology inputs] outputs [dict get $topology outputs] \
-        truth [dict get $job truth]]
-    set starts [starts $corner [lindex [dict get $job arcs] 0] [dict get $entries start]]
-    dict set model start $starts
+        truth [dict get $job truth] start [dict get $job starts]]
     set arcs {}
     set errors {}
     foreach arc [dict get $job arcs] {
         set id [dict get $arc id]
-        set record [dict create pin [dict get $arc pin] output [dict get $arc output] \
-            when [dict get $arc when] sense [dict get $arc sense] stage [dict get $arc stage] \
-            structure [dict get $arc structure]]
-        foreach network {pulldown pullup} {
-            lassign [lipole::read_file [network_path $corner $cell $id $network]] dipole points
-            foreach point $points {
-                lappend errors "[list $id] $network $point"
-            }
-            dict set dipole vector [dict get $arc $network]
-            dict set record $network $dipole
-        }
-        dict set record gate_family [gate_record $corner $record [dict get $entries $id gate] $starts]
+        lassign [lipole::read_file [arc_path $corner $cell $id result]] record points
+        dict unset record id
+        lappend errors {*}$points
         dict set arcs $id $record
     }
     dict set model arcs $arcs
     lassign [lipole::proof::model_worst $model] worst where
     dict set model worst_pct $worst
     dict set model worst_at $where
-    set header "# Generated by lipole drivers (lib/lipole/flow.tcl): error of every validation point of $cell at $corner\n# arc network supply vd percent_of_idsat\n"
+    set header "# Generated by lipole drivers (lib/lipole/flow.tcl): error of every proof point of the composed networks of $cell at $corner\n# arc network supply vd percent_of_idsat\n"
     lipole::write_file [errors_path $corner $cell] $header[join $errors \n]\n
     return $model
 }
 
 proc lipole::flow::errors_path {corner cell} {
     return [lipole::build_dir errors $corner $cell.txt]
-}
-
-proc lipole::flow::network_path {corner cell id network} {
-    return [lipole::build_dir fit networks $corner $cell [lipole::deck::safe $id]-$network.txt]
-}
-
-# Fit and proof of one network, written where the model's gathering reads it.
-proc lipole::flow::fit_network {corner cell id network entries out} {
-    if {[catch {dipole_record $corner $network $entries} result]} {
-        error "$cell $id $network at $corner: $result"
-    }
-    lipole::write_file $out $result
-}
-
-# Fit and proof of one network: the model record and the written set's
-# error at every validation point.
-proc lipole::flow::dipole_record {corner network entries} {
-    set curves [curves $entries $network $corner]
-    set threshold [lipole::fit::read_threshold \
-        [file join [dict get $entries threshold] threshold.txt] $network]
-    set phit [lipole::dipole::thermal_voltage [lipole::corner $corner temp]]
-    set fit [lipole::fit::dipole [fit_points $curves $corner] $threshold $phit]
-    foreach {key set} {proof parameters protocol_proof protocol refined_proof refined} {
-        set proof [lipole::proof::dipole [dict get $fit $set] $corner $curves]
-        if {$key eq "proof"} { set points [dict get $proof points] }
-        dict unset proof points
-        dict set fit $key $proof
-    }
-    return [list $fit $points]
 }
 
 # Inverting stage: the gate's high level turns the pull-down on.
@@ -275,14 +420,4 @@ proc lipole::flow::starts {corner arc entries} {
         dict set result $edge [lipole::proof::swing_drive $rows $edge $supply [inverting $arc]]
     }
     return $result
-}
-
-# Stage current of the fitted dipoles on the gate family of one arc.
-proc lipole::flow::gate_record {corner record entry starts} {
-    set levels [lipole::deck::gate_levels $corner]
-    set rows [lipole::proof::read_gate [file join $entry gate.txt] $levels]
-    set errors [lipole::proof::stage [dict get $record pullup parameters] \
-        [dict get $record pulldown parameters] [lipole::corner $corner supply] $rows \
-        [inverting $record]]
-    return [dict create errors $errors budget [lipole::proof::stage_worst $errors $starts]]
 }

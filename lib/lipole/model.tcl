@@ -217,10 +217,10 @@ proc lipole::driver::dict_text {value depth} {
 
 proc lipole::driver::is_nested {key item} {
     if {$key in {arcs pullup pulldown parameters protocol refined proof protocol_proof refined_proof
-            gate_family budget start}} {
+            gate_family budget start devices}} {
         return [expr {[llength $item] % 2 == 0 && [llength $item] > 0}]
     }
-    return [string match *->* $key]
+    return [expr {[string match *->* $key] || [string match *:*-* $key]}]
 }
 
 proc lipole::driver::load {path} {
@@ -234,39 +234,65 @@ proc lipole::driver::load {path} {
     }
     dict for {arc record} [dict get $model arcs] {
         foreach network {pullup pulldown} {
-            if {![dict exists $record $network parameters]} {
-                error "$path: arc $arc has no $network parameters"
+            foreach key {structure devices} {
+                if {![dict exists $record $network $key]} {
+                    error "$path: arc $arc has no $network $key"
+                }
             }
-            lipole::dipole::check [dict get $record $network parameters]
+            foreach element [lipole::stack::leaves [dict get $record $network structure]] {
+                set name [lipole::stack::name $element]
+                if {![dict exists $record $network devices $name parameters]} {
+                    error "$path: arc $arc $network has no parameters for device $name"
+                }
+                lipole::dipole::check [dict get $record $network devices $name parameters]
+            }
         }
     }
     return $model
 }
 
-proc lipole::driver::dipole {model arc network} {
+# Structure and device dipoles of one network of an arc.
+proc lipole::driver::network {model arc network} {
     if {![dict exists $model arcs $arc]} {
         error "[dict get $model cell] has no arc $arc (arcs: [join [dict keys [dict get $model arcs]] {, }])"
     }
     if {$network ni {pullup pulldown}} {
         error "network must be pullup or pulldown, not $network"
     }
-    return [dict get $model arcs $arc $network parameters]
+    set record [dict get $model arcs $arc $network]
+    set devices [dict map {name device} [dict get $record devices] {dict get $device parameters}]
+    return [list [dict get $record structure] $devices]
+}
+
+# Gate levels of a network: every gate net at vg, unless levels names it.
+proc lipole::driver::levels {tree vg levels} {
+    set result {}
+    foreach element [lipole::stack::leaves $tree] {
+        foreach gate [dict get $element gates] {
+            dict set result $gate [expr {[dict exists $levels $gate] ? [dict get $levels $gate] : $vg}]
+        }
+    }
+    return $result
 }
 
 # Current of one network of an arc, in A, at gate drive vg and drain voltage
-# vd, both magnitudes in V from the network's rail.
-proc lipole::driver::current {model arc network vg vd} {
-    set value [lipole::dipole::current [dipole $model $arc $network] $vg $vd]
+# vd, both magnitudes in V from the network's rail; levels may set the drive
+# of single gate nets, as a transition moves only one of them.
+proc lipole::driver::current {model arc network vg vd {levels {}}} {
+    lassign [network $model $arc $network] tree devices
+    set value [lipole::stack::current $tree $devices [levels $tree $vg $levels] $vd 0.0]
     if {$value eq {}} {
-        error "[dict get $model cell] $arc $network: vg $vg, vd $vd lies outside the model's domain"
+        error "[dict get $model cell] $arc $network: vg $vg, vd $vd lies outside the model's domain\
+            or its composition did not converge"
     }
     return $value
 }
 
-proc lipole::driver::resistance {model arc network vg vd} {
-    set value [lipole::dipole::resistance [dipole $model $arc $network] $vg $vd]
-    if {$value eq {}} {
-        error "[dict get $model cell] $arc $network: vg $vg, vd $vd lies outside the model's domain"
-    }
-    return $value
+# Dynamic resistance dVd/dId of one network, by central differences.
+proc lipole::driver::resistance {model arc network vg vd {levels {}}} {
+    set step 1e-4
+    set high [current $model $arc $network $vg [expr {$vd + $step}] $levels]
+    set low [current $model $arc $network $vg [expr {$vd - $step}] $levels]
+    if {$high <= $low} { return Inf }
+    return [expr {2.0 * $step / ($high - $low)}]
 }

@@ -239,3 +239,85 @@ proc lipole::proof::swing_drive {rows edge supply inverting} {
     }
     error "the output does not swing from [format %.3f $first] V to [format %.3f $last] V"
 }
+
+# Proof of a composed network on the network's own supply family, which no
+# device fit read, so every point of every proof supply is judged; the
+# near-threshold supplies are reported beside it. Every gate of the network
+# is at the supply, as in that family.
+proc lipole::proof::composed {tree devices corner curves} {
+    set gates {}
+    foreach element [lipole::stack::leaves $tree] { lappend gates {*}[dict get $element gates] }
+    set gates [lsort -unique $gates]
+    set result {}
+    set points {}
+    foreach {kind supplies} [list proof [proof_supplies $corner] near [lipole::corner $corner near]] {
+        set by_supply {}
+        set all {}
+        foreach supply $supplies {
+            set key [format %.2f $supply]
+            if {![dict exists $curves $key]} { error "no sweep at $key V to judge" }
+            set curve [dict get $curves $key]
+            set isat [lindex $curve end 1]
+            if {![string is double -strict $isat] || $isat <= 0.0} { error "no saturated current at $key V" }
+            set levels {}
+            foreach gate $gates { dict set levels $gate $supply }
+            set pairs {}
+            foreach sample $curve {
+                lassign $sample vd id
+                set model [lipole::stack::current $tree $devices $levels $vd 0.0]
+                set share [expr {$model eq {} ? 1.0 : abs($model - $id) / $isat}]
+                lappend pairs [list $share [list $key [format %.4f $vd]]]
+                if {$kind eq "proof"} {
+                    lappend points [list $key [format %.4f $vd] [format %.4f [expr {100.0 * $share}]]]
+                }
+            }
+            lassign [worst $pairs] share where
+            dict set by_supply $key [pct $share]
+            lappend all [list $share $where]
+        }
+        if {$kind eq "proof"} {
+            lassign [worst $all] share where
+            dict set result worst_pct [pct $share]
+            dict set result worst_at $where
+            dict set result supplies $by_supply
+        } else {
+            dict set result near_pct $by_supply
+        }
+    }
+    dict set result points $points
+    return $result
+}
+
+# Stage current of two composed networks on the gate family, in the shape of
+# stage. The stage's gate net is at the level and every other gate net at its
+# held voltage (net to volts); the pull-up's gates are taken from the supply.
+proc lipole::proof::stage_composed {pullup pulldown supply rows gate held inverting} {
+    lassign $pullup up_tree up_devices
+    lassign $pulldown down_tree down_devices
+    set result {}
+    dict for {level points} $rows {
+        set absolute [dict replace $held $gate $level]
+        set down_levels $absolute
+        set up_levels [dict map {net volts} $absolute {expr {$supply - $volts}}]
+        set high [expr {$inverting ? $level : $supply - $level}]
+        set rise [expr {abs([lindex $points 0 1])}]
+        set fall [expr {abs([lindex $points end 1])}]
+        set isat [expr {max($rise, $fall)}]
+        if {$isat <= 0.0} { error "no stage current at gate level $level V" }
+        set worst 0.0
+        foreach point $points {
+            lassign $point vout current
+            set source [lipole::stack::current $up_tree $up_devices $up_levels [expr {$supply - $vout}] 0.0]
+            set sink [lipole::stack::current $down_tree $down_devices $down_levels $vout 0.0]
+            if {$source eq {} || $sink eq {}} {
+                set worst Inf
+                break
+            }
+            set worst [expr {max($worst, abs($source - $sink - $current))}]
+        }
+        dict set result $level [dict create pct [share $worst $isat] \
+            fall [share $worst $fall] rise [share $worst $rise] \
+            down [format %.4f $high] up [format %.4f [expr {$supply - $high}]]]
+    }
+    return $result
+}

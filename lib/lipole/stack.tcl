@@ -7,7 +7,9 @@ namespace eval lipole::stack {
     variable table_lowest 1e-6
     variable table_highest 1.5
     variable tables
+    variable hints
     array set tables {}
+    array set hints {}
 }
 
 # Structure
@@ -148,12 +150,14 @@ proc lipole::stack::name {element} {
     return [dict get $element name]
 }
 
-# Internal nets of an oriented tree.
-proc lipole::stack::internal_nets {part} {
+# Internal nodes of an oriented tree: every net its elements join other
+# than the tree's own two ends.
+proc lipole::stack::joints {part} {
+    set ends [list [dict get $part from] [dict get $part to]]
     set nets {}
     foreach element [leaves $part] {
         foreach net [list [dict get $element from] [dict get $element to]] {
-            if {$net ni $nets} { lappend nets $net }
+            if {$net ni $ends && $net ni $nets} { lappend nets $net }
         }
     }
     return $nets
@@ -213,11 +217,16 @@ proc lipole::stack::table_vdsat {table u} {
 # Current of a device element at its gate drive and drain-source voltage,
 # both in the network's own magnitudes; a negative vd reverses the device.
 proc lipole::stack::element_current {p vg vd} {
-    if {$vd >= 0.0} {
-        return [lipole::dipole::current $p $vg $vd [table $p]]
+    if {$vd < 0.0} {
+        set vg [expr {$vg - $vd}]
+        set vd [expr {-$vd}]
+        set sign -1.0
+    } else {
+        set sign 1.0
     }
-    set value [lipole::dipole::current $p [expr {$vg - $vd}] [expr {-$vd}] [table $p]]
-    return [expr {$value eq {} ? {} : -$value}]
+    set point [lipole::dipole::saturation $p $vg [table $p]]
+    set value [lipole::dipole::current_at $p $point $vd]
+    return [expr {$value eq {} ? {} : $sign * $value}]
 }
 
 # Current of an oriented part from its from net at potential high to its to
@@ -227,9 +236,14 @@ proc lipole::stack::element_current {p vg vd} {
 proc lipole::stack::current {part devices levels high low} {
     switch -- [dict get $part kind] {
         element {
-            set name [name $part]
+            set name [dict get $part name]
             if {![dict exists $devices $name]} { error "no dipole for element $name" }
-            set level [gate_level $part $levels]
+            set gates [dict get $part gates]
+            if {[llength $gates] == 1 && [dict exists $levels $gates]} {
+                set level [dict get $levels $gates]
+            } else {
+                set level [gate_level $part $levels]
+            }
             return [element_current [dict get $devices $name] [expr {$level - $low}] [expr {$high - $low}]]
         }
         parallel {
@@ -281,34 +295,56 @@ proc lipole::stack::series_current {parts devices levels high low} {
 }
 
 # Node between the first part and the rest of a chain, and the current there.
+# Each step is a Newton step on the secant of the last two points (a
+# difference step on the first), kept inside the bracket, which is halved
+# where the step would leave it. The solve starts from the last solution at
+# the same depth of nesting, which a sweep or an outer solve moves little.
 proc lipole::stack::solve_node {first rest devices levels high low} {
     variable newton_steps
     variable voltage_tolerance
+    variable hints
+    set depth [llength $rest]
     set lower $low
     set upper $high
     set x [expr {0.5 * ($low + $high)}]
+    if {[info exists hints($depth)] && $hints($depth) > $low && $hints($depth) < $high} {
+        set x $hints($depth)
+    }
+    set balance [node_balance $first $rest $devices $levels $high $low $x]
+    if {$balance eq {}} { return {{} {}} }
+    lassign $balance f current
+    set previous {}
     for {set step 0} {$step < $newton_steps} {incr step} {
-        set balance [node_balance $first $rest $devices $levels $high $low $x]
-        if {$balance eq {}} { return {{} {}} }
-        lassign $balance f current
-        if {$f == 0.0 || $upper - $lower < $voltage_tolerance} { return [list $x $current] }
+        if {$f == 0.0} { break }
         if {$f > 0.0} { set lower $x } else { set upper $x }
+        if {$upper - $lower < $voltage_tolerance} { break }
 
-        # take a Newton step, or halve the bracket where it leaves it
-        set h [expr {max(1e-7, 1e-6 * abs($x))}]
-        set shifted [node_balance $first $rest $devices $levels $high $low [expr {$x + $h}]]
+        # take a secant step, or halve the bracket where it leaves it
         set next {}
-        if {$shifted ne {}} {
-            set slope [expr {([lindex $shifted 0] - $f) / $h}]
-            if {$slope < 0.0} { set next [expr {$x - $f / $slope}] }
+        if {$previous ne {}} {
+            lassign $previous x_before f_before
+            if {$x != $x_before} { set slope [expr {($f - $f_before) / ($x - $x_before)}] }
+        } else {
+            set h [expr {max(1e-7, 1e-6 * abs($x))}]
+            set shifted [node_balance $first $rest $devices $levels $high $low [expr {$x + $h}]]
+            if {$shifted ne {}} { set slope [expr {([lindex $shifted 0] - $f) / $h}] }
         }
+        if {[info exists slope] && $slope < 0.0} { set next [expr {$x - $f / $slope}] }
+        unset -nocomplain slope
         if {$next eq {} || $next <= $lower || $next >= $upper} {
             set next [expr {0.5 * ($lower + $upper)}]
         }
-        if {abs($next - $x) < $voltage_tolerance} { return [list $next $current] }
+        set previous [list $x $f]
+        set moved [expr {abs($next - $x)}]
         set x $next
+        set balance [node_balance $first $rest $devices $levels $high $low $x]
+        if {$balance eq {}} { return {{} {}} }
+        lassign $balance f current
+        if {$moved < $voltage_tolerance} { break }
     }
-    return {{} {}}
+    if {$step >= $newton_steps} { return {{} {}} }
+    set hints($depth) $x
+    return [list $x $current]
 }
 
 # Current into the node from the first part less the current out of it into
