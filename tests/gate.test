@@ -10,52 +10,11 @@ set cells {
     XOR2xp5_ASAP7_75t_R FAx1_ASAP7_75t_L BUFx8_ASAP7_75t_SL
 }
 set target [lipole::deck::kit_target tt]
-set topologies {}
-set runs {}
-set warmed 0
 
-# Prepare a cell once and keep its topology
-proc topology {cell} {
-    global topologies
-    if {![dict exists $topologies $cell]} {
-        dict set topologies $cell [lipole::kit::prepare $cell]
-    }
-    return [dict get $topologies $cell]
-}
-
-# Run the logic and net decks of every cell in one batch
-# The decks are built as truth and nets build them, so that those two then
-# find every run in this file's cache instead of running the cells one by one.
-proc warm_cache {} {
-    global cells target warmed
-    set decks {}
-    foreach cell $cells {
-        set topology [topology $cell]
-        set vectors [lipole::logic::vectors [dict get $topology inputs]]
-        lappend decks [lipole::deck::logic $target $topology $vectors]
-        set internal [dict get $topology internal]
-        if {[llength $internal]} {
-            set nodes [lmap net $internal {lipole::logic::net_node $topology $net}]
-            lappend decks [lipole::deck::logic $target $topology $vectors $nodes]
-        }
-    }
-    puts "gate.test: running [llength $decks] logic decks of [llength $cells] cells at tt"
-    lipole::run::batch $decks [dict get $target runs]
-    set warmed 1
-}
-
-# Find a cell's truth table, net levels and arcs once, as the flow does
+# Find a cell's truth table, net levels and arcs, the six cells run together
 proc cell_run {cell} {
-    global runs target warmed
-    if {!$warmed} { warm_cache }
-    if {![dict exists $runs $cell]} {
-        set topology [topology $cell]
-        set truth [lipole::logic::truth $target $topology]
-        set nets [lipole::logic::nets $target $topology]
-        dict set runs $cell [dict create topology $topology truth $truth nets $nets \
-            arcs [lipole::logic::arcs $topology $truth]]
-    }
-    return [dict get $runs $cell]
+    global cells target
+    return [helpers::cell_run $target $cell $cells]
 }
 
 proc arc_stage {run arc} {
@@ -392,7 +351,7 @@ test gate-6.3 {ff starts at 0.00 V and ends at its supply after 0.75 V} -body {
 
 # Expose net 4 of BUFx8
 test gate-7.1 {the exposed copy ends its ports with the node of the net's first terminal} -body {
-    set topology [topology BUFx8_ASAP7_75t_SL]
+    set topology [helpers::topology BUFx8_ASAP7_75t_SL]
     lassign [lipole::kit::expose $topology 4 [lipole::logic::net_node $topology 4]] path name
     set lines [split [lipole::read_file $path] \n]
     set exposed [lsearch -inline -regexp $lines {^\.subckt BUFx8_ASAP7_75t_SL_gate_4 }]

@@ -7,6 +7,9 @@ namespace eval helpers {
     variable tests [file dirname [file normalize [info script]]]
     variable cases [file join $tests cases]
     variable scratch {}
+    variable topologies {}
+    variable runs {}
+    variable warmed 0
 }
 
 # Keep scratch files out of the working folder when a file runs alone
@@ -91,10 +94,16 @@ proc helpers::worst_share {p curves} {
 }
 
 # Build the inverter model of tests/cases/inverter.tcl
+# Each network is one element, NM0 to VSS and NM1 to VDD, whose device
+# carries the hand-made dipole of that network.
 proc helpers::inverter_model {} {
-    set arc [dict create pin A output Y when {} sense negative_unate \
-        pulldown [dict create parameters [dipole pulldown] vector {A 1}] \
-        pullup [dict create parameters [dipole pullup] vector {A 0}]]
+    set arc [dict create pin A output Y when {} sense negative_unate]
+    foreach {network rail device level} {pulldown VSS NM0 1 pullup VDD NM1 0} {
+        set name A:Y-$rail
+        set structure [dict create kind element gates A devices $device from Y to $rail name $name]
+        dict set arc $network [dict create vector [list A $level] structure $structure \
+            capacitances_fF {} devices [dict create $name [dict create parameters [dipole $network]]]]
+    }
     return [dict create cell INVx1_ASAP7_75t_R corner tt supply 0.70 \
         inputs A outputs Y arcs [dict create A->Y $arc]]
 }
@@ -112,4 +121,52 @@ proc helpers::sorted {value} {
 # Give the relative difference of two numbers
 proc helpers::relative {a b} {
     return [expr {abs($a - $b) / max(abs($b), 1e-300)}]
+}
+
+# Prepare a cell once and keep its topology
+proc helpers::topology {cell} {
+    variable topologies
+    if {![dict exists $topologies $cell]} {
+        dict set topologies $cell [lipole::kit::prepare $cell]
+    }
+    return [dict get $topologies $cell]
+}
+
+# Run the logic and net decks of several cells in one batch
+# The decks are built as truth and nets build them, so that those two then
+# find every run in the file's cache instead of running the cells one by one.
+proc helpers::warm_cache {target cells} {
+    variable warmed
+    set decks {}
+    foreach cell $cells {
+        set topology [topology $cell]
+        set vectors [lipole::logic::vectors [dict get $topology inputs]]
+        lappend decks [lipole::deck::logic $target $topology $vectors]
+        set internal [dict get $topology internal]
+        if {[llength $internal]} {
+            set nodes [lmap net $internal {lipole::logic::net_node $topology $net}]
+            lappend decks [lipole::deck::logic $target $topology $vectors $nodes]
+        }
+    }
+    puts "[file tail [info script]]: running [llength $decks] logic decks of [llength $cells] cells\
+        at [dict get $target corner]"
+    lipole::run::batch $decks [dict get $target runs]
+    set warmed 1
+}
+
+# Find a cell's truth table, net levels and arcs once, as the flow does
+# The first call runs the logic of every cell of batch together.
+proc helpers::cell_run {target cell {batch {}}} {
+    variable runs
+    variable warmed
+    if {!$warmed} { warm_cache $target [expr {[llength $batch] ? $batch : [list $cell]}] }
+    set corner [dict get $target corner]
+    if {![dict exists $runs $corner $cell]} {
+        set topology [topology $cell]
+        set truth [lipole::logic::truth $target $topology]
+        set nets [lipole::logic::nets $target $topology]
+        dict set runs $corner $cell [dict create topology $topology truth $truth nets $nets \
+            arcs [lipole::logic::arcs $topology $truth]]
+    }
+    return [dict get $runs $corner $cell]
 }

@@ -83,16 +83,17 @@ test model-4.4 {point_errors gives the share of Isat inside the domain} -body {
 
 # Give the inverter a pull-up outside the domain
 set model [helpers::inverter_model]
-dict set model arcs A->Y pullup parameters $outside
+dict set model arcs A->Y pullup devices A:Y-VDD parameters $outside
 
+# A single-element network is its device's dipole, read through the Vdsat_sim table
 test model-5.1 {driver current agrees with the dipole} -body {
     expr {[lipole::driver::current $model A->Y pulldown 0.70 0.60]
-          == [lipole::dipole::current $p 0.70 0.60]}
+          == [lipole::dipole::current $p 0.70 0.60 [lipole::stack::table $p]]}
 } -result 1
 
 test model-5.2 {driver current outside the domain is an error} -body {
     lipole::driver::current $model A->Y pullup 0.70 0.10
-} -returnCodes error -result {INVx1_ASAP7_75t_R A->Y pullup: vg 0.70, vd 0.10 lies outside the model's domain}
+} -returnCodes error -result {INVx1_ASAP7_75t_R A->Y pullup: vg 0.70, vd 0.10 lies outside the model's domain or its composition did not converge}
 
 test model-5.3 {an unknown arc is an error} -body {
     lipole::driver::current $model B->Y pulldown 0.70 0.10
@@ -102,6 +103,20 @@ test model-5.4 {an unknown network is an error} -body {
     lipole::driver::current $model A->Y pullout 0.70 0.10
 } -returnCodes error -result {network must be pullup or pulldown, not pullout}
 
+# Set the gate through levels
+# Naming A moves the gate from vg to that level, and naming a net that the
+# network lacks changes nothing.
+set inverter [helpers::inverter_model]
+
+test model-5.5 {a level that names A gives the current of vg at that level} -body {
+    lmap network {pulldown pullup} {
+        list [expr {[lipole::driver::current $inverter A->Y $network 0.70 0.30 {A 0.50}]
+                == [lipole::driver::current $inverter A->Y $network 0.50 0.30]}] \
+            [expr {[lipole::driver::current $inverter A->Y $network 0.70 0.30 {B 0.10}]
+                == [lipole::driver::current $inverter A->Y $network 0.70 0.30]}]
+    }
+} -result {{1 1} {1 1}}
+
 # Check the case model file
 test model-6.1 {the case model file is what driver::write gives today} -body {
     set path [file join $::env(LIPOLE_BUILD) inverter.tcl]
@@ -109,11 +124,25 @@ test model-6.1 {the case model file is what driver::write gives today} -body {
     expr {[lipole::read_file $path] eq [lipole::read_file [file join $helpers::cases inverter.tcl]]}
 } -result 1
 
-test model-6.2 {driver::load reads back the written parameters} -body {
+test model-6.2 {driver::load reads back the structure and the device parameters} -body {
     set loaded [lipole::driver::load [file join $helpers::cases inverter.tcl]]
-    list [helpers::sorted [lipole::driver::dipole $loaded A->Y pulldown]] \
-        [helpers::sorted [lipole::driver::dipole $loaded A->Y pullup]]
-} -result [list [helpers::sorted [helpers::dipole pulldown]] [helpers::sorted [helpers::dipole pullup]]]
+    lmap network {pulldown pullup} {
+        lassign [lipole::driver::network $loaded A->Y $network] tree devices
+        set name [lipole::stack::name $tree]
+        list [dict get $tree kind] $name [helpers::sorted [dict get $devices $name]]
+    }
+} -result [list [list element A:Y-VSS [helpers::sorted [helpers::dipole pulldown]]] \
+    [list element A:Y-VDD [helpers::sorted [helpers::dipole pullup]]]]
+
+# Drop the pull-down device's parameters from a written copy
+test model-6.3 {driver::load fails on an element without parameters} -setup {
+    set broken [helpers::inverter_model]
+    dict unset broken arcs A->Y pulldown devices A:Y-VSS parameters
+    set path [file join $::env(LIPOLE_BUILD) broken.tcl]
+    lipole::driver::write $path $broken model.test
+} -body {
+    lipole::driver::load $path
+} -returnCodes error -result "[file join $::env(LIPOLE_BUILD) broken.tcl]: arc A->Y pulldown has no parameters for device A:Y-VSS"
 
 # Take the pull-down with a smooth overdrive
 set smooth [dict replace $p n 1.3]

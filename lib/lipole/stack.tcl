@@ -386,7 +386,11 @@ proc lipole::stack::device_netlist {topology element} {
     set supplies [lmap port $ports {expr {[string toupper $port] in {VDD VSS} ? $port : [continue]}}]
     set merged {}
     foreach net [list [dict get $element from] [dict get $element to]] {
-        if {$net ni $ports} { lappend merged $net }
+        if {$net in $ports} continue
+        if {![dict exists $topology terminals $net]} {
+            error "cell $cell: net $net of element [name $element] is not in the netlist"
+        }
+        lappend merged $net
     }
     set rail [dict get $element to]
     set split_rail [expr {$rail in $supplies ? $rail : {}}]

@@ -11,34 +11,46 @@ arcs {
         when {}
         sense negative_unate
         pulldown {
-            parameters {
-                vt 0.28
-                k 2.2e-3
-                theta 1.6
-                alpha 1.2
-                delta -0.11
-                A1 2.6e4
-                r1 1.5
-                n 0
-                beta 0
-                phit 0.025693
-            }
             vector {A 1}
+            structure {kind element gates A devices NM0 from Y to VSS name A:Y-VSS}
+            capacitances_fF {}
+            devices {
+                A:Y-VSS {
+                    parameters {
+                        vt 0.28
+                        k 2.2e-3
+                        theta 1.6
+                        alpha 1.2
+                        delta -0.11
+                        A1 2.6e4
+                        r1 1.5
+                        n 0
+                        beta 0
+                        phit 0.025693
+                    }
+                }
+            }
         }
         pullup {
-            parameters {
-                vt 0.26
-                k 1.7e-3
-                theta 2.1
-                alpha 0.9
-                delta -0.05
-                A1 3.3e4
-                r1 1.3
-                n 0
-                beta 0
-                phit 0.025693
-            }
             vector {A 0}
+            structure {kind element gates A devices NM1 from Y to VDD name A:Y-VDD}
+            capacitances_fF {}
+            devices {
+                A:Y-VDD {
+                    parameters {
+                        vt 0.26
+                        k 1.7e-3
+                        theta 2.1
+                        alpha 0.9
+                        delta -0.05
+                        A1 3.3e4
+                        r1 1.3
+                        n 0
+                        beta 0
+                        phit 0.025693
+                    }
+                }
+            }
         }
     }
 }
