@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed three times, once before any design work, once more against the requirements and once after the driver model was revised. Each finding came with a failing case. The tables give, for each finding, the case in short, its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A part that is not built yet is named by its row in ``signoff/pending``. The figures of the failing cases are those of the review, unless a row says otherwise.
 
-Two runs are named below. The driver run of this work is ``tclsh bin/lipole drivers; tclsh bin/lipole report`` at commit 798f1dd with uncommitted changes, as the report records, and it made ``reports/drivers.md``. The sign-off run of this work is the ``signoff run signoff/lipole.toml`` whose verdict file ``build/signoff/lipole/report.json`` and bench logs were read for this document. Its fault patch has the hash of the present ``tests/faults/flip_theta.patch``, and its bench figures equal those of the driver run.
+Three runs are named below. The run at commit 0a22c88 is ``tclsh bin/lipole drivers; tclsh bin/lipole report`` at that commit, which composes every network from device dipoles and made ``reports/drivers.md``. The run at commit 798f1dd is the same command at that commit with uncommitted changes, with one dipole for each network, and its figures are kept where a row compares the two. The sign-off run is a ``signoff run signoff/lipole.toml`` at commit 0a22c88 with the delivered models of that commit. It ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught, and only that verdict is quoted here.
 
 Findings of the first review
 ----------------------------
@@ -26,7 +26,7 @@ Findings of the first review
      - Leaving a missed cell or arc out inside a run hides the planted faults. With theta flipped, INVx1's fit would not be written and the bench would crash, which signoff does not count as a catch.
      - high
      - Measurement is never filtered. The bench prints every cell's figure whatever ``signoff/pending`` says, a point outside the model's domain counts as a 100% miss instead of stopping the run, and delivery reads only ``signoff/pending``.
-     - ``tests/model.test`` (a point outside the domain counts as 100%), ``tests/flow.test`` (pending rows against the bound), and the sign-off run of this work. In that run the driver bench printed the figures of all six cells at every corner, including XOR2xp5_ASAP7_75t_R and FAx1_ASAP7_75t_L at ss and INVx1_ASAP7_75t_R at ff, which ``signoff/pending`` leaves out. The fault ``tests/faults/flip_theta.patch`` was caught on a value (spec row ``driver_AOI22x1_ASAP7_75t_SL`` at 260.54% of Idsat at tt), and the run ended with PASS, with ``driver_NAND2x2_ASAP7_75t_L`` at 2.82 to 4.35%, ``driver_AOI22x1_ASAP7_75t_SL`` at 1.82 to 2.53%, ``driver_BUFx8_ASAP7_75t_SL`` at 1.89 to 2.61% and ``driver_delivered`` at 2.82 to 4.36%.
+     - ``tests/model.test`` (a point outside the domain counts as 100%), ``tests/stack.test`` (a Newton solve that reaches its count counts as 100% in the composed proof), ``tests/flow.test`` (pending rows against the bound), and the driver bench, which prints the figures of all six cells at every corner, including INVx1_ASAP7_75t_R at ff, which ``signoff/pending`` leaves out. The sign-off run caught the fault ``tests/faults/flip_theta.patch`` and ended with PASS.
    * - DR3
      - Yosys cannot place every cell of a library in a mapped design, because ABC skips multi-output cells and inserts no buffers.
      - medium
@@ -36,17 +36,17 @@ Findings of the first review
      - The proof never saw the gate drives that the timing tables use. On a slow edge INVx1's output swings while its gate is between 0.36 and 0.44 V, and the plan validated only from 0.55 V.
      - high
      - The proof range starts at the nominal supply less 0.25 V, a near-threshold family is reported without a bound, and a gate family at the nominal supply checks the stage current of both dipoles. The bottom of the proof range is now the lower fit supply, so only its odd points are judged there.
-     - ``tests/proof.test`` (the odd points of both fit supplies are judged, and the saturated point of a near-threshold supply is left out), ``tests/gate.test`` (gate levels from 0 V and the budget figure from the start drive), and ``reports/drivers.md`` of the driver run of this work. Its near-threshold columns give the supply family below the proof range (worst 11.49% at tt, 36.03% at ss and 2.54% at ff), and the bench prints the worst of them for every cell. Its Gate family section gives the stage current at every gate level, for INVx1_ASAP7_75t_R ``A->Y`` at tt 1.71% at 0.45 V, 2.50% at 0.40 V and 14.09% at 0.35 V (2.64%, 14.67% and 67.59% at commit 1c3d54e). No arc meets the 2% target from its start drive, and the gate family is reported without a bound (``lipole-gate-family``).
+     - ``tests/proof.test`` (the odd points of both fit supplies are judged, and the saturated point of a near-threshold supply is left out), ``tests/gate.test`` (gate levels from 0 V and the budget figure from the start drive), and ``reports/drivers.md`` of the run at commit 0a22c88. Its near-threshold columns give the composed networks on the supply family below the proof range (worst 16.62% at tt, 57.17% at ss and 3.64% at ff), and the bench prints the worst of them for every cell. Its Gate family section gives the stage current at every gate level, for INVx1_ASAP7_75t_R ``A->Y`` at tt 1.72% at 0.45 V, 2.50% at 0.40 V and 14.09% at 0.35 V (2.64%, 14.67% and 67.59% at commit 1c3d54e). No arc meets the 2% target on both edges from its start drive, and the gate family is reported without a bound (``lipole-gate-family``).
    * - DR5
      - FAx1's sum output SN is gated by its carry output CON, so its delay depends on CON's load (A to SN at tt took 37 ps unloaded and 118 ps with 11.5 fF on CON).
      - high
      - Arcs gated by another output are integrated together with that output at its actual load.
-     - The stage of each arc, from a switch-level walk over the internal net levels of the logic run. The walk classes the six SN arcs of FAx1_ASAP7_75t_L on which the other two inputs differ as two-stage on CON, and ``tests/gate.test`` checks every arc of the six cells at tt against the hand list ``tests/cases/stages.txt``. In ``reports/drivers.md`` of the driver run of this work, the gate family forces CON for those arcs, and their budget figures lie between 30.69% (ss, falling output) and 80.59% (ff, falling output). Integration at CON's actual load is not built (``lipole-liberty``, with the rule of DR12).
+     - The stage of each arc, from a switch-level walk over the internal net levels of the logic run. The walk classes the six SN arcs of FAx1_ASAP7_75t_L on which the other two inputs differ as two-stage on CON, and ``tests/gate.test`` checks every arc of the six cells at tt against the hand list ``tests/cases/stages.txt``. In ``reports/drivers.md`` of the run at commit 0a22c88, the gate family forces CON for those arcs, with the composed networks, and their budget figures lie between 2.99% (tt, rising output) and 30.91% (ff, falling output). Their rising output is read on a second gate deck with the other inputs at the pull-up's vector, because the input has moved before CON switches the output stage. Integration at CON's actual load is not built (``lipole-liberty``, with the rule of DR12).
    * - DR6
      - The dipole had no cut-off region. Below Vt the resistive expression changes sign (-93 uA for a turning-off NMOS at Vg = 0 and Vd = 0.2 V), which roughly doubles the drive at the end of every edge.
      - medium
      - The smooth overdrive u = 2 n phiT ln(1 + exp((Vg - Vt)/(2 n phiT))) takes the place of Vg - Vt in every evaluator. It is positive at every gate voltage, and its limit at n = 0 is exactly the hard cut-off (Id = 0 and Rd infinite for abs(Vg) <= abs(Vt)). A drive below 1 pV counts as cut off.
-     - ``tests/model.test`` (the cut-off at n = 0, the smooth overdrive against hand calculations, n = 0 and a small n against the thesis's current, and a drive under 1 pV). Every written dipole of the driver run of this work was also evaluated in ``tclsh`` at 21 gate voltages from 0 to its Vt and 20 drain voltages up to the supply. None gave a negative current or a point outside the domain, and the INVx1_ASAP7_75t_R pull-down at tt carries 1.28 nA at Vg = 0 and Vd = 0.2 V. The playback evaluator is not built (``lipole-playback``, which is to carry the smooth overdrive).
+     - ``tests/model.test`` (the cut-off at n = 0, the smooth overdrive against hand calculations, n = 0 and a small n against the thesis's current, and a drive under 1 pV). Every one of the 255 device dipoles of the run at commit 0a22c88 was also evaluated in ``tclsh``, through its Vdsat_sim table, at 21 gate voltages from 0 to its Vt and 20 drain voltages up to the nominal supply. None gave a negative current or a point outside the domain, and the INVx1_ASAP7_75t_R pull-down at tt carries 1.27 nA at Vg = 0 and Vd = 0.2 V (1.28 nA with the single dipole of the run at commit 798f1dd). The playback evaluator is not built (``lipole-playback``, which is to carry the smooth overdrive).
    * - DR7
      - The cache key left out the compiled device model, and decks with absolute include paths missed the cache in every copy of the project.
      - medium
@@ -61,7 +61,7 @@ Findings of the first review
      - A fit that only just meets 5% of Idsat uses the whole timing budget (a current shift of 5% of Idsat moved delay by 5.5% and slew by 8 to 10%).
      - high
      - An error budget gives each step a target, 2% of Idsat for the fit.
-     - ``reports/drivers.md`` of the driver run of this work gives the dipole's error at each supply and the stage current at each gate level, to be read against their 2% targets. 150 of the 228 networks meet the fit target at every proof supply (55 at commit 1c3d54e). No arc meets the stage-current target from its start drive, and stacks miss by up to 121.44% (ss, rising output). The composition of stacks is not built (``lipole-stacks``), and neither are the timing steps (``lipole-liberty``, ``lipole-dcalc``).
+     - ``reports/drivers.md`` of the run at commit 0a22c88 gives the error of each device dipole and of each composed network at each supply, and the stage current at each gate level, to be read against their 2% targets. 88 of the 255 device dipoles and 87 of the 228 composed networks meet the fit target at every proof supply. The composed networks are judged on every point of the network's supply family, where the run at commit 798f1dd judged the validation points of one dipole for each network and counted 150 of 228 (55 at commit 1c3d54e). No arc meets the stage-current target on both edges from its start drive. Stacks reach at most 10.65% (NAND2x2_ASAP7_75t_L ``B->Y/A`` at ss, rising output), where one dipole for each network reached 121.44%, and two-stage arcs reach 30.91%. The timing steps are not built (``lipole-liberty``, ``lipole-dcalc``).
    * - DR10
      - The pi-swap fault is not caught on the far-end row of a wire-dominated net (BUFx8 on 200 um of M2, -4.3% clean and +4.2% swapped, both inside the bound).
      - high
@@ -101,37 +101,37 @@ DR12 to DR15 come from the second review, which read the plan against the requir
      - A stack's dipole fitted on the supply family cannot serve timing, because that family holds every gate of the stack at the supply, while in a transition only the switching gate moves. On the gate family at tt, NAND2x2_ASAP7_75t_L ``A->Y/B`` missed by 42%, AOI22x1_ASAP7_75t_SL ``B1->Y`` by 38% and FAx1_ASAP7_75t_L ``B->SN/A&CI`` by 57% at 0.45 V, against 2.6% for INVx1_ASAP7_75t_R, and a probe that fitted one dipole for each arc on the gate family itself still left 5 to 24%.
      - high
      - A network with devices in series becomes the series and parallel composition of one dipole for each device. Each is fitted by the thesis's protocol at the two fit supplies, on families that force the device's own drain and source nets, and the internal nodes are solved by Newton steps limited by count. The composed network is proved on its own supply family, which no device fit sees, and its stage current on the gate family.
-     - Not built (``lipole-stacks``). In the driver run of this work the stacks, still one dipole for each network, miss the gate family by up to 100.61% at tt, 121.44% at ss and 118.71% at ff from the start drive.
+     - ``lib/lipole/stack.tcl``, ``decks/device.sp`` and ``tests/stack.test`` (the trees of every arc of NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL and FAx1_ASAP7_75t_L against a hand list, series and parallel composition against hand values with resistors in place of the dipoles, and the deck and netlist copy of ``B:Y-5`` of NAND2x2_ASAP7_75t_L). In the run at commit 0a22c88, 255 distinct device dipoles were fitted at both fit supplies on their own families, and the composed networks meet 5% on every point of their own supply families at 17 of 18 cell-corners. The miss is the single device of the INVx1_ASAP7_75t_R pull-up at ff (5.06%). From the start drive, stack arcs reach at most 6.21% falling and 4.84% rising at tt, 9.41% and 10.65% at ss, and 8.30% and 9.39% at ff, where one dipole for each network reached 100.61% and 84.27%, 63.21% and 121.44%, and 118.71% and 102.24% in the run at commit 798f1dd. A probe with the project's own decks and fit first reproduced the plan's probe on NAND2x2_ASAP7_75t_L ``A->Y/B`` at tt. Its device dipoles came within 1.76% and 1.51% on their own families and the composed pull-down within 3.04% on the network's supply family. On the gate family it gave 2.32 to 2.82% from 0.35 V up (7.45% at 0.30 V), where one dipole for the network missed by 43.28% at 0.45 V and the plan's probe had given 2.3% from 0.45 V up. The gate family is still reported without a bound (``lipole-gate-family``).
    * - DR15
      - The stage-current target began at 0.45 V (tt), above the gate voltages at which slow inputs switch the output (0.36 to 0.44 V for INVx1 at 320 ps and 0.72 fF), and the hard cut-off at Vt left errors of 15 to 100% there. The gate family began at 0.30 V, so the pull-up's drives below 0.40 V (tt) were never measured.
      - high
      - A smooth overdrive through threshold, with its slope factor n from the subthreshold slope of the threshold family. The gate family runs from 0 V, and the target starts at the lowest drive reached during the output swing at the slowest table slew.
-     - ``tests/model.test`` (the smooth overdrive), ``tests/fit.test`` (the point count and the pairing of the n step), ``tests/gate.test`` (gate levels from 0 V), and the driver run of this work. The n step does not give back the n of a dipole made by the evaluator (1.657 for 1.3), because the dipole's current below Vt rises at about r1/(2 n phiT) and not at the 1/(n phiT) that the step assumes, and that test stands in ``signoff/pending`` as ``lipole-test:fit-6.1``. The refinement recovers n within 0.1%. Near threshold the worst error fell from 71.79% to 11.49% at tt and from 99.85% to 36.03% at ss, and it is 2.54% at ff. The ss figure is far above the 13% of the plan's probe and lies at 0.28 V, below the threshold of that R-flavour output stage (about 0.30 V).
+     - ``tests/model.test`` (the smooth overdrive), ``tests/fit.test`` (the point count and the pairing of the n step), ``tests/gate.test`` (gate levels from 0 V), and the run at commit 798f1dd. The n step does not give back the n of a dipole made by the evaluator (1.657 for 1.3), because the dipole's current below Vt rises at about r1/(2 n phiT) and not at the 1/(n phiT) that the step assumes, and that test stands in ``signoff/pending`` as ``lipole-test:fit-6.1``. The refinement recovers n within 0.1%. In that run the near-threshold worst fell from 71.79% at commit 1c3d54e to 11.49% at tt and from 99.85% to 36.03% at ss, and it was 2.54% at ff. The ss figure is far above the 13% of the plan's probe and lies at 0.28 V, below the threshold of that R-flavour output stage (about 0.30 V). With the composed networks of the run at commit 0a22c88, the near-threshold worst is 16.62% at tt, 57.17% at ss and 3.64% at ff. The ss figure is the XOR2xp5_ASAP7_75t_R ``A->Y/B`` pull-down, a stack of two R-flavour devices, at 0.28 V.
    * - DR16
      - Composed stacks make the Liberty integration too slow for CI, because each device evaluation finds Vdsat_sim again by bisection (about 3.5 hours on two cores for 11,172 integrations, against a line of 8 minutes). ngspice's B-sources of the playback cannot bisect at all.
      - high
      - Vdsat_sim is tabulated once for each device against the overdrive and interpolated, in Tcl and as a ``pwl()`` in the playback. The Liberty line of the budget is set from a timed integration of a stack arc.
-     - Not built (``lipole-stacks``). The present single dipole still finds Vdsat_sim by 40 bisection steps.
+     - Vdsat_sim of each device is tabulated once, at 161 points on a logarithmic grid of drives from 1 uV to 1.5 V, as the ratio Vdsat_sim/u interpolated linearly in log u. ``tests/stack.test`` holds the table within 2e-4 of the bisection off the grid and in its last interval, and a drive beyond the table fails. Timed in ``tclsh`` on a sweep of 1001 points at tt, one composed evaluation took 42 us for one device, 453 us for two (NAND2x2_ASAP7_75t_L ``A->Y/B`` pull-down) and 1.95 ms for three (FAx1_ASAP7_75t_L ``A->SN/B&CI`` pull-down). Every fitted device has r1 below 2, so its table holds Vdsat_sim = 0 at the smallest drives, the saturated-branch behaviour of the listed test miss ``fit-6.1``. The Liberty line of the budget, set from a timed integration of a stack arc, is not built (``lipole-liberty``), and neither is the ``pwl()`` table of the playback (``lipole-playback``).
    * - DR17
      - A DC composition loses the charge of a stack's internal node. On NAND2x2_ASAP7_75t_L, A to Y falling with B high, the internal net holds about 0.42 fF, 0.19 fC at 0.45 V, which is 30% of the 0.63 fC that the output loses on its way to 50% at 1.44 fF.
      - high
      - Each internal node of a composed network gets its small-signal capacitance and is integrated as a state from the arc's DC solution, in Tcl and in the playback.
-     - Not built (``lipole-stacks``).
+     - ``decks/capacitance.sp`` gives every internal node of a composed network its small-signal capacitance, from an AC run at 1 GHz with the node exposed, the network's vector on the inputs and the output at half the supply, and the model file holds it as ``capacitances_fF``. In the run at commit 0a22c88, net 5 of NAND2x2_ASAP7_75t_L holds 0.869 fF at tt, and a probe gave 0.859 fF with the output at the supply and 0.799 fF at 0 V. The 0.42 fF of the failing case counted the extracted wiring and the overlap capacitances only, while the small-signal value also holds the channel charge of the eight devices that are on. At tt the other internal nodes lie between 0.12 and 0.39 fF, except noxref_7 of the AOI22x1_ASAP7_75t_SL pull-up at 0.46 to 0.55 fF. The integration of these nodes as states is not built, in Tcl (``lipole-liberty``) or in the playback (``lipole-playback``).
    * - DR18
      - The refinement undoes a theta flip planted before it, so the fault would pass. A stack whose flipped theta stops a Newton solve at its count would stop the run instead of failing a value.
      - high
      - The fault flips theta where the model file is written, after the refinement, in every device dipole. A Newton solve that reaches its count is a 100% miss at that point.
-     - ``tests/faults/flip_theta.patch``, which now patches ``lipole::driver::write``. In the sign-off run of this work it was caught on ``driver_AOI22x1_ASAP7_75t_SL`` at 260.54% of Idsat at tt. Note that the flip leaves a network whose theta is held at 0 unchanged, so BUFx8_ASAP7_75t_SL, whose networks all hold theta at 0, stayed at 2.52% in the fault's bench. The device dipoles and the Newton count are not built (``lipole-stacks``).
+     - ``tests/faults/flip_theta.patch``, which flips theta in every device dipole in ``lipole::driver::write``, and ``tests/stack.test`` (a Newton count of 1 gives no result, and the composed proof counts each such point as 100%). Note that the flip leaves a dipole whose theta is held at 0 unchanged. Every AOI22x1_ASAP7_75t_SL device at tt holds theta at 0, so that cell stays at 2.60% under the fault, and the fault now names the row ``driver_NAND2x2_ASAP7_75t_L``. In a probe of the flipped models at tt, NAND2x2_ASAP7_75t_L went to 59.41%, XOR2xp5_ASAP7_75t_R to 111.77%, FAx1_ASAP7_75t_L to 40.11% and INVx1_ASAP7_75t_R to 101.42%. The sign-off run caught the fault.
    * - DR19
      - The new step for n had no data on SLVT devices, whose sqrt(Id) line meets zero at 0.09 to 0.11 V, below the threshold family's start at 0.15 V.
      - medium
-     - The threshold family starts at 0.05 V, with the drain held at the lower fit supply below 0.15 V, and the n step needs at least 4 points below Vt. With fewer it stops the fit with a message that names the network. Because the other network conducts backwards through the output while the drain is held apart from the gate, the current is read at the network's own rail pin.
-     - ``tests/fit.test`` (too few points below Vt, and no pair across the change of drain condition), ``tests/deck.test`` (the rail pin, the drain held below 0.15 V and the row counts of the threshold deck), and the driver run of this work, in which the n step found enough points on all 228 networks.
+     - The threshold family starts at 0.05 V, with the drain held at the lower fit supply below 0.15 V, and the n step needs at least 4 points below Vt. With fewer it stops the fit with a message that names the network. Because the other network conducts backwards through the output while the drain is held apart from the gate, the current is read at the rail terminals of what is measured.
+     - ``tests/fit.test`` (too few points below Vt, and no pair across the change of drain condition), ``tests/deck.test`` (the rail pin, the drain held below 0.15 V and the row counts of the network threshold deck, which the flow no longer builds), and the run at commit 0a22c88. Its device threshold families read the element's current at the meter on the element's own source terminals, with the other network's rail pin tied to the output, and the n step found enough points on all 255 device families.
    * - DR20
      - The target's start (0.36 V at tt) was taken from a rising input only. On a falling input the pull-up turns on, and the output swings at gate levels of 0.26 to 0.34 V.
      - medium
      - The start is the drive of the network that turns on (the level for the pull-down, the supply less the level for the pull-up), from one transient for each cell, corner and edge.
-     - ``tests/proof.test`` (the start drive of both edges and of a following stage from transient rows), ``tests/gate.test`` (a drive just below the start is left out and one at the start counted), and the driver run of this work, whose report gives both start drives of every cell at every corner (INVx1_ASAP7_75t_R at tt 0.3597 V for the pull-down and 0.3652 V for the pull-up).
+     - ``tests/proof.test`` (the start drive of both edges and of a following stage from transient rows), ``tests/gate.test`` (a drive just below the start is left out and one at the start counted), and the run at commit 0a22c88, whose report gives both start drives of every cell at every corner (INVx1_ASAP7_75t_R at tt 0.3597 V for the pull-down and 0.3652 V for the pull-up).
 
 Cases of the second review
 --------------------------
@@ -153,7 +153,7 @@ The second review first raised its four cases as R1 to R4, which are DR12 to DR1
      - Not built yet. The rule stands in ``lipole-nets`` and ``lipole-paths``. Those rows hold at tt, ss and ff inside ``signoff run``, with fewer nets at ss and ff if time is short, but never none.
    * - R3
      - The dipole of a stack seen by the gate family differs from the one that the supply family proves, because a transition drives only the switching transistor of the stack.
-     - Not built yet. The NAND2x2_ASAP7_75t_L pull-down at tt, with the output at 0.56 V, A at 0.55 V and B and the supply at 0.70 V, carried 246 uA on a probe, against 173 uA at the saturated point of the 0.55 V supply curve (both gates at 0.55 V), so one dipole cannot match both. The plan now composes one dipole for each device instead of fitting one dipole on the gate family, and the rule stands in ``lipole-stacks``. In the driver run of this work every arc is within 2.72% at the supply, while the stacks miss by up to 121.44% from the start drive.
+     - Fixed by the composition of device dipoles (DR14). The NAND2x2_ASAP7_75t_L pull-down at tt, with the output at 0.56 V, A at 0.55 V and B and the supply at 0.70 V, carried 246 uA on a probe, against 173 uA at the saturated point of the 0.55 V supply curve (both gates at 0.55 V), so one dipole cannot match both. Each device dipole is now fitted at both fit supplies on its own families and judged on their unseen points, the composed network is held to 5% on every point of the network's own supply family, and the gate family is reported. In the run at commit 0a22c88 every arc is within 3.42% at the supply, and the stacks reach at most 10.65% from the start drive, where one dipole for each network reached 121.44%. The gate family has no bound yet (``lipole-gate-family``).
    * - R4
      - The stage-current target of the error budget starts at 0.45 V (tt), above the gate voltages that slow input edges reach while the output switches.
-     - Fixed by the smooth overdrive, the gate family from 0 V and a start drive for each cell, corner and edge. On a probe of INVx1_ASAP7_75t_R at tt with 320 ps of input slew (a 400 ps linear ramp) into 0.72 fF, the falling output passed 90% and 10% of its swing while the gate was at 0.360 V and 0.442 V. The start transient of the driver run of this work gives 0.3597 V for the same edge, and the stage current of that arc is 2.50% at 0.40 V and 14.09% at 0.35 V (14.67% and 67.59% at commit 1c3d54e). The target is met by no arc yet (``lipole-gate-family``).
+     - Fixed by the smooth overdrive, the gate family from 0 V and a start drive for each cell, corner and edge. On a probe of INVx1_ASAP7_75t_R at tt with 320 ps of input slew (a 400 ps linear ramp) into 0.72 fF, the falling output passed 90% and 10% of its swing while the gate was at 0.360 V and 0.442 V. The start transient of the run at commit 0a22c88 gives 0.3597 V for the same edge, and the stage current of that arc is 2.50% at 0.40 V and 14.09% at 0.35 V (14.67% and 67.59% at commit 1c3d54e). The target is met by no arc yet (``lipole-gate-family``).

@@ -158,23 +158,47 @@ test gate-2.6 {parallel on devices on a branch that an off device cuts do not co
     lsort [lipole::logic::conducting $nand2 {A 0 B 1 Y 1 n1 1 VDD 1 VSS 0} Y VDD]
 } -result {PA}
 
-# Take the hand-made dipoles at the tt supply
-set pullup [helpers::dipole pullup]
-set pulldown [helpers::dipole pulldown]
+# Take the hand-made dipoles and their one-element networks at the tt supply
+set pullup_dipole [helpers::dipole pullup]
+set pulldown_dipole [helpers::dipole pulldown]
+set inverter_model [helpers::inverter_model]
+set pullup [lipole::driver::network $inverter_model A->Y pullup]
+set pulldown [lipole::driver::network $inverter_model A->Y pulldown]
 set supply 0.70
 
-# Build the stage current of both dipoles at each gate level
-proc stage_rows {levels inverting} {
-    global pullup pulldown supply
+# Build two copies of the hand pull-down in series, B above A
+set series_tree [lipole::stack::tree [list \
+    [dict create kind element nets {Y n1} gates B devices MB] \
+    [dict create kind element nets {n1 VSS} gates A devices MA]] Y VSS]
+set series_devices {}
+foreach element [lipole::stack::leaves $series_tree] {
+    dict set series_devices [lipole::stack::name $element] $pulldown_dipole
+}
+set series [list $series_tree $series_devices]
+
+# Give a one-element network another dipole
+proc with_dipole {network p} {
+    set tree [lindex $network 0]
+    return [list $tree [dict create [lipole::stack::name $tree] $p]]
+}
+
+# Build the stage current of two networks at each level of gate A
+# The nets in moving follow the level and every other net keeps its held
+# voltage. The pull-up's drives are the supply less the pull-down's.
+proc stage_rows {up down levels {held {}} {moving A}} {
+    global supply
+    lassign $up up_tree up_devices
+    lassign $down down_tree down_devices
     set rows {}
     foreach level $levels {
-        set down_gate [expr {$inverting ? $level : $supply - $level}]
-        set up_gate [expr {$supply - $down_gate}]
+        set down_levels $held
+        foreach net $moving { dict set down_levels $net $level }
+        set up_levels [dict map {net volts} $down_levels { expr {$supply - $volts} }]
         set points {}
         for {set index 0} {$index <= 100} {incr index} {
             set vout [expr {$supply * $index / 100.0}]
-            set source [lipole::dipole::current $pullup $up_gate [expr {$supply - $vout}]]
-            set sink [lipole::dipole::current $pulldown $down_gate $vout]
+            set source [lipole::stack::current $up_tree $up_devices $up_levels [expr {$supply - $vout}] 0.0]
+            set sink [lipole::stack::current $down_tree $down_devices $down_levels $vout 0.0]
             lappend points [list $vout [expr {$source - $sink}]]
         }
         dict set rows $level $points
@@ -201,73 +225,96 @@ proc larger_end {points} {
 # its drain, and the pull-up 0.30 V and 0.35 V. The ends of the sweep give the
 # saturated currents, the pull-up's at an output of 0 V and the pull-down's at
 # 0.70 V. The error of the zeroed point is its whole stage current, taken as a
-# share of the larger saturated current (pct) and of each network's own.
-set hand_current [expr {abs([lipole::dipole::current $pullup 0.30 0.35]
-    - [lipole::dipole::current $pulldown 0.40 0.35])}]
-set hand_rise [lipole::dipole::current $pullup 0.30 0.70]
-set hand_fall [lipole::dipole::current $pulldown 0.40 0.70]
+# share of the larger saturated current (pct) and of each network's own. The
+# dipoles are evaluated here without the Vdsat_sim table that the composition
+# reads, which moves the currents by about 1e-9 of their value.
+set hand_current [expr {abs([lipole::dipole::current $pullup_dipole 0.30 0.35]
+    - [lipole::dipole::current $pulldown_dipole 0.40 0.35])}]
+set hand_rise [lipole::dipole::current $pullup_dipole 0.30 0.70]
+set hand_fall [lipole::dipole::current $pulldown_dipole 0.40 0.70]
 set hand_shares [lmap current [list [expr {max($hand_rise, $hand_fall)}] $hand_fall $hand_rise] {
     format %.2f [expr {100.0 * $hand_current / $current}]
 }]
 
-# Stage current against the two dipoles
-test gate-3.1 {rows made from the two dipoles give no error at either level} -body {
-    lipole::proof::stage $pullup $pulldown $supply [stage_rows {0.30 0.40} 1] 1
+# Stage current of the composed networks
+test gate-3.1 {rows made from the two networks give no error at either level} -body {
+    set rows [stage_rows $pullup $pulldown {0.30 0.40}]
+    lipole::proof::stage_composed $pullup $pulldown $supply $rows A {} 1
 } -result {0.30 {pct 0.00 fall 0.00 rise 0.00 down 0.3000 up 0.4000} 0.40 {pct 0.00 fall 0.00 rise 0.00 down 0.4000 up 0.3000}}
 
 # At 0.30 V the pull-up's saturated current is the larger, so pct and rise agree.
 test gate-3.2 {one perturbed point gives its share of each saturated current} -body {
-    set rows [stage_rows {0.30 0.40} 1]
+    set rows [stage_rows $pullup $pulldown {0.30 0.40}]
     set isat [larger_end [dict get $rows 0.30]]
     set fall [expr {abs([lindex [dict get $rows 0.30] end 1])}]
     set amount [expr {0.0375 * $isat}]
     set rows [perturb $rows 0.30 40 $amount]
-    set errors [lipole::proof::stage $pullup $pulldown $supply $rows 1]
+    set errors [lipole::proof::stage_composed $pullup $pulldown $supply $rows A {} 1]
     list [dict get $errors 0.30 pct] [dict get $errors 0.30 rise] \
         [expr {[dict get $errors 0.30 fall] eq [format %.2f [expr {100.0 * $amount / $fall}]]}] \
         [dict get $errors 0.40 pct]
 } -result {3.75 3.75 1 0.00}
 
-test gate-3.3 {the inverting flag swaps the drives of the two dipoles} -body {
-    set following [stage_rows {0.30 0.40} 0]
-    set inverting [stage_rows {0.30 0.40} 1]
-    set matched [lipole::proof::stage $pullup $pulldown $supply $following 0]
-    set crossed [lipole::proof::stage $pullup $pulldown $supply $following 1]
-    set reversed [lipole::proof::stage $pullup $pulldown $supply $inverting 0]
-    list [dict get $matched 0.30 pct] [dict get $matched 0.40 pct] \
-        [dict get $matched 0.30 down] [dict get $matched 0.30 up] \
-        [expr {[dict get $crossed 0.40 pct] > 1.0}] [expr {[dict get $reversed 0.40 pct] > 1.0}]
-} -result {0.00 0.00 0.4000 0.3000 1 1}
+# The currents follow the gate net under either flag, so only the recorded drives swap.
+test gate-3.3 {the inverting flag swaps the drives of the two networks} -body {
+    set rows [perturb [stage_rows $pullup $pulldown {0.30 0.40}] 0.30 40 1e-6]
+    set inverting [lipole::proof::stage_composed $pullup $pulldown $supply $rows A {} 1]
+    set following [lipole::proof::stage_composed $pullup $pulldown $supply $rows A {} 0]
+    set shares [lmap errors [list $inverting $following] {
+        dict map {level record} $errors { dict remove $record down up }
+    }]
+    list [dict get $inverting 0.30 down] [dict get $inverting 0.30 up] \
+        [dict get $following 0.30 down] [dict get $following 0.30 up] \
+        [expr {[lindex $shares 0] eq [lindex $shares 1]}] [expr {[dict get $following 0.30 pct] > 1.0}]
+} -result {0.3000 0.4000 0.4000 0.3000 1 1}
 
 test gate-3.4 {a zeroed point misses by the stage current worked out by hand} -body {
-    set rows [stage_rows 0.40 1]
+    set rows [stage_rows $pullup $pulldown 0.40]
     set rows [perturb $rows 0.40 50 [expr {-[lindex [dict get $rows 0.40] 50 1]}]]
-    set record [dict get [lipole::proof::stage $pullup $pulldown $supply $rows 1] 0.40]
+    set record [dict get [lipole::proof::stage_composed $pullup $pulldown $supply $rows A {} 1] 0.40]
     lmap key {pct fall rise} { dict get $record $key }
 } -result $hand_shares
 
 test gate-3.5 {a level whose saturated currents are both zero fails} -body {
-    set rows [stage_rows 0.40 1]
+    set rows [stage_rows $pullup $pulldown 0.40]
     set points [dict get $rows 0.40]
     set rows [perturb $rows 0.40 0 [expr {-[lindex $points 0 1]}]]
     set rows [perturb $rows 0.40 100 [expr {-[lindex $points 100 1]}]]
-    lipole::proof::stage $pullup $pulldown $supply $rows 1
+    lipole::proof::stage_composed $pullup $pulldown $supply $rows A {} 1
 } -returnCodes error -result {no stage current at gate level 0.40 V}
 
 # A negative k puts every drive above vt outside the domain, and a vt of
 # 0.35 V leaves the 0.30 V level in cutoff, which is inside it.
 test gate-3.6 {a pull-down outside its domain counts 100.00 at that level only} -body {
-    set outside [dict replace $pulldown k -1e-3 vt 0.35]
-    set rows [stage_rows {0.30 0.40} 1]
-    set errors [lipole::proof::stage $pullup $outside $supply $rows 1]
+    set outside [with_dipole $pulldown [dict replace $pulldown_dipole k -1e-3 vt 0.35]]
+    set rows [stage_rows $pullup $pulldown {0.30 0.40}]
+    set errors [lipole::proof::stage_composed $pullup $outside $supply $rows A {} 1]
     list [dict get $errors 0.40 pct] [dict get $errors 0.40 fall] [dict get $errors 0.40 rise] \
         [expr {[dict get $errors 0.30 pct] < 100.0}]
 } -result {100.00 100.00 100.00 1}
 
 # At a gate level of 0 V the pull-down is cut off and carries no current.
 test gate-3.7 {a level with the pull-down cut off has no fall share} -body {
-    lipole::proof::stage $pullup $pulldown $supply [stage_rows 0.00 1] 1
+    lipole::proof::stage_composed $pullup $pulldown $supply [stage_rows $pullup $pulldown 0.00] A {} 1
 } -result {0.00 {pct 0.00 fall {} rise 0.00 down 0.0000 up 0.7000}}
+
+# Rows in which B follows the level as well carry about half the pull-down
+# current at 0.40 V, so a stage that moved B would match them instead.
+test gate-3.8 {a series pull-down moves only the stage's gate and holds the other at the supply} -body {
+    set held [dict create B $supply]
+    set rows [stage_rows $pullup $series {0.40 0.55} $held]
+    set moved [stage_rows $pullup $series {0.40 0.55} $held {A B}]
+    set errors [lipole::proof::stage_composed $pullup $series $supply $rows A $held 1]
+    set missed [lipole::proof::stage_composed $pullup $series $supply $moved A $held 1]
+    list [dict get $errors 0.40 pct] [dict get $errors 0.55 pct] \
+        [dict get $errors 0.40 down] [dict get $errors 0.40 up] \
+        [expr {[dict get $missed 0.40 fall] > 10.0}] [expr {[dict get $missed 0.55 fall] > 10.0}]
+} -result {0.00 0.00 0.4000 0.3000 1 1}
+
+test gate-3.9 {a held dict that leaves out gate net B fails and names it} -body {
+    set rows [stage_rows $pullup $series 0.40 [dict create B $supply]]
+    lipole::proof::stage_composed $pullup $series $supply $rows A {} 1
+} -returnCodes error -result {no gate level for net B}
 
 # Build one level's record of an inverting stage at 0.70 V
 proc level_record {level fall rise {down {}}} {
@@ -369,6 +416,27 @@ test gate-7.2 {the gate deck of A->Y includes the exposed copy and instantiates 
     list [expr {".include $exposed" in $lines}] [expr {".include $plain" in $lines}] \
         [lsearch -inline $lines xdut*]
 } -result {1 0 {xdut 0 vdd 0 out gate BUFx8_ASAP7_75t_SL_gate_4}}
+
+# BUFx8 A->Y is two-stage, so A is one of the other inputs, 0 at the pull-down
+# vector and 1 at the pull-up's.
+test gate-7.3 {the pull-up gate deck of A->Y ties the other inputs to the pull-up vector} -body {
+    set run [cell_run BUFx8_ASAP7_75t_SL]
+    set arc [lindex [dict get $run arcs] 0]
+    set deck [lipole::deck::gate $target [dict get $run topology] $arc [arc_stage $run $arc] pullup]
+    set lines [split [dict get $deck text] \n]
+    list [dict get $arc pulldown] [dict get $arc pullup] [lsearch -inline $lines xdut*]
+} -result {{A 0} {A 1} {xdut 0 vdd vdd out gate BUFx8_ASAP7_75t_SL_gate_4}}
+
+# The deck name is made safe for a file name, so its -pullup ends as _pullup.
+test gate-7.4 {the name and title of each gate deck give the vector that holds the other inputs} -body {
+    set run [cell_run BUFx8_ASAP7_75t_SL]
+    set arc [lindex [dict get $run arcs] 0]
+    set stage [arc_stage $run $arc]
+    lmap held {{} pulldown pullup} {
+        set deck [lipole::deck::gate $target [dict get $run topology] $arc $stage {*}$held]
+        list [dict get $deck name] [lindex [split [dict get $deck text] \n] 0]
+    }
+} -result {{gate_BUFx8_ASAP7_75t_SL_tt_A_Y_pulldown {lipole gate family: BUFx8_ASAP7_75t_SL A->Y at tt, gate on 4, other inputs at the pulldown vector}} {gate_BUFx8_ASAP7_75t_SL_tt_A_Y_pulldown {lipole gate family: BUFx8_ASAP7_75t_SL A->Y at tt, gate on 4, other inputs at the pulldown vector}} {gate_BUFx8_ASAP7_75t_SL_tt_A_Y_pullup {lipole gate family: BUFx8_ASAP7_75t_SL A->Y at tt, gate on 4, other inputs at the pullup vector}}}
 
 # Series structure of each network
 test gate-8.1 {the hand inverter has no stack in either network} -body {

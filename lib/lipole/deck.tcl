@@ -113,40 +113,6 @@ proc lipole::deck::sweep {target topology arc network family supplies} {
     return [dict create name $name text $text outputs [list sweep.txt $rows]]
 }
 
-# Supply swept with the output held at the far rail, so the network is
-# saturated; below the hold level the drain is held at the lower fit supply
-# instead, and the current is read at the network's own rail.
-proc lipole::deck::threshold {target topology arc network} {
-    set cell [dict get $topology cell]
-    set corner [dict get $target corner]
-    set vector [dict get $arc $network]
-    set start $lipole::threshold_start
-    set step $lipole::threshold_step
-    set stop [lindex [lsort -real [lipole::corner $corner fit]] 0]
-    set hold $lipole::threshold_hold
-    set last_held [format %.4g [expr {$hold - $step}]]
-    if {$network eq "pulldown"} {
-        set rails {VSS rail}
-        set meter "rail 0"
-        set held "v(vdd)"
-        set held_low $stop
-    } else {
-        set rails {VDD rail}
-        set meter "vdd rail"
-        set held 0
-        set held_low "v(vdd)-$stop"
-    }
-    set ports [port_nodes $topology $vector [dict get $arc output] {} $rails]
-    set map [concat [common_map $target $cell] [list @ARC@ [dict get $arc id] \
-        @NETWORK@ $network @RAIL@ [lindex $rails 0] @METER@ $meter @HOLD@ $hold \
-        @LAST_HELD@ $last_held @HELD@ $held @HELD_LOW@ $held_low @PORTS@ [join $ports] \
-        @START@ $start @STOP@ $stop @STEP@ $step]]
-    set text [string map $map [template threshold]]
-    set rows [expr {round(($stop - $start) / $step) + 1}]
-    set name [safe threshold-$cell-$corner-[dict get $arc id]-$network]
-    return [dict create name $name text $text outputs [list threshold.txt $rows]]
-}
-
 # Gate levels of the gate family: 0 V up in 50 mV steps, and the supply.
 proc lipole::deck::gate_levels {corner} {
     set supply [lipole::corner $corner supply]

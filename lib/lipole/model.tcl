@@ -9,7 +9,7 @@ namespace eval lipole::dipole {
 }
 
 namespace eval lipole::driver {
-    namespace export load current resistance path write
+    namespace export load network levels current resistance path write
     namespace ensemble create
 }
 

@@ -84,16 +84,6 @@ proc lipole::proof::proof_supplies {corner} {
     return [lsort -real [concat [lipole::corner $corner fit] [lipole::corner $corner validation]]]
 }
 
-# Proof of one dipole: the bound's figure and the near-threshold report.
-# The points of the proof ({supply vd pct} each) are returned apart from the
-# rest, because they go to the error list and not to the model file.
-proc lipole::proof::dipole {p corner curves} {
-    set proof [judge $p $corner $curves [proof_supplies $corner]]
-    set near [judge $p $corner $curves [lipole::corner $corner near]]
-    dict set proof near_pct [dict get $near supplies]
-    return $proof
-}
-
 proc lipole::proof::pct {share} {
     return [format %.2f [expr {100.0 * $share}]]
 }
@@ -126,44 +116,6 @@ proc lipole::proof::read_gate {path levels} {
         }
     }
     return $rows
-}
-
-# Stage current of the two dipoles together (the pull-up's current less the
-# pull-down's) against ngspice at each gate level. A stage that inverts its
-# gate drives the pull-down with the gate level and the pull-up with the
-# supply less it; a stage that follows its gate, the reverse. Each level gives
-# the worst error as a share of the larger saturated current of the level
-# (pct), and as a share of each network's own saturated current (fall for the
-# pull-down, read at an output at the supply; rise for the pull-up, at 0 V),
-# with the drives of both networks. A point outside a dipole's domain counts
-# as 100%; a network with no saturated current has no share.
-proc lipole::proof::stage {pullup pulldown supply rows inverting} {
-    set result {}
-    dict for {level points} $rows {
-        set high [expr {$inverting ? $level : $supply - $level}]
-        set up [lipole::dipole::saturation $pullup [expr {$supply - $high}]]
-        set down [lipole::dipole::saturation $pulldown $high]
-        set rise [expr {abs([lindex $points 0 1])}]
-        set fall [expr {abs([lindex $points end 1])}]
-        set isat [expr {max($rise, $fall)}]
-        if {$isat <= 0.0} { error "no stage current at gate level $level V" }
-        set worst 0.0
-        foreach point $points {
-            lassign $point vout current
-            set source [lipole::dipole::current_at $pullup $up [expr {$supply - $vout}]]
-            set sink [lipole::dipole::current_at $pulldown $down $vout]
-            if {$source eq {} || $sink eq {}} {
-                set worst Inf
-                break
-            }
-            set worst [expr {max($worst, abs($source - $sink - $current))}]
-        }
-        set record [dict create pct [share $worst $isat] \
-            fall [share $worst $fall] rise [share $worst $rise] \
-            down [format %.4f $high] up [format %.4f [expr {$supply - $high}]]]
-        dict set result $level $record
-    }
-    return $result
 }
 
 # An error as a percentage of a current: 100.00 outside the domain, empty
@@ -288,9 +240,17 @@ proc lipole::proof::composed {tree devices corner curves} {
     return $result
 }
 
-# Stage current of two composed networks on the gate family, in the shape of
-# stage. The stage's gate net is at the level and every other gate net at its
-# held voltage (net to volts); the pull-up's gates are taken from the supply.
+# Stage current of two composed networks (each {tree devices}) on the gate
+# family, the pull-up's current less the pull-down's, against ngspice. The
+# stage's gate net is at the level and every other gate net at its held
+# voltage (net to volts); the pull-up's drives are taken from the supply. A
+# stage that inverts its gate gives the pull-down the level as its drive.
+# Each level gives the worst error as a share of the larger saturated current
+# of the level (pct), and as a share of each network's own saturated current
+# (fall for the pull-down, read at an output at the supply; rise for the
+# pull-up, at 0 V), with the drives of both networks (down, up). A point
+# outside a dipole's domain or a composition that does not converge counts
+# as 100%; a network with no saturated current has no share.
 proc lipole::proof::stage_composed {pullup pulldown supply rows gate held inverting} {
     lassign $pullup up_tree up_devices
     lassign $pulldown down_tree down_devices

@@ -1,6 +1,6 @@
 # lipole
 
-lipole models the output stage of an ASAP7 standard cell as two fitted nonlinear dipoles, the pull-up and the pull-down network seen from the output pin. The dipole and the protocol that fits its seven parameters come from the doctoral thesis *Phenomenological study and modelling of elementary TTL and CMOS logic functions under electromagnetically coupled disturbances* (B. Heddebaut, University of Lille, 1992), chapter IV. lipole adds a smooth gate overdrive, whose slope factor n carries the subthreshold current, and a gate-drive term beta, and each gives back the thesis's expression at its neutral value. It runs ngspice sweeps of the kit's transistor netlists, fits each dipole to them at the bottom of the proof range and at the nominal supply, proves it on supplies and points that the fit never read, and writes it as a Tcl model that can be queried in `tclsh` and in OpenSTA's `sta`. It also reports the current of the two dipoles together against ngspice while the stage's gate steps from 0 V to the supply, from the lowest drive that the slowest edge of the kit's delay tables reaches, and an error histogram for each flavour. A stack is still fitted as one dipole, and its composition from one dipole per device is not built yet. Neither are the timing model, Liberty, nets, delay calculation and timed paths of the plan. They stand in `signoff/pending`.
+lipole models the output stage of an ASAP7 standard cell as two networks, the pull-up and the pull-down seen from the output pin, each composed in series and parallel from one fitted nonlinear dipole for each device element. The dipole and the protocol that fits its seven parameters come from the doctoral thesis *Phenomenological study and modelling of elementary TTL and CMOS logic functions under electromagnetically coupled disturbances* (B. Heddebaut, University of Lille, 1992), chapter IV. lipole adds a smooth gate overdrive, whose slope factor n carries the subthreshold current, and a gate-drive term beta, and each gives back the thesis's expression at its neutral value. It runs ngspice sweeps of the kit's transistor netlists, fits each device dipole on sweeps that force the device's own drain and source nets at the bottom of the proof range and at the nominal supply, and proves each composed network on its own supply family, which no device fit read. The models are written as Tcl dicts that can be queried in `tclsh` and in OpenSTA's `sta`, with the small-signal capacitance of every internal node of a stack. lipole also reports the stage current of the two composed networks against ngspice while the stage's gate steps from 0 V to the supply, from the lowest drive that the slowest edge of the kit's delay tables reaches, and an error histogram for each flavour. The timing model that is to integrate the internal nodes, Liberty, nets, delay calculation and timed paths of the plan are not built yet. They stand in `signoff/pending`.
 
 ## Getting started
 
@@ -16,7 +16,7 @@ make check
 | tool | used for |
 | --- | --- |
 | `tclsh` and `make` | the package, the command line `bin/lipole` and the targets above |
-| ngspice | every operating point and DC sweep, with the kit's BSIM-CMG model loaded through OSDI |
+| ngspice | every operating point, DC sweep, AC run and transient, with the kit's BSIM-CMG model loaded through OSDI |
 | OpenSTA (`sta`) | loading the package next to a timed design to query a driver model |
 | Yosys | not used yet, but needed by the plan's mapping test (pending row `lipole-mapping`) |
 | tcllib | `sha256` for the run cache and `math::linearalgebra` for the fit (`.ci/run` installs it from Debian) |
@@ -25,6 +25,6 @@ make check
 
 ## Sign-off
 
-Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that open items remain, and that every check that failed stands in `signoff/pending`. At present `signoff/lipole.toml` judges the driver models only. It holds NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL and BUFx8_ASAP7_75t_SL within 5% of Idsat at every corner, holds the worst delivered model of each corner to the same bound, and must catch a planted fault that flips the sign of theta where the model file is written. The other three cells miss at one corner each and stand in `signoff/pending` with the errors of the run that made `reports/drivers.md`: XOR2xp5_ASAP7_75t_R at ss (6.44%), FAx1_ASAP7_75t_L at ss (5.02%) and INVx1_ASAP7_75t_R at ff (5.06%). A pass does not cover the parts that `signoff/pending` lists as not built.
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that open items remain, and that every check that failed stands in `signoff/pending`. At present `signoff/lipole.toml` judges the driver models only. It holds the composed networks of NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL within 5% of Idsat at every corner, holds the worst delivered model of each corner to the same bound, and must catch a planted fault that flips the sign of theta in every device dipole where the model file is written. INVx1_ASAP7_75t_R misses at ff (5.06% in the run at commit 0a22c88, which made `reports/drivers.md`) and stands in `signoff/pending`, which leaves it out of the delivered models at that corner. A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models of that commit, ended with SIGNOFF PASS. A pass does not cover the parts that `signoff/pending` lists as not built.
 
 The user guide is `doc/guide.md`, and the project's review of its plan is `doc/design_review.rst`.

@@ -2,11 +2,11 @@
 
 ## Design
 
-lipole reduces the output of a cell to two dipoles, the pull-up and the pull-down network, each seen from the output pin. Each dipole follows the model of the thesis *Phenomenological study and modelling of elementary TTL and CMOS logic functions under electromagnetically coupled disturbances* (B. Heddebaut, University of Lille, 1992), with its seven parameters Vt, k, theta, alpha, delta, A1 and r1. Two extensions are added, and each gives back the thesis's expression exactly at its neutral value. A smooth gate overdrive with a slope factor n carries the subthreshold current, and a term beta lets the drive saturate at high gate voltages.
+lipole reduces the output of a cell to two networks, the pull-up and the pull-down, each seen from the output pin. A network is built from device dipoles. The devices that conduct between the same two nets form one element, each element has one dipole, and the network's current is the series and parallel composition of its elements' dipoles. A network of one element is that element's dipole. Each dipole follows the model of the thesis *Phenomenological study and modelling of elementary TTL and CMOS logic functions under electromagnetically coupled disturbances* (B. Heddebaut, University of Lille, 1992), with its seven parameters Vt, k, theta, alpha, delta, A1 and r1. Two extensions are added, and each gives back the thesis's expression exactly at its neutral value. A smooth gate overdrive with a slope factor n carries the subthreshold current, and a term beta lets the drive saturate at high gate voltages.
 
-For every arc of a cell, lipole holds the controlling input and the side inputs at the rails, forces the output voltage with a source and records the output current with ngspice. It fits each network's dipole by the thesis's protocol (section IV.1) with one step added for n, refines it by bounded least squares on the same points, proves it on points and supplies that the fit never read, and writes a model file for every cell and corner. It then checks the two dipoles of each arc together on a gate family, in which the gate of the output stage steps from 0 V to the supply as it does during a transition. That check starts at the lowest drive that the slowest edge of the kit's delay tables reaches while the output swings. The set of model files that is delivered leaves out the models that `signoff/pending` names.
+For every arc of a cell, lipole finds the devices that conduct under each network's input vector and reduces them to a tree of elements. Each element's dipole is fitted by the thesis's protocol (section IV.1), with one step added for n, on families of its own that force the element's drain and source nets. It is refined by bounded least squares on the same points and judged on the points of those families that the fit never read. Each network is then composed from its dipoles and proved on the network's supply family, which no device fit read, and a model file is written for every cell and corner. The two composed networks of each arc are also checked together on a gate family, in which the gate of the output stage steps from 0 V to the supply as it does during a transition. That check starts at the lowest drive that the slowest edge of the kit's delay tables reaches while the output swings. The set of model files that is delivered leaves out the models that `signoff/pending` names.
 
-The driver stage, its gate-family check and the error histograms are the parts of the plan that are built. A network with devices in series is still fitted as one dipole on its own sweeps. Its composition from one dipole per device is not built (`lipole-stacks`), and the gate family is reported without a bound (`lipole-gate-family`). The timing model and Liberty, the nets and their reduction, the delay calculation, SPEF and SDF, timed paths, the playback subcircuit, the switching current and the holding resistance are not built yet either. Each stands in `signoff/pending`.
+The driver stage is built, with stacks composed from device dipoles, the gate-family check, the small-signal capacitance of every internal node and the error histograms. The gate family is reported without a bound (`lipole-gate-family`). The capacitances are written into the model file, but the timing stage that is to integrate them is not built (`lipole-liberty`). Neither are Liberty, the nets and their reduction, the delay calculation, SPEF and SDF, timed paths, the playback subcircuit, the switching current and the holding resistance. Each stands in `signoff/pending`.
 
 ### Data flow
 
@@ -16,9 +16,11 @@ The stages run in this order.
 | --- | --- | --- | --- |
 | kit | `lib/lipole/kit.tcl` | `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.sp` | `build/netlists/CELL.sp` and the cell's pin topology |
 | logic | `lib/lipole/logic.tcl`, `decks/logic.sp` | prepared netlist | truth table, levels of the internal nets, arcs, and the stage and structure of each arc |
-| decks | `lib/lipole/deck.tcl`, `decks/supply.sp`, `decks/threshold.sp`, `decks/gate.sp`, `decks/start.sp` | prepared netlist, `$PDK_ROOT/asap7/models/ngspice/7nm_{TT,SS,FF}.pm` | one deck for each family, arc and network, one gate-family deck for each arc, and one start transient for each cell, corner and edge |
-| runs | `lib/lipole/run.tcl` | decks | one cache entry for each deck in `build/cache` |
-| fit and proof | `lib/lipole/fit.tcl`, `lib/lipole/proof.tcl`, `lib/lipole/model.tcl`, `lib/lipole/flow.tcl` | family results | `build/fit/networks/CORNER/CELL/ARC-NETWORK.txt`, then `build/fit/CORNER/CELL.tcl` and `build/errors/CORNER/CELL.txt` |
+| stacks | `lib/lipole/stack.tcl` | pin topology, net levels | the tree of elements of each network, and a netlist copy `build/netlists/CELL_device_ELEMENT.sp` for each element |
+| decks | `lib/lipole/deck.tcl`, `decks/supply.sp`, `decks/device.sp`, `decks/capacitance.sp`, `decks/gate.sp`, `decks/start.sp` | prepared netlist and its copies, `$PDK_ROOT/asap7/models/ngspice/7nm_{TT,SS,FF}.pm` | a supply and a near-threshold deck for each arc and network, a supply and a threshold deck for each element, a capacitance deck for each internal node, one gate-family deck for each arc (two for a two-stage arc), and one start transient for each cell, corner and edge |
+| runs | `lib/lipole/run.tcl` | decks | one cache entry for each distinct deck in `build/cache` |
+| device fit | `lib/lipole/fit.tcl`, `lib/lipole/proof.tcl`, `lib/lipole/flow.tcl` (`fit-device`) | device family results | `build/fit/devices/CORNER/KEY.txt`, one for each distinct device family |
+| composition and proof | `lib/lipole/stack.tcl`, `lib/lipole/proof.tcl`, `lib/lipole/flow.tcl` (`prove-arc`) | device fits, network families, gate families, capacitance results | `build/fit/arcs/CORNER/CELL/ARC-result.txt`, then `build/fit/CORNER/CELL.tcl` and `build/errors/CORNER/CELL.txt` |
 | delivery | `lib/lipole/flow.tcl` | `build/fit`, `signoff/pending` | `build/models/CORNER/CELL.tcl` |
 | report | `lib/lipole/report.tcl`, `lib/lipole/histogram.tcl` | `build/fit`, `build/errors` | `reports/drivers.md`, `reports/drivers_histogram_{R,L,SL}.svg` |
 
@@ -34,7 +36,7 @@ A second operating point of the same instances probes every internal net. A net 
 | two-stage | one net other than the input, internal or another output | `A->Y` of BUFx8_ASAP7_75t_SL on net 4, `A->Y/!B` and `B->Y/!A` of XOR2xp5_ASAP7_75t_R on net 5, and the six arcs of FAx1_ASAP7_75t_L to SN on which the other two inputs differ, on CON |
 | gated | the arc's input together with other nets | none |
 
-Any other outcome stops the run with an error that names the cell and the arc. The stage is recorded in the model file, and the gate family uses it to place its source. The same walk gives the structure of each network. A network is a stack when a device on its conducting path has a terminal on a net other than the output and the rail, and a single device otherwise. The report sorts the arcs of the gate family by it into single device, stack and two-stage.
+Any other outcome stops the run with an error that names the cell and the arc. The stage is recorded in the model file, and the gate family uses it to place its source. The devices that the walk keeps are also the devices of each network, from which the stacks stage builds the network's tree (see Stacks). An arc's `structure` marks a network as a stack when one of those devices has a terminal on a net other than the output and the rail, and as a single device otherwise. The report sorts the arcs of the gate family by it into single device, stack and two-stage.
 
 ## Commands
 
@@ -46,15 +48,16 @@ Run every command from the project's root.
 | `make check` | `make test`, removes `build/fit` and `build/models`, then `lipole drivers`, `lipole check-pending` and `signoff run signoff/lipole.toml`, and prints `signoff/pending` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make clean` | removes `build/`, the cache included |
-| `tclsh bin/lipole drivers ?-cells CELLS? ?-corners CORNERS?` | runs every deck, fits and proves every network, checks every arc on its gate family, writes every model file and error list and delivers the models that `signoff/pending` does not leave out |
+| `tclsh bin/lipole drivers ?-cells CELLS? ?-corners CORNERS?` | runs every deck, fits every distinct device family, composes and proves every network, checks every arc on its gate family, writes every model file and error list and delivers the models that `signoff/pending` does not leave out |
 | `tclsh bin/lipole report ?-cells CELLS? ?-corners CORNERS?` | writes `reports/drivers.md` and the histogram of each flavour from `build/fit` and `build/errors` |
 | `tclsh bin/lipole check-pending ?-cells CELLS? ?-corners CORNERS?` | fails unless every model that misses the bound stands in `signoff/pending` and every such row still misses |
 | `tclsh bin/lipole bench driver` | the sign-off bench, run by `signoff` at each corner |
-| `tclsh bin/lipole fit-network CORNER CELL ARC NETWORK ENTRIES OUT` | fits and proves one network from the cache entries of its supply, near-threshold and threshold families (a dict with the keys `supply`, `near` and `threshold`) and writes the record to OUT |
+| `tclsh bin/lipole fit-device CORNER NETWORK SUPPLY_RUN THRESHOLD_RUN OUT` | fits and judges one device dipole from the cache entries of its supply and threshold families and writes the fit record to OUT |
+| `tclsh bin/lipole prove-arc JOB OUT` | composes both networks of one arc from the device fits that the job file names, proves them and the stage current on the gate family, and writes the arc's record and proof points to OUT |
 | `tclsh bin/lipole kit CELL` | prepares one cell's netlist and prints its ports, inputs, outputs and internal nets |
-| `tclsh bin/lipole current MODEL ARC NETWORK VG VD` | prints one current of a model file, in A |
+| `tclsh bin/lipole current MODEL ARC NETWORK VG VD` | prints one current of a model file, in A, with every gate of the network at VG |
 
-The default cell list is INVx1_ASAP7_75t_R, NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL, and the default corners are tt, ss and ff. `make check` removes the old models first so that a model of an earlier run cannot be signed off. `lipole drivers` starts `fit-network` itself, one process for each network on the worker pool, so you need it only to repeat the fit of one network. An arc name must be quoted in the shell, because `>` redirects:
+The default cell list is INVx1_ASAP7_75t_R, NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL, and the default corners are tt, ss and ff. `make check` removes the old models first so that a model of an earlier run cannot be signed off. `lipole drivers` starts `fit-device` and `prove-arc` itself on the worker pool, one process for each device family and each arc, so you need them only to repeat one fit or one arc. The job file of an arc is `build/fit/arcs/CORNER/CELL/ARC-job.txt`. An arc name must be quoted in the shell, because `>` redirects:
 
 ```
 tclsh bin/lipole current build/models/tt/INVx1_ASAP7_75t_R.tcl 'A->Y' pulldown 0.70 0.35
@@ -67,7 +70,7 @@ The run times of `make` are given in `reports/runtime.md`.
 | variable | default | effect |
 | --- | --- | --- |
 | `PDK_ROOT` | none (required) | folder that holds `asap7` |
-| `LIPOLE_JOBS` | the core count | number of ngspice workers, and of fit workers |
+| `LIPOLE_JOBS` | the core count | number of ngspice workers, and of fit and proof workers |
 | `LIPOLE_BUILD` | `build` in the project | folder of every generated file |
 | `LIPOLE_CACHE` | `cache` in the build folder | folder of the run cache |
 
@@ -81,12 +84,13 @@ Note that `make clean` and `make check` remove folders under the project's own `
 | ss | `7nm_SS.pm` | 0.63 | 100 |
 | ff | `7nm_FF.pm` | 0.77 | 0 |
 
-The temperature is set in every deck, because ngspice defaults to 27 C. Each network of each arc has three families, each arc has one gate family, and each family is one deck:
+The temperature is set in every deck, because ngspice defaults to 27 C. Each network of each arc has a supply and a near-threshold family, each element has a supply and a threshold family of its own, and each arc has one gate family (two for a two-stage arc). Each family is one deck:
 
-- The supply family steps the supply over the fit and validation supplies and, at each supply, forces the output from 0 to the supply in 1% steps (101 points). The inputs are tied to the rails by the arc's vector, so the gate voltage of the dipole is the supply voltage, as in the thesis.
-- The threshold family sweeps the supply from 0.05 V to the lower fit supply in 10 mV steps. From 0.15 V up, the output is held at the supply (pull-down) or at ground (pull-up), so the drain is at the gate and the conducting network is saturated, as in the thesis's Idsat(Vg) curve (section IV.1.2). Below 0.15 V the drain is held at the lower fit supply instead, so that the SLVT devices, whose threshold lies near 0.1 V, have points below Vt for the n step. The current is read at the network's own rail pin (VSS for the pull-down, VDD for the pull-up) through a 0 V source.
-- The near-threshold family is the supply family at the two supplies below the proof range.
-- The gate family holds the supply at its nominal value. A source steps the stage's gate from 0 V in 50 mV steps and then to the supply, and at each gate level the output is forced from 0 to the supply in 1% steps. The source is placed on the arc's input for a single or gated arc, and on the other output or the exposed internal net for a two-stage arc. Every other input is tied to the rail that the arc's pull-down vector gives it.
+- The network's supply family steps the supply over the fit and validation supplies and, at each supply, forces the output from 0 to the supply in 1% steps (101 points). The inputs are tied to the rails by the arc's vector, so the gate drive of every device of the network is the supply voltage, as in the thesis. No fit reads this family, and the composed network is proved on it.
+- The near-threshold family is the network's supply family at the two supplies below the proof range.
+- The element's supply family forces the element's drain from 0 to the supply in 1% steps at the same supplies, with the element's gates at the supply and its source at the rail (see Stacks).
+- The element's threshold family sweeps the supply from 0.05 V to the lower fit supply in 10 mV steps, with the element's gates at the supply. From 0.15 V up, the drain is held at the supply (pull-down) or at ground (pull-up), so the drain is at the gate and the element is saturated, as in the thesis's Idsat(Vg) curve (section IV.1.2). Below 0.15 V the drain is held at the lower fit supply instead, so that the SLVT devices, whose threshold lies near 0.1 V, have points below Vt for the n step.
+- The gate family holds the supply at its nominal value. A source steps the stage's gate from 0 V in 50 mV steps and then to the supply, and at each gate level the output is forced from 0 to the supply in 1% steps. The source is placed on the arc's input for a single or gated arc, and on the other output or the exposed internal net for a two-stage arc. Every other input is tied to the rail that the arc's pull-down vector gives it. A two-stage arc has a second gate deck with the other inputs at the pull-up's vector, on which its rising output is read (see Stage current on the gate family).
 
 | corner | fit supplies (V) | validation supplies (V) | near-threshold supplies (V) | threshold family (V) | gate levels (V) |
 | --- | --- | --- | --- | --- | --- |
@@ -96,9 +100,9 @@ The temperature is set in every deck, because ngspice defaults to 27 C. Each net
 
 The proof range runs from the nominal supply less 0.25 V to the nominal supply plus 0.10 V. The fit supplies are its bottom and the nominal supply, as the thesis fitted at 2 V and 5 V, the bottom of its parts' operating range and their usual supply, and validated at 3, 4 and 6 V (sections IV.2.2 and IV.2.3).
 
-Because the supply family drives every input of a stack at the supply, both arcs of NAND2x2_ASAP7_75t_L sweep the same pull-down (both inputs high), and their pull-down rows in the report agree. The gate family moves only the gate of the switching transistor, as a transition does.
+Because the network's supply family drives every input of a stack at the supply, both arcs of NAND2x2_ASAP7_75t_L sweep the same pull-down (both inputs high), and their pull-down rows in the report agree. The gate family moves only the stage's gate, as a transition does, and the composition follows it by setting that one gate net to the level.
 
-Two details of the threshold deck are not what you might expect. While the drain is held apart from the gate, the device of the other network conducts backwards through the output, so the current at the output is not the network's current. On a probe of INVx1_ASAP7_75t_R at tt (pull-down, gate at 0.05 V, drain at 0.45 V), the output carried 11.1 uA and the VSS pin 0.17 nA. From 0.15 V up the two readings agree, within 5% at 0.15 V and within 0.1% from 0.30 V. The held drain is chosen by a selector source (`vheld`) that the deck switches between its two DC sweeps, because a comparison inside the B-source stopped the operating point of the SN pull-down decks of FAx1_ASAP7_75t_L at 0.31 V.
+Two details of the device decks are not what you might expect. The rail pin of the other network is tied to the output, so no current of the other network runs through the output wiring or into the meter. A deck that reads the output instead does not see the network's current while the drain is held apart from the gate, because the other network then conducts backwards through the output. On a probe of INVx1_ASAP7_75t_R at tt (pull-down, gate at 0.05 V, drain at 0.45 V), the output carried 11.1 uA and the VSS pin 0.17 nA. The held drain of the threshold family is chosen by a selector source (`vheld`) that the deck switches between its two DC sweeps, because a comparison inside the B-source stopped the operating point of the SN pull-down decks of FAx1_ASAP7_75t_L at 0.31 V.
 
 One transient for each cell, corner and edge (`decks/start.sp`) finds where the stage-current target begins. It drives the cell's first arc with the slowest edge of the kit's delay template, a linear input ramp of 400 ps from rail to rail (320 ps between 10% and 90%) into 0.72 fF, with the other inputs tied by the vector of the network that turns on. ngspice runs it in 1 ps steps, the results are linearized on that grid, and the stage's gate is probed (the input, another output or the internal net). The start drive of the edge is the lowest drive of the network that turns on while the output swings between 10% and 90% of the supply. That drive is the gate level for the pull-down and the supply less the level for the pull-up, for an inverting stage, and the reverse for a following one. The start drives of a cell hold for every arc of the cell.
 
@@ -112,13 +116,13 @@ The cache key of a deck is the SHA-256 of the deck's text with every include pat
 
 A run fails when its exit status is missing or not zero, when its log or console holds an error line (such as an error, an abort, a timestep too small, a missing vector or no convergence), or when an output file is missing, holds a value that is not a number or has the wrong number of rows. Warnings of a singular matrix or of failed gmin or source stepping do not fail a run, because ngspice prints them on the way to an operating point that a later step reaches. A run that does not converge prints an error or stops short of its rows, and it still fails. The error names the deck and its log, the run folder is kept under `build/failed/DECK`, and the run is never cached.
 
-Once every deck has run, `lipole drivers` fits the networks on the same number of workers. Each worker runs `tclsh bin/lipole fit-network` for one network and writes `build/fit/networks/CORNER/CELL/ARC-NETWORK.txt`, and the parent gathers these records into the model file of the cell. A worker that exits non-zero stops the run with its command and its output.
+Once every deck has run, `lipole drivers` works in two more rounds on the same number of workers. The same element appears in several arcs, and device decks with the same text share one cache entry, so each distinct device family is fitted once. In the first round, `tclsh bin/lipole fit-device` fits each of them and writes `build/fit/devices/CORNER/KEY.txt`, where KEY names the cache entry of the element's supply family. In the second round, `tclsh bin/lipole prove-arc` composes and proves each arc from those fits and writes `build/fit/arcs/CORNER/CELL/ARC-result.txt`. The parent then gathers the arcs of each cell into its model file. A worker that exits non-zero stops the run with its command and its output.
 
 ## Fitting
 
 ### The dipole
 
-Every value is a magnitude measured from the network's own rail (|Vg|, |Vd| and |Id|). The pull-up's vt, k, theta and A1 are therefore stored positive, where the thesis writes them negative for the P channel.
+Every value is a magnitude measured from the element's rail-side net (|Vgs|, |Vds| and |Id|). The pull-up's vt, k, theta and A1 are therefore stored positive, where the thesis writes them negative for the P channel.
 
 | parameter | meaning | unit |
 | --- | --- | --- |
@@ -138,17 +142,17 @@ u = 2 n phiT ln(1 + exp((Vg - Vt)/(2 n phiT)))
 
 with phiT = kT/q at the corner's temperature (25.69 mV at tt, 32.16 mV at ss, 23.54 mV at ff). Well above threshold u approaches Vg - Vt, and below it u falls exponentially. At n = 0, u is exactly Vg - Vt above threshold and 0 below it, which is the hard cut-off of the thesis. The gate factor g = 1 + theta u + beta u² replaces 1 + theta (Vg - Vt) in the denominators, so beta = 0 gives the thesis's expression.
 
-The regions are those of the thesis's section IV.1.1. A drive u below 1 pV counts as cut off (Id = 0, Rd infinite), because it carries less than 1e-24 A and its saturation slope would overflow. Below Vdsat_sim the current is the resistive expression IV.1 with the denominator g + alpha Vd, and above it the current is expression IV.3, whose Rd grows linearly as in IV.4 with the slope A1/u^r1. Vdsat_sim is the drain voltage where the slope of the resistive Rd meets A1/u^r1, found by 40 bisection steps between 0 and the theoretical value g u/((1 + delta) g + alpha u), which is IV.5 with g in place of 1 + theta (Vg - Vt). A point where k, g, g + alpha Vd or the argument of the logarithm is not positive lies outside the model's domain.
+The regions are those of the thesis's section IV.1.1. A drive u below 1 pV counts as cut off (Id = 0, Rd infinite), because it carries less than 1e-24 A and its saturation slope would overflow. Below Vdsat_sim the current is the resistive expression IV.1 with the denominator g + alpha Vd, and above it the current is expression IV.3, whose Rd grows linearly as in IV.4 with the slope A1/u^r1. Vdsat_sim is the drain voltage where the slope of the resistive Rd meets A1/u^r1. The fit finds it by 40 bisection steps between 0 and the theoretical value g u/((1 + delta) g + alpha u), which is IV.5 with g in place of 1 + theta (Vg - Vt), and the composition reads it from a table of the dipole (see Stacks). A point where k, g, g + alpha Vd or the argument of the logarithm is not positive lies outside the model's domain.
 
 ### Protocol
 
-The fit reads only the threshold family and the even points (Vd in 2% steps of the supply) of the two fit-supply curves. The protocol is the thesis's, step for step, with step 2 added for n:
+The fit of an element reads only its threshold family and the even points (Vd in 2% steps of the supply) of the two fit-supply curves of its supply family. The protocol is the thesis's, step for step, with step 2 added for n:
 
 1. Vt is where the least-squares line through sqrt(Idsat) against Vg crosses zero. The line is fitted over the strong-inversion part of the threshold family, the points whose Idsat is at least a quarter of its largest value (sqrt(Idsat) at least half).
-2. n = 1/(phiT S), where S is the steepest slope of ln Id against Vg between neighbouring points of the threshold family below Vt. Two neighbours are paired only when both hold the drain at the gate or both hold it apart, because the drain condition changes at 0.15 V. At least 4 points must lie below Vt, and with fewer the fit stops with a message that names the cell, the arc, the network and the corner.
+2. n = 1/(phiT S), where S is the steepest slope of ln Id against Vg between neighbouring points of the threshold family below Vt. Two neighbours are paired only when both hold the drain at the gate or both hold it apart, because the drain condition changes at 0.15 V. At least 4 points must lie below Vt. With fewer, the fit stops with a message that names the cache entry of the element's supply family and the corner, and the title line of that entry's `deck.sp` names the cell, the element and the network.
 3. k and theta come from Rd(0) at the two fit supplies, because Rd(0) = 1/(k u) + theta/k is a straight line in 1/u. Rd(0) is taken by a second-order one-sided difference over the first three fit points.
 4. alpha and delta come from the successive approximation of expressions IV.9 to IV.16, with u in place of Vg - Vt, started at Vdsat = u. When a saturation voltage passes the supply, the current is read at the supply, where the sweep ends. The approximation stops when both saturation voltages move by less than 1%. Past 20 passes the fit stops with an error.
-5. A1 and r1 come from the least-squares slope of Rd above the saturation voltage at each fit supply, with Rd by central differences over the inner fit points. When fewer than three of them lie above the saturation voltage, the last three are used instead. This happens on BUFx8_ASAP7_75t_SL, whose output stays resistive almost to the supply (in the protocol sets of the run in Results, the pull-up's saturation voltage reaches the supply at the upper fit supply of tt and at both fit supplies of ff). The two slopes give a straight line in log-log axes against u (expression IV.17).
+5. A1 and r1 come from the least-squares slope of Rd above the saturation voltage at each fit supply, with Rd by central differences over the inner fit points. When fewer than three of them lie above the saturation voltage, the last three are used instead. This happens on BUFx8_ASAP7_75t_SL, whose output stays resistive almost to the supply (in the protocol sets of the run at commit 798f1dd, the pull-up's saturation voltage reached the supply at the upper fit supply of tt and at both fit supplies of ff). The two slopes give a straight line in log-log axes against u (expression IV.17).
 
 The protocol sets beta to 0 and bounds nothing, so its n can lie below 1 and its theta below 0.
 
@@ -164,11 +168,52 @@ A Levenberg-Marquardt refinement of 200 passes at most follows the protocol, on 
 
 Rd is in the objective because the thesis fits both characteristics, Id(Vd) and Rd(Vd) (sections IV.1 and IV.2.3). The threshold family is in it because it holds the only fit points with the gate below the lower fit supply.
 
-The refinement starts from the protocol set with beta at 0, moved into its bounds. n is kept within 1 to 2, and theta and beta at 0 or above. A bounded parameter that sits on its bound is held for a pass while the descent points past that bound, and every trial step is projected into the bounds. The refined set is written when it lowers the cost on the fit points, and otherwise the protocol set is written. The model file records which set was written, the errors of both and the bounds that the refined set sits on (`n at 1.0`, `theta held at 0`, `beta held at 0`).
+The refinement starts from the protocol set with beta at 0, moved into its bounds. n is kept within 1 to 2, and theta and beta at 0 or above. A bounded parameter that sits on its bound is held for a pass while the descent points past that bound, and every trial step is projected into the bounds. The refined set is written when it lowers the cost on the fit points, and otherwise the protocol set is written. The fit record holds which set was written, the errors of both and the bounds that the refined set sits on (`n at 1.0`, `theta held at 0`, `beta held at 0`).
 
-The bound on theta is the project's own. The thesis states that Vt, k and theta are always positive for an N-channel device and negative for a P-channel one (section IV.2.2, "Parameter values of the components studied"), and every value here is a magnitude. The bound was added after a probe in which theta was free. There the refinement drove theta negative and beta large together, as a knob on the shape of the curve. On the INVx1_ASAP7_75t_R pull-down at ss it gave theta -5.32/V and beta 12.19/V² with a worst error of 22.17% of Idsat, and with theta held at 0 or above the worst was 4.36%. At tt the same pull-down went from 5.30% to 1.53%, and with the bound the XOR2xp5_ASAP7_75t_R `A->Y/!B` pull-down at ss gave 4.37% and the NAND2x2_ASAP7_75t_L `B->Y/A` pull-down at ss 3.62%. Those figures are taken on validation points, so the validation points were not fully unseen for that one choice.
+The bound on theta is the project's own. The thesis states that Vt, k and theta are always positive for an N-channel device and negative for a P-channel one (section IV.2.2, "Parameter values of the components studied"), and every value here is a magnitude. The bound was added after a probe in which theta was free, on the single network dipoles that preceded the composition. There the refinement drove theta negative and beta large together, as a knob on the shape of the curve. On the INVx1_ASAP7_75t_R pull-down at ss it gave theta -5.32/V and beta 12.19/V² with a worst error of 22.17% of Idsat, and with theta held at 0 or above the worst was 4.36%. At tt the same pull-down went from 5.30% to 1.53%, and with the bound the XOR2xp5_ASAP7_75t_R `A->Y/!B` pull-down at ss gave 4.37% and the NAND2x2_ASAP7_75t_L `B->Y/A` pull-down at ss 3.62%. Those figures are taken on validation points, so the validation points were not fully unseen for that one choice.
 
 Before the smooth overdrive, the objective of current and Rd was chosen in the same way, after three objectives were tried and compared on these same validation points (current only, current and Rd, and current and Rd with the strong-inversion part of the threshold family). The validation points were therefore not fully unseen for that choice either.
+
+## Stacks
+
+### Structure
+
+At each of an arc's two vectors, the devices that the switch-level walk keeps for the conducting network are grouped by the pair of nets they join. Parallel devices that are both on are one element, so the pull-up element `A1+A2:Y-noxref_7` of AOI22x1_ASAP7_75t_SL holds four PMOS (M12 to M15). The elements are reduced by parallel and series merges into a tree oriented from the output to the rail. An element is named by its gate nets and the two nets it joins, from the output side (GATES:FROM-TO), so the pull-down of NAND2x2_ASAP7_75t_L is `B:Y-5` in series with `A:5-VSS`. A set of elements that forms no series and parallel structure stops the run with a message that names the two ends. Chains of up to three elements occur in the default set, on the SN networks of FAx1_ASAP7_75t_L whose other two inputs are equal (`CI:SN-14 + A:14-13 + B:13-VSS`). The report writes a series with `+` and a parallel part with `|`, and a nested part in parentheses.
+
+### Device families
+
+Each element has a supply and a threshold family, described in Corners and sweep families. Both run on a copy of the prepared netlist (`build/netlists/NAND2x2_ASAP7_75t_L_device_B_Y_5.sp` for `B:Y-5`) in which each internal net that the element joins loses its `PM_` wiring. The element's own terminals on that net become the port `m_NET`, and every other terminal and wiring node of the net becomes the port `o_NET`. Separate sources force the two ports to the same voltage, so only the first carries the element's current. The wiring is dropped because an internal net of the extracted netlist is itself a small network (five diffusion nodes, vias and about 100 ohm of M1 on net 5 of NAND2x2_ASAP7_75t_L), and forcing one of its nodes put 1 to 4.7% of error into the composed current. The network's supply family keeps the wiring. Where the element ends on a rail, its own terminals there become the port `m_RAIL`. An internal gate net of the element is exposed as a port.
+
+| source | node | value |
+| --- | --- | --- |
+| `bdrain` | the output pin, or `m_NET` when the element does not touch the output | the drain voltage of the family |
+| `bothers` | `o_NET` of the drain net, when that net is internal | the same voltage as `bdrain` |
+| `vmeter` | `m_NET` or `m_RAIL` of the source net, to the rail | 0 V, and the element's current is read here |
+| `vothers` | `o_NET` of the source net, when that net is internal | 0 V from the rail |
+
+The element's gates are held at the supply (ground for a pull-up), the other inputs follow the network's vector, and the rail pin of the other network is tied to the output. The title line of each deck names the element and the two nets it forces. ngspice's default tolerances are kept. A deck for a net that the netlist lacks stops with a message that names the cell, the net and the element.
+
+### Composition
+
+A network's current at given gate drives and Vd is the composition of its device dipoles, in the network's own magnitudes. An element's gate drive is its gate net's level less the potential of its rail-side node. The currents of parallel parts add. In a series chain, the node between the first part and the rest is solved by Newton steps on the secant of the last two points, with a difference step on the first. The steps are kept inside a bracket [low, high] that always holds the root, because the part above the node passes less current and the part below it more as the node rises. A step that would leave the bracket halves it instead. The solve ends when the node moves by less than 1 nV or the bracket is narrower than that, and after 60 steps it stops without a result. A solve that reaches its count is a miss of 100% at that point, never a stop. Each solve starts from the last solution at the same depth of nesting, which a sweep moves little. Note that results can therefore differ in the last nanovolt with the order of calls. A negative Vd reverses a device.
+
+Vdsat_sim of each device dipole is tabulated once, at 161 points on a logarithmic grid of drives from 1 uV to 1.5 V, as the ratio Vdsat_sim/u, and interpolated linearly in log u. Off the grid and in its last interval the table agrees with the bisection within 2e-4 in the tests. A drive below the grid takes the first ratio, and a drive beyond it is an error. For a dipole whose r1 is below 2, Vdsat_sim is 0 at the smallest drives, because the resistive slope of Rd at Vd = 0 already exceeds A1/u^r1 there. The dipole is then on its saturated branch from Vd = 0, which is the behaviour behind the listed test miss `fit-6.1`. Every device dipole of the run at commit 0a22c88 has r1 below 2.
+
+Timed in `tclsh` on a sweep of 1001 points at tt, one composed evaluation took the following.
+
+| network | elements | time of one evaluation |
+| --- | --- | --- |
+| INVx1_ASAP7_75t_R `A->Y` pull-down | 1 | 42 us |
+| NAND2x2_ASAP7_75t_L `A->Y/B` pull-down | 2 | 453 us |
+| FAx1_ASAP7_75t_L `A->SN/B&CI` pull-down | 3 | 1.95 ms |
+
+The dipole has no body term, because stacked devices showed no body effect in a probe (0.02% at the same Vgs and Vds with the source raised by 0.25 V).
+
+A probe with the project's own decks and fit first reproduced the composition on NAND2x2_ASAP7_75t_L `A->Y/B` at tt. The device dipoles `B:Y-5` and `A:5-VSS` came within 1.76% and 1.51% of Idsat on their own families, and the composed pull-down within 3.04% on the network's supply family (at 0.60 V). On the gate family it gave 2.32 to 2.82% from 0.35 V up (7.45% at 0.30 V), where one dipole for the whole network had missed by 43.28% at 0.45 V.
+
+### Internal node capacitance
+
+Every internal node of a composed network gets one AC run (`decks/capacitance.sp`). The node is exposed as a port, the inputs follow the network's vector, the output is held at half the supply, and a unit AC current is injected into the node at 1 GHz. The capacitance is C = Im(1/V)/(2 pi f), and it is written into the model file as `capacitances_fF`. In the run at commit 0a22c88, net 5 of NAND2x2_ASAP7_75t_L holds 0.869 fF at tt. In a probe it held 0.859 fF with the output at the supply and 0.799 fF at 0 V. The small-signal value holds the channel charge of the eight devices that are on besides the extracted wiring and the overlap capacitances. At tt the other internal nodes of the six cells lie between 0.12 and 0.39 fF, except noxref_7 of the AOI22x1_ASAP7_75t_SL pull-up, which holds 0.46 to 0.55 fF depending on the arc's vector. The timing stage that integrates these nodes as states is not built (`lipole-liberty`).
 
 ## Model files and the Tcl API
 
@@ -180,30 +225,41 @@ Before the smooth overdrive, the objective of current and Rd was chosen in the s
 | `fit_supplies`, `validation_supplies`, `near_supplies` | the family supplies of the corner |
 | `inputs`, `outputs`, `truth` | the pins and the truth table of the logic run |
 | `start` | the `arc` of the start transients and the start drive of each edge in V, `fall` (the pull-down's, for a falling output) and `rise` (the pull-up's, for a rising output) |
-| `arcs` | for each arc, its `pin`, `output`, `when`, `sense`, `stage` and `structure`, a `pullup` and a `pulldown` record, and a `gate_family` record |
+| `arcs` | for each arc, its `pin`, `output`, `when`, `sense`, `stage`, `structure` and `held`, a `pulldown` and a `pullup` record, and a `gate_family` record |
 | `worst_pct`, `worst_at` | the model's proof figure and the arc, network, supply and Vd where it occurs |
 
-A network record holds `parameters` (the written set), `written` (`refined` or `protocol`), both sets as `protocol` and `refined`, `limits` (the bounds that the refined set sits on), the pass counts, `fit_worst_pct` (the worst current error on the fit points for each set), the proof of the written set and of each set (`proof`, `protocol_proof`, `refined_proof`) and the input `vector` of the network. Each parameter set holds `vt`, `k`, `theta`, `alpha`, `delta`, `A1`, `r1`, `n`, `beta` and `phit`, and a file that lacks one of them is not loaded.
+The `stage` of an arc holds its `kind`, the `gate` net that the gate family drives and, for a gated arc, the other nets as `with`. Its `structure` gives 1 for each network that is a stack and 0 for a single device. `held` gives, for the vector of each network, the logic level (0 or 1) of every gate net of either tree, at which the gate family holds the nets other than the stage's gate. Each network record holds these keys:
 
-The `stage` of an arc holds its `kind`, the `gate` net that the gate family drives and, for a gated arc, the other nets as `with`. Its `structure` gives 1 for each network that is a stack and 0 for a single device. The `gate_family` record holds `errors` and `budget`:
+| key | contents |
+| --- | --- |
+| `vector` | the input vector of the network |
+| `structure` | the oriented tree, a dict of `kind` (`element`, `series` or `parallel`), `from` and `to`, with the `gates`, `devices` and `name` of an element or the `parts` of a series or parallel, from the output side |
+| `capacitances_fF` | the capacitance of each internal node, in fF |
+| `devices` | for each element name, its fit record |
+| `proof` | the composed network's figures: `worst_pct`, `worst_at` (supply and Vd), `supplies` (the worst at each proof supply) and `near_pct` (the worst at each near-threshold supply) |
+
+A fit record holds `parameters` (the written set), `written` (`refined` or `protocol`), both sets as `protocol` and `refined`, `limits` (the bounds that the refined set sits on), the pass counts, `fit_worst_pct` (the worst current error on the fit points for each set), the figures of the written set and of each set on the element's own family (`proof`, `protocol_proof`, `refined_proof`), and `key`, the cache entry of the element's supply family. Each parameter set holds `vt`, `k`, `theta`, `alpha`, `delta`, `A1`, `r1`, `n`, `beta` and `phit`. A file in which an element of a tree has no written set, or whose written set lacks one of them, is not loaded.
+
+The `gate_family` record holds `errors` and `budget`:
 
 | key | contents |
 | --- | --- |
 | `errors` | for each gate level, a dict of `pct` (the worst error in % of the larger saturated current of the level), `fall` and `rise` (the same error in % of the pull-down's and of the pull-up's own saturated current, empty where that current is zero), and `down` and `up` (the drives of the pull-down and the pull-up at that level, in V) |
 | `budget` | `fall {pct level}` and `rise {pct level}`, the worst error of each edge over the levels at or above its start drive, and the level where it occurs |
 
-Beside each model, `lipole drivers` writes the error of every validation point of the written sets to `build/errors/CORNER/CELL.txt`, one line for each point with its arc, network, supply, Vd and error in % of Idsat. The histograms are made from these files.
+Beside each model, `lipole drivers` writes the error of every proof point of the composed networks to `build/errors/CORNER/CELL.txt`, one line for each point with its arc, network, supply, Vd and error in % of Idsat. The histograms are made from these files.
 
-The API is the ensemble command `lipole::driver` (each subcommand is also the procedure `lipole::driver::NAME`). VG and VD are magnitudes in V from the network's rail. For the pull-up, VG is VDD less the gate voltage and VD is VDD less the output voltage.
+The API is the ensemble command `lipole::driver` (each subcommand is also the procedure `lipole::driver::NAME`), and the procedure `lipole::driver::network`. VG and VD are magnitudes in V from the network's rail. For the pull-up, VG is VDD less the gate voltage and VD is VDD less the output voltage.
 
 | command | returns |
 | --- | --- |
 | `lipole::driver load PATH` | the model dict, or an error if the file is not a driver model |
-| `lipole::driver current MODEL ARC NETWORK VG VD` | the current in A, 0.0 in cut-off |
-| `lipole::driver resistance MODEL ARC NETWORK VG VD` | Rd in ohm, `Inf` in cut-off |
+| `lipole::driver current MODEL ARC NETWORK VG VD ?LEVELS?` | the composed current in A, 0.0 in cut-off, with every gate net at VG unless the dict LEVELS gives it a drive of its own |
+| `lipole::driver resistance MODEL ARC NETWORK VG VD ?LEVELS?` | Rd in ohm by central differences of 0.1 mV, `Inf` where the current does not rise |
 | `lipole::driver path CORNER CELL ?SET?` | the file of the `fit` set (default) or the `models` set |
+| `lipole::driver::network MODEL ARC NETWORK` | the network's tree and a dict of element name to parameter set |
 
-A point outside the model's domain raises an error that names the cell, the arc and the point. The same script runs in `tclsh` and in OpenSTA. Save these lines as `query.tcl` in the project's root:
+LEVELS lets you move one gate as a transition does. For example `{A 0.40}` on the pull-down of NAND2x2_ASAP7_75t_L `A->Y/B` holds B at VG and A at 0.40 V. A point outside the model's domain, or a composition that did not converge, raises an error that names the cell, the arc and the point. The same script runs in `tclsh` and in OpenSTA. Save these lines as `query.tcl` in the project's root:
 
 ```
 lappend auto_path lib
@@ -213,15 +269,19 @@ puts [lipole::driver current $model A->Y pulldown 0.70 0.35]
 puts [lipole::driver resistance $model A->Y pulldown 0.20 0.35]
 ```
 
-For the models of the run in Results, `tclsh query.tcl` prints `9.553652007957717e-5` and `10469077.888658436`, and `sta -no_init -exit query.tcl` prints the same after OpenSTA's banner. The gate at 0.20 V lies below Vt (0.317 V), and the smooth overdrive gives the pull-down an Rd of about 10.5 Mohm there instead of the infinite Rd of the thesis's cut-off. `tests/sta.test` checks that both shells give the same current. The lines can be typed at the `sta` prompt as well, next to a design that is being timed.
+For the models of the run at commit 0a22c88, the same lines print `9.553619061714609e-5` and `10477744.343536224` in `tclsh`, and `sta -no_init -exit` prints the same after OpenSTA's banner. The gate at 0.20 V lies below Vt (0.317 V), and the smooth overdrive gives the pull-down an Rd of about 10.5 Mohm there instead of the infinite Rd of the thesis's cut-off. `tests/sta.test` checks that both shells give the same current. The lines can be typed at the `sta` prompt as well, next to a design that is being timed.
 
 ## Proof and the driver report
 
-The validation points of a network are the odd points at the two fit supplies and every point at the validation supplies. The saturated point (Vd equal to the supply) is left out at a supply from 0.15 V to the lower fit supply, because the threshold family holds the drain at the gate there and the fit saw that point. Apart from the lower fit supply, whose saturated point is a fit point in any case, only the near-threshold supplies lie in that range. The figure of a network is the worst |I_model - I_ngspice| over its validation points, as a share of the ngspice saturated current at the same supply. The figure of a model is the worst over its arcs and networks, and it must not exceed 5% of Idsat. A validation point outside the model's domain counts as a miss of 100% and never stops the run. The near-threshold family is judged in the same way and reported without a bound, to show where the model stops holding.
+A device dipole is judged on its own supply family, on the odd points at the two fit supplies and every point at the validation supplies, as a share of the element's saturated current at the same supply (Vd equal to the supply). The device figures are reported and gate nothing.
+
+A composed network is judged on all 101 points of every proof supply of the network's supply family, which no device fit read, as a share of the ngspice saturated current of the network at the same supply. The figure of a model is the worst over its arcs and networks, and it must not exceed 5% of Idsat. A point outside a dipole's domain, or one whose solve reached its count, counts as a miss of 100% and never stops the run. The near-threshold family is judged in the same way and reported without a bound, to show where the model stops holding.
 
 ### Stage current on the gate family
 
-The gate family checks the two fitted dipoles of an arc together, as the thesis's chapter V.1 combines them into a stage. The model's stage current is the pull-up's current less the pull-down's. A stage that inverts its gate (a two-stage arc or a negative-unate arc) drives the pull-down with the gate level and the pull-up with the supply less it, and a stage that follows its gate gets the reverse. A point outside a dipole's domain counts as 100%.
+The gate family checks the two composed networks of an arc together, as the thesis's chapter V.1 combines two dipoles into a stage. The model's stage current is the pull-up's current less the pull-down's. Only the stage's gate net is set to the gate level. Every other gate net of either tree is held at its logic level at the pull-down's vector, as the deck holds it, and the pull-up's drives are the supply less those voltages. A point outside a dipole's domain counts as 100%.
+
+A two-stage arc needs a second deck. Its input has moved before the output stage switches, so on a rising output the other inputs already stand at the pull-up's vector. The rising output is therefore read on a second gate deck with the other inputs at that vector, and the composition holds the gate nets at its levels. At the pull-down's vector, the pull-up of XOR2xp5_ASAP7_75t_R `A->Y/!B` had its A device in parallel and carried 37% more current than the composed network, a 27% error at full drive. For a two-stage arc the `pct` and `fall` shares of each level come from the first deck and the `rise` share from the second.
 
 At each gate level the worst |I_model - I_ngspice| over the 101 points is taken as a share of three currents of ngspice at that level:
 
@@ -231,54 +291,48 @@ At each gate level the worst |I_model - I_ngspice| over the 101 points is taken 
 | `fall` | the pull-down's saturated current, with the output at the supply |
 | `rise` | the pull-up's saturated current, with the output at 0 V |
 
-The budget figure of each edge is the worst `fall` (falling output) or `rise` (rising output) share over the levels whose turning-on network has at least the edge's start drive. The turning-on network is the pull-down for a falling output and the pull-up for a rising one. Below the start drive that network is nearly off, so its own saturated current is small and its share grows far beyond 100%. The budget figures are reported against the 2% target that the plan's error budget sets for the stage current, and they gate nothing. Both dipoles still come from the supply family.
+The budget figure of each edge is the worst `fall` (falling output) or `rise` (rising output) share over the levels whose turning-on network has at least the edge's start drive. The turning-on network is the pull-down for a falling output and the pull-up for a rising one. Below the start drive that network is nearly off, so its own saturated current is small and its share grows far beyond 100%. The budget figures are reported against the 2% target that the plan's error budget sets for the stage current, and they gate nothing. No fit reads the gate family.
 
 ### The report
 
-`reports/drivers.md` has two tables for each corner, with one row for each arc and network. The first gives the refinement. Its `written` column names the set in the model file, and it gives the refined n and beta, the bounds that the set sits on (`on a bound`) and its figure (`worst`). The second gives the protocol's n and figure. The remaining columns of both give the worst error at each proof supply and at each near-threshold supply.
+`reports/drivers.md` has two tables for each corner. The first gives each composed network, one row for each arc and network, with its tree, its figure and its worst error at each proof supply and at each near-threshold supply. The second gives each distinct device dipole once, with the arcs that use it, the set written, the refined n and beta, the bounds that the set sits on (`on a bound`), its figure, the protocol's figure and its worst error at each proof supply.
 
-The error histograms follow, one for each flavour (R, L, SL) over every validation point of its cells at every corner. The bins are 0.25% of Idsat wide up to 5%, with one more bin for 5% and above, and a value on a bin edge is counted in the bin above. Each histogram gives its number of points, median and 95th percentile, and the same histogram is drawn in `reports/drivers_histogram_FLAVOUR.svg` with the overflow bin in red and the run that made it in the caption.
+The error histograms follow, one for each flavour (R, L, SL) over every proof point of the composed networks of its cells at every corner. The bins are 0.25% of Idsat wide up to 5%, with one more bin for 5% and above, and a value on a bin edge is counted in the bin above. Each histogram gives its number of points, median and 95th percentile, and the same histogram is drawn in `reports/drivers_histogram_FLAVOUR.svg` with the overflow bin in red and the run that made it in the caption.
 
-The Gate family section has three tables for each corner. The first gives the start drives of each cell and the arc of its transients. The second gives the worst budget figure of each kind of arc (single device, stack, two-stage) for each edge, with its arc and level. The third gives, for each arc, its kind, stage and gate, the budget figure of each edge and the `pct` share at every gate level. The report ends with the cells and corners that miss the bound, each with the network, supply, Vd and region of its worst point.
+The Gate family section has three tables for each corner. The first gives the start drives of each cell and the arc of its transients. The second gives the worst budget figure of each kind of arc (single device, stack, two-stage) for each edge, with its arc and level. The third gives, for each arc, its kind, stage and gate, the budget figure of each edge and the `pct` share at every gate level. The report ends with the cells and corners that miss the bound, each with the network, supply, Vd and, for a single device, the region of its worst point.
 
 ## Results
 
-The figures below come from `tclsh bin/lipole drivers; tclsh bin/lipole report` at commit 798f1dd with uncommitted changes, as the report records, the run that made `reports/drivers.md` and its three histograms. Each entry is the model's worst error on the validation points, in % of Idsat. The figure in parentheses is that of the run at commit 1c3d54e, whose report was current at commit a483dde, with the fit supplies at 0.50 and 0.70 V (tt) and the thesis's seven parameters.
+The figures below come from `tclsh bin/lipole drivers; tclsh bin/lipole report` at commit 0a22c88, the run that made `reports/drivers.md` and its three histograms. Each entry is the worst error of the cell's composed networks, in % of Idsat. The figure in parentheses is that of one dipole for each network, from the run at commit 798f1dd with uncommitted changes, which judged the validation points only.
 
 | cell | tt | ss | ff |
 | --- | --- | --- | --- |
-| INVx1_ASAP7_75t_R | 3.90 (4.28) | 4.36 (11.56) | 5.06 (4.90) |
-| NAND2x2_ASAP7_75t_L | 4.35 (5.46) | 3.62 (3.67) | 2.82 (5.84) |
-| AOI22x1_ASAP7_75t_SL | 2.53 (2.32) | 2.19 (2.53) | 1.82 (2.39) |
-| XOR2xp5_ASAP7_75t_R | 2.61 (7.08) | 6.44 (10.54) | 1.89 (4.45) |
-| FAx1_ASAP7_75t_L | 2.63 (3.27) | 5.02 (4.62) | 2.26 (2.64) |
-| BUFx8_ASAP7_75t_SL | 2.52 (6.30) | 2.61 (5.17) | 1.89 (5.52) |
+| INVx1_ASAP7_75t_R | 3.91 (3.90) | 4.36 (4.36) | 5.06 (5.06) |
+| NAND2x2_ASAP7_75t_L | 4.35 (4.35) | 3.00 (3.62) | 3.26 (2.82) |
+| AOI22x1_ASAP7_75t_SL | 2.60 (2.53) | 2.60 (2.19) | 2.75 (1.82) |
+| XOR2xp5_ASAP7_75t_R | 2.35 (2.61) | 4.87 (6.44) | 2.59 (1.89) |
+| FAx1_ASAP7_75t_L | 3.20 (2.63) | 3.06 (5.02) | 3.75 (2.26) |
+| BUFx8_ASAP7_75t_SL | 2.52 (2.52) | 2.67 (2.61) | 2.05 (1.89) |
 
-15 of the 18 cell-corners meet the bound, against 10 before. The three misses are these:
+17 of the 18 cell-corners meet the bound, against 15 before. The one miss is INVx1_ASAP7_75t_R at ff, at 5.06%, on the pull-up of `A->Y` (one device) at the 0.87 V supply and Vd 0.87 V, in the saturated region. A network of one device is its device's dipole. Its figure moves only because the device family splits the device's rail terminals from the rail wiring and ties the other rail to the output, and because every point of the network's supply family is now judged. INVx1_ASAP7_75t_R moved by 0.01% at most.
 
-| cell and corner | worst (% of Idsat) | where |
-| --- | --- | --- |
-| XOR2xp5_ASAP7_75t_R at ss | 6.44 | pull-down of `A->Y/B` (and of `B->Y/A`), a stack, at the 0.73 V supply and Vd 0.11 V, in the resistive region |
-| FAx1_ASAP7_75t_L at ss | 5.02 | pull-down of `A->SN/B&CI` (and of `B->SN/A&CI` and `CI->SN/A&B`), a stack, at the 0.73 V supply and Vd 0.15 V, in the resistive region |
-| INVx1_ASAP7_75t_R at ff | 5.06 | pull-up of `A->Y` at the 0.87 V supply and Vd 0.87 V, in the saturated region |
+The refined set was written for all 255 device dipoles. The protocol set alone misses 5% on every device, with figures from 5.26% to 19.36%. On their own families, 88 of the 255 devices meet the 2% fit target of the error budget at every proof supply, and the worst is 5.12%, on the pull-up devices `B:noxref_6-VDD` and `A:noxref_6-VDD` of XOR2xp5_ASAP7_75t_R at ff, whose composed pull-ups come within 1.51%. 87 of the 228 composed networks meet the 2% target at every proof supply. The refined sets sit on n = 1 in 190 devices and never on n = 2. theta is held at 0 in 202 devices and beta in 32, never both, and 17 devices, all at tt, sit on no bound. Near threshold, the worst error is 16.62% at tt and 57.17% at ss, both on the XOR2xp5_ASAP7_75t_R `A->Y/B` pull-down (and that of `B->Y/A`) at the lower near-threshold supply, and 3.64% at ff. One dipole for each network gave 11.49%, 36.03% and 2.54%.
 
-Every miss lies at the highest validation supply. The refined set was written for every network. The protocol set alone misses the bound on every network, with figures from 6.48% to 35.93%. Of the 228 networks, 150 meet the 2% fit target of the error budget at every proof supply (55 before). The refined sets sit on n = 1 in 117 networks and never on n = 2. theta is held at 0 in 70 networks and beta in 105, one or the other in 173 (both in 2), and 6 networks sit on no bound. Near threshold, the worst error is 11.49% at tt (the XOR2xp5_ASAP7_75t_R `A->Y/B` pull-down), 36.03% at ss and 2.54% at ff, where it was 71.79% at tt and 99.85% at ss before. The ss figure is the XOR2xp5_ASAP7_75t_R `A->Y/!B` pull-down, the same R-flavour inverter output stage as INVx1_ASAP7_75t_R, at 0.28 V, which lies below its threshold of about 0.30 V.
-
-The histograms of the same run are summarized below, with the figures of the earlier run in parentheses.
+The histograms of the same run are summarized below, with the figures of the run at commit 798f1dd in parentheses. The composed networks are judged on every point of every proof supply, so each flavour has more points than before.
 
 | flavour | cells | points | median (% of Idsat) | 95th percentile (% of Idsat) | points at 5% and above |
 | --- | --- | --- | --- | --- | --- |
-| R | INVx1_ASAP7_75t_R, XOR2xp5_ASAP7_75t_R | 21180 | 0.48 (0.79) | 3.27 (4.04) | 43 (668) |
-| L | NAND2x2_ASAP7_75t_L, FAx1_ASAP7_75t_L | 84720 | 0.48 (0.59) | 1.87 (2.21) | 9 (65) |
-| SL | AOI22x1_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL | 55068 | 0.37 (0.55) | 1.44 (1.80) | 0 (40) |
+| R | INVx1_ASAP7_75t_R, XOR2xp5_ASAP7_75t_R | 24240 (21180) | 0.49 (0.48) | 3.35 (3.27) | 3 (43) |
+| L | NAND2x2_ASAP7_75t_L, FAx1_ASAP7_75t_L | 96960 (84720) | 0.66 (0.48) | 2.25 (1.87) | 0 (9) |
+| SL | AOI22x1_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL | 63024 (55068) | 0.46 (0.37) | 1.92 (1.44) | 0 (0) |
 
-With the three misses left out by `signoff/pending`, the delivered set is as follows.
+With the miss left out by `signoff/pending`, the delivered set is as follows.
 
 | corner | delivered | left out | worst delivered (% of Idsat) |
 | --- | --- | --- | --- |
 | tt | all six cells | none | 4.35 |
-| ss | INVx1_ASAP7_75t_R, NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL | XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L | 4.36 |
-| ff | NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L, BUFx8_ASAP7_75t_SL | INVx1_ASAP7_75t_R | 2.82 |
+| ss | all six cells | none | 4.87 |
+| ff | NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L, BUFx8_ASAP7_75t_SL | INVx1_ASAP7_75t_R | 3.75 |
 
 ### Gate family
 
@@ -293,19 +347,19 @@ The start transients of the same run gave these drives, in V. The falling output
 | FAx1_ASAP7_75t_L | 0.3274 | 0.3578 | 0.3056 | 0.3167 | 0.3388 | 0.3801 |
 | BUFx8_ASAP7_75t_SL | 0.2835 | 0.3318 | 0.2560 | 0.2922 | 0.2968 | 0.3520 |
 
-At the supply, where the gate family meets the supply family, the error of every arc lies between 0.94% and 2.72% of the larger saturated current. Below the supply it grows as the drive falls. The table gives the worst budget figure of each kind of arc, falling and rising output, in % of the turning-on network's own saturated current.
+At the supply, where the gate family meets the supply family, the error of every arc lies between 0.84% and 3.42% of the larger saturated current. Below the supply it grows as the drive falls. The table gives the worst budget figure of each kind of arc, falling and rising output, in % of the turning-on network's own saturated current. The figures in parentheses are those of one dipole for each network, from the run at commit 798f1dd.
 
 | kind | tt | ss | ff |
 | --- | --- | --- | --- |
-| single device | 2.50 / 7.77 | 6.38 / 12.06 | 6.71 / 7.01 |
-| stack | 100.61 / 84.27 | 63.21 / 121.44 | 118.71 / 102.24 |
-| two-stage | 45.59 / 46.24 | 30.92 / 46.89 | 80.59 / 47.17 |
+| single device | 2.50 / 7.77 (2.50 / 7.77) | 6.39 / 12.07 (6.38 / 12.06) | 6.71 / 7.01 (6.71 / 7.01) |
+| stack | 6.21 / 4.84 (100.61 / 84.27) | 9.41 / 10.65 (63.21 / 121.44) | 8.30 / 9.39 (118.71 / 102.24) |
+| two-stage | 16.29 / 5.31 (45.59 / 46.24) | 10.31 / 4.94 (30.92 / 46.89) | 30.91 / 10.24 (80.59 / 47.17) |
 
-The only single-device arc is INVx1_ASAP7_75t_R `A->Y`. At tt its error is 1.71% at 0.45 V, 2.50% at 0.40 V and 14.09% at 0.35 V, where the run at commit 1c3d54e gave 2.64%, 14.67% and 67.59%. No arc meets the 2% target from its start drive. The arcs through a stack miss most, because one dipole fitted on a stack's supply family holds every gate of the stack at the supply, while the gate family moves one gate only. The composition of one dipole per device, which the stacks wait for, stands in `signoff/pending` as `lipole-stacks`, and the gate family as a whole stands there as `lipole-gate-family`.
+The worst figures sit at the lowest levels of the budget, where the stage current is the difference of two networks that both conduct. The only single-device arc is INVx1_ASAP7_75t_R `A->Y`. At tt its error is 1.72% at 0.45 V, 2.50% at 0.40 V and 14.09% at 0.35 V. No arc meets the 2% target on both edges from its start drive. The gate family stands in `signoff/pending` as `lipole-gate-family`.
 
 ## Sign-off and the pending list
 
-The sign-off is the machine's `signoff` command, configured in `signoff/lipole.toml`. That file includes the locked `signoff/lipole.limits.toml` (kind `models`, kit `asap7` and the three corners), lists the six cells and sets `[models] no_liberty`, because the driver models are Tcl dicts and no Liberty is built yet. The logic, liberty, arcs and reference checks of `signoff` therefore have nothing to judge. The file defines the bench `driver` (`tclsh bin/lipole bench driver`), which signoff runs once for each corner. The bench builds the supply and near-threshold decks of every cell on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, the netlist that signoff simulates, and judges the parameters in `build/fit` on them. It prints these lines for all six cells, whatever `signoff/pending` says:
+The sign-off is the machine's `signoff` command, configured in `signoff/lipole.toml`. That file includes the locked `signoff/lipole.limits.toml` (kind `models`, kit `asap7` and the three corners), lists the six cells and sets `[models] no_liberty`, because the driver models are Tcl dicts and no Liberty is built yet. The logic, liberty, arcs and reference checks of `signoff` therefore have nothing to judge. The file defines the bench `driver` (`tclsh bin/lipole bench driver`), which signoff runs once for each corner. The bench builds the supply and near-threshold decks of every network on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, the netlist that signoff simulates, and proves the composed networks of `build/fit` on them. The device families are not run again on that netlist. The bench prints these lines for all six cells, whatever `signoff/pending` says:
 
 | line | value |
 | --- | --- |
@@ -319,23 +373,16 @@ A spec row must hold at every corner, so a cell has a row of its own only when i
 | --- | --- |
 | `driver_NAND2x2_ASAP7_75t_L` | `driver.worst_pct_NAND2x2_ASAP7_75t_L` |
 | `driver_AOI22x1_ASAP7_75t_SL` | `driver.worst_pct_AOI22x1_ASAP7_75t_SL` |
+| `driver_XOR2xp5_ASAP7_75t_R` | `driver.worst_pct_XOR2xp5_ASAP7_75t_R` |
+| `driver_FAx1_ASAP7_75t_L` | `driver.worst_pct_FAx1_ASAP7_75t_L` |
 | `driver_BUFx8_ASAP7_75t_SL` | `driver.worst_pct_BUFx8_ASAP7_75t_SL` |
 | `driver_delivered` | `driver.delivered_worst_pct` |
 
-The other three cells miss at one corner each. Each miss stands in `signoff/pending` as `lipole-driver:CELL/CORNER` with its error, and `lipole check-pending` fails when a miss lacks its row or a row no longer misses. The other rows of `signoff/pending` name the parts that are not built yet, the faults that cannot be planted before them, and the unit tests that fail for a known reason (`lipole-test:NAME`).
+INVx1_ASAP7_75t_R misses at ff and stands in `signoff/pending` as `lipole-driver:INVx1_ASAP7_75t_R/ff` with its error. `lipole check-pending` fails when a miss lacks its row or a row no longer misses. The other rows of `signoff/pending` name the parts that are not built yet, the faults that cannot be planted before them, and the unit tests that fail for a known reason (`lipole-test:NAME`). The row `lipole-gate-family` gives the worst budget figure of each kind of arc over the three corners.
 
-The fault `flip_theta` (`tests/faults/flip_theta.patch`) flips the sign of theta in `lipole::driver::write`, where the model file is written, after the protocol and the refinement, so the fit itself is unchanged. `signoff` applies it to a copy of the project, rebuilds the fit at tt with `tclsh bin/lipole drivers -corners tt`, and must see the spec row `driver_AOI22x1_ASAP7_75t_SL` fail. Every AOI22x1_ASAP7_75t_SL network at tt has theta above 0, so the flip changes all of them. Note that the flip leaves a network whose theta is held at 0 unchanged, which is every network of BUFx8_ASAP7_75t_SL at every corner.
+The fault `flip_theta` (`tests/faults/flip_theta.patch`) flips the sign of theta in every device dipole in `lipole::driver::write`, where the model file is written, after the protocol and the refinement, so the fits themselves are unchanged. `signoff` applies it to a copy of the project, rebuilds the fit at tt with `tclsh bin/lipole drivers -corners tt`, and must see the spec row `driver_NAND2x2_ASAP7_75t_L` fail. Note that the flip leaves a dipole whose theta is held at 0 unchanged. Every AOI22x1_ASAP7_75t_SL device at tt holds theta at 0, so that cell stays at 2.60% under the fault and its row cannot catch it. The stacked pull-down devices of NAND2x2_ASAP7_75t_L hold theta at 0 as well, but its single-device pull-ups do not. In a probe of the flipped models at tt, NAND2x2_ASAP7_75t_L went to 59.41%, XOR2xp5_ASAP7_75t_R to 111.77%, FAx1_ASAP7_75t_L to 40.11% and INVx1_ASAP7_75t_R to 101.42%.
 
-The verdict file `build/signoff/lipole/report.json` of a `signoff run signoff/lipole.toml` on the working tree of this work (its fault patch has the hash of the present `tests/faults/flip_theta.patch`) reads PASS. In its bench logs the figures of all six cells at every corner equal those of the Results, and the spec rows gave the following, in % of Idsat.
-
-| spec row | tt | ss | ff |
-| --- | --- | --- | --- |
-| `driver_NAND2x2_ASAP7_75t_L` | 4.35 | 3.62 | 2.82 |
-| `driver_AOI22x1_ASAP7_75t_SL` | 2.53 | 2.19 | 1.82 |
-| `driver_BUFx8_ASAP7_75t_SL` | 2.52 | 2.61 | 1.89 |
-| `driver_delivered` | 4.35 | 4.36 | 2.82 |
-
-The fault was caught on a value, with `driver_AOI22x1_ASAP7_75t_SL` at 260.54% of Idsat at tt. In the fault's bench, BUFx8_ASAP7_75t_SL stayed at 2.52%, as its held theta predicts. That pass covers the driver models only.
+A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models of that commit, ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught. Its bench figures are not quoted here. That pass covers the driver models only.
 
 ## Tests
 
@@ -346,12 +393,15 @@ The fault was caught on a value, with `driver_AOI22x1_ASAP7_75t_SL` at 260.54% o
 | `tests/kit.test` | netlist preparation, pin topology and the errors for a missing kit, cell or flavour |
 | `tests/logic.test` | rail levels, input vectors and arcs from hand-written tables |
 | `tests/truth.test` | the truth tables of the six cells at tt against the hand-written tables in `tests/cases/truth`, a planted wrong level and a missing vector, and the arc lists of FAx1_ASAP7_75t_L and XOR2xp5_ASAP7_75t_R against `tests/cases/arcs` |
-| `tests/gate.test` | the stage of every arc of the six cells at tt against the hand list `tests/cases/stages.txt`, the switch-level walk on hand-made cells, the structure of the networks of INVx1_ASAP7_75t_R and NAND2x2_ASAP7_75t_L, the stage current and its shares of each network's saturated current against hand-made rows and a hand calculation, the budget figure from the start drive, gate-family files, gate levels from 0 V and the exposed netlist |
-| `tests/model.test` | the dipole against hand calculations, the cut-off at n = 0, the smooth overdrive and the beta term against hand calculations and their neutral values, a drive under 1 pV, the regions, points outside the domain, the parameter check and the model file |
+| `tests/gate.test` | the stage of every arc of the six cells at tt against the hand list `tests/cases/stages.txt`, the switch-level walk on hand-made cells, the stack marks of the networks of INVx1_ASAP7_75t_R and NAND2x2_ASAP7_75t_L, the stage current of two single dipoles (`lipole::proof::stage`) and its shares of each network's saturated current against hand-made rows and a hand calculation, the budget figure from the start drive, gate-family files, gate levels from 0 V and the exposed netlist |
+| `tests/stack.test` | the trees of every arc of NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL and FAx1_ASAP7_75t_L at tt against the hand list `tests/cases/structures.txt` (written from the netlists and the cells' functions) and the four-device element of AOI22x1, the Vdsat_sim table against the bisection off the grid and in its last interval and a drive beyond it, series and parallel composition with linear resistors standing in for the dipoles against hand values, a Newton count of 1 giving an empty result and a 100% miss in the proof, a pair of dipoles at Vd = 0 and with one device off, a device deck on a net that the netlist lacks, and the deck, netlist copy and ngspice run of `B:Y-5` of NAND2x2_ASAP7_75t_L |
+| `tests/model.test` | the dipole against hand calculations, the cut-off at n = 0, the smooth overdrive and the beta term against hand calculations and their neutral values, a drive under 1 pV, the regions, points outside the domain, the parameter check, `lipole::driver::current` with and without levels, and the model file with its structure and device parameters |
 | `tests/fit.test` | the protocol and the refinement on curves made from a known dipole with n = 1.3 and beta = 0.5, the n step (a known n, too few points below Vt and a pair across the change of drain condition), and the bounds (projection, held parameters and the bounds recorded) |
-| `tests/deck.test` | the threshold deck (the current read at the rail pin, the drain held at the lower fit supply below 0.15 V and the row count of each corner), the start deck of both edges, and ngspice runs of both |
+| `tests/deck.test` | the network threshold deck `decks/threshold.sp` (the current read at the rail pin, the drain held at the lower fit supply below 0.15 V and the row count of each corner), which `lipole drivers` no longer builds, the start deck of both edges, and ngspice runs of both |
 | `tests/proof.test` | the worst error, the choice of validation points, and the start drive from transient rows of both edges and of a following stage, with the errors for rows that stop short, start past the swing or are garbled |
 | `tests/histogram.test` | bins with values on their edges in both orders, quantiles, error lists, the Markdown table and the SVG figure |
 | `tests/flow.test` | the pending rows against the bound and the fit points |
 | `tests/run.test` | output reading, the threshold table, failed runs, the cache key (OSDI binary, include paths, the memo of include hashes by size and time of change, nested includes), the run folder's `.spiceinit` and commands on the worker pool |
-| `tests/sta.test` | the same driver current in `tclsh` and in OpenSTA |
+| `tests/sta.test` | the same composed driver current in `tclsh` and in OpenSTA |
+
+The stage current of the composed networks (`lipole::proof::stage_composed`), the capacitance deck and the second gate deck of a two-stage arc have no unit test of their own. They are exercised only by `lipole drivers`.
