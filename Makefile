@@ -3,15 +3,18 @@
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 
-.PHONY: all drivers report test check clean
+.PHONY: all drivers report nets test check clean
 
-all: drivers report
+all: drivers report nets
 
 drivers:
 	$(TCLSH) bin/lipole drivers
 
 report:
 	$(TCLSH) bin/lipole report
+
+nets:
+	$(TCLSH) bin/lipole nets
 
 test:
 	$(TCLSH) tests/all.tcl
