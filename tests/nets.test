@@ -61,28 +61,54 @@ proc reached {network} {
 
 puts "nets.test: reading the layer RC of $platform"
 
+# Write a copy of the platform file with one line changed, in the scratch
+# folder, because no copy of a platform file is kept in the project.
+proc platform_copy {name pattern replacement} {
+    global platform
+    set text [lipole::read_file $platform]
+    if {![regsub -line $pattern $text $replacement changed]} {
+        error "the platform file has no line that matches $pattern"
+    }
+    return [makeFile $changed $name]
+}
+
+# Find the number of the first line of a file that holds a text
+proc line_of {path text} {
+    set number 0
+    foreach line [split [lipole::read_file $path] \n] {
+        incr number
+        if {[string first $text $line] >= 0} { return $number }
+    }
+    error "$path has no line holding $text"
+}
+
+set changed [platform_copy setrc_changed.tcl {^(set_layer_rc -layer M3 -resistance )3.63251E-02} {\14.00000E-02}]
+set garbled [platform_copy setrc_garbled.tcl {^(set_layer_rc -layer M4 -resistance 2.03083E-02 -capacitance) 1.89434E-01} {\1}]
+set negative [platform_copy setrc_negative.tcl {^(set_layer_rc -layer M5 .* -capacitance )1.71593E-01} {\1-1.71593E-01}]
+set zero_via [platform_copy setrc_zero_via.tcl {^(set_layer_rc -via V3 -resistance )1.72E-02} {\10}]
+
 test nets-1.1 {the platform file gives seven metals and eight vias} -body {
     set table [lipole::nets::layer_rc]
     list [dict keys [dict get $table layers]] [dict keys [dict get $table vias]]
 } -result {{M1 M2 M3 M4 M5 M6 M7} {V1 V2 V3 V4 V5 V6 V7 V8}}
 
 test nets-1.2 {a changed value is read from a copy of the platform file} -body {
-    list [lipole::nets::layer [case setrc_changed.tcl] M3] [lipole::nets::layer [case setrc_changed.tcl] M2]
+    list [lipole::nets::layer $changed M3] [lipole::nets::layer $changed M2]
 } -result {{resistance 4.00000E-02 capacitance 1.53955E-01} {resistance 4.62311E-02 capacitance 1.84542E-01}}
 
 test nets-1.3 {a garbled line names the file and the line} -body {
-    lipole::nets::layer_rc [case setrc_garbled.tcl]
-} -returnCodes error -result "[case setrc_garbled.tcl] line 7: cannot read 'set_layer_rc -layer M4\
+    lipole::nets::layer_rc $garbled
+} -returnCodes error -result "$garbled line [line_of $garbled {-layer M4}]: cannot read 'set_layer_rc -layer M4\
     -resistance 2.03083E-02 -capacitance' (expected -layer Mn -resistance R -capacitance C or -via Vn -resistance R)"
 
 test nets-1.4 {a negative capacitance fails} -body {
-    lipole::nets::layer_rc [case setrc_negative.tcl]
-} -returnCodes error -result "[case setrc_negative.tcl] line 8: the capacitance of M5 must be positive,\
+    lipole::nets::layer_rc $negative
+} -returnCodes error -result "$negative line [line_of $negative {-layer M5}]: the capacitance of M5 must be positive,\
     not -1.71593E-01"
 
 test nets-1.5 {a zero via resistance fails} -body {
-    lipole::nets::layer_rc [case setrc_zero_via.tcl]
-} -returnCodes error -result "[case setrc_zero_via.tcl] line 16: the resistance of V3 must be positive, not 0"
+    lipole::nets::layer_rc $zero_via
+} -returnCodes error -result "$zero_via line [line_of $zero_via {-via V3}]: the resistance of V3 must be positive, not 0"
 
 test nets-1.6 {M1 is refused with the reason} -body {
     lipole::nets::layer $platform M1

@@ -82,9 +82,20 @@ proc lipole::kitlib::group {text cell} {
     error "cell $cell: its group does not close"
 }
 
-# Copies of the kit Liberty files of a corner that hold only the given cells,
-# under the build folder. Other cells of a file stay out, because the kit's
-# FAx1 makes OpenSTA warn (1212) wherever its file is read.
+# Folder of the run-time copies of kit Liberty files, outside the project
+# (LIPOLE_KITLIB, or lipole-kitlib in the system's temporary folder), because
+# no kit file is copied into the project.
+proc lipole::kitlib::copies {} {
+    if {[info exists ::env(LIPOLE_KITLIB)] && $::env(LIPOLE_KITLIB) ne {}} {
+        return [file normalize $::env(LIPOLE_KITLIB)]
+    }
+    set temporary [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne {} ? $::env(TMPDIR) : "/tmp"}]
+    return [file join $temporary lipole-kitlib]
+}
+
+# Copies of the kit Liberty files of a corner that hold only the given cells.
+# Other cells of a file stay out, because the kit's FAx1 makes OpenSTA warn
+# (1212) wherever its file is read.
 proc lipole::kitlib::trimmed {cells corner} {
     set by_file {}
     foreach cell $cells { dict lappend by_file [file_of $cell $corner] $cell }
@@ -98,7 +109,7 @@ proc lipole::kitlib::trimmed {cells corner} {
         foreach cell $members { lappend parts "  [group $text $cell]" }
         lappend parts "\}\n"
         set name [regsub {\.lib(\.gz)?$} [file tail $path] {}]
-        set out [lipole::build_dir kitlib $corner $name.lib]
+        set out [file join [copies] $corner [join [lsort $members] _] $name.lib]
         lipole::write_file $out [join $parts \n]
         lappend paths $out
     }
