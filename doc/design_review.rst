@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed three times, once before any design work, once more against the requirements and once after the driver model was revised. Each finding came with a failing case. The tables give, for each finding, the case in short, its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A part that is not built yet is named by its row in ``signoff/pending``. The figures of the failing cases are those of the review, unless a row says otherwise.
 
-Three runs are named below. The run at commit 0a22c88 is ``tclsh bin/lipole drivers; tclsh bin/lipole report`` at that commit, which composes every network from device dipoles and made ``reports/drivers.md``. The run at commit 798f1dd is the same command at that commit with uncommitted changes, with one dipole for each network, and its figures are kept where a row compares the two. The sign-off run is a ``signoff run signoff/lipole.toml`` at commit 0a22c88 with the delivered models of that commit. It ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught, and only that verdict is quoted here.
+Four runs are named below. The run at commit 0a22c88 is ``tclsh bin/lipole drivers; tclsh bin/lipole report`` at that commit, which composes every network from device dipoles and made ``reports/drivers.md``. The run at commit 798f1dd is the same command at that commit with uncommitted changes, with one dipole for each network, and its figures are kept where a row compares the two. The sign-off run is a ``signoff run signoff/lipole.toml`` at commit 0a22c88 with the delivered models of that commit. It ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught, and only that verdict is quoted here. The nets run is ``tclsh bin/lipole nets`` at commit 01ee93c with the nets code uncommitted, which is the code of commit f633755. It built every net of ``tests/cases/nets`` at tt, ss and ff and made ``reports/nets.md`` from tt.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - A driving-point waveform taken from the effective capacitance misses the far-end bound even behind a perfect driver (INVx1_ASAP7_75t_R at tt into 100 um of M3, far-end slew 38% low), because one capacitor has no shielded tail.
      - high
      - The fitted driver is integrated into the pi model, and that waveform drives the whole tree. The effective capacitance is still computed and reported beside OpenSTA's.
-     - Not built (``lipole-dcalc``).
+     - Not built (``lipole-dcalc``). The net of the failing case is written as ``invx1_m3_100`` (INVx1_ASAP7_75t_R into 100 um of M3 and one INVx1_ASAP7_75t_R input), and its pi model is computed, but the fitted driver is not integrated into it yet.
    * - DR2
      - Leaving a missed cell or arc out inside a run hides the planted faults. With theta flipped, INVx1's fit would not be written and the bench would crash, which signoff does not count as a catch.
      - high
@@ -66,12 +66,12 @@ Findings of the first review
      - The pi-swap fault is not caught on the far-end row of a wire-dominated net (BUFx8 on 200 um of M2, -4.3% clean and +4.2% swapped, both inside the bound).
      - high
      - Each net gets a driving-point delay row, and the fault is planted on BUFx8 with 150 um of M2, where that row moves by 49%.
-     - Not built (``lipole-fault:pi_swap``, ``lipole-nets``).
+     - The net is written as ``bufx8_m2_150`` (BUFx8_ASAP7_75t_SL into 150 um of M2 and one INVx1_ASAP7_75t_R input). In the nets run its wire and its two vias hold 6.969 kohm and 27.681 fF, and its pi model is C1 4.660 fF, R 3.411 kohm and C2 23.637 fF. The driving-point and far-end rows come with the delay stage (``lipole-dcalc``), and the fault with them (``lipole-fault:pi_swap``).
    * - DR11
      - The 2 ps floor of a stage does not add up to the 10% path bound. On a 16.4 ps stage the 2 ps floor is 12%, and two stages that pass can fail the path.
      - medium
      - Paths in CI hold a net of real length in every stage and report each stage's delay. The bound is not changed.
-     - Not built (``lipole-paths``).
+     - The short net is written as ``invx1_m2_10`` (INVx1_ASAP7_75t_R into 10 um of M2 and one INVx1_ASAP7_75t_R input), with an Elmore delay of 0.76 ps in the nets run. The paths and their rows are not built (``lipole-paths``).
 
 Findings of the later reviews
 -----------------------------
@@ -96,7 +96,7 @@ DR12 to DR15 come from the second review, which read the plan against the requir
      - The far-end and path rows were held at tt only, so a miss at ss (0.63 V, nearer threshold) would ship with a green CI, although signoff calls every bench once for each corner.
      - high
      - The far-end and path rows hold at tt, ss and ff inside ``signoff run``, with fewer nets at ss and ff.
-     - Not built (``lipole-nets``, ``lipole-paths``).
+     - Every net is built and read by OpenSTA at tt, ss and ff, and in the nets run all 29 nets were read without a warning at the three corners. ``tests/netsta.test`` reads every net at tt and ``invx1_m2_10`` at ss and ff, and fails on any warning. The far-end rows come with the delay stage (``lipole-dcalc``) and the path rows with the paths (``lipole-paths``).
    * - DR14
      - A stack's dipole fitted on the supply family cannot serve timing, because that family holds every gate of the stack at the supply, while in a transition only the switching gate moves. On the gate family at tt, NAND2x2_ASAP7_75t_L ``A->Y/B`` missed by 42%, AOI22x1_ASAP7_75t_SL ``B1->Y`` by 38% and FAx1_ASAP7_75t_L ``B->SN/A&CI`` by 57% at 0.45 V, against 2.6% for INVx1_ASAP7_75t_R, and a probe that fitted one dipole for each arc on the gate family itself still left 5 to 24%.
      - high
@@ -150,7 +150,7 @@ The second review first raised its four cases as R1 to R4, which are DR12 to DR1
      - Not built yet. The rule of DR12 stands in ``lipole-liberty``. FAx1_ASAP7_75t_L is left out of the Liberty at every corner with its own row, and SN at unequal loads is checked against ngspice through lipole's own model.
    * - R2
      - The far-end and path rows would be gated at tt only.
-     - Not built yet. The rule stands in ``lipole-nets`` and ``lipole-paths``. Those rows hold at tt, ss and ff inside ``signoff run``, with fewer nets at ss and ff if time is short, but never none.
+     - Not built yet. The rule stands in ``lipole-dcalc`` and ``lipole-paths``. Those rows hold at tt, ss and ff inside ``signoff run``, with fewer nets at ss and ff if time is short, but never none.
    * - R3
      - The dipole of a stack seen by the gate family differs from the one that the supply family proves, because a transition drives only the switching transistor of the stack.
      - Fixed by the composition of device dipoles (DR14). The NAND2x2_ASAP7_75t_L pull-down at tt, with the output at 0.56 V, A at 0.55 V and B and the supply at 0.70 V, carried 246 uA on a probe, against 173 uA at the saturated point of the 0.55 V supply curve (both gates at 0.55 V), so one dipole cannot match both. Each device dipole is now fitted at both fit supplies on its own families and judged on their unseen points, the composed network is held to 5% on every point of the network's own supply family, and the gate family is reported. In the run at commit 0a22c88 every arc is within 3.42% at the supply, and the stacks reach at most 10.65% from the start drive, where one dipole for each network reached 121.44%. The gate family has no bound yet (``lipole-gate-family``).

@@ -722,18 +722,3 @@ proc lipole::nets::write_verilog {network path sides} {
     lipole::write_file $path [join $lines \n]\n
 }
 
-# Write the SPEF and Verilog of every net in a folder
-proc lipole::nets::build {sides {folder {}} {rc {}}} {
-    if {$folder eq {}} { set folder [file join $lipole::root tests cases nets] }
-    set table [layer_rc $rc]
-    set names {}
-    foreach path [lsort [glob -nocomplain -directory $folder *.tcl]] {
-        set network [tree [read_net $path] $table]
-        set name [dict get $network name]
-        write_spef $network [lipole::build_dir spef $name.spef]
-        write_verilog $network [lipole::build_dir verilog $name.v] $sides
-        lappend names $name
-    }
-    if {![llength $names]} { error "$folder holds no net description" }
-    return $names
-}

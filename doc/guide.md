@@ -6,7 +6,9 @@ lipole reduces the output of a cell to two networks, the pull-up and the pull-do
 
 For every arc of a cell, lipole finds the devices that conduct under each network's input vector and reduces them to a tree of elements. Each element's dipole is fitted by the thesis's protocol (section IV.1), with one step added for n, on families of its own that force the element's drain and source nets. It is refined by bounded least squares on the same points and judged on the points of those families that the fit never read. Each network is then composed from its dipoles and proved on the network's supply family, which no device fit read, and a model file is written for every cell and corner. The two composed networks of each arc are also checked together on a gate family, in which the gate of the output stage steps from 0 V to the supply as it does during a transition. That check starts at the lowest drive that the slowest edge of the kit's delay tables reaches while the output swings. The set of model files that is delivered leaves out the models that `signoff/pending` names.
 
-The driver stage is built, with stacks composed from device dipoles, the gate-family check, the small-signal capacitance of every internal node and the error histograms. The gate family is reported without a bound (`lipole-gate-family`). The capacitances are written into the model file, but the timing stage that is to integrate them is not built (`lipole-liberty`). Neither are Liberty, the nets and their reduction, the delay calculation, SPEF and SDF, timed paths, the playback subcircuit, the switching current and the holding resistance. Each stands in `signoff/pending`.
+A net joins the output of one cell to the inputs of others through wire segments. For every net of `tests/cases/nets`, lipole builds an RC tree from the layer values of the platform's `setRC.tcl`, writes it as SPEF with a Verilog netlist of the driver and the receivers, and reads the SPEF back. Every figure of the net is computed from the tree that was read back, and OpenSTA reads the same file. The receivers load the tree with their input capacitances from lipole's own ngspice runs. The reduction gives the first three moments of the driving-point admittance, the pi model of O'Brien and Savarino and the Elmore delay to every sink, and OpenSTA's wire delay on the same files is reported beside the Elmore delay (see Nets).
+
+The driver stage is built, with stacks composed from device dipoles, the gate-family check, the small-signal capacitance of every internal node and the error histograms. The gate family is reported without a bound (`lipole-gate-family`). The capacitances are written into the model file, but the timing stage that is to integrate them is not built (`lipole-liberty`). The nets stage is built as well, with the net descriptions, the RC trees, their SPEF and Verilog, the receivers' pin capacitances, the moments, pi models and Elmore delays and the OpenSTA reading of every net, and it gates nothing yet. Liberty, the delay calculation (the effective capacitance, the driving-point and far-end waveforms and their reference runs), SDF, timed paths, the playback subcircuit, the switching current and the holding resistance are not built. Each stands in `signoff/pending`.
 
 ### Data flow
 
@@ -23,6 +25,12 @@ The stages run in this order.
 | composition and proof | `lib/lipole/stack.tcl`, `lib/lipole/proof.tcl`, `lib/lipole/flow.tcl` (`prove-arc`) | device fits, network families, gate families, capacitance results | `build/fit/arcs/CORNER/CELL/ARC-result.txt`, then `build/fit/CORNER/CELL.tcl` and `build/errors/CORNER/CELL.txt` |
 | delivery | `lib/lipole/flow.tcl` | `build/fit`, `signoff/pending` | `build/models/CORNER/CELL.tcl` |
 | report | `lib/lipole/report.tcl`, `lib/lipole/histogram.tcl` | `build/fit`, `build/errors` | `reports/drivers.md`, `reports/drivers_histogram_{R,L,SL}.svg` |
+| layer RC | `lib/lipole/nets.tcl` | `$FLOW_HOME/platforms/asap7/setRC.tcl` | the resistance and capacitance of each metal and the resistance of each via |
+| pin capacitance | `lib/lipole/pins.tcl`, `decks/pincap.sp` | prepared netlists, the cells' arcs | the rise and fall capacitance of every input of the net cells, from one cached deck for each cell and corner |
+| nets | `lib/lipole/nets.tcl`, `lib/lipole/netflow.tcl` | `tests/cases/nets/NAME.tcl`, layer RC, the cells' arcs | `build/spef/CORNER/NAME.spef`, `build/spef/CORNER/NAME.v` |
+| reduction | `lib/lipole/reduce.tcl` | the SPEF read back, pin capacitances | moments, pi model and Elmore delays of each net |
+| OpenSTA | `sta/read_net.tcl`, `lib/lipole/kitlib.tcl` | kit Liberty of `$FLOW_HOME/platforms/asap7/lib/NLDM`, Verilog, SPEF | trimmed copies of the kit Liberty in `LIPOLE_KITLIB`, `build/spef/CORNER/NAME.sta.log`, and then `build/nets/CORNER.tcl` with every net's results |
+| nets report | `lib/lipole/report.tcl` | `build/nets/tt.tcl` | `reports/nets.md` |
 
 The kit stage copies the cell's subcircuit and its `PM_CELL%NET` parasitic subcircuits into `build/netlists/CELL.sp`. Device cards are renamed with an `N` prefix, because ngspice needs it for OSDI devices, and lose their `W=` value, because BSIM-CMG takes `nfin`. The device terminals of each pin and internal net are found from the `PM_` instances. A port other than VDD and VSS that reaches only gate terminals is an input, every other such port is an output, and the remaining nets are internal. A missing kit file or a cell that the netlist lacks stops the run with a message that names the file. When a deck must force an internal net, `lipole::kit::expose` writes a copy of the prepared netlist whose subcircuit has that net as one more port, taken at the node of the net's first device terminal (`build/netlists/BUFx8_ASAP7_75t_SL_gate_4.sp` holds the subcircuit `BUFx8_ASAP7_75t_SL_gate_4`).
 
@@ -44,12 +52,14 @@ Run every command from the project's root.
 
 | command | effect |
 | --- | --- |
-| `make` | `lipole drivers`, then `lipole report` |
+| `make` | `lipole drivers`, then `lipole report` and `lipole nets` |
 | `make check` | `make test`, removes `build/fit` and `build/models`, then `lipole drivers`, `lipole check-pending` and `signoff run signoff/lipole.toml`, and prints `signoff/pending` |
+| `make nets` | `lipole nets` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make clean` | removes `build/`, the cache included |
 | `tclsh bin/lipole drivers ?-cells CELLS? ?-corners CORNERS?` | runs every deck, fits every distinct device family, composes and proves every network, checks every arc on its gate family, writes every model file and error list and delivers the models that `signoff/pending` does not leave out |
 | `tclsh bin/lipole report ?-cells CELLS? ?-corners CORNERS?` | writes `reports/drivers.md` and the histogram of each flavour from `build/fit` and `build/errors` |
+| `tclsh bin/lipole nets ?-corners CORNERS?` | builds every net of `tests/cases/nets` at each corner, reads it in OpenSTA, writes its files under `build/spef/CORNER` and the results under `build/nets`, and writes `reports/nets.md` from the tt results |
 | `tclsh bin/lipole check-pending ?-cells CELLS? ?-corners CORNERS?` | fails unless every model that misses the bound stands in `signoff/pending` and every such row still misses |
 | `tclsh bin/lipole bench driver` | the sign-off bench, run by `signoff` at each corner |
 | `tclsh bin/lipole fit-device CORNER NETWORK SUPPLY_RUN THRESHOLD_RUN OUT` | fits and judges one device dipole from the cache entries of its supply and threshold families and writes the fit record to OUT |
@@ -70,9 +80,11 @@ The run times of `make` are given in `reports/runtime.md`.
 | variable | default | effect |
 | --- | --- | --- |
 | `PDK_ROOT` | none (required) | folder that holds `asap7` |
-| `LIPOLE_JOBS` | the core count | number of ngspice workers, and of fit and proof workers |
+| `FLOW_HOME` | none (required by the nets stage and its tests) | flow folder whose `platforms/asap7` holds `setRC.tcl`, `config.mk` and the kit Liberty |
+| `LIPOLE_JOBS` | the core count | number of ngspice workers, of fit and proof workers, and of OpenSTA runs |
 | `LIPOLE_BUILD` | `build` in the project | folder of every generated file |
 | `LIPOLE_CACHE` | `cache` in the build folder | folder of the run cache |
+| `LIPOLE_KITLIB` | `lipole-kitlib` in `$TMPDIR`, or in `/tmp` | folder of the trimmed copies of the kit Liberty that OpenSTA reads |
 
 Note that `make clean` and `make check` remove folders under the project's own `build/`, even when `LIPOLE_BUILD` points elsewhere. The Makefile variables `TCLSH` and `SIGNOFF` name the two commands it calls. `signoff` sets `SIGNOFF_CORNER`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR` for the bench, which stops if one of them is missing.
 
@@ -357,6 +369,197 @@ At the supply, where the gate family meets the supply family, the error of every
 
 The worst figures sit at the lowest levels of the budget, where the stage current is the difference of two networks that both conduct. The only single-device arc is INVx1_ASAP7_75t_R `A->Y`. At tt its error is 1.72% at 0.45 V, 2.50% at 0.40 V and 14.09% at 0.35 V. No arc meets the 2% target on both edges from its start drive. The gate family stands in `signoff/pending` as `lipole-gate-family`.
 
+## Nets
+
+A net runs from the output pin of one driver cell to the input pins of its receivers, through wire segments on the metal layers of the platform. lipole builds the net's RC tree, writes the tree as SPEF with a small Verilog netlist of the driver and the receivers, and reads its own SPEF back. Every figure of the net is computed from the tree that was read back, and OpenSTA reads the same two files, so lipole and OpenSTA work on one description of the wire. The tree is loaded at each receiver with the pin capacitance that lipole measures with ngspice. The reduction then gives the moments of the driving-point admittance, the pi model and the Elmore delay to every sink. The driver model is not yet integrated into the pi model, so the nets stage gives no delay of its own against ngspice (`lipole-dcalc`).
+
+### Layer RC
+
+`lipole::nets::layer_rc` reads every `set_layer_rc` line of `$FLOW_HOME/platforms/asap7/setRC.tcl`, and no layer value is held in the code. The metal lines give M1 to M7, each with its resistance in kohm/um and its capacitance in fF/um, and the via lines give the resistance of V1 to V8 in kohm. Via Vn joins Mn and Mn+1. Other lines of the file, such as `set_wire_rc`, are skipped. M1 is refused with its reason, because its capacitance in that file is a placeholder of 1e-10 fF/um.
+
+A missing file, or a layer or via that a net needs and the file lacks, stops the run with a message that names the file. A line that does not parse, a value that is not a positive number and a layer or via given twice stop it with the file and the line. `FLOW_HOME` must be set, and `.ci/run` stops early when its `setRC.tcl` is missing.
+
+### Net descriptions
+
+Each net is described in `tests/cases/nets/NAME.tcl`. The file name gives the net's name, which must be a plain Verilog name. The file begins with a title line, and the rest is a Tcl dict with these keys:
+
+| key | contents |
+| --- | --- |
+| `topology` | `line`, `trunk` or `fanout` |
+| `driver` | `{cell CELL pin PIN}`, where PIN is the cell's output |
+| `segments` | a list of `{from POINT to POINT layer Mn length UM}`, each oriented away from the point `driver` |
+| `receivers` | for each point that holds a receiver, `{cell CELL pin PIN}`, where PIN is an input of the cell |
+
+A point is a word of letters, digits and underscores, and the point `driver` stands for the driver's pin. `tests/cases/nets/invx1_m2_10.tcl` reads:
+
+```
+# INVx1_ASAP7_75t_R driving 10 um of M2 into one INVx1_ASAP7_75t_R input
+topology line
+driver {cell INVx1_ASAP7_75t_R pin Y}
+segments {
+    {from driver to far layer M2 length 10}
+}
+receivers {
+    far {cell INVx1_ASAP7_75t_R pin A}
+}
+```
+
+The driver and the receivers are INVx1_ASAP7_75t_R, NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R and BUFx8_ASAP7_75t_SL. FAx1_ASAP7_75t_L is refused, because the kit's Liberty of FAx1 makes OpenSTA warn 1212 and every net must read without a warning. lipole's own Liberty is to leave FAx1 out for the same reason.
+
+The segments must form a tree with the driver at its root. Every point has one parent, every segment is reached from `driver`, every receiver sits on a point that a segment reaches, and every branch ends in a receiver. A description that breaks one of these rules, leaves out a key, or names a cell or pin that is not allowed stops the run with a message that names the file and, where there is one, the point, segment or receiver at fault. A receiver without its pin is named by its point. The cases of `tests/cases/nets_bad/` fail in these ways.
+
+The sample holds 29 nets:
+
+| topology | nets | shape |
+| --- | --- | --- |
+| line | 14 | one receiver at 5 to 300 um on M2 to M5, with three lines that change layer on the way |
+| trunk | 7 | 2 to 4 branches of unequal length from one split point, or, in xor2_trunk3_m3, from a trunk that splits twice |
+| fanout | 8 | 1 to 4 receivers at one point (5 nets), or 2 to 4 receivers spread along a trunk (3 nets) |
+
+The receivers of a net differ in cell and pin. Three nets come from the design review. bufx8_m2_150 (BUFx8_ASAP7_75t_SL into 150 um of M2 and one INVx1_ASAP7_75t_R input) is the net of the pi-swap fault, invx1_m2_10 is the short net of the path floor, and invx1_m3_100 (INVx1_ASAP7_75t_R into 100 um of M3 and one INVx1_ASAP7_75t_R input) has the driver, wire and receiver of the case in which a waveform taken from the effective capacitance alone missed the far-end slew.
+
+### The RC tree
+
+`lipole::nets::tree` cuts each segment into equal pieces of at most 1 um, so a 2.5 um segment becomes three pieces of 0.833 um. Each piece is a pi section, a resistor with half of the piece's capacitance at each end. Vias are resistors without capacitance. The driver and receiver pins sit on M1, so a via stack joins the driver pin to the first segment's layer and each receiver pin to the layer of the segment that ends at its point. Where two layers meet at a point, the stack between them is placed there (V2 and V3 between M2 and M4). bufx8_m2_150 therefore holds 150 pieces of M2 and one V1 at each end, 6.969 kohm and 27.681 fF of wire in all.
+
+The driver is the instance `drv`, and its pin is the node `drv:Y`. The receivers are the instances `r1`, `r2` and so on, in the order of a depth-first walk of the segments as the file lists them, and their pins are nodes such as `r1:A`. The internal nodes are `NET:1`, `NET:2` and so on. Every value is rounded to 12 significant digits, the precision that the SPEF holds, so the tree read back equals the tree that was written.
+
+### SPEF and Verilog
+
+Each net is written at each corner to `build/spef/CORNER/NAME.spef` in IEEE 1481 form, one net a file:
+
+| section | contents |
+| --- | --- |
+| header | `*T_UNIT 1 PS`, `*C_UNIT 1 FF`, `*R_UNIT 1 KOHM`, with `/` as divider and `:` as delimiter |
+| `*NAME_MAP` | `*1` for the net, `*2` for the driver and `*3` on for the receivers |
+| `*D_NET` | the total capacitance of the wire |
+| `*CONN` | the driver pin (`O`) and every receiver pin (`I`), each with its cell, and the receiver's point as a comment on its line (`// point far`) |
+| `*CAP` | the capacitance to ground of every node |
+| `*RES` | every resistor |
+
+The comment on each receiver's `*I` line keeps its point, so a read gives back the same tree. `lipole::nets::read_spef` reads the form that lipole writes: one net a file, capacitance in FF or PF, resistance in OHM or KOHM, instance pins only, and no coupling capacitance. It checks that the `*D_NET` total is the sum of `*CAP` and that the resistors form one tree from the driver pin. A garbled file stops the run with the file and the line. The cases `tests/cases/spef_*.spef` hold a missing `*END`, a resistor node that is unknown, one that is not connected to the driver's tree, a bad number and an unknown section. Note that `.gitignore` hides `*.spef` and `*.log`, so a new SPEF case or OpenSTA log case must be added with `git add -f`.
+
+`build/spef/CORNER/NAME.v` holds a module named after the net, with the driver and the receivers. The driver's first input is the port `in`, and each receiver's output is an output port of its own (`r1_Y`). Every other input is tied to the level (`1'b0` or `1'b1`) that lets that pin's first arc through, as the cell's logic run at the corner gives it, so a path runs from `in` through every sink. For aoi22_fanout4_m3 the driver is written as `AOI22x1_ASAP7_75t_SL drv (.A1(in), .A2(1'b1), .B1(1'b0), .B2(1'b0), .Y(aoi22_fanout4_m3));`.
+
+### Receiver pin capacitance
+
+The capacitance of each input pin is charge over swing, from lipole's own ngspice runs (`lib/lipole/pins.tcl`, `decks/pincap.sp`). One deck for each cell and corner holds one instance of the cell for each input pin, and it is cached as every other deck is. Each pin has its own source, which rises in 10 ps and falls in 10 ps, 200 ps later. The other inputs of that instance hold the side state of the pin's first arc, so the output switches, and the output is left open. The charge that the source delivers from each edge to the next edge or to the end of the run, divided by the supply, gives the pin's rise and fall capacitance. A second run of INVx1_ASAP7_75t_R at tt with 40 ps edges agrees within 10% (`tests/pins.test`). The reduction adds the mean of the rise and the fall capacitance at each receiver pin. The SPEF holds no pin capacitance, so OpenSTA takes the pins from the Liberty.
+
+The capacitances at tt, in fF, are these:
+
+| cell | pin | rise | fall |
+| --- | --- | --- | --- |
+| INVx1_ASAP7_75t_R | A | 0.616 | 0.614 |
+| NAND2x2_ASAP7_75t_L | A | 1.948 | 1.918 |
+| NAND2x2_ASAP7_75t_L | B | 2.071 | 2.072 |
+| AOI22x1_ASAP7_75t_SL | A1 | 1.148 | 1.140 |
+| AOI22x1_ASAP7_75t_SL | A2 | 1.277 | 1.279 |
+| AOI22x1_ASAP7_75t_SL | B1 | 1.064 | 1.060 |
+| AOI22x1_ASAP7_75t_SL | B2 | 1.195 | 1.193 |
+| XOR2xp5_ASAP7_75t_R | A | 0.965 | 0.955 |
+| XOR2xp5_ASAP7_75t_R | B | 0.808 | 0.817 |
+| BUFx8_ASAP7_75t_SL | A | 0.900 | 0.900 |
+
+### Reduction
+
+`lib/lipole/reduce.tcl` orients the tree from the driver pin and traces its moments along every path. Each node carries its wire capacitance to ground, and each receiver pin adds its pin capacitance. With R in kohm and C in fF, times come out in ps.
+
+| quantity | definition |
+| --- | --- |
+| voltage moment m1 of a node | minus the sum, over the resistors on the node's path from the driver, of R times the capacitance downstream of that resistor |
+| voltage moment m2 of a node | the same sum with each node's capacitance weighted by its m1 |
+| admittance moments | y1 = sum of C, y2 = sum of C m1 and y3 = sum of C m2 over every node (fF, fF ps and fF ps²) |
+| pi model | C2 = y2²/y3, C1 = y1 - C2 and R = -y3²/y2³ (O'Brien and Savarino), with C1 at the driver |
+| Elmore delay of a sink | -m1 at the sink's pin node |
+
+The nearest and the farthest sink are those of the smallest and the largest Elmore delay, and the first receiver wins a tie. A loop, a node that the driver does not reach and a resistance that is not positive stop the reduction, and the pi model needs y2 below 0 and y3 above 0. `tests/reduce.test` checks a two-segment net against hand values to 0.1%, and a uniform line of 100 sections against the moments of the distributed line within 1%.
+
+### OpenSTA
+
+`lipole nets` starts one `sta -no_init -exit sta/read_net.tcl` for each net and corner on the worker pool, with the inputs in the environment (`LIPOLE_LIBERTY`, `LIPOLE_VERILOG`, `LIPOLE_SPEF`, `LIPOLE_TOP`, `LIPOLE_NET`, `LIPOLE_SINKS`, `LIPOLE_CALCULATOR` and `LIPOLE_SLEW`). The script reads the Liberty, the Verilog and the SPEF, links the net's module and uses the delay calculator `dmp_ceff_elmore`. A virtual clock times the path from `in` to every output port, with a 20 ps transition on `in`. The script prints `report_net` and, for each sink, `report_checks -through` that sink with the field `input_pins`. Its output is kept in `build/spef/CORNER/NAME.sta.log`.
+
+lipole takes the wire delay of a sink from the increment on the sink pin's line of the path through it. A line that begins with `Warning` or `Error`, or a log that stops before the script's last line, is a problem. `lipole nets` prints every problem with its net and corner and counts them in its progress line, but it does not stop on them. `tests/netsta.test` fails on them.
+
+OpenSTA reads copies of the kit Liberty files and not the files themselves. For each cell and corner lipole takes the NLDM file that the platform's `config.mk` names for the cell's flavour and corner (`asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz` for INVx1_ASAP7_75t_R at tt), and exactly one such file must hold the cell. The names come from `config.mk` and not from the folder, because `lib/NLDM` also holds later versions of some files that the flow does not read, such as a SIMPLE_RVT_FF file dated 250407. Each copy holds the library's header and only the cells that the nets use, because the kit's SIMPLE_LVT file draws warning 1212 on its FAx1 whatever the design uses. The copies are written at every run to `LIPOLE_KITLIB/CORNER/CELLS/`, outside the project.
+
+### The nets report
+
+`reports/nets.md` gives one row for each net at tt, computed from the SPEF read back:
+
+| column | contents |
+| --- | --- |
+| wire R (kohm), wire C (fF) | the sum of every resistor of the tree, vias included, and of every capacitance to ground, without the pins |
+| pi C1 (fF), pi R (kohm), pi C2 (fF) | the pi model |
+| y1, y2, y3 | the admittance moments |
+| nearest sink, farthest sink | the sink of the smallest and of the largest Elmore delay, with its Elmore delay and OpenSTA's wire delay, in ps |
+| largest difference (%) | the largest difference of OpenSTA's wire delay from the Elmore delay over every sink of the net, as a share of the Elmore delay |
+
+The report ends with the net of the largest difference. OpenSTA's wire delay is a peer and not a pass mark. `dmp_ceff_elmore` loads the tree with the kit's pin capacitances and not with lipole's (0.45 to 0.62 fF for INVx1_ASAP7_75t_R A, where lipole measured 0.615 fF).
+
+### Results
+
+The figures below come from `tclsh bin/lipole nets` at commit 01ee93c with the nets code uncommitted, the run that made `reports/nets.md`. That code is the code of commit f633755. In that run all 29 nets were read by OpenSTA without an error or a warning at tt, ss and ff. The three nets of the design review gave these figures at tt:
+
+| net | wire R (kohm) | wire C (fF) | pi C1 (fF) | pi R (kohm) | pi C2 (fF) | Elmore (ps) | OpenSTA (ps) | difference (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| bufx8_m2_150 | 6.969 | 27.681 | 4.660 | 3.411 | 23.637 | 100.743 | 73.923 | -26.6 |
+| invx1_m3_100 | 3.701 | 15.395 | 2.551 | 1.830 | 13.459 | 30.769 | 28.561 | -7.2 |
+| invx1_m2_10 | 0.497 | 1.845 | 0.354 | 0.301 | 2.106 | 0.764 | 0.763 | -0.1 |
+
+OpenSTA's wire delay lies within 3.3% of the Elmore delay on 12 of the 29 nets, most of them short, and below it on the long resistive nets. The largest difference of each net falls in these ranges for each driver:
+
+| driver | nets | largest difference (%) |
+| --- | --- | --- |
+| INVx1_ASAP7_75t_R | 7 | +3.3 to -7.2 |
+| NAND2x2_ASAP7_75t_L | 6 | -1.2 to -10.6 |
+| AOI22x1_ASAP7_75t_SL | 4 | -1.5 to -9.5 |
+| XOR2xp5_ASAP7_75t_R | 4 | +0.9 to -2.7 |
+| BUFx8_ASAP7_75t_SL | 8 | -19.3 (bufx8_fanout3_m4) to -26.6 (bufx8_m2_150) |
+
+### Running the nets stage
+
+`make` runs `tclsh bin/lipole nets` after the driver stage, and `make nets` runs it alone. It builds every net at each corner that `-corners` names (tt, ss and ff by default) and writes these files:
+
+| file | contents |
+| --- | --- |
+| `build/spef/CORNER/NAME.spef` | the net's SPEF |
+| `build/spef/CORNER/NAME.v` | the Verilog of its driver and receivers |
+| `build/spef/CORNER/NAME.sta.log` | OpenSTA's output |
+| `build/nets/CORNER.tcl` | a Tcl dict of every net's description, pin capacitances, totals, moments, pi model, Elmore delays and OpenSTA's wire delays |
+| `reports/nets.md` | the report, from the tt results |
+
+Note that the report is written from `build/nets/tt.tcl` whatever `-corners` names, so a run without tt reports the tt results of an earlier run, or stops when there are none. The stage needs `FLOW_HOME` and `sta` on the path besides `PDK_ROOT`. `LIPOLE_KITLIB` moves the trimmed Liberty copies, which go to `lipole-kitlib` in the system's temporary folder by default. `make clean` leaves them in place, and every run writes them again. `make check` does not run the nets stage, but its tests build every net at tt and read it in OpenSTA. The run times are given in `reports/runtime.md`.
+
+The same procedures run in `tclsh` and in `sta`:
+
+| command | returns |
+| --- | --- |
+| `lipole::nets::layer_rc ?PATH?` | the layer table of `setRC.tcl`, by default the one under `FLOW_HOME` |
+| `lipole::nets::read_net PATH` | a checked net description |
+| `lipole::nets::tree DESCRIPTION TABLE` | the RC tree, with its driver, receivers, node capacitances and resistors |
+| `lipole::nets::write_spef TREE PATH` | writes the tree as SPEF |
+| `lipole::nets::read_spef PATH` | the tree that a SPEF file holds |
+| `lipole::reduce::moments TREE ?PIN_CAPS?` | `{y1 y2 y3}` |
+| `lipole::reduce::pi MOMENTS` | `{C1 R C2}` |
+| `lipole::reduce::elmore TREE ?PIN_CAPS?` | the Elmore delay of each receiver instance, in ps |
+| `lipole::reduce::nearest ELMORES`, `lipole::reduce::farthest ELMORES` | `{INSTANCE delay}` |
+| `lipole::reduce::totals TREE` | `{R C}` of the wire, without the pins |
+| `lipole::pins::capacitances CELLS CORNER` | the `rise` and `fall` capacitance of every input pin of each cell, in fF, from ngspice runs |
+
+PIN_CAPS is a dict of receiver instance to capacitance in fF. After `lipole nets`, these lines, run in the project's root, print the pi model and the Elmore delay of bufx8_m2_150 at tt. The value 0.61515 fF is the mean pin capacitance that the stage gave the INVx1_ASAP7_75t_R receiver.
+
+```
+lappend auto_path lib
+package require lipole
+set net [lipole::nets::read_spef build/spef/tt/bufx8_m2_150.spef]
+puts [lipole::reduce::pi [lipole::reduce::moments $net {r1 0.61515}]]
+puts [lipole::reduce::elmore $net {r1 0.61515}]
+```
+
+Both `tclsh` and `sta -no_init -exit` print `4.659761402541015 3.4110080269060004 23.636688597459038` and `r1 100.74340982700022`, the figures of the report's row.
+
+The nets gate nothing yet. The row `lipole-dcalc` of `signoff/pending` holds the rule that each net is to get a driving-point delay row and far-end delay and slew rows, held at tt, ss and ff inside `signoff run`, and `lipole-fault:pi_swap` names bufx8_m2_150 as the net of the pi-swap fault.
+
 ## Sign-off and the pending list
 
 The sign-off is the machine's `signoff` command, configured in `signoff/lipole.toml`. That file includes the locked `signoff/lipole.limits.toml` (kind `models`, kit `asap7` and the three corners), lists the six cells and sets `[models] no_liberty`, because the driver models are Tcl dicts and no Liberty is built yet. The logic, liberty, arcs and reference checks of `signoff` therefore have nothing to judge. The file defines the bench `driver` (`tclsh bin/lipole bench driver`), which signoff runs once for each corner. The bench builds the supply and near-threshold decks of every network on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, the netlist that signoff simulates, and proves the composed networks of `build/fit` on them. The device families are not run again on that netlist. The bench prints these lines for all six cells, whatever `signoff/pending` says:
@@ -386,7 +589,7 @@ A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models
 
 ## Tests
 
-`make test` runs every file in `tests/` with `tcltest`, each in its own build and cache folders. The files that run ngspice need `PDK_ROOT`. A test that `signoff/pending` lists as `lipole-test:NAME` still fails in its own file, but it does not fail the run, and `tests/all.tcl` prints its reason. A listed test that passes or does not run fails the run, so the list stays true. At present the list holds `fit-2.1`, `fit-2.2` and `fit-6.1` (see Protocol).
+`make test` runs every file in `tests/` with `tcltest`, each in its own build and cache folders. The files that run ngspice need `PDK_ROOT`. `tests/nets.test`, `tests/pins.test` and `tests/netsta.test` also need `FLOW_HOME`, and the last two run `sta`. A test that `signoff/pending` lists as `lipole-test:NAME` still fails in its own file, but it does not fail the run, and `tests/all.tcl` prints its reason. A listed test that passes or does not run fails the run, so the list stays true. At present the list holds `fit-2.1`, `fit-2.2` and `fit-6.1` (see Protocol).
 
 | file | checks |
 | --- | --- |
@@ -403,5 +606,9 @@ A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models
 | `tests/flow.test` | the pending rows against the bound and the fit points |
 | `tests/run.test` | output reading, the threshold table, failed runs, the cache key (OSDI binary, include paths, the memo of include hashes by size and time of change, nested includes), the run folder's `.spiceinit` and commands on the worker pool |
 | `tests/sta.test` | the same composed driver current in `tclsh` and in OpenSTA |
+| `tests/nets.test` | the layer table of the platform's `setRC.tcl`, scratch copies of it with a changed, a garbled, a negative and a zero value, M1 refused with its reason, a layer that the file lacks and a missing file, via stacks up and down, a two-segment tree on `tests/cases/setrc_round.tcl` against hand counts and totals, the failing descriptions of `tests/cases/nets_bad`, the SPEF of two nets written, read back and written again unchanged, its header and connections, the garbled cases `tests/cases/spef_*.spef`, the tied inputs of the Verilog, and every net of the sample built, written and read back |
+| `tests/reduce.test` | the moments, pi model and Elmore delay of a two-segment net against hand values within 0.1%, unequal branches in both orders and a tie, a uniform line of 100 sections against the moments of the distributed line within 1%, and the errors for loops, nodes off the tree and resistances that are not positive |
+| `tests/pins.test` | the input capacitances of INVx1_ASAP7_75t_R and NAND2x2_ASAP7_75t_L at tt, the inverter's again with 40 ps edges within 10%, garbled pin capacitance rows, the kit Liberty file of a cell, a cell group cut at its closing brace, a trimmed NAND2x2 file that OpenSTA reads without a warning, and the OpenSTA logs of `tests/cases/sta_logs` |
+| `tests/netsta.test` | every net built and read by OpenSTA at tt, failing on any error or warning line and on a sink without a wire delay, invx1_m2_10 read at ss and ff, and the moments taken from the SPEF that OpenSTA read |
 
-The stage current of the composed networks (`lipole::proof::stage_composed`), the capacitance deck and the second gate deck of a two-stage arc have no unit test of their own. They are exercised only by `lipole drivers`.
+The stage current of the composed networks (`lipole::proof::stage_composed`), the capacitance deck and the second gate deck of a two-stage arc have no unit test of their own. They are exercised only by `lipole drivers`. Likewise the nets report (`lipole::report::nets`) and the results files of `build/nets` are exercised only by `lipole nets`.
