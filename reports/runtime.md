@@ -1,0 +1,25 @@
+# Run times
+
+These are wall-clock times of the main job and of CI on this machine (8 cores; CI was run on a clean clone pinned to two of them with `taskset -c 0,1`, so that `nproc` and `LIPOLE_JOBS` give 2). A cold run starts with an empty `build/`, so every ngspice deck runs; a warm run finds every deck in the cache and refits and recomposes every network. Each line names the commit whose code was timed.
+
+## Main job
+
+| commit | run | time | split |
+| --- | --- | --- | --- |
+| a483dde | warm `make` (drivers and report), 8 workers | 4 min 11 s | about 0.43 s a deck of pure-Tcl hashing of the included model card, found by timing the keys of 200 cached decks |
+| 46a27f8 | warm `make`, 8 workers | 1 min 32 s | include files hashed once a process by `sha256sum` (about 5 ms a deck key), fits on the worker pool |
+| 0a22c88 | cold `make`, 8 workers | 4 min 6 s | decks 98 s, device fits 51 s, composition and proof 63 s |
+| 0a22c88 | warm `make`, 8 workers | 2 min 25 s | decks 6 s, device fits 49 s, composition and proof 72 s |
+| 0387ef2 | warm `make` (drivers, report and nets), 8 workers | 2 min 43 s | decks 6 s, device fits 48 s, composition and proof 80 s, nets 11 s |
+
+The nets stage alone (29 nets at three corners, with the pin capacitance decks and one OpenSTA run a net) took 16.6 s cold and 11.0 s warm on 8 workers, with the code of commit f633755.
+
+## CI
+
+| commit | `make check` on 2 cores | split |
+| --- | --- | --- |
+| a483dde | 523 s | as reported by CI for that landing |
+| 46a27f8 | 702 s | tests 12 s, decks 153 s, network fits 196 s, then `signoff run` (spec 138 s, faults 175 s) |
+| 01ee93c | 1338 s | tests 14 s, decks 283 s, device fits 243 s, composition and proof 236 s, then `signoff run` (spec 145 s, faults 391 s) |
+
+The budget is 60 minutes on two cores.
