@@ -10,7 +10,7 @@ These are wall-clock times of the main job and of CI on this machine (8 cores; C
 | 46a27f8 | warm `make`, 8 workers | 1 min 32 s | include files hashed once a process by `sha256sum` (about 5 ms a deck key), fits on the worker pool |
 | 0a22c88 | cold `make`, 8 workers | 4 min 6 s | decks 98 s, device fits 51 s, composition and proof 63 s |
 | 0a22c88 | warm `make`, 8 workers | 2 min 25 s | decks 6 s, device fits 49 s, composition and proof 72 s |
-| 0387ef2 | warm `make` (drivers, report and nets), 8 workers | 2 min 43 s | decks 6 s, device fits 48 s, composition and proof 80 s, nets 11 s |
+| 41a94c6 | warm `make` (drivers, report and nets), 8 workers | 2 min 43 s | decks 6 s, device fits 48 s, composition and proof 80 s, nets 11 s |
 
 The nets stage alone (29 nets at three corners, with the pin capacitance decks and one OpenSTA run a net) took 16.6 s cold and 11.0 s warm on 8 workers, with the code of commit f633755.
 
