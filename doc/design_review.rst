@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed three times, once before any design work, once more against the requirements and once after the driver model was revised. Each finding came with a failing case. The tables give, for each finding, the case in short, its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A part that is not built yet is named by its row in ``signoff/pending``. The figures of the failing cases are those of the review, unless a row says otherwise.
 
-Four runs are named below. The run at commit 0a22c88 is ``tclsh bin/lipole drivers; tclsh bin/lipole report`` at that commit, which composes every network from device dipoles and made ``reports/drivers.md``. The run at commit 798f1dd is the same command at that commit with uncommitted changes, with one dipole for each network, and its figures are kept where a row compares the two. The sign-off run is a ``signoff run signoff/lipole.toml`` at commit 0a22c88 with the delivered models of that commit. It ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught, and only that verdict is quoted here. The nets run is ``tclsh bin/lipole nets`` at commit 01ee93c with the nets code uncommitted, which is the code of commit f633755. It built every net of ``tests/cases/nets`` at tt, ss and ff and made ``reports/nets.md`` from tt.
+Five runs are named below. The run at commit 0a22c88 is ``tclsh bin/lipole drivers; tclsh bin/lipole report`` at that commit, which composes every network from device dipoles. The same command at commit 41a94c6, whose stage code is unchanged, gave the same figures and made the committed ``reports/drivers.md``. The run at commit 798f1dd is the same command at that commit with uncommitted changes, with one dipole for each network, and its figures are kept where a row compares the two. The sign-off run is a ``signoff run signoff/lipole.toml`` at commit 0a22c88 with the delivered models of that commit. It ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught, and only that verdict is quoted here. The nets run is ``tclsh bin/lipole nets`` at commit 01ee93c with the nets code uncommitted, which is the code of commit f633755. It built every net of ``tests/cases/nets`` at tt, ss and ff, and the same command at commit 41a94c6 gave the same figures and made the committed ``reports/nets.md`` from tt.
 
 Findings of the first review
 ----------------------------

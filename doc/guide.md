@@ -315,7 +315,7 @@ The Gate family section has three tables for each corner. The first gives the st
 
 ## Results
 
-The figures below come from `tclsh bin/lipole drivers; tclsh bin/lipole report` at commit 0a22c88, the run that made `reports/drivers.md` and its three histograms. Each entry is the worst error of the cell's composed networks, in % of Idsat. The figure in parentheses is that of one dipole for each network, from the run at commit 798f1dd with uncommitted changes, which judged the validation points only.
+The figures below come from `tclsh bin/lipole drivers; tclsh bin/lipole report` at commit 0a22c88. The same command at commit 41a94c6, whose stage code is unchanged, gave the same figures and made the committed `reports/drivers.md` and its three histograms. Each entry is the worst error of the cell's composed networks, in % of Idsat. The figure in parentheses is that of one dipole for each network, from the run at commit 798f1dd with uncommitted changes, which judged the validation points only.
 
 | cell | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -498,7 +498,7 @@ The report ends with the net of the largest difference. OpenSTA's wire delay is 
 
 ### Results
 
-The figures below come from `tclsh bin/lipole nets` at commit 01ee93c with the nets code uncommitted, the run that made `reports/nets.md`. That code is the code of commit f633755. In that run all 29 nets were read by OpenSTA without an error or a warning at tt, ss and ff. The three nets of the design review gave these figures at tt:
+The figures below come from `tclsh bin/lipole nets` at commit 01ee93c with the nets code uncommitted, the code of commit f633755. The same command at commit 41a94c6 gave the same figures and made the committed `reports/nets.md`. In both runs all 29 nets were read by OpenSTA without an error or a warning at tt, ss and ff. The three nets of the design review gave these figures at tt:
 
 | net | wire R (kohm) | wire C (fF) | pi C1 (fF) | pi R (kohm) | pi C2 (fF) | Elmore (ps) | OpenSTA (ps) | difference (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
