@@ -30,6 +30,11 @@ proc lipole::fit::read_sweep {path network supplies} {
         }
         dict set curves $supply $index [list $vd $id]
     }
+    return [curves_of $path $curves $supplies]
+}
+
+# Curves of the given supplies in sweep order, every point present.
+proc lipole::fit::curves_of {path curves supplies} {
     set result {}
     foreach supply $supplies {
         set key [format %.2f $supply]
@@ -491,16 +496,5 @@ proc lipole::fit::read_device_sweep {path network supplies} {
         set vd [expr {$network eq "pulldown" ? $drain : $vdd - $drain}]
         dict set curves [format %.2f $vdd] [expr {round($share * 100)}] [list $vd $current]
     }
-    set result {}
-    foreach supply $supplies {
-        set key [format %.2f $supply]
-        if {![dict exists $curves $key]} { error "$path holds no sweep at $key V" }
-        set points {}
-        for {set index 0} {$index < $lipole::sweep_points} {incr index} {
-            if {![dict exists $curves $key $index]} { error "$path: sweep at $key V lacks point $index" }
-            lappend points [dict get $curves $key $index]
-        }
-        dict set result $key $points
-    }
-    return $result
+    return [curves_of $path $curves $supplies]
 }

@@ -240,13 +240,7 @@ proc lipole::flow::drivers {cells corners} {
 # conduct under each network's vector, and the logic level of every gate net
 # of either tree at the pull-down vector, which the gate family holds.
 proc lipole::flow::networks {topology arc truth nets} {
-    set inputs [dict get $topology inputs]
-    set index {}
-    set position 0
-    foreach entry $truth {
-        dict set index [lmap input $inputs {dict get [lindex $entry 0] $input}] $position
-        incr position
-    }
+    set index [lipole::logic::index $topology $truth]
     set output [dict get $arc output]
     set result {}
     set gates {}

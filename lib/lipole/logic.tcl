@@ -195,10 +195,8 @@ proc lipole::logic::net_of {topology device terminal} {
     error "device $device has no $terminal terminal"
 }
 
-# Stage of an arc: the gate net of the devices that switch between its two
-# vectors in the conducting networks. single: the input itself; two-stage:
-# one internal net; gated: the input together with other nets.
-proc lipole::logic::stage {topology arc table nets} {
+# Position of each input vector in a truth table, keyed by the inputs' levels.
+proc lipole::logic::index {topology table} {
     set inputs [dict get $topology inputs]
     set index {}
     set position 0
@@ -206,6 +204,14 @@ proc lipole::logic::stage {topology arc table nets} {
         dict set index [lmap input $inputs {dict get [lindex $entry 0] $input}] $position
         incr position
     }
+    return $index
+}
+
+# Stage of an arc: the gate net of the devices that switch between its two
+# vectors in the conducting networks. single: the input itself; two-stage:
+# one internal net; gated: the input together with other nets.
+proc lipole::logic::stage {topology arc table nets} {
+    set index [index $topology $table]
     set switching {}
     foreach {network rail} {pulldown VSS pullup VDD} other {pullup pulldown} {
         set here [dict get $arc $network]
@@ -242,13 +248,7 @@ proc lipole::logic::levels {topology table nets index vector} {
 # other than the output and the rail (a stack), 0 where each such device
 # joins the output to the rail directly.
 proc lipole::logic::structure {topology arc table nets} {
-    set inputs [dict get $topology inputs]
-    set index {}
-    set position 0
-    foreach entry $table {
-        dict set index [lmap input $inputs {dict get [lindex $entry 0] $input}] $position
-        incr position
-    }
+    set index [index $topology $table]
     set output [dict get $arc output]
     set result {}
     foreach {network rail} {pulldown VSS pullup VDD} {
