@@ -3,9 +3,9 @@
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 
-.PHONY: all drivers report nets test check clean
+.PHONY: all drivers report nets liberty unequal test check clean
 
-all: drivers report nets
+all: drivers report nets liberty unequal
 
 drivers:
 	$(TCLSH) bin/lipole drivers
@@ -16,14 +16,23 @@ report:
 nets:
 	$(TCLSH) bin/lipole nets
 
+liberty:
+	$(TCLSH) bin/lipole liberty
+
+unequal:
+	$(TCLSH) bin/lipole unequal
+
 test:
 	$(TCLSH) tests/all.tcl
 
-# Rebuild the driver models from their runs, then sign off and show what is still open.
+# Rebuild the driver models and the Liberty from their runs, then sign off
+# and show what is still open.
 check: test
-	rm -rf build/fit build/models
+	rm -rf build/fit build/models build/lib build/liberty build/cascade
 	$(TCLSH) bin/lipole drivers
 	$(TCLSH) bin/lipole check-pending
+	$(TCLSH) bin/lipole liberty
+	$(TCLSH) bin/lipole unequal
 	@status=0; $(SIGNOFF) run signoff/lipole.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -47,7 +47,9 @@ proc listed_misses {path} {
     close $channel
     return $misses
 }
-set misses [listed_misses [file join [file dirname $tests] signoff pending]]
+# kept in a namespace of its own, since every test file runs at the global level
+namespace eval ::all {}
+set ::all::misses [listed_misses [file join [file dirname $tests] signoff pending]]
 
 # Run every file and report the total
 set start [clock milliseconds]
@@ -59,9 +61,9 @@ if {[llength $stopped]} { puts "all.tcl: stopped early: [join $stopped {, }]" }
 # Judge failures against the listed misses
 # A listed miss still fails in its own file; it does not fail the run, but a
 # listed test that passes or does not run does, so the list stays true.
-set unlisted [lmap name $failures {expr {[dict exists $misses $name] ? [continue] : $name}}]
+set unlisted [lmap name $failures {expr {[dict exists $::all::misses $name] ? [continue] : $name}}]
 set problems {}
-dict for {name reason} $misses {
+dict for {name reason} $::all::misses {
     if {$name ni $ran} {
         lappend problems "$name is listed as a miss in signoff/pending but did not run"
     } elseif {$name ni $failures} {

@@ -11,7 +11,7 @@ proc lipole::deck::template {name} {
 proc lipole::deck::kit_target {corner} {
     set header ".include [lipole::kit::models_file $corner]\n.temp [lipole::corner $corner temp]"
     return [dict create corner $corner header $header netlist {} \
-        runs [lipole::build_dir runs]]
+        runs [lipole::build_dir runs p[pid]]]
 }
 
 proc lipole::deck::signoff_target {corner header netlist runs} {

@@ -235,7 +235,9 @@ proc lipole::run::store {folder deck key} {
 proc lipole::run::batch {decks {runs {}}} {
     variable finished
     variable console
-    if {$runs eq {}} { set runs [lipole::build_dir runs] }
+    # a process of its own runs in folders of its own, since two lipole
+    # processes that share a worker's folder read each other's results
+    if {$runs eq {}} { set runs [lipole::build_dir runs p[pid]] }
     set entries {}
     set queue {}
     set index 0
@@ -290,6 +292,7 @@ proc lipole::run::batch {decks {runs {}}} {
         }
         set finished {}
     }
+    if {$runs eq [lipole::build_dir runs p[pid]]} { file delete -force $runs }
     if {[llength $failures]} {
         error [join $failures \n]
     }

@@ -1,0 +1,269 @@
+# Cell electrical measurements
+
+namespace eval lipole::electrical {
+    # AC frequency, and the gate ramp's start, settling time and longest step
+    variable frequency 1e9
+    variable ramp_begin 20e-12
+    variable ramp_settle 200e-12
+    variable ramp_step 1e-12
+}
+
+# Level of the stage's gate at one of the arc's vectors. A single stage's gate
+# is an input and the vector gives it. Any other gate drives a static CMOS
+# stage, which inverts it, and sits at the supply while the pull-down conducts.
+proc lipole::electrical::gate_level {topology arc stage network supply} {
+    set gate [dict get $stage gate]
+    if {$gate in [dict get $topology inputs]} {
+        return [expr {[dict get $arc $network $gate] ? $supply : 0}]
+    }
+    return [expr {$network eq "pulldown" ? $supply : 0}]
+}
+
+# Output and coupling capacitance of an arc at its two vectors. One instance
+# has its output free for the injected current; the other has its output held
+# at the rail and its gate driven by the AC source.
+proc lipole::deck::outcap {target topology arc stage {joints {}}} {
+    set cell [dict get $topology cell]
+    set corner [dict get $target corner]
+    set supply [lipole::corner $corner supply]
+    set frequency $lipole::electrical::frequency
+    set gate [dict get $stage gate]
+    set output [dict get $arc output]
+    set inputs [dict get $topology inputs]
+    set outputs [dict get $topology outputs]
+
+    # expose an internal gate net and the internal nodes as extra ports
+    set netlist [netlist $target $cell]
+    set subckt $cell
+    set exposed [expr {$gate ni $inputs && $gate ni $outputs}]
+    set extra [expr {$exposed ? [list $gate] : {}}]
+    lappend extra {*}$joints
+    if {[llength $extra]} {
+        lassign [lipole::kit::expose_nets $topology $extra] netlist subckt
+    }
+
+    # connect both instances
+    set output_ports {}
+    set coupling_ports {}
+    foreach port [dict get $topology ports] {
+        set node [string tolower $port]
+        switch -exact -- [string toupper $port] {
+            VSS { lappend output_ports 0; lappend coupling_ports 0 }
+            VDD { lappend output_ports vdd; lappend coupling_ports vdd }
+            default {
+                if {$port in $inputs} {
+                    lappend output_ports in_$node
+                    lappend coupling_ports [expr {$port eq $gate ? "gate" : "in_$node"}]
+                } elseif {$port eq $output} {
+                    lappend output_ports out
+                    lappend coupling_ports held
+                } else {
+                    lappend output_ports open_$node
+                    lappend coupling_ports [expr {$port eq $gate ? "gate" : "open_coupling_$node"}]
+                }
+            }
+        }
+    }
+
+    # The first stage still drives the exposed net, and the gate source also
+    # carries that stage's current. Only the held output's current is read,
+    # which makes the value the net's own coupling to the output, but the
+    # source must sit at the rail that the first stage holds, or the two fight.
+    if {$exposed} {
+        lappend output_ports open_gate
+        lappend coupling_ports gate
+    }
+
+    # Put 1 uF on every internal node: open at DC, so the node keeps its own
+    # level, and a short at 1 GHz, so the output's capacitance leaves the node
+    # out and the gate's coupling into the node flows through its meter.
+    set index 0
+    set holds {}
+    foreach joint $joints {
+        incr index
+        lappend output_ports joint_output_$index
+        lappend coupling_ports joint_$index
+        lappend holds "chold_output_$index joint_output_$index 0 1u" \
+            "vjoint_$index joint_$index joint_held_$index 0" "chold_$index joint_held_$index 0 1u"
+    }
+
+    # hold every input and step both instances through the two vectors
+    set sources {}
+    foreach pin $inputs {
+        set level [expr {[dict get $arc pulldown $pin] ? $supply : 0}]
+        lappend sources "vin_[string tolower $pin] in_[string tolower $pin] 0 dc $level"
+    }
+    set analyses {}
+    foreach network {pulldown pullup} {
+        foreach pin $inputs {
+            set level [expr {[dict get $arc $network $pin] ? $supply : 0}]
+            lappend analyses "alter vin_[string tolower $pin] dc = $level"
+        }
+        set rail [expr {$network eq "pulldown" ? 0 : $supply}]
+        lappend analyses \
+            "alter vgate dc = [lipole::electrical::gate_level $topology $arc $stage $network $supply]" \
+            "alter vheld dc = $rail" \
+            "ac lin 1 $frequency $frequency" \
+            "let output = imag(1/v(out))/(2*pi*$frequency)" \
+            "let coupling = imag(i(vheld))/(2*pi*$frequency)" \
+            "set output_$network = \"\$&output\"" \
+            "set coupling_$network = \"\$&coupling\""
+        for {set k 1} {$k <= [llength $joints]} {incr k} {
+            lappend analyses "let joint = imag(i(vjoint_$k))/(2*pi*$frequency)" \
+                "set joint_${k}_$network = \"\$&joint\""
+        }
+    }
+    set values {$output_pulldown $output_pullup $coupling_pulldown $coupling_pullup}
+    for {set k 1} {$k <= [llength $joints]} {incr k} {
+        append values " \$joint_${k}_pulldown \$joint_${k}_pullup"
+    }
+
+    set map [concat [list @NETLIST@ $netlist @SUBCKT@ $subckt @ARC@ [dict get $arc id] \
+        @OUTPUT@ $output @GATE@ $gate @SOURCES@ [join $sources \n] \
+        @GATE_LEVEL@ [lipole::electrical::gate_level $topology $arc $stage pulldown $supply] \
+        @HELD_LEVEL@ 0 @OUTPUT_PORTS@ [join $output_ports] \
+        @COUPLING_PORTS@ [join $coupling_ports] @ANALYSES@ [join $analyses \n] \
+        @HOLDS@ [join $holds \n] @VALUES@ $values] \
+        [common_map $target $cell]]
+    set text [string map $map [template outcap]]
+    set name [safe outcap-$cell-$corner-[dict get $arc id]]
+    return [dict create name $name text $text outputs {outcap.txt 1}]
+}
+
+# Read the output and coupling capacitances of a finished outcap run, in fF,
+# with the coupling into each internal node (joints, in the deck's order) as
+# joints_fF {NET {pulldown X pullup Y}}.
+proc lipole::electrical::read_outcap {path name {joints {}}} {
+    if {[catch {lipole::run::read_table $path} rows]} {
+        error "deck $name: $rows"
+    }
+    set row [lindex $rows 0]
+    set expected [expr {4 + 2 * [llength $joints]}]
+    if {[llength $rows] != 1 || [llength $row] != $expected} {
+        error "deck $name: $path holds [llength [concat {*}$rows]] values, not the $expected of one row"
+    }
+    set result {}
+    # A gate that reaches the output only through a held internal node has
+    # no coupling of its own to it, so a coupling may be zero or of either
+    # sign; the output's capacitance must be positive.
+    foreach quantity {output_fF output_fF coupling_fF coupling_fF} \
+            network {pulldown pullup pulldown pullup} value [lrange $row 0 3] {
+        if {$quantity eq "output_fF" && $value <= 0.0} {
+            error "deck $name: $quantity at the $network vector is $value, not positive"
+        }
+        dict set result $quantity $network [format %.4g [expr {$value * 1e15}]]
+    }
+    dict set result joints_fF {}
+    foreach joint $joints {pulldown pullup} [lrange $row 4 end] {
+        dict set result joints_fF $joint [dict create pulldown [format %.4g [expr {$pulldown * 1e15}]] \
+            pullup [format %.4g [expr {$pullup * 1e15}]]]
+    }
+    return $result
+}
+
+proc lipole::electrical::outcap {target topology arc stage {joints {}}} {
+    set deck [lipole::deck::outcap $target $topology $arc $stage $joints]
+    set entry [lindex [lipole::run::batch [list $deck] [dict get $target runs]] 0]
+    return [read_outcap [file join $entry outcap.txt] [dict get $deck name] $joints]
+}
+
+# Ramp of a two-stage arc's internal gate net: one transient for each input
+# slew and edge, with the side inputs at the arc's vector and the output
+# loaded. The output falls on the edge that turns the pull-down on, and the
+# gate net then rises because the output stage inverts it.
+proc lipole::deck::gateramp {target topology arc stage slews load} {
+    set cell [dict get $topology cell]
+    set corner [dict get $target corner]
+    set supply [lipole::corner $corner supply]
+    set pin [dict get $arc pin]
+    set gate [dict get $stage gate]
+    if {[dict get $stage kind] ne "two-stage" || $gate in [dict get $topology ports]} {
+        error "$cell [dict get $arc id]: the gate $gate is not the internal net of a two-stage arc"
+    }
+    set probe v(xdut.[string tolower [lipole::logic::net_node $topology $gate]])
+
+    # place the input on its own node
+    set ports [port_nodes $topology [dict get $arc pulldown] [dict get $arc output]]
+    set position [lsearch -exact [dict get $topology ports] $pin]
+    set ports [lreplace $ports $position $position in]
+
+    # set the thresholds of the input and the gate net
+    lassign $lipole::slew_shares lower upper
+    set half [format %.4g [expr {0.5 * $supply}]]
+    set low [format %.4g [expr {$lower * $supply}]]
+    set high [format %.4g [expr {$upper * $supply}]]
+
+    # write one transient for each slew and edge
+    # A measure that does not resolve prints an error line in the log, on
+    # which the run check fails the run.
+    set begin $lipole::electrical::ramp_begin
+    set transients {}
+    set values {}
+    set ramps {}
+    set index 0
+    foreach slew $slews {
+        incr index
+        set ramp [expr {$slew / ($upper - $lower)}]
+        set stop [format %.4g [expr {$begin + $ramp + $lipole::electrical::ramp_settle}]]
+        set step [format %.4g [expr {min($lipole::electrical::ramp_step, $ramp / 20.0)}]]
+        foreach edge {fall rise} {
+            set on [expr {$edge eq "fall" ? "pulldown" : "pullup"}]
+            set off [expr {$edge eq "fall" ? "pullup" : "pulldown"}]
+            set from [expr {[dict get $arc $off $pin] ? $supply : 0}]
+            set to [expr {[dict get $arc $on $pin] ? $supply : 0}]
+            set input [expr {$to > $from ? "rise" : "fall"}]
+            set points "0 $from $begin $from [format %.4g [expr {$begin + $ramp}]] $to"
+            lappend ramps $points
+            set label ${index}_$edge
+            if {$edge eq "fall"} {
+                set slew_measure "trig $probe val=$low rise=1 targ $probe val=$high rise=1"
+            } else {
+                set slew_measure "trig $probe val=$high fall=1 targ $probe val=$low fall=1"
+            }
+            lappend transients "alter @vin\[pwl\] = \[ $points \]" \
+                "tran $step $stop 0 $step" \
+                "meas tran delay_$label trig v(in) val=$half $input=1 targ $probe val=$half\
+                    [expr {$edge eq "fall" ? "rise" : "fall"}]=1" \
+                "meas tran slew_$label $slew_measure" \
+                "set ramp_$label = \"\$&delay_$label \$&slew_$label\""
+            lappend values "\$ramp_$label"
+        }
+    }
+
+    set map [concat [list @ARC@ [dict get $arc id] @GATE@ $gate @LOAD@ $load \
+        @SLEWS@ [join $slews] @RAMP@ [lindex $ramps 0] @PORTS@ [join $ports] \
+        @TRANSIENTS@ [join $transients \n] @VALUES@ [join $values]] \
+        [common_map $target $cell]]
+    set text [string map $map [template gateramp]]
+    set name [safe gateramp-$cell-$corner-[dict get $arc id]]
+    return [dict create name $name text $text outputs {gateramp.txt 1}]
+}
+
+# Read the gate net's delay and slew of a finished gateramp run, in seconds:
+# slew → {fall {delay D slew S} rise {delay D slew S}}.
+proc lipole::electrical::read_gateramp {path name slews} {
+    if {[catch {lipole::run::read_table $path} rows]} {
+        error "deck $name: $rows"
+    }
+    set row [lindex $rows 0]
+    set expected [expr {4 * [llength $slews]}]
+    if {[llength $rows] != 1 || [llength $row] != $expected} {
+        error "deck $name: $path holds [llength [concat {*}$rows]] values, not the $expected of one row"
+    }
+    set result {}
+    foreach slew $slews {fall_delay fall_slew rise_delay rise_slew} $row {
+        foreach edge {fall rise} delay [list $fall_delay $rise_delay] ramp [list $fall_slew $rise_slew] {
+            if {$ramp <= 0.0} {
+                error "deck $name: the gate net's $edge slew at input slew $slew is $ramp, not positive"
+            }
+            dict set result $slew $edge [dict create delay $delay slew $ramp]
+        }
+    }
+    return $result
+}
+
+proc lipole::electrical::gateramp {target topology arc stage slews load} {
+    set deck [lipole::deck::gateramp $target $topology $arc $stage $slews $load]
+    set entry [lindex [lipole::run::batch [list $deck] [dict get $target runs]] 0]
+    return [read_gateramp [file join $entry gateramp.txt] [dict get $deck name] $slews]
+}

@@ -1,0 +1,509 @@
+# Liberty stage: tables of the timing model and the written library
+
+namespace eval lipole::libflow {
+    variable input_begin 20e-12
+    variable ramp_load_index 3
+
+    # a table point is added where linear interpolation from the grid misses
+    # the model by more than this share or this time, half the arcs check's
+    # 5% and 2 ps, which leaves the other half to the model, in at most this
+    # many rounds and up to this many index values an axis
+    variable refine_share 0.025
+    variable refine_ps 1.0
+    variable refine_rounds 2
+    variable refine_points 13
+}
+
+# Cells of the Liberty at a corner: the plan's cells less those that
+# signoff/pending leaves out of the corner's library.
+proc lipole::libflow::cells {corner {keys -}} {
+    if {$keys eq "-"} { set keys [lipole::flow::pending_keys] }
+    set result {}
+    foreach cell $lipole::cells {
+        if {"lipole:liberty:$cell/$corner/present" ni $keys} { lappend result $cell }
+    }
+    return $result
+}
+
+# Key of an arc that signoff/pending can leave out of the library.
+proc lipole::libflow::arc_key {cell corner id} {
+    return "lipole-arc:$cell/$corner/$id"
+}
+
+proc lipole::libflow::job_path {corner cell name kind} {
+    return [lipole::build_dir liberty $corner $cell [lipole::deck::safe $name]-$kind.txt]
+}
+
+# Arcs of a model grouped by input pin and output, in the model's order:
+# {pin output} -> list of arc ids.
+proc lipole::libflow::pairs {model} {
+    set result {}
+    dict for {id record} [dict get $model arcs] {
+        dict lappend result [list [dict get $record pin] [dict get $record output]] $id
+    }
+    return $result
+}
+
+# Liberty of every corner: the electrical decks of every arc, the tables of
+# every pin and output on the worker pool, then one library a corner of the
+# given cells that the corner's library holds.
+proc lipole::libflow::liberty {corners {chosen -}} {
+    variable ramp_load_index
+    if {$chosen eq "-"} { set chosen $lipole::cells }
+    foreach cell $chosen {
+        if {$cell ni $lipole::cells} { error "$cell is not a cell of the plan" }
+    }
+    foreach corner $corners {
+        set start [clock milliseconds]
+        set target [lipole::deck::kit_target $corner]
+        set cells [lmap cell [cells $corner] {expr {$cell in $chosen ? $cell : [continue]}}]
+        if {![llength $cells]} { error "no cell is left in the Liberty of $corner" }
+        file delete -force [lipole::build_dir liberty $corner]
+
+        # read each cell's own header; the library takes the first, and the
+        # others must agree with it in units and thresholds
+        set headers {}
+        foreach cell $cells {
+            dict set headers $cell [lipole::liberty::header $cell $corner]
+        }
+        set header [dict get $headers [lindex $cells 0]]
+        foreach cell $cells {
+            foreach part {units thresholds} {
+                if {[dict get $headers $cell $part] ne [dict get $header $part]} {
+                    error "$cell at $corner: the kit's $part differ from those of [lindex $cells 0]"
+                }
+            }
+        }
+
+        # build the electrical decks of every arc and run them together
+        set decks {}
+        set slots {}
+        set models {}
+        set topologies {}
+        foreach cell $cells {
+            set template [dict get $headers $cell template]
+            set slews [lmap value [dict get $template index_1] {expr {$value * 1e-12}}]
+            set load [expr {[lindex [dict get $template index_2] $ramp_load_index] * 1e-15}]
+            set path [lipole::driver::path $corner $cell models]
+            if {![file readable $path]} { error "$cell at $corner: no delivered driver model $path" }
+            set model [lipole::driver::load $path]
+            dict set models $cell $model
+            set topology [lipole::kit::prepare $cell]
+            dict set topologies $cell $topology
+            dict for {id record} [dict get $model arcs] {
+                set arc [arc_of $record $id]
+                lappend slots [list $cell $id outcap]
+                lappend decks [lipole::deck::outcap $target $topology $arc [dict get $record stage] \
+                    [joints $record]]
+                if {[dict get $record stage kind] eq "two-stage"} {
+                    lappend slots [list $cell $id gateramp]
+                    lappend decks [lipole::deck::gateramp $target $topology $arc [dict get $record stage] \
+                        $slews $load]
+                }
+            }
+            lappend slots [list $cell leakage]
+            lappend decks [lipole::deck::leakage $target $topology]
+        }
+        lipole::flow::log "running [llength $decks] electrical decks of [llength $cells] cells at $corner"
+        set entries {}
+        foreach slot $slots entry [lipole::run::batch $decks] { dict set entries {*}$slot $entry }
+
+        # write a job for each input pin and output of a cell, with all its
+        # side states, and integrate them on the pool
+        set commands {}
+        foreach cell $cells {
+            set model [dict get $models $cell]
+            set slews [lmap value [dict get $headers $cell template index_1] {expr {$value * 1e-12}}]
+            dict for {pair ids} [pairs $model] {
+                set states {}
+                foreach id $ids {
+                    set record [dict get $model arcs $id]
+                    set outcap [lipole::electrical::read_outcap \
+                        [file join [dict get $entries $cell $id outcap] outcap.txt] "outcap of $cell $id" \
+                        [joints $record]]
+                    set ramps {}
+                    if {[dict exists $entries $cell $id gateramp]} {
+                        set ramps [lipole::electrical::read_gateramp \
+                            [file join [dict get $entries $cell $id gateramp] gateramp.txt] \
+                            "gateramp of $cell $id" $slews]
+                    }
+                    dict set states $id [dict create record $record outcap $outcap ramps $ramps]
+                }
+                set name [join $pair ->]
+                set job [job_path $corner $cell $name job]
+                set out [job_path $corner $cell $name tables]
+                file delete $out
+                lipole::write_file $job [dict create corner $corner header [dict get $headers $cell] \
+                    states $states]
+                lappend commands [list [info nameofexecutable] [file join $lipole::root bin lipole] \
+                    timing-arc $job $out]
+            }
+        }
+        lipole::flow::log "integrating the tables of [llength $commands] pins at $corner on [lipole::run::jobs] workers"
+        set electrical [clock milliseconds]
+        lipole::run::commands $commands
+        set integrated [clock milliseconds]
+
+        # gather each cell and write the library
+        set keys [lipole::flow::pending_keys]
+        set groups {}
+        foreach cell $cells {
+            set model [dict get $models $cell]
+            set leakage [lipole::liberty::read_leakage \
+                [file join [dict get $entries $cell leakage] leakage.txt] \
+                [lipole::logic::vectors [dict get $model inputs]] [lipole::corner $corner supply]]
+            lappend groups [cell_dict $corner $cell $model [dict get $topologies $cell] $leakage $keys]
+        }
+        set path [lipole::build_dir lib lipole_$corner.lib]
+        lipole::liberty::write $path $corner $header $groups "lipole liberty (lib/lipole/libflow.tcl)"
+        lipole::flow::log "wrote $path with [llength $cells] cells in [lipole::flow::seconds $start] s"
+
+        # a library of one cell, as the committed sample
+        foreach cell $cells group $groups {
+            if {$corner eq "tt" && $cell eq "INVx1_ASAP7_75t_R"} {
+                lipole::liberty::write [lipole::build_dir lib sample_tt_INVx1.lib] $corner \
+                    [dict get $headers $cell] [list $group] \
+                    "lipole liberty (lib/lipole/libflow.tcl), INVx1_ASAP7_75t_R alone"
+            }
+        }
+
+        # keep the stage's time and its count of integrations for the report
+        set points 0
+        set grid 0
+        foreach cell $cells {
+            dict for {pair ids} [pairs [dict get $models $cell]] {
+                set tables [lipole::read_file [job_path $corner $cell [join $pair ->] tables]]
+                incr points [dict get $tables points]
+                set template [dict get $headers $cell template]
+                incr grid [expr {2 * [llength $ids] * [llength [dict get $template index_1]] \
+                    * [llength [dict get $template index_2]]}]
+            }
+        }
+        lipole::write_file [lipole::build_dir lib lipole_$corner.time] [dict create \
+            seconds [lipole::flow::seconds $start] integration_seconds [format %.1f \
+            [expr {($integrated - $electrical) / 1000.0}]] workers [lipole::run::jobs] \
+            cells [llength $cells] points $points added [expr {$points - $grid}]]
+    }
+}
+
+# Arc of a model record in the form the deck builders take.
+proc lipole::libflow::arc_of {record id} {
+    return [dict create id $id pin [dict get $record pin] output [dict get $record output] \
+        when [dict get $record when] sense [dict get $record sense] \
+        pulldown [dict get $record pulldown vector] pullup [dict get $record pullup vector]]
+}
+
+# Internal nodes of both networks of an arc.
+proc lipole::libflow::joints {record} {
+    set nets {}
+    foreach network {pulldown pullup} {
+        foreach net [dict keys [dict get $record $network capacitances_fF]] {
+            if {$net ni $nets} { lappend nets $net }
+        }
+    }
+    return $nets
+}
+
+# Linear interpolation of a table between grid points, as a Liberty reader
+# does: bilinear in the cell of index_1 x index_2 that holds (x, y). A point
+# outside the index is an error, since the tables are only read inside.
+proc lipole::libflow::interpolate {index_1 index_2 rows x y} {
+    set i [interval $index_1 $x]
+    set j [interval $index_2 $y]
+    set x0 [lindex $index_1 $i]
+    set x1 [lindex $index_1 [expr {$i + 1}]]
+    set y0 [lindex $index_2 $j]
+    set y1 [lindex $index_2 [expr {$j + 1}]]
+    set u [expr {($x - $x0) / double($x1 - $x0)}]
+    set v [expr {($y - $y0) / double($y1 - $y0)}]
+    set row0 [lindex $rows $i]
+    set row1 [lindex $rows [expr {$i + 1}]]
+    return [expr {(1.0 - $u) * (1.0 - $v) * [lindex $row0 $j] + (1.0 - $u) * $v * [lindex $row0 [expr {$j + 1}]] \
+        + $u * (1.0 - $v) * [lindex $row1 $j] + $u * $v * [lindex $row1 [expr {$j + 1}]]}]
+}
+
+# Interval of an ascending index that holds a value: the first of its two
+# ends, the last interval for the last value.
+proc lipole::libflow::interval {index value} {
+    set last [expr {[llength $index] - 1}]
+    if {$last < 1} { error "an index needs two values, not [llength $index]" }
+    if {$value < [lindex $index 0] || $value > [lindex $index end]} {
+        error "[lipole::fmt $value] is outside the index [lindex $index 0] to [lindex $index end]"
+    }
+    for {set i 0} {$i < $last - 1} {incr i} {
+        if {$value < [lindex $index [expr {$i + 1}]]} break
+    }
+    return $i
+}
+
+# Table of the slowest side state: at each entry the greatest value over
+# the states' tables of one kind, which share one index.
+proc lipole::libflow::slowest {tables} {
+    if {![llength $tables]} { error "no side state to take the slowest of" }
+    set result [lindex $tables 0]
+    foreach table [lrange $tables 1 end] {
+        if {[llength $table] != [llength $result]} { error "the side states' tables differ in size" }
+        set rows {}
+        foreach row $result other $table {
+            if {[llength $row] != [llength $other]} { error "the side states' tables differ in size" }
+            lappend rows [lmap a $row b $other {expr {max($a, $b)}}]
+        }
+        set result $rows
+    }
+    return $result
+}
+
+# Ascending union of two indexes.
+proc lipole::libflow::merge {index added} {
+    return [lsort -real -unique [concat $index $added]]
+}
+
+# Midpoints of the intervals of an index where interpolation misses, given
+# a list of interval numbers.
+proc lipole::libflow::midpoints {index intervals} {
+    set result {}
+    foreach i [lsort -integer -unique $intervals] {
+        lappend result [expr {0.5 * ([lindex $index $i] + [lindex $index [expr {$i + 1}]])}]
+    }
+    return $result
+}
+
+# Whether a value read between grid points misses the model's own value.
+proc lipole::libflow::misses {interpolated value} {
+    variable refine_share
+    variable refine_ps
+    return [expr {abs($interpolated - $value) > max($refine_share * abs($value), $refine_ps)}]
+}
+
+# Delay and slew of one side state and edge at one input slew and load,
+# both in ps and fF as the header gives them: the worker's integration.
+proc lipole::libflow::point {context id edge slew_ps load_fF} {
+    variable input_begin
+    set state [dict get $context states $id]
+    set circuit [dict get $context circuits $id $edge]
+    set settled [dict get $context settled $id $edge]
+    set thresholds [dict get $context thresholds]
+    set share_low [expr {[dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}]
+    set share_high [expr {[dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]
+    set input_share [expr {[dict get $thresholds input_threshold_pct_rise] / 100.0}]
+    set output_share [expr {[dict get $thresholds output_threshold_pct_rise] / 100.0}]
+    set derate [dict get $thresholds slew_derate_from_library]
+    set slew [expr {$slew_ps * 1e-12 / $derate}]
+    set ramp [expr {$slew / ($share_high - $share_low)}]
+    set input_mid [expr {$input_begin + $input_share * $ramp}]
+
+    # drive the stage's gate with the input, or with the internal net's own
+    # ramp, placed by its measured delay and slew
+    if {[dict size [dict get $state ramps]]} {
+        set gate [gate_ramp [dict get $state ramps] [expr {$slew_ps * 1e-12}] $edge]
+        set gate_ramp [expr {[dict get $gate slew] / ($share_high - $share_low)}]
+        set gate_begin [expr {$input_mid + [dict get $gate delay] - 0.5 * $gate_ramp}]
+        if {$gate_begin < 0.0} {
+            set input_mid [expr {$input_mid - $gate_begin}]
+            set gate_begin 0.0
+        }
+    } else {
+        set gate_ramp $ramp
+        set gate_begin $input_begin
+    }
+    lassign [lipole::timing::integrate $circuit [expr {$load_fF * 1e-15}] $input_mid \
+        $gate_begin $gate_ramp [list $output_share $share_low $share_high] $settled] delay transition
+    return [list [expr {$delay * 1e12}] [expr {$transition * 1e12 * $derate}]]
+}
+
+# Internal net's delay and slew at an input slew: measured at the
+# template's slews, linear between them (an added slew point falls between).
+proc lipole::libflow::gate_ramp {ramps slew edge} {
+    set slews [lsort -real [dict keys $ramps]]
+    foreach known $slews {
+        if {abs($known - $slew) <= 1e-6 * $slew} { return [dict get $ramps $known $edge] }
+    }
+    set i [interval $slews $slew]
+    set s0 [lindex $slews $i]
+    set s1 [lindex $slews [expr {$i + 1}]]
+    set share [expr {($slew - $s0) / ($s1 - $s0)}]
+    set result {}
+    foreach key {delay slew} {
+        set a [dict get $ramps $s0 $edge $key]
+        set b [dict get $ramps $s1 $edge $key]
+        dict set result $key [expr {$a + $share * ($b - $a)}]
+    }
+    return $result
+}
+
+# Tables of one input pin and output, every side state and both edges, over
+# the header's template and the points that refinement adds: the worker's
+# part. Writes {index_1 ... index_2 ... states {ID {fall {delay slew} rise ...}}}.
+proc lipole::libflow::timing_arc {path out} {
+    variable refine_rounds
+    variable refine_points
+    set job [lipole::read_file $path]
+    set corner [dict get $job corner]
+    set supply [lipole::corner $corner supply]
+    set header [dict get $job header]
+    set context [dict create states [dict get $job states] thresholds [dict get $header thresholds]]
+    set mean [list apply {{pair} {expr {0.5 * ([dict get $pair pulldown] + [dict get $pair pullup])}}}]
+    dict for {id state} [dict get $job states] {
+        set outcap [dict get $state outcap]
+        set couplings {}
+        dict for {net pair} [dict get $outcap joints_fF] {
+            foreach network {pulldown pullup} { dict set couplings $network:$net [{*}$mean $pair] }
+        }
+        foreach edge {fall rise} {
+            set circuit [lipole::timing::circuit [dict get $state record] $edge $supply \
+                [{*}$mean [dict get $outcap output_fF]] [{*}$mean [dict get $outcap coupling_fF]] $couplings]
+            dict set context circuits $id $edge $circuit
+            dict set context settled $id $edge [lipole::timing::settle $circuit]
+        }
+    }
+    set index_1 [dict get $header template index_1]
+    set index_2 [dict get $header template index_2]
+    set values {}
+    set counted 0
+
+    # fill the grid, then add the midpoints of the intervals where a centre
+    # between grid points misses the model, by count of rounds and points
+    for {set round 0} {1} {incr round} {
+        foreach id [dict keys [dict get $job states]] {
+            foreach edge {fall rise} {
+                foreach x $index_1 {
+                    foreach y $index_2 {
+                        if {![dict exists $values $id $edge $x $y]} {
+                            dict set values $id $edge $x $y [point $context $id $edge $x $y]
+                            incr counted
+                        }
+                    }
+                }
+            }
+        }
+        if {$round >= $refine_rounds} break
+        set add_1 {}
+        set add_2 {}
+        foreach id [dict keys [dict get $job states]] {
+            foreach edge {fall rise} {
+                set tables [tables_of $values $id $edge $index_1 $index_2]
+                for {set i 0} {$i < [llength $index_1] - 1} {incr i} {
+                    for {set j 0} {$j < [llength $index_2] - 1} {incr j} {
+                        set x [expr {0.5 * ([lindex $index_1 $i] + [lindex $index_1 [expr {$i + 1}]])}]
+                        set y [expr {0.5 * ([lindex $index_2 $j] + [lindex $index_2 [expr {$j + 1}]])}]
+                        set model [point $context $id $edge $x $y]
+                        incr counted
+                        foreach kind {delay slew} value $model {
+                            set read [interpolate $index_1 $index_2 [dict get $tables $kind] $x $y]
+                            if {[misses $read $value]} {
+                                lappend add_1 $i
+                                lappend add_2 $j
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        set next_1 [merge $index_1 [midpoints $index_1 $add_1]]
+        set next_2 [merge $index_2 [midpoints $index_2 $add_2]]
+        if {[llength $next_1] > $refine_points || [llength $next_2] > $refine_points} {
+            lipole::flow::log "[file tail $path]: interpolation still misses the model at\
+                [llength $add_1] centres, and more points would pass $refine_points an axis"
+            break
+        }
+        if {$next_1 eq $index_1 && $next_2 eq $index_2} break
+        set index_1 $next_1
+        set index_2 $next_2
+    }
+    set result [dict create index_1 $index_1 index_2 $index_2 points $counted]
+    foreach id [dict keys [dict get $job states]] {
+        foreach edge {fall rise} {
+            dict set result states $id $edge [tables_of $values $id $edge $index_1 $index_2]
+        }
+    }
+    lipole::write_file $out $result
+}
+
+# Delay and slew tables of one side state and edge from the computed points.
+proc lipole::libflow::tables_of {values id edge index_1 index_2} {
+    set delays {}
+    set slews {}
+    foreach x $index_1 {
+        set delay_row {}
+        set slew_row {}
+        foreach y $index_2 {
+            lassign [dict get $values $id $edge $x $y] delay slew
+            lappend delay_row $delay
+            lappend slew_row $slew
+        }
+        lappend delays $delay_row
+        lappend slews $slew_row
+    }
+    return [dict create delay $delays slew $slews]
+}
+
+# Cell group of the library from the model, the logic and the tables.
+proc lipole::libflow::cell_dict {corner cell model topology leakage keys} {
+    set truth [dict get $model truth]
+    set caps [lipole::pins::capacitances [list $cell] $corner]
+    set pins {}
+    foreach pin [dict get $model inputs] {
+        set cap [dict get $caps $cell $pin]
+        dict set pins $pin [dict create direction input \
+            capacitance [expr {0.5 * ([dict get $cap rise] + [dict get $cap fall])}] \
+            rise_capacitance [dict get $cap rise] fall_capacitance [dict get $cap fall]]
+    }
+    foreach output [dict get $model outputs] {
+        dict set pins $output [dict create direction output \
+            function [lipole::liberty::function $topology $truth $output]]
+    }
+    set timing [timing_groups $corner $cell $model $keys]
+    set groups [lipole::liberty::leakage_groups $leakage]
+    return [dict create name $cell area [lipole::liberty::area $cell] \
+        cell_leakage_power [dict get $groups cell_leakage_power] leakage [dict get $groups leakage] \
+        pins $pins timing $timing]
+}
+
+# Timing groups of a cell: each side state's group with its when, then for
+# each input pin and output with more than one state a group without when
+# that takes the slowest state, unless an arc of that pin is left out by
+# its key in signoff/pending.
+proc lipole::libflow::timing_groups {corner cell model keys} {
+    set timing {}
+    dict for {pair ids} [pairs $model] {
+        lassign $pair pin output
+        set path [job_path $corner $cell [join $pair ->] tables]
+        set tables [lipole::read_file $path]
+        if {[catch {
+            foreach key {index_1 index_2 states} { dict get $tables $key }
+            foreach id $ids { dict get $tables states $id }
+        } message]} {
+            error "$cell at $corner: the tables in $path cannot be read: $message"
+        }
+        set shape [dict create output $output related_pin $pin \
+            index_1 [dict get $tables index_1] index_2 [dict get $tables index_2]]
+        set senses {}
+        set complete 1
+        set chosen {}
+        foreach id $ids {
+            set record [dict get $model arcs $id]
+            lappend senses [dict get $record sense]
+            if {[arc_key $cell $corner $id] in $keys} {
+                set complete 0
+                continue
+            }
+            set arc [dict merge $shape [dict create timing_sense [dict get $record sense] \
+                when [dict get $record when] sdf_cond [lipole::liberty::sdf_cond [dict get $record when]]]]
+            set state [dict get $tables states $id]
+            foreach {table edge kind} {cell_fall fall delay fall_transition fall slew
+                cell_rise rise delay rise_transition rise slew} {
+                dict set arc $table [dict get $state $edge $kind]
+                dict lappend chosen $table [dict get $state $edge $kind]
+            }
+            lappend timing $arc
+        }
+        if {$complete && [llength $ids] > 1} {
+            set senses [lsort -unique $senses]
+            set arc [dict merge $shape [dict create \
+                timing_sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]]]
+            dict for {table list} $chosen { dict set arc $table [slowest $list] }
+            lappend timing $arc
+        }
+    }
+    return $timing
+}

@@ -1,0 +1,174 @@
+# Output capacitance, coupling and gate ramp tests
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require lipole
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+helpers::isolate electrical
+
+set target [lipole::deck::kit_target tt]
+set inverter [helpers::topology INVx1_ASAP7_75t_R]
+set inverter_arc {id A->Y pin A output Y when {} sense negative_unate pullup {A 0} pulldown {A 1}}
+set inverter_stage {kind single gate A}
+set slews {5e-12 20e-12 320e-12}
+set load 5.76e-15
+
+# Find the BUFx8 arc and its stage from the cell's own logic runs
+set buffer_run [helpers::cell_run $target BUFx8_ASAP7_75t_SL]
+set buffer [dict get $buffer_run topology]
+set buffer_arc [lindex [dict get $buffer_run arcs] 0]
+set buffer_stage [lipole::logic::stage $buffer $buffer_arc \
+    [dict get $buffer_run truth] [dict get $buffer_run nets]]
+
+# Split a deck's text into lines
+proc deck_lines {deck} {
+    return [split [dict get $deck text] \n]
+}
+
+# Find a case file
+proc case_path {name} {
+    return [file join $helpers::cases $name]
+}
+
+# Build the outcap deck of INVx1
+set inverter_outcap [lipole::deck::outcap $target $inverter $inverter_arc $inverter_stage]
+
+test electrical-1.1 {the outcap deck's title names the cell, the arc and the corner} -body {
+    set lines [deck_lines $inverter_outcap]
+    list [dict get $inverter_outcap name] [lindex $lines 0] \
+        [expr {".option rshunt=1e10" in $lines}] [dict get $inverter_outcap outputs]
+} -result {outcap_INVx1_ASAP7_75t_R_tt_A_Y {lipole output capacitance: INVx1_ASAP7_75t_R A->Y at tt, output Y and its coupling to gate A at the pull-down and pull-up vectors} 1 {outcap.txt 1}}
+
+test electrical-1.2 {the free output takes the injected current and the held output the gate's AC} -body {
+    set lines [deck_lines $inverter_outcap]
+    list [lsearch -inline $lines iinject*] [lsearch -inline $lines vgate*] \
+        [lsearch -inline $lines vin_a*] [lsearch -inline $lines xoutput*] \
+        [lsearch -inline $lines xcoupling*]
+} -result {{iinject 0 out dc 0 ac 1} {vgate gate 0 dc 0.7 ac 1} {vin_a in_a 0 dc 0.7} {xoutput 0 vdd in_a out INVx1_ASAP7_75t_R} {xcoupling 0 vdd gate held INVx1_ASAP7_75t_R}}
+
+# The pull-down vector holds A at the supply and Y at 0, the pull-up's the reverse.
+test electrical-1.3 {the two AC analyses run at 1 GHz at the pull-down and then the pull-up vector} -body {
+    set lines [deck_lines $inverter_outcap]
+    set analyses [lsearch -all $lines "ac lin 1 1e9 1e9"]
+    list [llength $analyses] [lsearch -all -inline $lines "alter *"]
+} -result {2 {{alter vin_a dc = 0.7} {alter vgate dc = 0.7} {alter vheld dc = 0} {alter vin_a dc = 0} {alter vgate dc = 0} {alter vheld dc = 0.7}}}
+
+# Build the outcap deck of BUFx8 A->Y, two-stage on net 4 (node N_M0_d)
+set buffer_outcap [lipole::deck::outcap $target $buffer $buffer_arc $buffer_stage]
+
+test electrical-2.1 {BUFx8 A->Y is two-stage on net 4} -body {
+    list [dict get $buffer_arc id] $buffer_stage
+} -result {A->Y {kind two-stage gate 4}}
+
+# Net 4 is high while the pull-down of Y conducts, so the source sits at the
+# supply at the pull-down vector and at 0 at the pull-up vector.
+test electrical-2.2 {the BUFx8 outcap deck drives the exposed net 4 with the AC source} -body {
+    set lines [deck_lines $buffer_outcap]
+    set exposed [lipole::build_dir netlists BUFx8_ASAP7_75t_SL_nets_4.sp]
+    set netlist [split [lipole::read_file $exposed] \n]
+    list [expr {".include $exposed" in $lines}] \
+        [regexp -all -inline {\S+} [lsearch -inline -regexp $netlist {^\.subckt BUFx8_ASAP7_75t_SL_nets_4 }]] \
+        [lsearch -inline $lines xcoupling*] [lsearch -inline $lines xoutput*] \
+        [lsearch -all -inline $lines "alter vgate *"]
+} -result {1 {.subckt BUFx8_ASAP7_75t_SL_nets_4 VSS VDD A Y N_M0_d} {xcoupling 0 vdd in_a held gate BUFx8_ASAP7_75t_SL_nets_4} {xoutput 0 vdd in_a out open_gate BUFx8_ASAP7_75t_SL_nets_4} {{alter vgate dc = 0.7} {alter vgate dc = 0}}}
+
+# Build the gateramp deck of BUFx8 A->Y
+set buffer_gateramp [lipole::deck::gateramp $target $buffer $buffer_arc $buffer_stage $slews $load]
+
+# The input ramps over slew / 0.8 from 20 ps on; A falls on the output's fall.
+test electrical-3.1 {the gateramp deck ramps A over slew / 0.8 on both edges at every slew} -body {
+    lsearch -all -inline [deck_lines $buffer_gateramp] "alter @vin*"
+} -result {{alter @vin[pwl] = [ 0 0.7 20e-12 0.7 2.625e-11 0 ]} {alter @vin[pwl] = [ 0 0 20e-12 0 2.625e-11 0.7 ]} {alter @vin[pwl] = [ 0 0.7 20e-12 0.7 4.5e-11 0 ]} {alter @vin[pwl] = [ 0 0 20e-12 0 4.5e-11 0.7 ]} {alter @vin[pwl] = [ 0 0.7 20e-12 0.7 4.2e-10 0 ]} {alter @vin[pwl] = [ 0 0 20e-12 0 4.2e-10 0.7 ]}}
+
+test electrical-3.2 {the gateramp deck loads Y and probes net 4 at its first terminal's node} -body {
+    set lines [deck_lines $buffer_gateramp]
+    list [lsearch -inline $lines cload*] [lsearch -inline $lines xdut*] \
+        [lsearch -inline $lines "meas tran delay_1_fall *"] \
+        [lsearch -inline $lines "meas tran slew_1_rise *"] [dict get $buffer_gateramp outputs]
+} -result {{cload out 0 5.76e-15} {xdut 0 vdd in out BUFx8_ASAP7_75t_SL} {meas tran delay_1_fall trig v(in) val=0.35 fall=1 targ v(xdut.n_m0_d) val=0.35 rise=1} {meas tran slew_1_rise trig v(xdut.n_m0_d) val=0.63 fall=1 targ v(xdut.n_m0_d) val=0.07 fall=1} {gateramp.txt 1}}
+
+test electrical-3.3 {a single-stage arc has no gate ramp} -body {
+    lipole::deck::gateramp $target $inverter $inverter_arc $inverter_stage $slews $load
+} -returnCodes error -result {INVx1_ASAP7_75t_R A->Y: the gate A is not the internal net of a two-stage arc}
+
+# Check the readers on case files
+test electrical-4.1 {a made-up row gives its values in fF} -body {
+    lipole::electrical::read_outcap [case_path electrical_outcap.txt] made_up
+} -result {output_fF {pulldown 0.3 pullup 0.25} coupling_fF {pulldown 0.2 pullup 0.15} joints_fF {}}
+
+test electrical-4.2 {a garbled outcap file fails with the deck's name} -body {
+    lipole::electrical::read_outcap [case_path electrical_garbled.txt] outcap_garbled
+} -returnCodes error -match glob -result {deck outcap_garbled: unparsed line 2 of *electrical_garbled.txt: *2.95O00E-16*}
+
+test electrical-4.3 {a missing outcap file fails with the deck's name} -body {
+    lipole::electrical::read_outcap [case_path electrical_missing.txt] outcap_missing
+} -returnCodes error -match glob -result {deck outcap_missing: cannot read *electrical_missing.txt}
+
+test electrical-4.4 {a negative output capacitance fails with the deck's name} -body {
+    lipole::electrical::read_outcap [case_path electrical_nonpositive.txt] outcap_negative
+} -returnCodes error -result {deck outcap_negative: output_fF at the pullup vector is -2.95200E-16, not positive}
+
+test electrical-4.5 {a garbled gateramp file fails with the deck's name} -body {
+    lipole::electrical::read_gateramp [case_path electrical_garbled.txt] gateramp_garbled {20e-12}
+} -returnCodes error -match glob -result {deck gateramp_garbled: unparsed line 2 of *electrical_garbled.txt: *}
+
+test electrical-4.6 {a gateramp row of the wrong length fails with the deck's name} -body {
+    lipole::electrical::read_gateramp [case_path electrical_outcap.txt] gateramp_short $slews
+} -returnCodes error -match glob -result {deck gateramp_short: *electrical_outcap.txt holds 4 values, not the 12 of one row}
+
+# Run the decks at tt
+puts "electrical.test: running the outcap deck of INVx1_ASAP7_75t_R A->Y and the gateramp deck\
+    of BUFx8_ASAP7_75t_SL A->Y at tt"
+lipole::run::batch [list $inverter_outcap $buffer_gateramp] [dict get $target runs]
+
+# The probe gave 0.2985 fF (output) and 0.2108 fF (coupling) with A at 0, the
+# pull-up vector, and 0.2952 fF and 0.2085 fF with A at the supply.
+test electrical-5.1 {INVx1 A->Y output and coupling capacitance within 5% of the probe} -body {
+    set measured [lipole::electrical::outcap $target $inverter $inverter_arc $inverter_stage]
+    puts "electrical.test: INVx1_ASAP7_75t_R A->Y at tt: $measured"
+    set probe {output_fF {pulldown 0.2952 pullup 0.2985} coupling_fF {pulldown 0.2085 pullup 0.2108}}
+    set wrong {}
+    dict for {quantity values} $probe {
+        dict for {network expected} $values {
+            set value [dict get $measured $quantity $network]
+            if {[helpers::relative $value $expected] > 0.05} {
+                lappend wrong "$quantity $network $value fF against $expected fF"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+set ramps [lipole::electrical::gateramp $target $buffer $buffer_arc $buffer_stage $slews $load]
+puts "electrical.test: BUFx8_ASAP7_75t_SL A->Y net 4 at tt into 5.76 fF: $ramps"
+
+test electrical-5.2 {the gate ramp holds both edges at every slew} -body {
+    lmap slew $slews { lsort [dict keys [dict get $ramps $slew]] }
+} -result {{fall rise} {fall rise} {fall rise}}
+
+test electrical-5.3 {every delay of net 4 is positive} -body {
+    set negative {}
+    foreach slew $slews {
+        foreach edge {fall rise} {
+            set delay [dict get $ramps $slew $edge delay]
+            if {$delay <= 0.0} { lappend negative "$slew $edge $delay" }
+        }
+    }
+    set negative
+} -result {}
+
+test electrical-5.4 {the slew of net 4 rises with the input slew on both edges} -body {
+    lmap edge {fall rise} {
+        set values [lmap slew $slews { dict get $ramps $slew $edge slew }]
+        expr {[lsort -real $values] eq $values && [llength [lsort -unique -real $values]] == 3}
+    }
+} -result {1 1}
+
+# Ask for a 90% point above the supply, which the gate net never reaches
+test electrical-5.5 {a measure that fails makes the run fail with the deck's name} -body {
+    set deck [lipole::deck::gateramp $target $buffer $buffer_arc $buffer_stage {20e-12} $load]
+    dict set deck text [string map {val=0.63 val=0.8} [dict get $deck text]]
+    dict set deck name gateramp_unreached
+    lipole::run::batch [list $deck] [dict get $target runs]
+} -returnCodes error -match glob -result {deck gateramp_unreached: error line in log *measure*}
+
+helpers::finish

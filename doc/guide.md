@@ -8,7 +8,7 @@ For every arc of a cell, lipole finds the devices that conduct under each networ
 
 A net joins the output of one cell to the inputs of others through wire segments. For every net of `tests/cases/nets`, lipole builds an RC tree from the layer values of the platform's `setRC.tcl`, writes it as SPEF with a Verilog netlist of the driver and the receivers, and reads the SPEF back. Every figure of the net is computed from the tree that was read back, and OpenSTA reads the same file. The receivers load the tree with their input capacitances from lipole's own ngspice runs. The reduction gives the first three moments of the driving-point admittance, the pi model of O'Brien and Savarino and the Elmore delay to every sink, and OpenSTA's wire delay on the same files is reported beside the Elmore delay (see Nets).
 
-The driver stage is built, with stacks composed from device dipoles, the gate-family check, the small-signal capacitance of every internal node and the error histograms. The gate family is reported without a bound (`lipole-gate-family`). The capacitances are written into the model file, but the timing stage that is to integrate them is not built (`lipole-liberty`). The nets stage is built as well, with the net descriptions, the RC trees, their SPEF and Verilog, the receivers' pin capacitances, the moments, pi models and Elmore delays and the OpenSTA reading of every net, and it gates nothing yet. Liberty, the delay calculation (the effective capacitance, the driving-point and far-end waveforms and their reference runs), SDF, timed paths, the playback subcircuit, the switching current and the holding resistance are not built. Each stands in `signoff/pending`.
+The driver stage is built, with stacks composed from device dipoles, the gate-family check, the small-signal capacitance of every internal node and the error histograms. The gate family is reported without a bound (`lipole-gate-family`). The timing stage is built: it integrates each arc's composed networks into a lumped load, with every internal node of a stack as a state of its own, and writes an NLDM Liberty for each corner, which `signoff` judges whole (see Timing model and Liberty). The nets stage is built as well, with the net descriptions, the RC trees, their SPEF and Verilog, the receivers' pin capacitances, the moments, pi models and Elmore delays and the OpenSTA reading of every net, and it gates nothing yet. Internal power, the delay calculation (the effective capacitance, the driving-point and far-end waveforms and their reference runs), SDF, timed paths, the mapping of a design onto the Liberty, the playback subcircuit, the switching current and the holding resistance are not built. Each stands in `signoff/pending`.
 
 ### Data flow
 
@@ -31,6 +31,12 @@ The stages run in this order.
 | reduction | `lib/lipole/reduce.tcl` | the SPEF read back, pin capacitances | moments, pi model and Elmore delays of each net |
 | OpenSTA | `sta/read_net.tcl`, `lib/lipole/kitlib.tcl` | kit Liberty of `$FLOW_HOME/platforms/asap7/lib/NLDM`, Verilog, SPEF | trimmed copies of the kit Liberty in `LIPOLE_KITLIB`, `build/spef/CORNER/NAME.sta.log`, and then `build/nets/CORNER.tcl` with every net's results |
 | nets report | `lib/lipole/report.tcl` | `build/nets/tt.tcl` | `reports/nets.md` |
+| kit header | `lib/lipole/liberty.tcl` | the kit Liberty of `$FLOW_HOME/platforms/asap7/lib/NLDM` that holds the cell at the corner, and `$FLOW_HOME/platforms/asap7/lef` | thresholds, units, the delay template's index, the cell's area |
+| electrical | `lib/lipole/electrical.tcl`, `decks/outcap.sp`, `decks/gateramp.sp`, `decks/leakage.sp` | prepared netlists, the driver models | each arc's output capacitance and couplings, a two-stage arc's internal ramp, each cell's leakage at every input vector |
+| timing | `lib/lipole/timing.tcl`, `lib/lipole/libflow.tcl` (`timing-arc`) | driver models, electrical results, kit header | `build/liberty/CORNER/CELL/PIN->OUTPUT-tables.txt` |
+| Liberty | `lib/lipole/liberty.tcl`, `lib/lipole/libflow.tcl` | tables, truth tables, pin capacitances, leakage, `signoff/pending` | `build/lib/lipole_CORNER.lib`, `build/lib/lipole_CORNER.time`, `build/lib/sample_tt_INVx1.lib` |
+| unequal loads | `lib/lipole/cascade.tcl`, `decks/cascade.sp` | FAx1_ASAP7_75t_L's driver model | `build/cascade/CORNER.txt` |
+| timing report | `lib/lipole/report.tcl` | `build/signoff/lipole/report.json`, `build/cascade`, `build/lib` | `reports/timing.md`, `reports/lipole_tt_INVx1.lib` |
 
 The kit stage copies the cell's subcircuit and its `PM_CELL%NET` parasitic subcircuits into `build/netlists/CELL.sp`. Device cards are renamed with an `N` prefix, because ngspice needs it for OSDI devices, and lose their `W=` value, because BSIM-CMG takes `nfin`. The device terminals of each pin and internal net are found from the `PM_` instances. A port other than VDD and VSS that reaches only gate terminals is an input, every other such port is an output, and the remaining nets are internal. A missing kit file or a cell that the netlist lacks stops the run with a message that names the file. When a deck must force an internal net, `lipole::kit::expose` writes a copy of the prepared netlist whose subcircuit has that net as one more port, taken at the node of the net's first device terminal (`build/netlists/BUFx8_ASAP7_75t_SL_gate_4.sp` holds the subcircuit `BUFx8_ASAP7_75t_SL_gate_4`).
 
@@ -52,8 +58,10 @@ Run every command from the project's root.
 
 | command | effect |
 | --- | --- |
-| `make` | `lipole drivers`, then `lipole report` and `lipole nets` |
-| `make check` | `make test`, removes `build/fit` and `build/models`, then `lipole drivers`, `lipole check-pending` and `signoff run signoff/lipole.toml`, and prints `signoff/pending` |
+| `make` | `lipole drivers`, then `lipole report`, `lipole nets`, `lipole liberty` and `lipole unequal` |
+| `make check` | `make test`, removes `build/fit`, `build/models`, `build/lib`, `build/liberty` and `build/cascade`, then `lipole drivers`, `lipole check-pending`, `lipole liberty`, `lipole unequal` and `signoff run signoff/lipole.toml`, and prints `signoff/pending` |
+| `make liberty` | `lipole liberty` |
+| `make unequal` | `lipole unequal` |
 | `make nets` | `lipole nets` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make clean` | removes `build/`, the cache included |
@@ -61,6 +69,10 @@ Run every command from the project's root.
 | `tclsh bin/lipole report ?-cells CELLS? ?-corners CORNERS?` | writes `reports/drivers.md` and the histogram of each flavour from `build/fit` and `build/errors` |
 | `tclsh bin/lipole nets ?-corners CORNERS?` | builds every net of `tests/cases/nets` at each corner, reads it in OpenSTA, writes its files under `build/spef/CORNER` and the results under `build/nets`, and writes `reports/nets.md` from the tt results |
 | `tclsh bin/lipole check-pending ?-cells CELLS? ?-corners CORNERS?` | fails unless every model that misses the bound stands in `signoff/pending` and every such row still misses |
+| `tclsh bin/lipole liberty ?-cells CELLS? ?-corners CORNERS?` | runs the electrical decks of every delivered model, integrates the tables of every input pin and output on the worker pool and writes `build/lib/lipole_CORNER.lib` with the given cells that the corner's library holds |
+| `tclsh bin/lipole unequal ?-corners CORNERS?` | compares FAx1_ASAP7_75t_L's SN at unequal loads with ngspice, writes `build/cascade/CORNER.txt`, and fails unless every miss stands in `signoff/pending` and every such row still misses |
+| `tclsh bin/lipole timing-report` | writes `reports/timing.md` from the last `signoff run` and the build, and copies the INVx1_ASAP7_75t_R sample library to `reports/lipole_tt_INVx1.lib` |
+| `tclsh bin/lipole timing-arc JOB OUT` | integrates the tables of one input pin and output, every side state and both edges, from a job file that `lipole liberty` writes |
 | `tclsh bin/lipole bench driver` | the sign-off bench, run by `signoff` at each corner |
 | `tclsh bin/lipole fit-device CORNER NETWORK SUPPLY_RUN THRESHOLD_RUN OUT` | fits and judges one device dipole from the cache entries of its supply and threshold families and writes the fit record to OUT |
 | `tclsh bin/lipole prove-arc JOB OUT` | composes both networks of one arc from the device fits that the job file names, proves them and the stage current on the gate family, and writes the arc's record and proof points to OUT |
@@ -225,7 +237,7 @@ A probe with the project's own decks and fit first reproduced the composition on
 
 ### Internal node capacitance
 
-Every internal node of a composed network gets one AC run (`decks/capacitance.sp`). The node is exposed as a port, the inputs follow the network's vector, the output is held at half the supply, and a unit AC current is injected into the node at 1 GHz. The capacitance is C = Im(1/V)/(2 pi f), and it is written into the model file as `capacitances_fF`. In the run at commit 0a22c88, net 5 of NAND2x2_ASAP7_75t_L holds 0.869 fF at tt. In a probe it held 0.859 fF with the output at the supply and 0.799 fF at 0 V. The small-signal value holds the channel charge of the eight devices that are on besides the extracted wiring and the overlap capacitances. At tt the other internal nodes of the six cells lie between 0.12 and 0.39 fF, except noxref_7 of the AOI22x1_ASAP7_75t_SL pull-up, which holds 0.46 to 0.55 fF depending on the arc's vector. The timing stage that integrates these nodes as states is not built (`lipole-liberty`).
+Every internal node of a composed network gets one AC run (`decks/capacitance.sp`). The node is exposed as a port, the inputs follow the network's vector, the output is held at half the supply, and a unit AC current is injected into the node at 1 GHz. The capacitance is C = Im(1/V)/(2 pi f), and it is written into the model file as `capacitances_fF`. In the run at commit 0a22c88, net 5 of NAND2x2_ASAP7_75t_L holds 0.869 fF at tt. In a probe it held 0.859 fF with the output at the supply and 0.799 fF at 0 V. The small-signal value holds the channel charge of the eight devices that are on besides the extracted wiring and the overlap capacitances. At tt the other internal nodes of the six cells lie between 0.12 and 0.39 fF, except noxref_7 of the AOI22x1_ASAP7_75t_SL pull-up, which holds 0.46 to 0.55 fF depending on the arc's vector. The timing stage integrates these nodes as states (see Timing model and Liberty).
 
 ## Model files and the Tcl API
 
@@ -368,6 +380,42 @@ At the supply, where the gate family meets the supply family, the error of every
 | two-stage | 16.29 / 5.31 (45.59 / 46.24) | 10.31 / 4.94 (30.92 / 46.89) | 30.91 / 10.24 (80.59 / 47.17) |
 
 The worst figures sit at the lowest levels of the budget, where the stage current is the difference of two networks that both conduct. The only single-device arc is INVx1_ASAP7_75t_R `A->Y`. At tt its error is 1.72% at 0.45 V, 2.50% at 0.40 V and 14.09% at 0.35 V. No arc meets the 2% target on both edges from its start drive. The gate family stands in `signoff/pending` as `lipole-gate-family`.
+
+## Timing model and Liberty
+
+`lipole liberty` turns every delivered driver model into the delay and slew tables of an NLDM Liberty, one library for each corner, and `signoff run` reads it, simulates it again on the kit netlist and compares it with the kit's own tables.
+
+### Kit header and cell parameters
+
+For each cell and corner, lipole reads the header and templates of the kit Liberty that holds the cell at that corner: the delay and slew thresholds (`input_threshold_pct_*`, `output_threshold_pct_*`, `slew_lower_threshold_pct_*`, `slew_upper_threshold_pct_*`, `slew_derate_from_library`), the units, and the index of the 7 x 7 delay template. No table value is read. A missing file, a header without thresholds or a template without an index stops the run with a message naming the file. The cells of one library must agree in units and thresholds, and each cell's tables take its own file's index, since the templates differ between flavours (at ff the R flavour's loads run from 1.44 fF to 92.16 fF). The area is the `SIZE` of the cell's macro in the kit's LEF.
+
+Each arc gets an AC run at 1 GHz (`decks/outcap.sp`) at its pull-down vector and again at its pull-up vector. A unit current injected into the free output gives the output capacitance, the held output's current gives the coupling from the stage's gate to the output, and every internal node of both networks is held at its DC level through 1 uF with a meter, which gives the node's coupling to the gate. The timing model takes the mean of the two vectors' values. A two-stage arc, whose stage is driven by an internal net, gets one transient for each slew of the template and each edge (`decks/gateramp.sp`), with the output loaded by the template's fourth load, which measures the internal net's delay from the input and its slew. Input pin capacitance is the pins stage's charge over swing, and leakage is one operating point that holds one instance for every input vector (`decks/leakage.sp`), metered where each instance's current returns, with every node tied to ground through 1e13 ohm.
+
+### Integration
+
+The output node's charge equation holds the turning-on network's current less the turning-off network's, each at its instantaneous gate drive, the output and coupling capacitances and the lumped load. Each internal node of a composed stack is a state with its own small-signal capacitance and its coupling to the gate, and the elements' currents meet at it by Kirchhoff's law, so the DC composition of the driver models is not used here. Each device's dipole is read from a table of its current against gate drive and drain voltage, 10 mV apart, bilinear between points, because an edge evaluates each device a few thousand times. The gate that moves is the input, as a straight ramp that spans the slew divided by the difference of the slew thresholds, or for a two-stage arc the internal net, as a straight ramp through its measured delay and slew (linear between the template's slews for a slew that refinement adds). Every other gate holds its level of the edge's final vector.
+
+The start is the arc's DC state at the first vector, settled by backward-Euler steps. Each step is trapezoidal, solved by Newton iterations with a difference Jacobian from the first iteration (at most 30). A step that moves the output by more than 2% of the supply, or that does not converge, is halved. While the input ramps, a step is at most 10% of the ramp, because the output's change alone let a step grow across the turn-on. An edge stops at 20000 steps with an error. Delay runs from the input's 50% point to the output's, and slew from 10% to 90% (or the reverse), multiplied by the derate, by the kit's thresholds.
+
+The step limits were probed on INVx1_ASAP7_75t_R `A->Y` at tt, rising output into 11.52 fF at input slews of 5 to 10 ps (`tclsh` on the job file of that run, not a committed test). Without the limit on the ramp, the delay jumped by up to 1.8 ps between neighbouring slews at the 2% output limit and by 0.8 ps at 1%. With the ramp limit at 5%, 10% or 20% of the ramp and the 2% output limit, the delays rose smoothly with the slew and agreed within 0.09 ps, and 10% took about 10 ms for each point.
+
+### Tables
+
+Every arc and side state of the driver models is integrated at every point of the kit's grid, on both edges. The side states of one input pin and output share one index. At the centre of every cell of the grid, the model is integrated again and compared with the bilinear reading of the table. Where they differ by more than 2.5% or 1 ps (half of the arcs check's bound, which leaves the other half to the model), the midpoints of both intervals join the index. Two such rounds are made, with at most 13 values on each axis. On INVx1_ASAP7_75t_R at tt the readings between the kit's grid points at 120 ps and 240 ps of slew came 2.6 to 2.9% below the model, because the delay bends with the slew there, and refinement added those slews.
+
+Each side state's timing group carries its `when` and `sdf_cond`. For an input pin and output with more than one side state, a timing group without `when` takes, entry by entry, the greatest delay and the greatest slew over its states' tables, so that it gives the slowest state. An arc that `signoff/pending` lists under `lipole-arc:CELL/CORNER/ARC` is left out of the Liberty, and so is the group without `when` of its pin and output.
+
+### What the Liberty holds
+
+`build/lib/lipole_CORNER.lib` has the kit's units and thresholds, the corner's operating conditions, and each cell's area, pins, directions, functions from the logic runs, pin capacitances, leakage and timing. FAx1_ASAP7_75t_L is left out at every corner (`lipole:liberty:FAx1_ASAP7_75t_L/CORNER/present`, DR12). Its sum output SN is gated by its carry output CON, so SN's delay follows CON's load, and no Liberty form gives SN's delay at CON's own load without a warning in OpenSTA 3.1. INVx1_ASAP7_75t_R is left out at ff, where its driver model is not delivered. The Liberty carries no internal power (`lipole-internal-power`). signoff compares no energy while the Liberty has none, and it refuses a `[models] differs` entry for energy that meets nothing, so that entry is not written.
+
+### FAx1 at unequal loads
+
+`lipole unequal` is the own check that stands in for FAx1's absence. On `A->SN/!B&CI`, a two-stage arc whose stage is driven by CON, with 0.72 fF on SN and 0 and 11.5 fF on CON at an input slew of 20 ps, it integrates CON's arc `A->CON/!B&CI` at CON's load and replays CON's edge as a straight ramp into SN's stage. ngspice runs the same cell with both loads (`decks/cascade.sp`). Each delay and slew must come within 5% or 2 ps, the arcs check's bound. A miss must stand in `signoff/pending` as `lipole-unequal:...`, and a row there must still miss. `reports/timing.md` gives the figures.
+
+### Sign-off
+
+`signoff/lipole.toml` gives each corner's `lib`. signoff's liberty, logic, arcs and reference checks judge each library whole: OpenSTA and Yosys read it, the functions are simulated, every table is compared with ngspice at one grid point and one point between grid points, pin capacitance and leakage within a factor of 1.35, and the median error against the kit's tables of the corner must stay within 25%. The fault `pullup_for_fall` (`tests/faults/pullup_for_fall.patch`) makes the timing stage integrate a falling output with the dipole of the pull-up's first device in place of every pull-down device. XOR2xp5_ASAP7_75t_R's two networks differ most: on `A->Y/!B` at tt its pull-down gives 107.6 uA and its pull-up 46.4 uA at full drive and full drain voltage, 2.32 times apart. Its fault entry rebuilds that cell's Liberty at tt (`tclsh bin/lipole liberty -corners tt -cells XOR2xp5_ASAP7_75t_R`) and must fail the arcs item `XOR2xp5_ASAP7_75t_R/tt/delay/B-Y@!A/fall`. The arc `A->Y/!B` itself is listed at tt and left out, so the fault names the other arc of net 5.
 
 ## Nets
 
@@ -562,7 +610,7 @@ The nets gate nothing yet. The row `lipole-dcalc` of `signoff/pending` holds the
 
 ## Sign-off and the pending list
 
-The sign-off is the machine's `signoff` command, configured in `signoff/lipole.toml`. That file includes the locked `signoff/lipole.limits.toml` (kind `models`, kit `asap7` and the three corners), lists the six cells and sets `[models] no_liberty`, because the driver models are Tcl dicts and no Liberty is built yet. The logic, liberty, arcs and reference checks of `signoff` therefore have nothing to judge. The file defines the bench `driver` (`tclsh bin/lipole bench driver`), which signoff runs once for each corner. The bench builds the supply and near-threshold decks of every network on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, the netlist that signoff simulates, and proves the composed networks of `build/fit` on them. The device families are not run again on that netlist. The bench prints these lines for all six cells, whatever `signoff/pending` says:
+The sign-off is the machine's `signoff` command, configured in `signoff/lipole.toml`. That file includes the locked `signoff/lipole.limits.toml` (kind `models`, kit `asap7` and the three corners), gives each corner's `lib` and lists the six cells. The logic, liberty, arcs and reference checks of `signoff` judge the Liberty (see Timing model and Liberty). The file also defines the bench `driver` (`tclsh bin/lipole bench driver`), which signoff runs once for each corner. The bench builds the supply and near-threshold decks of every network on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, the netlist that signoff simulates, and proves the composed networks of `build/fit` on them. The device families are not run again on that netlist. The bench prints these lines for all six cells, whatever `signoff/pending` says:
 
 | line | value |
 | --- | --- |
@@ -581,11 +629,11 @@ A spec row must hold at every corner, so a cell has a row of its own only when i
 | `driver_BUFx8_ASAP7_75t_SL` | `driver.worst_pct_BUFx8_ASAP7_75t_SL` |
 | `driver_delivered` | `driver.delivered_worst_pct` |
 
-INVx1_ASAP7_75t_R misses at ff and stands in `signoff/pending` as `lipole-driver:INVx1_ASAP7_75t_R/ff` with its error. `lipole check-pending` fails when a miss lacks its row or a row no longer misses. The other rows of `signoff/pending` name the parts that are not built yet, the faults that cannot be planted before them, and the unit tests that fail for a known reason (`lipole-test:NAME`). The row `lipole-gate-family` gives the worst budget figure of each kind of arc over the three corners.
+INVx1_ASAP7_75t_R misses at ff and stands in `signoff/pending` as `lipole-driver:INVx1_ASAP7_75t_R/ff` with its error, and as `lipole:liberty:INVx1_ASAP7_75t_R/ff/present`, signoff's own key for a cell left out of a corner's library. The arcs left out of the Liberty stand there as `lipole-arc:CELL/CORNER/ARC`, each with its measured error, and the misses of the unequal-load check as `lipole-unequal:...`. signoff does not see the `lipole-arc` rows, since the arc is no longer in the library, and nothing checks that such a row still misses. `lipole check-pending` fails when a miss lacks its row or a row no longer misses. The other rows of `signoff/pending` name the parts that are not built yet, the faults that cannot be planted before them, and the unit tests that fail for a known reason (`lipole-test:NAME`). The row `lipole-gate-family` gives the worst budget figure of each kind of arc over the three corners.
 
 The fault `flip_theta` (`tests/faults/flip_theta.patch`) flips the sign of theta in every device dipole in `lipole::driver::write`, where the model file is written, after the protocol and the refinement, so the fits themselves are unchanged. `signoff` applies it to a copy of the project, rebuilds the fit at tt with `tclsh bin/lipole drivers -corners tt`, and must see the spec row `driver_NAND2x2_ASAP7_75t_L` fail. Note that the flip leaves a dipole whose theta is held at 0 unchanged. Every AOI22x1_ASAP7_75t_SL device at tt holds theta at 0, so that cell stays at 2.60% under the fault and its row cannot catch it. The stacked pull-down devices of NAND2x2_ASAP7_75t_L hold theta at 0 as well, but its single-device pull-ups do not. In a probe of the flipped models at tt, NAND2x2_ASAP7_75t_L went to 59.41%, XOR2xp5_ASAP7_75t_R to 111.77%, FAx1_ASAP7_75t_L to 40.11% and INVx1_ASAP7_75t_R to 101.42%.
 
-A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models of that commit, ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught. Its bench figures are not quoted here. That pass covers the driver models only.
+A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models of that commit, ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught. Its bench figures are not quoted here. That pass covered the driver models only, before the Liberty was built. The figures of the Liberty's sign-off are in `reports/timing.md`, which names its run.
 
 ## Tests
 
@@ -609,6 +657,11 @@ A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models
 | `tests/nets.test` | the layer table of the platform's `setRC.tcl`, scratch copies of it with a changed, a garbled, a negative and a zero value, M1 refused with its reason, a layer that the file lacks and a missing file, via stacks up and down, a two-segment tree on `tests/cases/setrc_round.tcl` against hand counts and totals, the failing descriptions of `tests/cases/nets_bad`, the SPEF of two nets written, read back and written again unchanged, its header and connections, the garbled cases `tests/cases/spef_*.spef`, the tied inputs of the Verilog, and every net of the sample built, written and read back |
 | `tests/reduce.test` | the moments, pi model and Elmore delay of a two-segment net against hand values within 0.1%, unequal branches in both orders and a tie, a uniform line of 100 sections against the moments of the distributed line within 1%, and the errors for loops, nodes off the tree and resistances that are not positive |
 | `tests/pins.test` | the input capacitances of INVx1_ASAP7_75t_R and NAND2x2_ASAP7_75t_L at tt, the inverter's again with 40 ps edges within 10%, garbled pin capacitance rows, the kit Liberty file of a cell, a cell group cut at its closing brace, a trimmed NAND2x2 file that OpenSTA reads without a warning, and the OpenSTA logs of `tests/cases/sta_logs` |
+| `tests/timing.test` | the integrator with linear resistors standing in for both dipoles into a capacitor, a step and a 40 ps ramp against the closed form within 0.1% on both edges, an edge that needs more steps than the limit, and the fitted INVx1_ASAP7_75t_R against an ngspice transient within 5% |
+| `tests/electrical.test` | the outcap and gateramp decks (titles, sources, analyses, exposed nets), their output files made up, garbled, short, missing and not positive, and ngspice runs of INVx1_ASAP7_75t_R and BUFx8_ASAP7_75t_SL at tt |
+| `tests/liberty.test` | the header of the tt kit file against the thresholds, units and index read by hand, a header without thresholds, a template without index_2, a missing file, the LEF area, functions from truth tables, SDF conditions, the leakage deck and its output, and a written library of two made-up cells read by OpenSTA and Yosys |
+| `tests/libflow.test` | bilinear interpolation on a table whose entries all differ, off the grid in both axes and in the last interval, points just outside the index, the slowest side state in both orders, the refinement limit just inside and past both of its bounds, the internal ramp at an added slew, the grouping of arcs by pin, and the timing groups with a listed arc, a missing and a garbled tables file |
+| `tests/cascade.test` | the unequal-load bound just inside and past both limits, the pending rows of its misses, the gate output's arc, the cascade deck's loads and ties, and its output made up, short, garbled, missing and negative |
 | `tests/netsta.test` | every net built and read by OpenSTA at tt, failing on any error or warning line and on a sink without a wire delay, invx1_m2_10 read at ss and ff, and the moments taken from the SPEF that OpenSTA read |
 
 The stage current of the composed networks (`lipole::proof::stage_composed`), the capacitance deck and the second gate deck of a two-stage arc have no unit test of their own. They are exercised only by `lipole drivers`. Likewise the nets report (`lipole::report::nets`) and the results files of `build/nets` are exercised only by `lipole nets`.
