@@ -1,4 +1,4 @@
-lipole gate ramp: @CELL@ @ARC@ at @CORNER@, gate net @GATE@ probed into @LOAD@ F at input slews @SLEWS@
+lipole gate ramp: @CELL@ @ARC@ at @CORNER@, gate net @GATE@ probed at shares @LEVELS@ of its swing, input slew @SLEW@ s, loads @LOADS@ F
 @HEADER@
 .include @NETLIST@
 * Tie every node to ground through 10 Gohm: a stack node between two off devices

@@ -61,7 +61,7 @@ Findings of the first review
      - A fit that only just meets 5% of Idsat uses the whole timing budget (a current shift of 5% of Idsat moved delay by 5.5% and slew by 8 to 10%).
      - high
      - An error budget gives each step a target, 2% of Idsat for the fit.
-     - ``reports/drivers.md`` of the run at commit 0a22c88 gives the error of each device dipole and of each composed network at each supply, and the stage current at each gate level, to be read against their 2% targets. 88 of the 255 device dipoles and 87 of the 228 composed networks meet the fit target at every proof supply. The composed networks are judged on every point of the network's supply family, where the run at commit 798f1dd judged the validation points of one dipole for each network and counted 150 of 228 (55 at commit 1c3d54e). No arc meets the stage-current target on both edges from its start drive. Stacks reach at most 10.65% (NAND2x2_ASAP7_75t_L ``B->Y/A`` at ss, rising output), where one dipole for each network reached 121.44%, and two-stage arcs reach 30.91%. The Liberty's delays and slews are judged by signoff's arcs check within 5% or 2 ps of ngspice, and ``reports/timing.md`` gives the worst item of each cell and corner. Four arcs miss and are left out (``lipole-arc:...``). The delay calculation is not built (``lipole-dcalc``).
+     - ``reports/drivers.md`` of the run at commit 0a22c88 gives the error of each device dipole and of each composed network at each supply, and the stage current at each gate level, to be read against their 2% targets. 88 of the 255 device dipoles and 87 of the 228 composed networks meet the fit target at every proof supply. The composed networks are judged on every point of the network's supply family, where the run at commit 798f1dd judged the validation points of one dipole for each network and counted 150 of 228 (55 at commit 1c3d54e). No arc meets the stage-current target on both edges from its start drive. Stacks reach at most 10.65% (NAND2x2_ASAP7_75t_L ``B->Y/A`` at ss, rising output), where one dipole for each network reached 121.44%, and two-stage arcs reach 30.91%. The Liberty's delays and slews are judged by signoff's arcs check within 5% or 2 ps of ngspice, and ``reports/timing.md`` gives the worst item of each cell and corner. Two arcs miss at ss and are left out (``lipole-arc:...``). The delay calculation is not built (``lipole-dcalc``).
    * - DR10
      - The pi-swap fault is not caught on the far-end row of a wire-dominated net (BUFx8 on 200 um of M2, -4.3% clean and +4.2% swapped, both inside the bound).
      - high

@@ -10,7 +10,7 @@ set inverter [helpers::topology INVx1_ASAP7_75t_R]
 set inverter_arc {id A->Y pin A output Y when {} sense negative_unate pullup {A 0} pulldown {A 1}}
 set inverter_stage {kind single gate A}
 set slews {5e-12 20e-12 320e-12}
-set load 5.76e-15
+set loads {0.72e-15 5.76e-15 46.08e-15}
 
 # Find the BUFx8 arc and its stage from the cell's own logic runs
 set buffer_run [helpers::cell_run $target BUFx8_ASAP7_75t_SL]
@@ -71,23 +71,26 @@ test electrical-2.2 {the BUFx8 outcap deck drives the exposed net 4 with the AC 
         [lsearch -all -inline $lines "alter vgate *"]
 } -result {1 {.subckt BUFx8_ASAP7_75t_SL_nets_4 VSS VDD A Y N_M0_d} {xcoupling 0 vdd in_a held gate BUFx8_ASAP7_75t_SL_nets_4} {xoutput 0 vdd in_a out open_gate BUFx8_ASAP7_75t_SL_nets_4} {{alter vgate dc = 0.7} {alter vgate dc = 0}}}
 
-# Build the gateramp deck of BUFx8 A->Y
-set buffer_gateramp [lipole::deck::gateramp $target $buffer $buffer_arc $buffer_stage $slews $load]
+# Build the gateramp deck of BUFx8 A->Y at 20 ps
+set buffer_gateramp [lipole::deck::gateramp $target $buffer $buffer_arc $buffer_stage 20e-12 $loads]
 
 # The input ramps over slew / 0.8 from 20 ps on; A falls on the output's fall.
-test electrical-3.1 {the gateramp deck ramps A over slew / 0.8 on both edges at every slew} -body {
-    lsearch -all -inline [deck_lines $buffer_gateramp] "alter @vin*"
-} -result {{alter @vin[pwl] = [ 0 0.7 20e-12 0.7 2.625e-11 0 ]} {alter @vin[pwl] = [ 0 0 20e-12 0 2.625e-11 0.7 ]} {alter @vin[pwl] = [ 0 0.7 20e-12 0.7 4.5e-11 0 ]} {alter @vin[pwl] = [ 0 0 20e-12 0 4.5e-11 0.7 ]} {alter @vin[pwl] = [ 0 0.7 20e-12 0.7 4.2e-10 0 ]} {alter @vin[pwl] = [ 0 0 20e-12 0 4.2e-10 0.7 ]}}
-
-test electrical-3.2 {the gateramp deck loads Y and probes net 4 at its first terminal's node} -body {
+test electrical-3.1 {the gateramp deck ramps A over slew / 0.8 on both edges at every load} -body {
     set lines [deck_lines $buffer_gateramp]
-    list [lsearch -inline $lines cload*] [lsearch -inline $lines xdut*] \
-        [lsearch -inline $lines "meas tran delay_1_fall *"] \
-        [lsearch -inline $lines "meas tran slew_1_rise *"] [dict get $buffer_gateramp outputs]
-} -result {{cload out 0 5.76e-15} {xdut 0 vdd in out BUFx8_ASAP7_75t_SL} {meas tran delay_1_fall trig v(in) val=0.35 fall=1 targ v(xdut.n_m0_d) val=0.35 rise=1} {meas tran slew_1_rise trig v(xdut.n_m0_d) val=0.63 fall=1 targ v(xdut.n_m0_d) val=0.07 fall=1} {gateramp.txt 1}}
+    list [lsearch -all -inline $lines "alter cload*"] [lsort -unique [lsearch -all -inline $lines "alter @vin*"]]
+} -result {{{alter cload = 0.72e-15} {alter cload = 0.72e-15} {alter cload = 5.76e-15} {alter cload = 5.76e-15} {alter cload = 46.08e-15} {alter cload = 46.08e-15}} {{alter @vin[pwl] = [ 0 0 20e-12 0 4.5e-11 0.7 ]} {alter @vin[pwl] = [ 0 0.7 20e-12 0.7 4.5e-11 0 ]}}}
+
+# Net 4 rises for a falling output: the 5% level sits at 0.035 V; it falls for
+# a rising output: the 95% level sits at 0.035 V as well.
+test electrical-3.2 {the gateramp deck loads Y and reads net 4 at each level from the input's 50% point} -body {
+    set lines [deck_lines $buffer_gateramp]
+    list [lsearch -inline $lines xdut*] [llength [lsearch -all $lines "meas tran t_*"]] \
+        [lsearch -inline $lines "meas tran t_1_fall_1 *"] [lsearch -inline $lines "meas tran t_3_rise_11 *"] \
+        [dict get $buffer_gateramp outputs]
+} -result {{xdut 0 vdd in out BUFx8_ASAP7_75t_SL} 66 {meas tran t_1_fall_1 trig v(in) val=0.35 fall=1 targ v(xdut.n_m0_d) val=0.035 rise=1} {meas tran t_3_rise_11 trig v(in) val=0.35 rise=1 targ v(xdut.n_m0_d) val=0.035 fall=1} {gateramp.txt 1}}
 
 test electrical-3.3 {a single-stage arc has no gate ramp} -body {
-    lipole::deck::gateramp $target $inverter $inverter_arc $inverter_stage $slews $load
+    lipole::deck::gateramp $target $inverter $inverter_arc $inverter_stage 20e-12 $loads
 } -returnCodes error -result {INVx1_ASAP7_75t_R A->Y: the gate A is not the internal net of a two-stage arc}
 
 # Check the readers on case files
@@ -108,12 +111,24 @@ test electrical-4.4 {a negative output capacitance fails with the deck's name} -
 } -returnCodes error -result {deck outcap_negative: output_fF at the pullup vector is -2.95200E-16, not positive}
 
 test electrical-4.5 {a garbled gateramp file fails with the deck's name} -body {
-    lipole::electrical::read_gateramp [case_path electrical_garbled.txt] gateramp_garbled {20e-12}
+    lipole::electrical::read_gateramp [case_path electrical_garbled.txt] gateramp_garbled {5.76e-15}
 } -returnCodes error -match glob -result {deck gateramp_garbled: unparsed line 2 of *electrical_garbled.txt: *}
 
 test electrical-4.6 {a gateramp row of the wrong length fails with the deck's name} -body {
-    lipole::electrical::read_gateramp [case_path electrical_outcap.txt] gateramp_short $slews
-} -returnCodes error -match glob -result {deck gateramp_short: *electrical_outcap.txt holds 4 values, not the 12 of one row}
+    lipole::electrical::read_gateramp [case_path electrical_outcap.txt] gateramp_short $loads
+} -returnCodes error -match glob -result {deck gateramp_short: *electrical_outcap.txt holds 4 values, not the 66 of one row}
+
+test electrical-4.7 {a gate net that passes a level before the one below fails} -body {
+    set row [list 1 2 3 4 5 5 7 8 9 10 11  1 2 3 4 5 6 7 8 9 10 11]
+    set path [makeFile [join $row] gateramp_flat.txt]
+    lipole::electrical::read_gateramp $path gateramp_flat {5.76e-15}
+} -returnCodes error -result {deck gateramp_flat: the gate net passes 0.5 of its swing at 5 s, not after the level below (5 s), at load 5.76e-15 on the fall edge}
+
+test electrical-4.8 {a row of ascending times gives both edges at the load} -body {
+    set row [list 1 2 3 4 5 6 7 8 9 10 11  2 3 4 5 6 7 8 9 10 11 12]
+    set path [makeFile [join $row] gateramp_good.txt]
+    dict get [lipole::electrical::read_gateramp $path gateramp_good {5.76e-15}] 5.76e-15 rise
+} -result {2 3 4 5 6 7 8 9 10 11 12}
 
 # Run the decks at tt
 puts "electrical.test: running the outcap deck of INVx1_ASAP7_75t_R A->Y and the gateramp deck\
@@ -138,35 +153,46 @@ test electrical-5.1 {INVx1 A->Y output and coupling capacitance within 5% of the
     set wrong
 } -result {}
 
-set ramps [lipole::electrical::gateramp $target $buffer $buffer_arc $buffer_stage $slews $load]
-puts "electrical.test: BUFx8_ASAP7_75t_SL A->Y net 4 at tt into 5.76 fF: $ramps"
+set ramps [lipole::electrical::gateramp $target $buffer $buffer_arc $buffer_stage $slews $loads]
+puts "electrical.test: BUFx8_ASAP7_75t_SL A->Y net 4 at tt: $ramps"
 
-test electrical-5.2 {the gate ramp holds both edges at every slew} -body {
-    lmap slew $slews { lsort [dict keys [dict get $ramps $slew]] }
-} -result {{fall rise} {fall rise} {fall rise}}
-
-test electrical-5.3 {every delay of net 4 is positive} -body {
-    set negative {}
+test electrical-5.2 {the waveform holds both edges at every slew and load} -body {
+    set missing {}
     foreach slew $slews {
-        foreach edge {fall rise} {
-            set delay [dict get $ramps $slew $edge delay]
-            if {$delay <= 0.0} { lappend negative "$slew $edge $delay" }
+        foreach load $loads {
+            if {[lsort [dict keys [dict get $ramps $slew $load]]] ne {fall rise}} { lappend missing "$slew $load" }
         }
     }
-    set negative
+    set missing
 } -result {}
 
-test electrical-5.4 {the slew of net 4 rises with the input slew on both edges} -body {
+test electrical-5.3 {net 4 passes its middle after the input does on every run} -body {
+    set early {}
+    foreach slew $slews {
+        foreach load $loads {
+            foreach edge {fall rise} {
+                set middle [lindex [dict get $ramps $slew $load $edge] 5]
+                if {$middle <= 0.0} { lappend early "$slew $load $edge $middle" }
+            }
+        }
+    }
+    set early
+} -result {}
+
+test electrical-5.4 {net 4's 10% to 90% time rises with the input slew on both edges} -body {
     lmap edge {fall rise} {
-        set values [lmap slew $slews { dict get $ramps $slew $edge slew }]
+        set values [lmap slew $slews {
+            set times [dict get $ramps $slew 5.76e-15 $edge]
+            expr {[lindex $times 9] - [lindex $times 1]}
+        }]
         expr {[lsort -real $values] eq $values && [llength [lsort -unique -real $values]] == 3}
     }
 } -result {1 1}
 
 # Ask for a 90% point above the supply, which the gate net never reaches
 test electrical-5.5 {a measure that fails makes the run fail with the deck's name} -body {
-    set deck [lipole::deck::gateramp $target $buffer $buffer_arc $buffer_stage {20e-12} $load]
-    dict set deck text [string map {val=0.63 val=0.8} [dict get $deck text]]
+    set deck [lipole::deck::gateramp $target $buffer $buffer_arc $buffer_stage 20e-12 {5.76e-15}]
+    dict set deck text [string map {val=0.665 val=0.8} [dict get $deck text]]
     dict set deck name gateramp_unreached
     lipole::run::batch [list $deck] [dict get $target runs]
 } -returnCodes error -match glob -result {deck gateramp_unreached: error line in log *measure*}

@@ -89,17 +89,53 @@ test libflow-3.3 {the midpoints of the missed intervals join the index once each
     lipole::libflow::merge {5 10 20 40} [lipole::libflow::midpoints {5 10 20 40} {2 0 2}]
 } -result {5 7.5 10 20 30.0 40}
 
-# Internal net's ramp between the measured slews
-test libflow-4.1 {an added slew takes the internal net's ramp linearly between its neighbours} -body {
-    set ramps [dict create 5e-12 {fall {delay 10 slew 20} rise {delay 30 slew 40}} \
-        10e-12 {fall {delay 14 slew 28} rise {delay 36 slew 44}}]
-    list [lipole::libflow::gate_ramp $ramps 7.5e-12 fall] [lipole::libflow::gate_ramp $ramps 10e-12 rise]
-} -result {{delay 12.0 slew 24.0} {delay 36 slew 44}}
+# Internal net's waveform between the measured slews and loads: each time
+# of a two-level waveform follows t = 100 s + 10 l + s l on slews {1 2 4}
+# and loads {1 3}, so every corner differs and the form is bilinear
+proc made_ramps {} {
+    set ramps {}
+    foreach s {1 2 4} {
+        foreach l {1 3} {
+            dict set ramps $s $l fall [list [expr {100.0 * $s + 10.0 * $l + $s * $l}] \
+                [expr {1000.0 + 100.0 * $s + 10.0 * $l + $s * $l}]]
+        }
+    }
+    return $ramps
+}
 
-test libflow-4.2 {a slew beyond the measured ones fails} -body {
-    set ramps [dict create 5e-12 {fall {delay 10 slew 20}} 10e-12 {fall {delay 14 slew 28}}]
-    lipole::libflow::gate_ramp $ramps 20e-12 fall
+test libflow-4.1 {an added point off the grid in both axes takes the bilinear times} -body {
+    lipole::libflow::wave_times [made_ramps] 1.5 2.0 fall
+} -result {173.0 1173.0}
+
+test libflow-4.2 {a point in the last slew interval takes the bilinear times} -body {
+    lipole::libflow::wave_times [made_ramps] 3.0 2.0 fall
+} -result {326.0 1326.0}
+
+test libflow-4.3 {a measured point takes its own times} -body {
+    lipole::libflow::wave_times [made_ramps] 4 3 fall
+} -result {442.0 1442.0}
+
+test libflow-4.4 {a slew beyond the measured ones fails} -body {
+    lipole::libflow::wave_times [made_ramps] 5.0 2.0 fall
 } -returnCodes error -match glob -result {*outside the index*}
+
+test libflow-4.5 {an axis of one value takes that value and refuses another} -body {
+    set ramps [dict create 2e-11 [dict create 7.2e-16 {rise {1 2}}]]
+    list [lipole::libflow::wave_times $ramps 20e-12 0.72e-15 rise] \
+        [catch {lipole::libflow::wave_times $ramps 20e-12 1e-15 rise} message] $message
+} -result {{1.0 2.0} 1 {1e-15 is not the one measured value 7.2e-16}}
+
+test libflow-4.6 {the waveform carries its first and last segments on to the rails} -body {
+    lipole::libflow::wave_of {10 20 50 60} {0.1 0.2 0.8 0.9}
+} -result {{0.0 0.0} {10 0.1} {20 0.2} {50 0.8} {60 0.9} {70.0 1.0}}
+
+test libflow-4.7 {a waveform whose end segment does not ascend fails} -body {
+    lipole::libflow::wave_of {10 20 60 60} {0.1 0.2 0.8 0.9}
+} -returnCodes error -result {the gate net passes 0.9 of its swing before 0.8}
+
+test libflow-4.8 {a waveform short of a time fails} -body {
+    lipole::libflow::wave_of {10 20 60} {0.1 0.2 0.8 0.9}
+} -returnCodes error -result {a gate waveform needs a time for each of two levels or more}
 
 # Arcs grouped by pin and output, in the model's order
 test libflow-5.1 {arcs of one pin and output share a job} -body {
@@ -157,5 +193,61 @@ test libflow-6.4 {a garbled tables file fails} -setup {
     set model [dict create arcs [dict create A->Y [dict create pin A output Y sense negative_unate when {}]]]
     lipole::libflow::timing_groups ff nokit_cell $model {}
 } -returnCodes error -match glob -result *
+
+# Refinement on made-up states: each state is a plane in slew x and load y
+# (state S1 10 + x, state S2 10 + 3 y, both kinds), so interpolation reads
+# each state exactly, but the slowest of them bends where they cross
+proc with_planes {script} {
+    foreach name {lipole::libflow::point lipole::timing::circuit lipole::timing::settle} {
+        rename $name ${name}_of_model
+    }
+    proc lipole::libflow::point {context id edge x y {levels {}}} {
+        set value [expr {$id eq "S1" ? 10.0 + $x : 10.0 + 3.0 * $y}]
+        return [list $value $value]
+    }
+    proc lipole::timing::circuit {args} { return {} }
+    proc lipole::timing::settle {circuit} { return {} }
+    set code [catch {uplevel 1 $script} result]
+    foreach name {lipole::libflow::point lipole::timing::circuit lipole::timing::settle} {
+        rename $name {}
+        rename ${name}_of_model $name
+    }
+    return -code $code $result
+}
+
+proc plane_job {states} {
+    set outcap {output_fF {pulldown 1 pullup 1} coupling_fF {pulldown 0 pullup 0} joints_fF {}}
+    set job [dict create corner tt header [dict create thresholds {} \
+        template [dict create index_1 {0 10 20} index_2 {0 5 10}]]]
+    foreach id $states { dict set job states $id [dict create record {} outcap $outcap ramps {}] }
+    set path [file join [temporaryDirectory] planes-job.txt]
+    lipole::write_file $path $job
+    return $path
+}
+
+# By hand, the slowest at the four centres is 17.5, 25, 32.5 and 32.5
+# against readings of 20, 26.25, 32.5 and 33.75: three cells miss by more
+# than 1 ps, which adds every midpoint of both axes in one round
+test libflow-7.1 {one round of refinement adds the midpoints where the slowest of two planes bends} -body {
+    set out [file join [temporaryDirectory] planes-tables.txt]
+    set saved $lipole::libflow::refine_rounds
+    set lipole::libflow::refine_rounds 1
+    set code [catch {with_planes { lipole::libflow::timing_arc [plane_job {S1 S2}] $out }} message]
+    set lipole::libflow::refine_rounds $saved
+    if {$code} { error $message }
+    set tables [lipole::read_file $out]
+    list [dict get $tables index_1] [dict get $tables index_2]
+} -cleanup {
+    file delete $out [file join [temporaryDirectory] planes-job.txt]
+} -result {{0 5.0 10 15.0 20} {0 2.5 5 7.5 10}}
+
+test libflow-7.2 {a single plane needs no added point} -body {
+    set out [file join [temporaryDirectory] plane-tables.txt]
+    with_planes { lipole::libflow::timing_arc [plane_job {S1}] $out }
+    set tables [lipole::read_file $out]
+    list [dict get $tables index_1] [dict get $tables index_2] [dict get $tables points]
+} -cleanup {
+    file delete $out [file join [temporaryDirectory] planes-job.txt]
+} -result {{0 10 20} {0 5 10} 26}
 
 helpers::finish

@@ -103,6 +103,39 @@ test timing-1.3 {a rising output gives the closed form of the mirrored lag} -bod
     edge_against_lag rise 40e-12
 } -result {1 1}
 
+# A waveform of three points on one straight line is that ramp, and the
+# crossing times of the output at its levels follow the closed form
+test timing-1.5 {a straight ramp given as a three-point waveform gives the closed form, with its crossing times} -body {
+    set begin 20e-12
+    set ramp 40e-12
+    set wave [list [list $begin 0.0] [list [expr {$begin + 0.25 * $ramp}] 0.25] [list [expr {$begin + $ramp}] 1.0]]
+    lassign [with_resistors {
+        set circuit [lipole::timing::circuit $record fall $supply 1.0 0.0]
+        lipole::timing::integrate $circuit $load [expr {$begin + 0.5 * $ramp}] 0.0 0.0 {0.5 0.1 0.9} {} $wave {0.3 0.5}
+    }] delay slew times
+    lassign [lag_edge $ramp $tau] exact_delay exact_slew
+    set at_half [expr {$begin + [lag_time 0.35 $ramp $tau]}]
+    set at_third [expr {$begin + [lag_time 0.49 $ramp $tau]}]
+    list [expr {[helpers::relative $delay $exact_delay] < 1e-3}] \
+        [expr {[helpers::relative $slew $exact_slew] < 1e-3}] \
+        [expr {[helpers::relative [lindex $times 0] $at_third] < 1e-3}] \
+        [expr {[helpers::relative [lindex $times 1] $at_half] < 1e-3}]
+} -result {1 1 1 1}
+
+test timing-1.6 {a waveform held before its first point and after its last, linear between} -body {
+    set wave {{10 0.0} {20 0.5} {40 1.0}}
+    lmap t {0 10 15 20 30 40 50} { lipole::timing::share_at $wave $t }
+} -result {0.0 0.0 0.25 0.5 0.75 1.0 1.0}
+
+test timing-1.7 {a waveform whose times do not ascend fails} -body {
+    lipole::timing::check_wave {{10 0.0} {10 0.5} {40 1.0}}
+} -returnCodes error -result {the gate waveform's times must ascend, and 10 follows 10}
+
+test timing-1.8 {a waveform of one point fails, and a garbled point fails} -body {
+    list [catch {lipole::timing::check_wave {{10 0.0}}} one] $one \
+        [catch {lipole::timing::check_wave {{10 0.0} {late 1.0}}} two] $two
+} -result {1 {a gate waveform needs two points or more, not 1} 1 {a gate waveform point must be a time and a share, not "late 1.0"}}
+
 # The edge needs about a hundred steps, so a limit of ten must stop it
 test timing-1.4 {an edge that needs more steps than the limit fails} -body {
     set saved $lipole::timing::step_limit

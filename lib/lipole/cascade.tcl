@@ -32,14 +32,8 @@ proc lipole::deck::cascade {target topology arc stage slew load gate_load} {
             lappend ports $node
         }
     }
-    lassign $lipole::slew_shares lower upper
-    set half [format %.4g [expr {0.5 * $supply}]]
-    set low [format %.4g [expr {$lower * $supply}]]
-    set high [format %.4g [expr {$upper * $supply}]]
-    set begin $lipole::electrical::ramp_begin
-    set ramp [expr {$slew / ($upper - $lower)}]
-    set stop [format %.4g [expr {$begin + $ramp + $lipole::cascade::settle}]]
-    set step [format %.4g [expr {min($lipole::cascade::step, $ramp / 20.0)}]]
+    set timing [edge_timing $supply $slew $lipole::cascade::settle $lipole::cascade::step]
+    dict with timing {}
 
     # one transient for each edge of the output; the gate output moves the
     # other way, as the stage inverts
@@ -48,13 +42,8 @@ proc lipole::deck::cascade {target topology arc stage slew load gate_load} {
     set ramps {}
     set kept {}
     foreach edge {fall rise} {
-        set on [expr {$edge eq "fall" ? "pulldown" : "pullup"}]
-        set off [expr {$edge eq "fall" ? "pullup" : "pulldown"}]
-        set from [expr {[dict get $arc $off $pin] ? $supply : 0}]
-        set to [expr {[dict get $arc $on $pin] ? $supply : 0}]
-        set input [expr {$to > $from ? "rise" : "fall"}]
+        lassign [input_edge $arc $edge $supply $begin $ramp] input points
         set other [expr {$edge eq "fall" ? "rise" : "fall"}]
-        set points "0 $from $begin $from [format %.4g [expr {$begin + $ramp}]] $to"
         lappend ramps $points
         set measures {}
         foreach {name node direction} [list gate v(gate) $other output v(out) $edge] {
@@ -150,8 +139,9 @@ proc lipole::cascade::first_arc {model id} {
 
 # Output's delay and slew of a two-stage arc whose gate is another output,
 # at one input slew, its own load and a list of loads on the gate output, by
-# the timing model (the gate output's arc integrated at its load, its edge
-# then driving the stage) and by ngspice. Returns a list of
+# the timing model (the gate output's arc integrated at its load, its
+# waveform, read at the levels of lipole::electrical::levels, then driving
+# the stage) and by ngspice. Returns a list of
 # {gate_load_fF edge model_delay model_slew ngspice_delay ngspice_slew} in ps.
 proc lipole::cascade::compare {corner cell id slew_ps load_fF gate_loads_fF} {
     set target [lipole::deck::kit_target $corner]
@@ -188,9 +178,10 @@ proc lipole::cascade::compare {corner cell id slew_ps load_fF gate_loads_fF} {
         foreach edge {fall rise} {
             # the gate output moves the other way, at its own load
             set other [expr {$edge eq "fall" ? "rise" : "fall"}]
-            lassign [lipole::libflow::point $base $first $other $slew_ps $gate_load] gate_delay gate_slew
+            lassign [lipole::libflow::point $base $first $other $slew_ps $gate_load \
+                $lipole::electrical::levels] gate_delay gate_slew times
             set ramps [dict create $id [dict create [expr {$slew_ps * 1e-12}] \
-                [dict create $edge [dict create delay [expr {$gate_delay * 1e-12}] slew [expr {$gate_slew * 1e-12}]]]]]
+                [dict create [expr {$load_fF * 1e-15}] [dict create $edge $times]]]]
             set stage [context $corner $model [dict create $id [dict get $outcaps $id]] $ramps $thresholds]
             lassign [lipole::libflow::point $stage $id $edge $slew_ps $load_fF] delay transition
             lappend rows [list $gate_load $edge $delay $transition \

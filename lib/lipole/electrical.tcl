@@ -6,6 +6,9 @@ namespace eval lipole::electrical {
     variable ramp_begin 20e-12
     variable ramp_settle 200e-12
     variable ramp_step 1e-12
+
+    # shares of the swing at which the internal gate net's waveform is read
+    variable levels {0.05 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 0.95}
 }
 
 # Level of the stage's gate at one of the arc's vectors. A single stage's gate
@@ -167,11 +170,39 @@ proc lipole::electrical::outcap {target topology arc stage {joints {}}} {
     return [read_outcap [file join $entry outcap.txt] [dict get $deck name] $joints]
 }
 
-# Ramp of a two-stage arc's internal gate net: one transient for each input
-# slew and edge, with the side inputs at the arc's vector and the output
-# loaded. The output falls on the edge that turns the pull-down on, and the
-# gate net then rises because the output stage inverts it.
-proc lipole::deck::gateramp {target topology arc stage slews load} {
+# Levels and times of a transient on a straight input ramp of one slew:
+# the input's 50% level and the slew thresholds' levels, in V; the ramp's
+# begin and length, the stop time after settle, and the step, at most
+# step_limit and a twentieth of the ramp, in s.
+proc lipole::deck::edge_timing {supply slew settle step_limit} {
+    lassign $lipole::slew_shares lower upper
+    set begin $lipole::electrical::ramp_begin
+    set ramp [expr {$slew / ($upper - $lower)}]
+    return [dict create half [format %.4g [expr {0.5 * $supply}]] \
+        low [format %.4g [expr {$lower * $supply}]] high [format %.4g [expr {$upper * $supply}]] \
+        begin $begin ramp $ramp stop [format %.4g [expr {$begin + $ramp + $settle}]] \
+        step [format %.4g [expr {min($step_limit, $ramp / 20.0)}]]]
+}
+
+# The input's move on the edge of the output that the arc's network turns
+# on (fall: the pull-down): its direction and the points of its ramp.
+proc lipole::deck::input_edge {arc edge supply begin ramp} {
+    set pin [dict get $arc pin]
+    set on [expr {$edge eq "fall" ? "pulldown" : "pullup"}]
+    set off [expr {$edge eq "fall" ? "pullup" : "pulldown"}]
+    set from [expr {[dict get $arc $off $pin] ? $supply : 0}]
+    set to [expr {[dict get $arc $on $pin] ? $supply : 0}]
+    return [list [expr {$to > $from ? "rise" : "fall"}] \
+        "0 $from $begin $from [format %.4g [expr {$begin + $ramp}]] $to"]
+}
+
+# Waveform of a two-stage arc's internal gate net at one input slew: one
+# transient for each output load and edge, with the side inputs at the
+# arc's vector. The output falls on the edge that turns the pull-down on, and
+# the gate net then rises because the output stage inverts it. Each run
+# gives the time at which the gate net passes each share of its swing in
+# lipole::electrical::levels, from the input's 50% point.
+proc lipole::deck::gateramp {target topology arc stage slew loads} {
     set cell [dict get $topology cell]
     set corner [dict get $target corner]
     set supply [lipole::corner $corner supply]
@@ -187,83 +218,95 @@ proc lipole::deck::gateramp {target topology arc stage slews load} {
     set position [lsearch -exact [dict get $topology ports] $pin]
     set ports [lreplace $ports $position $position in]
 
-    # set the thresholds of the input and the gate net
-    lassign $lipole::slew_shares lower upper
-    set half [format %.4g [expr {0.5 * $supply}]]
-    set low [format %.4g [expr {$lower * $supply}]]
-    set high [format %.4g [expr {$upper * $supply}]]
-
-    # write one transient for each slew and edge
-    # A measure that does not resolve prints an error line in the log, on
-    # which the run check fails the run.
-    set begin $lipole::electrical::ramp_begin
+    # write one transient for each load and edge at the one slew, each
+    # measuring when the gate net passes each level of its swing, from the
+    # input's 50% point. A measure that does not resolve prints an error
+    # line in the log, on which the run check fails the run.
+    set timing [lipole::deck::edge_timing $supply $slew $lipole::electrical::ramp_settle \
+        $lipole::electrical::ramp_step]
+    dict with timing {}
     set transients {}
     set values {}
     set ramps {}
     set index 0
-    foreach slew $slews {
+    foreach load $loads {
         incr index
-        set ramp [expr {$slew / ($upper - $lower)}]
-        set stop [format %.4g [expr {$begin + $ramp + $lipole::electrical::ramp_settle}]]
-        set step [format %.4g [expr {min($lipole::electrical::ramp_step, $ramp / 20.0)}]]
         foreach edge {fall rise} {
-            set on [expr {$edge eq "fall" ? "pulldown" : "pullup"}]
-            set off [expr {$edge eq "fall" ? "pullup" : "pulldown"}]
-            set from [expr {[dict get $arc $off $pin] ? $supply : 0}]
-            set to [expr {[dict get $arc $on $pin] ? $supply : 0}]
-            set input [expr {$to > $from ? "rise" : "fall"}]
-            set points "0 $from $begin $from [format %.4g [expr {$begin + $ramp}]] $to"
+            lassign [input_edge $arc $edge $supply $begin $ramp] input points
             lappend ramps $points
+
+            # the stage inverts, so the gate net rises for a falling output
+            set direction [expr {$edge eq "fall" ? "rise" : "fall"}]
             set label ${index}_$edge
-            if {$edge eq "fall"} {
-                set slew_measure "trig $probe val=$low rise=1 targ $probe val=$high rise=1"
-            } else {
-                set slew_measure "trig $probe val=$high fall=1 targ $probe val=$low fall=1"
+            set measures {}
+            set names {}
+            set count 0
+            foreach level $lipole::electrical::levels {
+                incr count
+                set value [format %.4g [expr {($edge eq "fall" ? $level : 1.0 - $level) * $supply}]]
+                lappend measures "meas tran t_${label}_$count trig v(in) val=$half $input=1\
+                    targ $probe val=$value $direction=1"
+                lappend names "\$&t_${label}_$count"
             }
-            lappend transients "alter @vin\[pwl\] = \[ $points \]" \
-                "tran $step $stop 0 $step" \
-                "meas tran delay_$label trig v(in) val=$half $input=1 targ $probe val=$half\
-                    [expr {$edge eq "fall" ? "rise" : "fall"}]=1" \
-                "meas tran slew_$label $slew_measure" \
-                "set ramp_$label = \"\$&delay_$label \$&slew_$label\""
-            lappend values "\$ramp_$label"
+            lappend transients "alter cload = $load" "alter @vin\[pwl\] = \[ $points \]" \
+                "tran $step $stop 0 $step" {*}$measures "set wave_$label = \"[join $names]\""
+            lappend values "\$wave_$label"
         }
     }
 
-    set map [concat [list @ARC@ [dict get $arc id] @GATE@ $gate @LOAD@ $load \
-        @SLEWS@ [join $slews] @RAMP@ [lindex $ramps 0] @PORTS@ [join $ports] \
+    set map [concat [list @ARC@ [dict get $arc id] @GATE@ $gate @LOAD@ [lindex $loads 0] \
+        @LOADS@ [join $loads] @SLEW@ $slew @RAMP@ [lindex $ramps 0] @PORTS@ [join $ports] \
+        @LEVELS@ [join $lipole::electrical::levels] \
         @TRANSIENTS@ [join $transients \n] @VALUES@ [join $values]] \
         [common_map $target $cell]]
     set text [string map $map [template gateramp]]
-    set name [safe gateramp-$cell-$corner-[dict get $arc id]]
+    set name [safe gateramp-$cell-$corner-[dict get $arc id]-[format %g [expr {$slew * 1e12}]]ps]
     return [dict create name $name text $text outputs {gateramp.txt 1}]
 }
 
-# Read the gate net's delay and slew of a finished gateramp run, in seconds:
-# slew → {fall {delay D slew S} rise {delay D slew S}}.
-proc lipole::electrical::read_gateramp {path name slews} {
+# Read a finished gateramp run: load -> edge -> the times, in s from the
+# input's 50% point, at which the gate net passes each level; they must
+# ascend with the level.
+proc lipole::electrical::read_gateramp {path name loads} {
+    variable levels
     if {[catch {lipole::run::read_table $path} rows]} {
         error "deck $name: $rows"
     }
     set row [lindex $rows 0]
-    set expected [expr {4 * [llength $slews]}]
+    set count [llength $levels]
+    set expected [expr {2 * $count * [llength $loads]}]
     if {[llength $rows] != 1 || [llength $row] != $expected} {
         error "deck $name: $path holds [llength [concat {*}$rows]] values, not the $expected of one row"
     }
     set result {}
-    foreach slew $slews {fall_delay fall_slew rise_delay rise_slew} $row {
-        foreach edge {fall rise} delay [list $fall_delay $rise_delay] ramp [list $fall_slew $rise_slew] {
-            if {$ramp <= 0.0} {
-                error "deck $name: the gate net's $edge slew at input slew $slew is $ramp, not positive"
+    set index 0
+    foreach load $loads {
+        foreach edge {fall rise} {
+            set times [lrange $row $index [expr {$index + $count - 1}]]
+            incr index $count
+            set last {}
+            foreach time $times level $levels {
+                if {![string is double -strict $time]} {
+                    error "deck $name: the gate net's time at $level of its swing is $time, not a number"
+                }
+                if {$last ne {} && $time <= $last} {
+                    error "deck $name: the gate net passes $level of its swing at $time s, not after the level below ($last s), at load $load on the $edge edge"
+                }
+                set last $time
             }
-            dict set result $slew $edge [dict create delay $delay slew $ramp]
+            dict set result $load $edge $times
         }
     }
     return $result
 }
 
-proc lipole::electrical::gateramp {target topology arc stage slews load} {
-    set deck [lipole::deck::gateramp $target $topology $arc $stage $slews $load]
-    set entry [lindex [lipole::run::batch [list $deck] [dict get $target runs]] 0]
-    return [read_gateramp [file join $entry gateramp.txt] [dict get $deck name] $slews]
+# Run the gateramp decks of one arc, one a slew, and read them:
+# slew -> load -> edge -> times.
+proc lipole::electrical::gateramp {target topology arc stage slews loads} {
+    set decks [lmap slew $slews {lipole::deck::gateramp $target $topology $arc $stage $slew $loads}]
+    set result {}
+    foreach slew $slews deck $decks entry [lipole::run::batch $decks [dict get $target runs]] {
+        dict set result $slew [read_gateramp [file join $entry gateramp.txt] [dict get $deck name] $loads]
+    }
+    return $result
 }

@@ -2,7 +2,6 @@
 
 namespace eval lipole::libflow {
     variable input_begin 20e-12
-    variable ramp_load_index 3
 
     # a table point is added where linear interpolation from the grid misses
     # the model by more than this share or this time, half the arcs check's
@@ -48,7 +47,6 @@ proc lipole::libflow::pairs {model} {
 # every pin and output on the worker pool, then one library a corner of the
 # given cells that the corner's library holds.
 proc lipole::libflow::liberty {corners {chosen -}} {
-    variable ramp_load_index
     if {$chosen eq "-"} { set chosen $lipole::cells }
     foreach cell $chosen {
         if {$cell ni $lipole::cells} { error "$cell is not a cell of the plan" }
@@ -83,7 +81,7 @@ proc lipole::libflow::liberty {corners {chosen -}} {
         foreach cell $cells {
             set template [dict get $headers $cell template]
             set slews [lmap value [dict get $template index_1] {expr {$value * 1e-12}}]
-            set load [expr {[lindex [dict get $template index_2] $ramp_load_index] * 1e-15}]
+            set loads [lmap value [dict get $template index_2] {expr {$value * 1e-15}}]
             set path [lipole::driver::path $corner $cell models]
             if {![file readable $path]} { error "$cell at $corner: no delivered driver model $path" }
             set model [lipole::driver::load $path]
@@ -96,9 +94,11 @@ proc lipole::libflow::liberty {corners {chosen -}} {
                 lappend decks [lipole::deck::outcap $target $topology $arc [dict get $record stage] \
                     [joints $record]]
                 if {[dict get $record stage kind] eq "two-stage"} {
-                    lappend slots [list $cell $id gateramp]
-                    lappend decks [lipole::deck::gateramp $target $topology $arc [dict get $record stage] \
-                        $slews $load]
+                    foreach slew $slews {
+                        lappend slots [list $cell $id gateramp $slew]
+                        lappend decks [lipole::deck::gateramp $target $topology $arc \
+                            [dict get $record stage] $slew $loads]
+                    }
                 }
             }
             lappend slots [list $cell leakage]
@@ -114,6 +114,7 @@ proc lipole::libflow::liberty {corners {chosen -}} {
         foreach cell $cells {
             set model [dict get $models $cell]
             set slews [lmap value [dict get $headers $cell template index_1] {expr {$value * 1e-12}}]
+            set loads [lmap value [dict get $headers $cell template index_2] {expr {$value * 1e-15}}]
             dict for {pair ids} [pairs $model] {
                 set states {}
                 foreach id $ids {
@@ -123,9 +124,11 @@ proc lipole::libflow::liberty {corners {chosen -}} {
                         [joints $record]]
                     set ramps {}
                     if {[dict exists $entries $cell $id gateramp]} {
-                        set ramps [lipole::electrical::read_gateramp \
-                            [file join [dict get $entries $cell $id gateramp] gateramp.txt] \
-                            "gateramp of $cell $id" $slews]
+                        foreach slew $slews {
+                            dict set ramps $slew [lipole::electrical::read_gateramp \
+                                [file join [dict get $entries $cell $id gateramp $slew] gateramp.txt] \
+                                "gateramp of $cell $id at slew $slew" $loads]
+                        }
                     }
                     dict set states $id [dict create record $record outcap $outcap ramps $ramps]
                 }
@@ -277,7 +280,9 @@ proc lipole::libflow::misses {interpolated value} {
 
 # Delay and slew of one side state and edge at one input slew and load,
 # both in ps and fF as the header gives them: the worker's integration.
-proc lipole::libflow::point {context id edge slew_ps load_fF} {
+# With levels (shares of the output's swing), a third value lists the times
+# in s, from the input's 50% point, at which the output passes each.
+proc lipole::libflow::point {context id edge slew_ps load_fF {levels {}}} {
     variable input_begin
     set state [dict get $context states $id]
     set circuit [dict get $context circuits $id $edge]
@@ -293,42 +298,80 @@ proc lipole::libflow::point {context id edge slew_ps load_fF} {
     set input_mid [expr {$input_begin + $input_share * $ramp}]
 
     # drive the stage's gate with the input, or with the internal net's own
-    # ramp, placed by its measured delay and slew
+    # waveform, as measured, from the input's 50% point
+    set wave {}
     if {[dict size [dict get $state ramps]]} {
-        set gate [gate_ramp [dict get $state ramps] [expr {$slew_ps * 1e-12}] $edge]
-        set gate_ramp [expr {[dict get $gate slew] / ($share_high - $share_low)}]
-        set gate_begin [expr {$input_mid + [dict get $gate delay] - 0.5 * $gate_ramp}]
-        if {$gate_begin < 0.0} {
-            set input_mid [expr {$input_mid - $gate_begin}]
-            set gate_begin 0.0
-        }
+        set times [wave_times [dict get $state ramps] [expr {$slew_ps * 1e-12}] \
+            [expr {$load_fF * 1e-15}] $edge]
+        set wave [wave_of $times $lipole::electrical::levels]
+        set early [lindex $wave 0 0]
+        if {$input_mid + $early < 0.0} { set input_mid [expr {-$early}] }
+        set wave [lmap point $wave {list [expr {$input_mid + [lindex $point 0]}] [lindex $point 1]}]
+        set gate_begin [lindex $wave 0 0]
+        set gate_ramp [expr {[lindex $wave end 0] - $gate_begin}]
     } else {
         set gate_ramp $ramp
         set gate_begin $input_begin
     }
     lassign [lipole::timing::integrate $circuit [expr {$load_fF * 1e-15}] $input_mid \
-        $gate_begin $gate_ramp [list $output_share $share_low $share_high] $settled] delay transition
-    return [list [expr {$delay * 1e12}] [expr {$transition * 1e12 * $derate}]]
+        $gate_begin $gate_ramp [list $output_share $share_low $share_high] $settled $wave $levels] \
+        delay transition times
+    set result [list [expr {$delay * 1e12}] [expr {$transition * 1e12 * $derate}]]
+    if {[llength $levels]} { lappend result [lmap time $times {expr {$time - $input_mid}}] }
+    return $result
 }
 
-# Internal net's delay and slew at an input slew: measured at the
-# template's slews, linear between them (an added slew point falls between).
-proc lipole::libflow::gate_ramp {ramps slew edge} {
+# Times at which the internal net passes each level, from the input's 50%
+# point, at an input slew and a load: measured on the template's grid and
+# linear between its points in both (a point that refinement adds falls
+# between); an axis of one value is taken as it is.
+proc lipole::libflow::wave_times {ramps slew load edge} {
     set slews [lsort -real [dict keys $ramps]]
-    foreach known $slews {
-        if {abs($known - $slew) <= 1e-6 * $slew} { return [dict get $ramps $known $edge] }
-    }
-    set i [interval $slews $slew]
-    set s0 [lindex $slews $i]
-    set s1 [lindex $slews [expr {$i + 1}]]
-    set share [expr {($slew - $s0) / ($s1 - $s0)}]
+    set loads [lsort -real [dict keys [dict get $ramps [lindex $slews 0]]]]
+    lassign [axis_weights $slews $slew] s0 s1 u
+    lassign [axis_weights $loads $load] l0 l1 v
     set result {}
-    foreach key {delay slew} {
-        set a [dict get $ramps $s0 $edge $key]
-        set b [dict get $ramps $s1 $edge $key]
-        dict set result $key [expr {$a + $share * ($b - $a)}]
+    foreach a [dict get $ramps $s0 $l0 $edge] b [dict get $ramps $s0 $l1 $edge] \
+            c [dict get $ramps $s1 $l0 $edge] d [dict get $ramps $s1 $l1 $edge] {
+        lappend result [expr {(1.0 - $u) * ((1.0 - $v) * $a + $v * $b) + $u * ((1.0 - $v) * $c + $v * $d)}]
     }
     return $result
+}
+
+# The two keys around a value on a sorted axis of keys and the share of
+# the way from the first to the second; a key that matches within 1e-6 of
+# its value, or an axis of one key, gives that key alone.
+proc lipole::libflow::axis_weights {keys value} {
+    foreach key $keys {
+        if {abs($key - $value) <= 1e-6 * abs($value)} { return [list $key $key 0.0] }
+    }
+    if {[llength $keys] == 1} {
+        error "[lipole::fmt $value] is not the one measured value [lindex $keys 0]"
+    }
+    set i [interval $keys $value]
+    set k0 [lindex $keys $i]
+    set k1 [lindex $keys [expr {$i + 1}]]
+    return [list $k0 $k1 [expr {($value - $k0) / ($k1 - $k0)}]]
+}
+
+# Gate waveform from the times at which the net passes each level: the
+# measured points, with its first and last segments carried on to the
+# rails.
+proc lipole::libflow::wave_of {times levels} {
+    if {[llength $times] != [llength $levels] || [llength $levels] < 2} {
+        error "a gate waveform needs a time for each of two levels or more"
+    }
+    set wave {}
+    foreach time $times level $levels { lappend wave [list $time $level] }
+    lassign [lindex $wave 0] t0 l0
+    lassign [lindex $wave 1] t1 l1
+    if {$t1 <= $t0} { error "the gate net passes [lipole::fmt $l1] of its swing before [lipole::fmt $l0]" }
+    set start [expr {$t0 - ($t1 - $t0) * $l0 / ($l1 - $l0)}]
+    lassign [lindex $wave end-1] t0 l0
+    lassign [lindex $wave end] t1 l1
+    if {$t1 <= $t0} { error "the gate net passes [lipole::fmt $l1] of its swing before [lipole::fmt $l0]" }
+    set stop [expr {$t1 + ($t1 - $t0) * (1.0 - $l1) / ($l1 - $l0)}]
+    return [concat [list [list $start 0.0]] $wave [list [list $stop 1.0]]]
 }
 
 # Tables of one input pin and output, every side state and both edges, over
@@ -362,7 +405,8 @@ proc lipole::libflow::timing_arc {path out} {
     set counted 0
 
     # fill the grid, then add the midpoints of the intervals where a centre
-    # between grid points misses the model, by count of rounds and points
+    # between grid points misses the model, of a side state or of the
+    # slowest of them, by count of rounds and points
     for {set round 0} {1} {incr round} {
         foreach id [dict keys [dict get $job states]] {
             foreach edge {fall rise} {
@@ -379,15 +423,20 @@ proc lipole::libflow::timing_arc {path out} {
         if {$round >= $refine_rounds} break
         set add_1 {}
         set add_2 {}
-        foreach id [dict keys [dict get $job states]] {
-            foreach edge {fall rise} {
+        set ids [dict keys [dict get $job states]]
+        foreach edge {fall rise} {
+            set slowest {}
+            set centres {}
+            foreach id $ids {
                 set tables [tables_of $values $id $edge $index_1 $index_2]
+                foreach kind {delay slew} { dict lappend slowest $kind [dict get $tables $kind] }
                 for {set i 0} {$i < [llength $index_1] - 1} {incr i} {
                     for {set j 0} {$j < [llength $index_2] - 1} {incr j} {
                         set x [expr {0.5 * ([lindex $index_1 $i] + [lindex $index_1 [expr {$i + 1}]])}]
                         set y [expr {0.5 * ([lindex $index_2 $j] + [lindex $index_2 [expr {$j + 1}]])}]
                         set model [point $context $id $edge $x $y]
                         incr counted
+                        dict lappend centres $i,$j $model
                         foreach kind {delay slew} value $model {
                             set read [interpolate $index_1 $index_2 [dict get $tables $kind] $x $y]
                             if {[misses $read $value]} {
@@ -395,6 +444,23 @@ proc lipole::libflow::timing_arc {path out} {
                                 lappend add_2 $j
                             }
                         }
+                    }
+                }
+            }
+
+            # the group without when reads the greatest of the states at
+            # each entry, which bends where the slowest state changes
+            if {[llength $ids] < 2} continue
+            foreach kind {delay slew} position {0 1} {
+                set table [slowest [dict get $slowest $kind]]
+                dict for {cell models} $centres {
+                    lassign [split $cell ,] i j
+                    set x [expr {0.5 * ([lindex $index_1 $i] + [lindex $index_1 [expr {$i + 1}]])}]
+                    set y [expr {0.5 * ([lindex $index_2 $j] + [lindex $index_2 [expr {$j + 1}]])}]
+                    set value [tcl::mathfunc::max {*}[lmap model $models {lindex $model $position}]]
+                    if {[misses [interpolate $index_1 $index_2 $table $x $y] $value]} {
+                        lappend add_1 $i
+                        lappend add_2 $j
                     }
                 }
             }

@@ -369,16 +369,20 @@ proc lipole::report::timing {json_path command} {
         if {[file readable $path]} {
             lappend lines "FAx1_ASAP7_75t_L `$lipole::cascade::arc`, SN into\
                 $lipole::cascade::load_fF fF, input slew $lipole::cascade::slew_ps ps, by lipole's\
-                own model (CON's arc integrated at its load, its edge then driving SN's stage) and\
-                by ngspice (`decks/cascade.sp`):" "" \
-                [row {"CON load (fF)" "SN edge" "delay (ps)" "ngspice (ps)" "error (%)" "slew (ps)" "ngspice (ps)" "error (%)"}] \
-                [row [lrepeat 8 ---]]
+                own model (CON's arc integrated at its load, its waveform then driving SN's stage)\
+                and by ngspice (`decks/cascade.sp`); CON's own delay and slew are given beside:" "" \
+                [row {"CON load (fF)" "SN edge" "SN delay (ps)" "ngspice (ps)" "error (%)" "SN slew (ps)"
+                    "ngspice (ps)" "error (%)" "CON delay (ps)" "ngspice (ps)" "CON slew (ps)" "ngspice (ps)"}] \
+                [row [lrepeat 12 ---]]
             foreach entry [lipole::read_file $path] {
-                lassign $entry gate_load edge delay slew reference_delay reference_slew
+                lassign $entry gate_load edge delay slew reference_delay reference_slew \
+                    gate_delay gate_slew reference_gate_delay reference_gate_slew
                 lappend lines [row [list $gate_load $edge [format %.2f $delay] [format %.2f $reference_delay] \
                     [format %+.1f [expr {100.0 * ($delay - $reference_delay) / $reference_delay}]] \
                     [format %.2f $slew] [format %.2f $reference_slew] \
-                    [format %+.1f [expr {100.0 * ($slew - $reference_slew) / $reference_slew}]]]]
+                    [format %+.1f [expr {100.0 * ($slew - $reference_slew) / $reference_slew}]] \
+                    [format %.2f $gate_delay] [format %.2f $reference_gate_delay] \
+                    [format %.2f $gate_slew] [format %.2f $reference_gate_slew]]]
             }
             lappend lines ""
         }

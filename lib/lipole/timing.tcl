@@ -158,14 +158,47 @@ proc lipole::timing::currents {circuit vout states vgate} {
     return [list $into_output $into]
 }
 
-# Stage's gate voltage at a time: a straight ramp from gate_from to gate_to
-# that starts at begin and lasts ramp.
-proc lipole::timing::gate_at {circuit begin ramp t} {
+# Stage's gate voltage at a time along a waveform: a list of {time share}
+# points, with ascending times and shares of the swing from gate_from to
+# gate_to, linear between points and held before the first and after the
+# last. A straight ramp is {{begin 0} {begin+ramp 1}}.
+proc lipole::timing::gate_at {circuit wave t} {
     set from [dict get $circuit gate_from]
     set to [dict get $circuit gate_to]
-    if {$t <= $begin} { return $from }
-    if {$t >= $begin + $ramp} { return $to }
-    return [expr {$from + ($to - $from) * ($t - $begin) / $ramp}]
+    return [expr {$from + ($to - $from) * [share_at $wave $t]}]
+}
+
+proc lipole::timing::share_at {wave t} {
+    lassign [lindex $wave 0] t0 s0
+    if {$t <= $t0} { return $s0 }
+    foreach point [lrange $wave 1 end] {
+        lassign $point t1 s1
+        if {$t < $t1} { return [expr {$s0 + ($s1 - $s0) * ($t - $t0) / ($t1 - $t0)}] }
+        set t0 $t1
+        set s0 $s1
+    }
+    return $s0
+}
+
+# Waveform of a straight ramp.
+proc lipole::timing::ramp_wave {begin ramp} {
+    return [list [list $begin 0.0] [list [expr {$begin + $ramp}] 1.0]]
+}
+
+# Check that a waveform has two points or more, ascending in time.
+proc lipole::timing::check_wave {wave} {
+    if {[llength $wave] < 2} { error "a gate waveform needs two points or more, not [llength $wave]" }
+    set last {}
+    foreach point $wave {
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]]
+                || ![string is double -strict [lindex $point 1]]} {
+            error "a gate waveform point must be a time and a share, not \"$point\""
+        }
+        if {$last ne {} && [lindex $point 0] <= $last} {
+            error "the gate waveform's times must ascend, and [lindex $point 0] follows $last"
+        }
+        set last [lindex $point 0]
+    }
 }
 
 # Residuals of the trapezoidal rule (weight 0.5 on each end of the step) or
@@ -227,12 +260,12 @@ proc lipole::timing::solve {matrix values} {
 # steps on the new values with the difference Jacobian of the first pass
 # kept for the others, limited by count. Returns {vout states} or empty when
 # the step does not converge.
-proc lipole::timing::step {circuit load vout states t dt begin ramp {fresh 0} {weight 0.5}} {
+proc lipole::timing::step {circuit load vout states t dt wave {fresh 0} {weight 0.5}} {
     variable newton_limit
     set ctotal [expr {[dict get $circuit output_capacitance] + $load}]
     set nodes [dict get $circuit nodes]
-    set g0 [gate_at $circuit $begin $ramp $t]
-    set g1 [gate_at $circuit $begin $ramp [expr {$t + $dt}]]
+    set g0 [gate_at $circuit $wave $t]
+    set g1 [gate_at $circuit $wave [expr {$t + $dt}]]
     set now [currents $circuit $vout $states $g0]
     if {$now eq {}} { return {} }
     lassign $now out0 into0
@@ -300,7 +333,7 @@ proc lipole::timing::settle {circuit} {
     set t 0.0
     set dt 1e-12
     for {set count 0} {$count < $settle_steps} {incr count} {
-        set next [step $circuit $load $vout $states $t $dt 1.0 1.0 1 1.0]
+        set next [step $circuit $load $vout $states $t $dt {{1.0 0.0} {2.0 1.0}} 1 1.0]
         if {$next eq {}} {
             set dt [expr {0.25 * $dt}]
             if {$dt < 1e-15} { error "the circuit has no DC state at the edge's first vector" }
@@ -315,14 +348,21 @@ proc lipole::timing::settle {circuit} {
 }
 
 # Delay and slew of one edge into a lumped load, in s: the stage's gate
-# ramps straight (ramp seconds rail to rail) from gate_begin, the input's
-# 50% point is at input_mid, and the output is measured by the thresholds
-# (shares of the supply: output, slew lower and upper). The edge starts from
-# start ({vout states}, the circuit's settled state) or settles first.
-proc lipole::timing::integrate {circuit load input_mid gate_begin ramp thresholds {start {}}} {
+# ramps straight (ramp seconds rail to rail) from gate_begin, or follows
+# wave when one is given (see gate_at), the input's 50% point is at
+# input_mid, and the output is measured by the thresholds (shares of the
+# supply: output, slew lower and upper). The edge starts from start ({vout
+# states}, the circuit's settled state) or settles first. With levels
+# (shares of the output's swing), a third value lists the time at which the
+# output passes each.
+proc lipole::timing::integrate {circuit load input_mid gate_begin ramp thresholds {start {}} {wave {}} {levels {}}} {
     variable step_share
     variable ramp_share
     variable step_limit
+    if {$wave eq {}} { set wave [ramp_wave $gate_begin $ramp] }
+    check_wave $wave
+    set wave_begin [lindex $wave 0 0]
+    set wave_end [lindex $wave end 0]
     set supply [dict get $circuit supply]
     lassign $thresholds middle lower upper
     if {$start eq {}} { set start [settle $circuit] }
@@ -330,23 +370,28 @@ proc lipole::timing::integrate {circuit load input_mid gate_begin ramp threshold
     set falling [expr {[dict get $circuit edge] eq "fall"}]
     set marks [list [expr {$upper * $supply}] [expr {$middle * $supply}] [expr {$lower * $supply}]]
     if {!$falling} { set marks [lreverse $marks] }
+    foreach level $levels {
+        lappend marks [expr {($falling ? 1.0 - $level : $level) * $supply}]
+    }
+    set marks [lsort -unique -real $marks]
     set crossed {}
     set t 0.0
-    set dt [expr {min(0.05 * $ramp, 1e-12)}]
+    set span [expr {$wave_end - $wave_begin}]
+    set dt [expr {min(0.05 * $span, 1e-12)}]
     set limit [expr {$step_share * $supply}]
-    set ends [list $gate_begin [expr {$gate_begin + $ramp}]]
+    set ends [lmap point $wave {lindex $point 0}]
     for {set count 0} {$count < $step_limit} {incr count} {
 
-        # keep a step on the ramp to a share of it, since the output's
-        # change alone lets a step grow across the turning-on, and land on
-        # the ramp's corners
-        if {$t >= $gate_begin && $t < $gate_begin + $ramp} {
-            set dt [expr {min($dt, $ramp_share * $ramp)}]
+        # keep a step on the gate's move to a share of it, since the
+        # output's change alone lets a step grow across the turning-on, and
+        # land on the waveform's corners
+        if {$t >= $wave_begin && $t < $wave_end} {
+            set dt [expr {min($dt, $ramp_share * $span)}]
         }
         foreach corner $ends {
             if {$t < $corner - 1e-18 && $t + $dt > $corner} { set dt [expr {$corner - $t}] }
         }
-        set next [step $circuit $load $vout $states $t $dt $gate_begin $ramp]
+        set next [step $circuit $load $vout $states $t $dt $wave]
         if {$next eq {} || abs([lindex $next 0] - $vout) > $limit} {
             set dt [expr {0.5 * $dt}]
             if {$dt < 1e-18} { error "the step shrank below 1e-18 s at [format %.4g $t] s" }
@@ -365,9 +410,17 @@ proc lipole::timing::integrate {circuit load input_mid gate_begin ramp threshold
         set change [expr {abs($vnext - $vout)}]
         set vout $vnext
         set states $states_next
-        if {[dict size $crossed] == 3 && $t > $gate_begin + $ramp} {
-            lassign [lmap mark $marks {dict get $crossed $mark}] first mid last
-            return [list [expr {$mid - $input_mid}] [expr {$last - $first}]]
+        if {[dict size $crossed] == [llength $marks] && $t > $wave_end} {
+            set first [dict get $crossed [expr {($falling ? $upper : $lower) * $supply}]]
+            set mid [dict get $crossed [expr {$middle * $supply}]]
+            set last [dict get $crossed [expr {($falling ? $lower : $upper) * $supply}]]
+            set result [list [expr {$mid - $input_mid}] [expr {$last - $first}]]
+            if {[llength $levels]} {
+                lappend result [lmap level $levels {
+                    dict get $crossed [expr {($falling ? 1.0 - $level : $level) * $supply}]
+                }]
+            }
+            return $result
         }
         if {$change < 0.25 * $limit} { set dt [expr {$dt * 1.5}] }
     }

@@ -389,19 +389,21 @@ The worst figures sit at the lowest levels of the budget, where the stage curren
 
 For each cell and corner, lipole reads the header and templates of the kit Liberty that holds the cell at that corner: the delay and slew thresholds (`input_threshold_pct_*`, `output_threshold_pct_*`, `slew_lower_threshold_pct_*`, `slew_upper_threshold_pct_*`, `slew_derate_from_library`), the units, and the index of the 7 x 7 delay template. No table value is read. A missing file, a header without thresholds or a template without an index stops the run with a message naming the file. The cells of one library must agree in units and thresholds, and each cell's tables take its own file's index, since the templates differ between flavours (at ff the R flavour's loads run from 1.44 fF to 92.16 fF). The area is the `SIZE` of the cell's macro in the kit's LEF.
 
-Each arc gets an AC run at 1 GHz (`decks/outcap.sp`) at its pull-down vector and again at its pull-up vector. A unit current injected into the free output gives the output capacitance, the held output's current gives the coupling from the stage's gate to the output, and every internal node of both networks is held at its DC level through 1 uF with a meter, which gives the node's coupling to the gate. The timing model takes the mean of the two vectors' values. A two-stage arc, whose stage is driven by an internal net, gets one transient for each slew of the template and each edge (`decks/gateramp.sp`), with the output loaded by the template's fourth load, which measures the internal net's delay from the input and its slew. Input pin capacitance is the pins stage's charge over swing, and leakage is one operating point that holds one instance for every input vector (`decks/leakage.sp`), metered where each instance's current returns, with every node tied to ground through 1e13 ohm.
+Each arc gets an AC run at 1 GHz (`decks/outcap.sp`) at its pull-down vector and again at its pull-up vector. A unit current injected into the free output gives the output capacitance, the held output's current gives the coupling from the stage's gate to the output, and every internal node of both networks is held at its DC level through 1 uF with a meter, which gives the node's coupling to the gate. The timing model takes the mean of the two vectors' values. A two-stage arc, whose stage is driven by an internal net, gets one deck for each slew of the template (`decks/gateramp.sp`), with one transient for each load of the template and each edge, which measures the times at which the internal net passes 5%, 10%, 20% and so on to 90% and 95% of its swing, from the input's 50% point. Input pin capacitance is the pins stage's charge over swing, and leakage is one operating point that holds one instance for every input vector (`decks/leakage.sp`), metered where each instance's current returns, with every node tied to ground through 1e13 ohm.
 
 ### Integration
 
-The output node's charge equation holds the turning-on network's current less the turning-off network's, each at its instantaneous gate drive, the output and coupling capacitances and the lumped load. Each internal node of a composed stack is a state with its own small-signal capacitance and its coupling to the gate, and the elements' currents meet at it by Kirchhoff's law, so the DC composition of the driver models is not used here. Each device's dipole is read from a table of its current against gate drive and drain voltage, 10 mV apart, bilinear between points, because an edge evaluates each device a few thousand times. The gate that moves is the input, as a straight ramp that spans the slew divided by the difference of the slew thresholds, or for a two-stage arc the internal net, as a straight ramp through its measured delay and slew (linear between the template's slews for a slew that refinement adds). Every other gate holds its level of the edge's final vector.
+The output node's charge equation holds the turning-on network's current less the turning-off network's, each at its instantaneous gate drive, the output and coupling capacitances and the lumped load. Each internal node of a composed stack is a state with its own small-signal capacitance and its coupling to the gate, and the elements' currents meet at it by Kirchhoff's law, so the DC composition of the driver models is not used here. Each device's dipole is read from a table of its current against gate drive and drain voltage, 10 mV apart, bilinear between points, because an edge evaluates each device a few thousand times. The gate that moves is the input, as a straight ramp that spans the slew divided by the difference of the slew thresholds, or for a two-stage arc the internal net, as a piecewise-linear waveform through its measured times at the table point's slew and load, carried on to the rails by its first and last segments (bilinear between the template's slews and loads for a point that refinement adds). Every other gate holds its level of the edge's final vector.
 
-The start is the arc's DC state at the first vector, settled by backward-Euler steps. Each step is trapezoidal, solved by Newton iterations with a difference Jacobian from the first iteration (at most 30). A step that moves the output by more than 2% of the supply, or that does not converge, is halved. While the input ramps, a step is at most 10% of the ramp, because the output's change alone let a step grow across the turn-on. An edge stops at 20000 steps with an error. Delay runs from the input's 50% point to the output's, and slew from 10% to 90% (or the reverse), multiplied by the derate, by the kit's thresholds.
+The start is the arc's DC state at the first vector, settled by backward-Euler steps. Each step is trapezoidal, solved by Newton iterations with a difference Jacobian from the first iteration (at most 30). A step that moves the output by more than 2% of the supply, or that does not converge, is halved. While the gate moves, a step is at most 10% of the time it takes, because the output's change alone let a step grow across the turn-on, and steps land on the corners of the gate's waveform. An edge stops at 20000 steps with an error. Delay runs from the input's 50% point to the output's, and slew from 10% to 90% (or the reverse), multiplied by the derate, by the kit's thresholds.
 
 The step limits were probed on INVx1_ASAP7_75t_R `A->Y` at tt, rising output into 11.52 fF at input slews of 5 to 10 ps (`tclsh` on the job file of that run, not a committed test). Without the limit on the ramp, the delay jumped by up to 1.8 ps between neighbouring slews at the 2% output limit and by 0.8 ps at 1%. With the ramp limit at 5%, 10% or 20% of the ramp and the 2% output limit, the delays rose smoothly with the slew and agreed within 0.09 ps, and 10% took about 10 ms for each point.
 
+The internal net's waveform was probed on XOR2xp5_ASAP7_75t_R `A->Y/!B` at ss, falling output, 10 ps of input slew into 0.72 fF, where ngspice gives 32.10 ps of delay and 17.07 ps of slew (probe decks and `tclsh` on the job file, not committed tests). A straight ramp through net 5's delay and slew measured at 5.76 fF, as the first build of this stage did, gave 30.88 ps and 13.33 ps, and one measured at 0.72 fF gave 33.41 ps and 15.04 ps. The net's own waveform from ngspice gave 32.80 ps and 17.54 ps at 0.72 fF, and 31.97 ps and 15.56 ps when taken at 5.76 fF. The shape matters most, and the load the net sees through the output's coupling next, so the waveform is measured at every load.
+
 ### Tables
 
-Every arc and side state of the driver models is integrated at every point of the kit's grid, on both edges. The side states of one input pin and output share one index. At the centre of every cell of the grid, the model is integrated again and compared with the bilinear reading of the table. Where they differ by more than 2.5% or 1 ps (half of the arcs check's bound, which leaves the other half to the model), the midpoints of both intervals join the index. Two such rounds are made, with at most 13 values on each axis. On INVx1_ASAP7_75t_R at tt the readings between the kit's grid points at 120 ps and 240 ps of slew came 2.6 to 2.9% below the model, because the delay bends with the slew there, and refinement added those slews.
+Every arc and side state of the driver models is integrated at every point of the kit's grid, on both edges. The side states of one input pin and output share one index. At the centre of every cell of the grid, the model is integrated again and compared with the bilinear reading of the table, for each side state and for the slowest of them, whose table bends where the slowest state changes (on XOR2xp5_ASAP7_75t_R `B->Y` at ss, falling, it read 57.1 ps at 15 ps and 4.32 fF where both states give about 53.8 ps, before that check was added). Where they differ by more than 2.5% or 1 ps (half of the arcs check's bound, which leaves the other half to the model), the midpoints of both intervals join the index. Two such rounds are made, with at most 13 values on each axis. On INVx1_ASAP7_75t_R at tt the readings between the kit's grid points at 120 ps and 240 ps of slew came 2.6 to 2.9% below the model, because the delay bends with the slew there, and refinement added those slews.
 
 Each side state's timing group carries its `when` and `sdf_cond`. For an input pin and output with more than one side state, a timing group without `when` takes, entry by entry, the greatest delay and the greatest slew over its states' tables, so that it gives the slowest state. An arc that `signoff/pending` lists under `lipole-arc:CELL/CORNER/ARC` is left out of the Liberty, and so is the group without `when` of its pin and output.
 
@@ -411,11 +413,11 @@ Each side state's timing group carries its `when` and `sdf_cond`. For an input p
 
 ### FAx1 at unequal loads
 
-`lipole unequal` is the own check that stands in for FAx1's absence. On `A->SN/!B&CI`, a two-stage arc whose stage is driven by CON, with 0.72 fF on SN and 0 and 11.5 fF on CON at an input slew of 20 ps, it integrates CON's arc `A->CON/!B&CI` at CON's load and replays CON's edge as a straight ramp into SN's stage. ngspice runs the same cell with both loads (`decks/cascade.sp`). Each delay and slew must come within 5% or 2 ps, the arcs check's bound. A miss must stand in `signoff/pending` as `lipole-unequal:...`, and a row there must still miss. `reports/timing.md` gives the figures.
+`lipole unequal` is the own check that stands in for FAx1's absence. On `A->SN/!B&CI`, a two-stage arc whose stage is driven by CON, with 0.72 fF on SN and 0 and 11.5 fF on CON at an input slew of 20 ps, it integrates CON's arc `A->CON/!B&CI` at CON's load, reads the times at which CON passes the same levels as the gate-ramp decks, and drives SN's stage with that waveform. ngspice runs the same cell with both loads (`decks/cascade.sp`). Each delay and slew must come within 5% or 2 ps, the arcs check's bound. A miss must stand in `signoff/pending` as `lipole-unequal:...`, and a row there must still miss. `reports/timing.md` gives the figures.
 
 ### Sign-off
 
-`signoff/lipole.toml` gives each corner's `lib`. signoff's liberty, logic, arcs and reference checks judge each library whole: OpenSTA and Yosys read it, the functions are simulated, every table is compared with ngspice at one grid point and one point between grid points, pin capacitance and leakage within a factor of 1.35, and the median error against the kit's tables of the corner must stay within 25%. The fault `pullup_for_fall` (`tests/faults/pullup_for_fall.patch`) makes the timing stage integrate a falling output with the dipole of the pull-up's first device in place of every pull-down device. XOR2xp5_ASAP7_75t_R's two networks differ most: on `A->Y/!B` at tt its pull-down gives 107.6 uA and its pull-up 46.4 uA at full drive and full drain voltage, 2.32 times apart. Its fault entry rebuilds that cell's Liberty at tt (`tclsh bin/lipole liberty -corners tt -cells XOR2xp5_ASAP7_75t_R`) and must fail the arcs item `XOR2xp5_ASAP7_75t_R/tt/delay/B-Y@!A/fall`. The arc `A->Y/!B` itself is listed at tt and left out, so the fault names the other arc of net 5.
+`signoff/lipole.toml` gives each corner's `lib`. signoff's liberty, logic, arcs and reference checks judge each library whole: OpenSTA and Yosys read it, the functions are simulated, every table is compared with ngspice at one grid point and one point between grid points, pin capacitance and leakage within a factor of 1.35, and the median error against the kit's tables of the corner must stay within 25%. The fault `pullup_for_fall` (`tests/faults/pullup_for_fall.patch`) makes the timing stage integrate a falling output with the dipole of the pull-up's first device in place of every pull-down device. XOR2xp5_ASAP7_75t_R's two networks differ most: on `A->Y/!B` at tt its pull-down gives 107.6 uA and its pull-up 46.4 uA at full drive and full drain voltage, 2.32 times apart. Its fault entry rebuilds that cell's Liberty at tt (`tclsh bin/lipole liberty -corners tt -cells XOR2xp5_ASAP7_75t_R`) and must fail the arcs item `XOR2xp5_ASAP7_75t_R/tt/delay/B-Y@!A/fall`.
 
 ## Nets
 
