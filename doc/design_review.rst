@@ -91,7 +91,7 @@ DR12 to DR15 come from the second review, which read the plan against the requir
      - SN tables of FAx1 made with both outputs at one load give the wrong delay when the loads differ. With 0.72 fF on SN and 11.5 fF on CON, OpenSTA looks up SN's own load and returns a delay near the 37 ps of a light CON, where ngspice gives about 118 ps. A ``related_output_pin`` with a ``related_out_total_output_net_capacitance`` axis does not help, because OpenSTA 3.1 reads it without a message but looks it up at 0 fF, and ABC aborts on such a template.
      - high
      - SN arcs written from the CON pin, as the kit writes them, follow CON's load in OpenSTA but draw warning 1212 on each, and signoff's liberty check failed the kit's own FAx1 on seven such warnings. FAx1 is therefore left out of lipole's Liberty at every corner with that reason listed, and SN's delay at unequal loads (0.72 fF on SN with 0 and 11.5 fF on CON) is checked against ngspice through lipole's own model.
-     - ``signoff/pending`` rows ``lipole:liberty:FAx1_ASAP7_75t_L/CORNER/present``, and ``lipole unequal`` (``lib/lipole/cascade.tcl``, ``decks/cascade.sp``, ``tests/cascade.test``). The check integrates CON's arc ``A->CON/!B&CI`` at CON's load and replays CON's edge into SN's stage (``A->SN/!B&CI``), and ngspice runs the cell with both loads. In the ``make check`` run of ``reports/timing.md``, SN's delay came within the arcs check's bound at every corner and load, for example 111.28 ps against 110.73 ps in ngspice at tt with 11.5 fF on CON and 25.85 ps against 24.66 ps with none, so the 37 ps and 118 ps of the failing case are both reproduced in kind. Seven of the twelve slews miss, by up to 20.8%, and stand in ``signoff/pending`` as ``lipole-unequal:...``.
+     - ``signoff/pending`` rows ``lipole:liberty:FAx1_ASAP7_75t_L/CORNER/present``, and ``lipole unequal`` (``lib/lipole/cascade.tcl``, ``decks/cascade.sp``, ``tests/cascade.test``). The check integrates CON's arc ``A->CON/!B&CI`` at CON's load and replays CON's edge into SN's stage (``A->SN/!B&CI``), and ngspice runs the cell with both loads. In the ``make check`` run at commit 94def82 (``reports/timing.md``), SN's delay came within the arcs check's bound at every corner and load but one, for example 110.57 ps against 110.73 ps in ngspice at tt with 11.5 fF on CON and 25.88 ps against 24.66 ps with none, so the short and the long delay of the failing case are both reproduced in kind. The miss is ff with 11.5 fF on CON, rising, 69.89 ps against 73.93 ps (-5.5%), and six of the twelve slews miss, by up to 18.5%. The seven stand in ``signoff/pending`` as ``lipole-unequal:...``. CON's own arc, integrated at its load, is off ngspice's slew too (at tt with no load on CON, 12.6% fast on its rising edge).
    * - DR13
      - The far-end and path rows were held at tt only, so a miss at ss (0.63 V, nearer threshold) would ship with a green CI, although signoff calls every bench once for each corner.
      - high
@@ -111,12 +111,12 @@ DR12 to DR15 come from the second review, which read the plan against the requir
      - Composed stacks make the Liberty integration too slow for CI, because each device evaluation finds Vdsat_sim again by bisection (about 3.5 hours on two cores for 11,172 integrations, against a line of 8 minutes). ngspice's B-sources of the playback cannot bisect at all.
      - high
      - Vdsat_sim is tabulated once for each device against the overdrive and interpolated, in Tcl and as a ``pwl()`` in the playback. The Liberty line of the budget is set from a timed integration of a stack arc.
-     - Vdsat_sim of each device is tabulated once, at 161 points on a logarithmic grid of drives from 1 uV to 1.5 V, as the ratio Vdsat_sim/u interpolated linearly in log u. ``tests/stack.test`` holds the table within 2e-4 of the bisection off the grid and in its last interval, and a drive beyond the table fails. Timed in ``tclsh`` on a sweep of 1001 points at tt, one composed evaluation took 42 us for one device, 453 us for two (NAND2x2_ASAP7_75t_L ``A->Y/B`` pull-down) and 1.95 ms for three (FAx1_ASAP7_75t_L ``A->SN/B&CI`` pull-down). Every fitted device has r1 below 2, so its table holds Vdsat_sim = 0 at the smallest drives, the saturated-branch behaviour of the listed test miss ``fit-6.1``. The timing stage does not compose: it integrates every internal node as a state and reads each device from a table of its current against gate drive and drain voltage, 10 mV apart (``lipole::timing::table``). Timed in ``tclsh`` at the commit of ``reports/timing.md``, the 49 integrations of NAND2x2_ASAP7_75t_L ``A->Y/B`` falling at tt took 1.91 s (39 ms each). The ``make check`` run of that report took 81.1 s at tt, 103.6 s at ss and 78.6 s at ff on 8 workers, for 5662, 5530 and 5462 integrations, about two thirds of them at the centres that refinement checks and the points it adds. The ``pwl()`` table of the playback is not built (``lipole-playback``).
+     - Vdsat_sim of each device is tabulated once, at 161 points on a logarithmic grid of drives from 1 uV to 1.5 V, as the ratio Vdsat_sim/u interpolated linearly in log u. ``tests/stack.test`` holds the table within 2e-4 of the bisection off the grid and in its last interval, and a drive beyond the table fails. Timed in ``tclsh`` on a sweep of 1001 points at tt, one composed evaluation took 42 us for one device, 453 us for two (NAND2x2_ASAP7_75t_L ``A->Y/B`` pull-down) and 1.95 ms for three (FAx1_ASAP7_75t_L ``A->SN/B&CI`` pull-down). Every fitted device has r1 below 2, so its table holds Vdsat_sim = 0 at the smallest drives, the saturated-branch behaviour of the listed test miss ``fit-6.1``. The timing stage does not compose: it integrates every internal node as a state and reads each device from a table of its current against gate drive and drain voltage, 10 mV apart (``lipole::timing::table``). Timed in ``tclsh`` at commit 0c765cc, the 49 integrations of NAND2x2_ASAP7_75t_L ``A->Y/B`` falling at tt took 1.91 s (39 ms each). The timing stage of the ``make check`` run at commit 94def82 (``reports/timing.md``) took 93.8 s at tt, 116.9 s at ss and 101.2 s at ff on 8 workers, for 6278, 6722 and 5822 integrations, about two thirds of them at the centres that refinement checks and the points it adds, and ``reports/runtime.md`` gives its time on two cores. The ``pwl()`` table of the playback is not built (``lipole-playback``).
    * - DR17
      - A DC composition loses the charge of a stack's internal node. On NAND2x2_ASAP7_75t_L, A to Y falling with B high, the internal net holds about 0.42 fF, 0.19 fC at 0.45 V, which is 30% of the 0.63 fC that the output loses on its way to 50% at 1.44 fF.
      - high
      - Each internal node of a composed network gets its small-signal capacitance and is integrated as a state from the arc's DC solution, in Tcl and in the playback.
-     - ``decks/capacitance.sp`` gives every internal node of a composed network its small-signal capacitance, from an AC run at 1 GHz with the node exposed, the network's vector on the inputs and the output at half the supply, and the model file holds it as ``capacitances_fF``. In the run at commit 0a22c88, net 5 of NAND2x2_ASAP7_75t_L holds 0.869 fF at tt, and a probe gave 0.859 fF with the output at the supply and 0.799 fF at 0 V. The 0.42 fF of the failing case counted the extracted wiring and the overlap capacitances only, while the small-signal value also holds the channel charge of the eight devices that are on. At tt the other internal nodes lie between 0.12 and 0.39 fF, except noxref_7 of the AOI22x1_ASAP7_75t_SL pull-up at 0.46 to 0.55 fF. The timing stage integrates each of these nodes as a state with its capacitance and its coupling to the stage's gate (``decks/outcap.sp`` holds each node at its DC level through 1 uF and meters that coupling), from the arc's DC state (``lib/lipole/timing.tcl``). A probe of NAND2x2_ASAP7_75t_L ``A->Y/B`` at tt against an ngspice transient, while the stage was built, read the delay 6.6% short without the nodes' couplings to the gate and 2.5% short with them (not a committed test). In the sign-off run of ``reports/timing.md`` the worst delay item of NAND2x2_ASAP7_75t_L at tt was 1.26 ps (1.7%) short of ngspice. The playback is not built (``lipole-playback``).
+     - ``decks/capacitance.sp`` gives every internal node of a composed network its small-signal capacitance, from an AC run at 1 GHz with the node exposed, the network's vector on the inputs and the output at half the supply, and the model file holds it as ``capacitances_fF``. In the run at commit 0a22c88, net 5 of NAND2x2_ASAP7_75t_L holds 0.869 fF at tt, and a probe gave 0.859 fF with the output at the supply and 0.799 fF at 0 V. The 0.42 fF of the failing case counted the extracted wiring and the overlap capacitances only, while the small-signal value also holds the channel charge of the eight devices that are on. At tt the other internal nodes lie between 0.12 and 0.39 fF, except noxref_7 of the AOI22x1_ASAP7_75t_SL pull-up at 0.46 to 0.55 fF. The timing stage integrates each of these nodes as a state with its capacitance and its coupling to the stage's gate (``decks/outcap.sp`` holds each node at its DC level through 1 uF and meters that coupling), from the arc's DC state (``lib/lipole/timing.tcl``). A probe of NAND2x2_ASAP7_75t_L ``A->Y/B`` at tt against an ngspice transient, while the stage was built, read the delay 6.6% short without the nodes' couplings to the gate and 2.5% short with them (not a committed test). In the sign-off run at commit 94def82 (``reports/timing.md``) the worst delay item of NAND2x2_ASAP7_75t_L at tt was 1.26 ps (1.7%) short of ngspice. The playback is not built (``lipole-playback``).
    * - DR18
      - The refinement undoes a theta flip planted before it, so the fault would pass. A stack whose flipped theta stops a Newton solve at its count would stop the run instead of failing a value.
      - high

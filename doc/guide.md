@@ -403,7 +403,7 @@ The internal net's waveform was probed on XOR2xp5_ASAP7_75t_R `A->Y/!B` at ss, f
 
 ### Tables
 
-Every arc and side state of the driver models is integrated at every point of the kit's grid, on both edges. The side states of one input pin and output share one index. At the centre of every cell of the grid, the model is integrated again and compared with the bilinear reading of the table, for each side state and for the slowest of them, whose table bends where the slowest state changes (on XOR2xp5_ASAP7_75t_R `B->Y` at ss, falling, it read 57.1 ps at 15 ps and 4.32 fF where both states give about 53.8 ps, before that check was added). Where they differ by more than 2.5% or 1 ps (half of the arcs check's bound, which leaves the other half to the model), the midpoints of both intervals join the index. Two such rounds are made, with at most 13 values on each axis. On INVx1_ASAP7_75t_R at tt the readings between the kit's grid points at 120 ps and 240 ps of slew came 2.6 to 2.9% below the model, because the delay bends with the slew there, and refinement added those slews.
+Every arc and side state of the driver models is integrated at every point of the kit's grid, on both edges. The side states of one input pin and output share one index. At the centre of every cell of the grid, the model is integrated again and compared with the bilinear reading of the table, for each side state and for the slowest of them, whose table bends where the slowest state changes (on XOR2xp5_ASAP7_75t_R `B->Y` at ss, falling, it read 57.1 ps at 15 ps and 4.32 fF where both states give about 53.8 ps, in signoff's arcs check of a build made before that check was added, and ngspice 53.5 ps). Where they differ by more than 2.5% or 1 ps (half of the arcs check's bound, which leaves the other half to the model), the midpoints of both intervals join the index. Two such rounds are made, with at most 13 values on each axis. On INVx1_ASAP7_75t_R at tt the readings between the kit's grid points at 120 ps and 240 ps of slew came 2.6 to 2.9% below the model, because the delay bends with the slew there, and refinement added those slews (a probe in `tclsh` on that arc's job file while the stage was built, not a committed test).
 
 Each side state's timing group carries its `when` and `sdf_cond`. For an input pin and output with more than one side state, a timing group without `when` takes, entry by entry, the greatest delay and the greatest slew over its states' tables, so that it gives the slowest state. An arc that `signoff/pending` lists under `lipole-arc:CELL/CORNER/ARC` is left out of the Liberty, and so is the group without `when` of its pin and output.
 

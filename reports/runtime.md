@@ -14,6 +14,15 @@ These are wall-clock times of the main job and of CI on this machine (8 cores; C
 
 The nets stage alone (29 nets at three corners, with the pin capacitance decks and one OpenSTA run a net) took 16.6 s cold and 11.0 s warm on 8 workers, with the code of commit f633755.
 
+The timing stage (`lipole liberty`, the electrical decks and the integration of every table at three corners) took, in `make check` on 8 workers:
+
+| commit | tt | ss | ff | integrations (tt, ss, ff) |
+| --- | --- | --- | --- | --- |
+| 0c765cc | 81.1 s | 103.6 s | 78.6 s | 5662, 5530, 5462 |
+| 94def82 | 93.8 s | 116.9 s | 101.2 s | 6278, 6722, 5822 |
+
+At 94def82 the gate-ramp decks run at every load of the template, seven times as many as at 0c765cc, and refinement also checks the group without `when`. The 49 integrations of NAND2x2_ASAP7_75t_L `A->Y/B` falling at tt took 1.91 s in `tclsh` at 0c765cc (39 ms each).
+
 ## CI
 
 | commit | `make check` on 2 cores | split |
@@ -21,5 +30,7 @@ The nets stage alone (29 nets at three corners, with the pin capacitance decks a
 | a483dde | 523 s | as reported by CI for that landing |
 | 46a27f8 | 702 s | tests 12 s, decks 153 s, network fits 196 s, then `signoff run` (spec 138 s, faults 175 s) |
 | 01ee93c | 1338 s | tests 14 s, decks 283 s, device fits 243 s, composition and proof 236 s, then `signoff run` (spec 145 s, faults 391 s) |
+
+A CI run of 0c765cc on a clean clone, pinned to two cores, was stopped when 94def82 replaced it, after tests, decks 290 s, device fits 233 s, composition and proof 249 s and the Liberty of tt in 208.5 s.
 
 The budget is 60 minutes on two cores.
