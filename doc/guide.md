@@ -659,10 +659,10 @@ A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models
 | `tests/nets.test` | the layer table of the platform's `setRC.tcl`, scratch copies of it with a changed, a garbled, a negative and a zero value, M1 refused with its reason, a layer that the file lacks and a missing file, via stacks up and down, a two-segment tree on `tests/cases/setrc_round.tcl` against hand counts and totals, the failing descriptions of `tests/cases/nets_bad`, the SPEF of two nets written, read back and written again unchanged, its header and connections, the garbled cases `tests/cases/spef_*.spef`, the tied inputs of the Verilog, and every net of the sample built, written and read back |
 | `tests/reduce.test` | the moments, pi model and Elmore delay of a two-segment net against hand values within 0.1%, unequal branches in both orders and a tie, a uniform line of 100 sections against the moments of the distributed line within 1%, and the errors for loops, nodes off the tree and resistances that are not positive |
 | `tests/pins.test` | the input capacitances of INVx1_ASAP7_75t_R and NAND2x2_ASAP7_75t_L at tt, the inverter's again with 40 ps edges within 10%, garbled pin capacitance rows, the kit Liberty file of a cell, a cell group cut at its closing brace, a trimmed NAND2x2 file that OpenSTA reads without a warning, and the OpenSTA logs of `tests/cases/sta_logs` |
-| `tests/timing.test` | the integrator with linear resistors standing in for both dipoles into a capacitor, a step and a 40 ps ramp against the closed form within 0.1% on both edges, an edge that needs more steps than the limit, and the fitted INVx1_ASAP7_75t_R against an ngspice transient within 5% |
-| `tests/electrical.test` | the outcap and gateramp decks (titles, sources, analyses, exposed nets), their output files made up, garbled, short, missing and not positive, and ngspice runs of INVx1_ASAP7_75t_R and BUFx8_ASAP7_75t_SL at tt |
+| `tests/timing.test` | the integrator with linear resistors standing in for both dipoles into a capacitor, a step and a 40 ps ramp against the closed form within 0.1% on both edges, the same ramp given as a three-point waveform with the output's crossing times, the waveform's reading and its errors, an edge that needs more steps than the limit, and the fitted INVx1_ASAP7_75t_R against an ngspice transient within 5% |
+| `tests/electrical.test` | the outcap and gateramp decks (titles, sources, analyses, loads, levels, exposed nets), their output files made up, garbled, short, missing, not positive or not ascending, and ngspice runs of INVx1_ASAP7_75t_R and BUFx8_ASAP7_75t_SL at tt |
 | `tests/liberty.test` | the header of the tt kit file against the thresholds, units and index read by hand, a header without thresholds, a template without index_2, a missing file, the LEF area, functions from truth tables, SDF conditions, the leakage deck and its output, and a written library of two made-up cells read by OpenSTA and Yosys |
-| `tests/libflow.test` | bilinear interpolation on a table whose entries all differ, off the grid in both axes and in the last interval, points just outside the index, the slowest side state in both orders, the refinement limit just inside and past both of its bounds, the internal ramp at an added slew, the grouping of arcs by pin, and the timing groups with a listed arc, a missing and a garbled tables file |
+| `tests/libflow.test` | bilinear interpolation on a table whose entries all differ, off the grid in both axes and in the last interval, points just outside the index, the slowest side state in both orders, the refinement limit just inside and past both of its bounds, the internal net's times off the grid in both axes, in the last interval and on an axis of one value, the waveform carried on to the rails, the grouping of arcs by pin, the timing groups with a listed arc, a missing and a garbled tables file, and one round of refinement on two made-up planes whose slowest bends, against a hand count |
 | `tests/cascade.test` | the unequal-load bound just inside and past both limits, the pending rows of its misses, the gate output's arc, the cascade deck's loads and ties, and its output made up, short, garbled, missing and negative |
 | `tests/netsta.test` | every net built and read by OpenSTA at tt, failing on any error or warning line and on a sink without a wire delay, invx1_m2_10 read at ss and ff, and the moments taken from the SPEF that OpenSTA read |
 
