@@ -83,7 +83,8 @@ proc edge_against_lag {edge ramp} {
     set begin 20e-12
     lassign [with_resistors {
         set circuit [lipole::timing::circuit $record $edge $supply 1.0 0.0]
-        lipole::timing::integrate $circuit $load [expr {$begin + 0.5 * $ramp}] $begin $ramp {0.5 0.1 0.9}
+        lipole::timing::integrate $circuit $load [expr {$begin + 0.5 * $ramp}] \
+            [lipole::timing::ramp_wave $begin $ramp] {0.5 0.1 0.9}
     }] delay slew
     lassign [lag_edge $ramp $tau] exact_delay exact_slew
     return [list [expr {[helpers::relative $delay $exact_delay] < 1e-3}] \
@@ -111,7 +112,7 @@ test timing-1.5 {a straight ramp given as a three-point waveform gives the close
     set wave [list [list $begin 0.0] [list [expr {$begin + 0.25 * $ramp}] 0.25] [list [expr {$begin + $ramp}] 1.0]]
     lassign [with_resistors {
         set circuit [lipole::timing::circuit $record fall $supply 1.0 0.0]
-        lipole::timing::integrate $circuit $load [expr {$begin + 0.5 * $ramp}] 0.0 0.0 {0.5 0.1 0.9} {} $wave {0.3 0.5}
+        lipole::timing::integrate $circuit $load [expr {$begin + 0.5 * $ramp}] $wave {0.5 0.1 0.9} {} {0.3 0.5}
     }] delay slew times
     lassign [lag_edge $ramp $tau] exact_delay exact_slew
     set at_half [expr {$begin + [lag_time 0.35 $ramp $tau]}]
@@ -142,7 +143,7 @@ test timing-1.4 {an edge that needs more steps than the limit fails} -body {
     set lipole::timing::step_limit 10
     set code [catch {with_resistors {
         set circuit [lipole::timing::circuit $record fall $supply 1.0 0.0]
-        lipole::timing::integrate $circuit $load 20e-12 20e-12 1e-15 {0.5 0.1 0.9}
+        lipole::timing::integrate $circuit $load 20e-12 [lipole::timing::ramp_wave 20e-12 1e-15] {0.5 0.1 0.9}
     }} message]
     set lipole::timing::step_limit $saved
     list $code $message
@@ -181,7 +182,7 @@ test timing-2.1 {the fitted inverter's falling edge is within 5% of ngspice} -bo
     lipole::flow::drivers INVx1_ASAP7_75t_R tt
     set model [lipole::driver::load [lipole::driver::path tt INVx1_ASAP7_75t_R fit]]
     set circuit [lipole::timing::circuit [dict get $model arcs A->Y] fall 0.7 0.2968 0.2097]
-    lassign [lipole::timing::integrate $circuit 1.44e-15 32.5e-12 20e-12 25e-12 {0.5 0.1 0.9}] delay slew
+    lassign [lipole::timing::integrate $circuit 1.44e-15 32.5e-12 [lipole::timing::ramp_wave 20e-12 25e-12] {0.5 0.1 0.9}] delay slew
     set text [string map [list @MODELS@ [lipole::kit::models_file tt] \
         @NETLIST@ [dict get [lipole::kit::prepare INVx1_ASAP7_75t_R] netlist]] [string trimleft $inverter_deck]]
     set entry [lindex [lipole::run::batch [list [dict create name timing-inverter text $text \

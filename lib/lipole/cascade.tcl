@@ -93,30 +93,6 @@ proc lipole::cascade::read {path name} {
     return $result
 }
 
-# Context of the timing model for arcs of one cell: each arc's circuits at
-# both edges, settled, with its outcap and the internal ramps given.
-proc lipole::cascade::context {corner model outcaps ramps thresholds} {
-    set supply [lipole::corner $corner supply]
-    set mean [list apply {{pair} {expr {0.5 * ([dict get $pair pulldown] + [dict get $pair pullup])}}}]
-    set context [dict create thresholds $thresholds]
-    dict for {id outcap} $outcaps {
-        set record [dict get $model arcs $id]
-        dict set context states $id [dict create record $record outcap $outcap \
-            ramps [expr {[dict exists $ramps $id] ? [dict get $ramps $id] : {}}]]
-        set couplings {}
-        dict for {net pair} [dict get $outcap joints_fF] {
-            foreach network {pulldown pullup} { dict set couplings $network:$net [{*}$mean $pair] }
-        }
-        foreach edge {fall rise} {
-            set circuit [lipole::timing::circuit $record $edge $supply \
-                [{*}$mean [dict get $outcap output_fF]] [{*}$mean [dict get $outcap coupling_fF]] $couplings]
-            dict set context circuits $id $edge $circuit
-            dict set context settled $id $edge [lipole::timing::settle $circuit]
-        }
-    }
-    return $context
-}
-
 # The gate output's arc for a two-stage arc whose gate is an output pin: the
 # arc from the same input pin to that output in the side state that the
 # stage's vectors hold (the gate output's level aside).
@@ -170,7 +146,8 @@ proc lipole::cascade::compare {corner cell id slew_ps load_fF gate_loads_fF} {
             [dict get $deck name] [lipole::libflow::joints [dict get $model arcs $name]]]
     }
     set thresholds [dict get $header thresholds]
-    set base [context $corner $model [dict create $first [dict get $outcaps $first]] {} $thresholds]
+    set base [lipole::libflow::context $corner [dict create $first [dict create \
+        record [dict get $model arcs $first] outcap [dict get $outcaps $first] ramps {}]] $thresholds]
 
     set rows {}
     foreach gate_load $gate_loads_fF entry [lrange $entries 2 end] deck [lrange $decks 2 end] {
@@ -180,9 +157,10 @@ proc lipole::cascade::compare {corner cell id slew_ps load_fF gate_loads_fF} {
             set other [expr {$edge eq "fall" ? "rise" : "fall"}]
             lassign [lipole::libflow::point $base $first $other $slew_ps $gate_load \
                 $lipole::electrical::levels] gate_delay gate_slew times
-            set ramps [dict create $id [dict create [expr {$slew_ps * 1e-12}] \
-                [dict create [expr {$load_fF * 1e-15}] [dict create $edge $times]]]]
-            set stage [context $corner $model [dict create $id [dict get $outcaps $id]] $ramps $thresholds]
+            set ramps [dict create [expr {$slew_ps * 1e-12}] \
+                [dict create [expr {$load_fF * 1e-15}] [dict create $edge $times]]]
+            set stage [lipole::libflow::context $corner [dict create $id [dict create \
+                record $record outcap [dict get $outcaps $id] ramps $ramps]] $thresholds]
             lassign [lipole::libflow::point $stage $id $edge $slew_ps $load_fF] delay transition
             lappend rows [list $gate_load $edge $delay $transition \
                 [expr {[dict get $reference $edge output delay] * 1e12}] \
@@ -205,18 +183,14 @@ namespace eval lipole::cascade {
     variable slew_ps 20
     variable load_fF 0.72
     variable gate_loads_fF {0 11.5}
-    variable bound_share 0.05
-    variable bound_ps 2.0
 }
 
 # Whether a figure misses ngspice by more than the bound.
 proc lipole::cascade::misses {value reference} {
-    variable bound_share
-    variable bound_ps
     if {![string is double -strict $value] || ![string is double -strict $reference]} {
         error "cannot compare $value with $reference"
     }
-    return [expr {abs($value - $reference) > max($bound_share * abs($reference), $bound_ps)}]
+    return [lipole::libflow::beyond $value $reference $lipole::libflow::bound_share $lipole::libflow::bound_ps]
 }
 
 # Pending key of one missed figure.

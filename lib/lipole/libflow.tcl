@@ -3,10 +3,14 @@
 namespace eval lipole::libflow {
     variable input_begin 20e-12
 
+    # the arcs check's bound: 5% or 2 ps, whichever is larger
+    variable bound_share 0.05
+    variable bound_ps 2.0
+
     # a table point is added where linear interpolation from the grid misses
-    # the model by more than this share or this time, half the arcs check's
-    # 5% and 2 ps, which leaves the other half to the model, in at most this
-    # many rounds and up to this many index values an axis
+    # the model by more than half that bound, which leaves the other half to
+    # the model, in at most this many rounds and up to this many index
+    # values an axis
     variable refine_share 0.025
     variable refine_ps 1.0
     variable refine_rounds 2
@@ -271,11 +275,41 @@ proc lipole::libflow::midpoints {index intervals} {
     return $result
 }
 
+# Whether a value lies further from its reference than share of the
+# reference or floor, whichever is larger.
+proc lipole::libflow::beyond {value reference share floor} {
+    return [expr {abs($value - $reference) > max($share * abs($reference), $floor)}]
+}
+
 # Whether a value read between grid points misses the model's own value.
 proc lipole::libflow::misses {interpolated value} {
     variable refine_share
     variable refine_ps
-    return [expr {abs($interpolated - $value) > max($refine_share * abs($value), $refine_ps)}]
+    return [beyond $interpolated $value $refine_share $refine_ps]
+}
+
+# Context of the timing model for side states given as id -> {record
+# outcap ramps}: each state's circuit at both edges, with the mean of the
+# output and coupling capacitances at the pull-down and pull-up vectors,
+# settled at the edge's first vector.
+proc lipole::libflow::context {corner states thresholds} {
+    set supply [lipole::corner $corner supply]
+    set mean [list apply {{pair} {expr {0.5 * ([dict get $pair pulldown] + [dict get $pair pullup])}}}]
+    set context [dict create states $states thresholds $thresholds]
+    dict for {id state} $states {
+        set outcap [dict get $state outcap]
+        set couplings {}
+        dict for {net pair} [dict get $outcap joints_fF] {
+            foreach network {pulldown pullup} { dict set couplings $network:$net [{*}$mean $pair] }
+        }
+        foreach edge {fall rise} {
+            set circuit [lipole::timing::circuit [dict get $state record] $edge $supply \
+                [{*}$mean [dict get $outcap output_fF]] [{*}$mean [dict get $outcap coupling_fF]] $couplings]
+            dict set context circuits $id $edge $circuit
+            dict set context settled $id $edge [lipole::timing::settle $circuit]
+        }
+    }
+    return $context
 }
 
 # Delay and slew of one side state and edge at one input slew and load,
@@ -299,7 +333,6 @@ proc lipole::libflow::point {context id edge slew_ps load_fF {levels {}}} {
 
     # drive the stage's gate with the input, or with the internal net's own
     # waveform, as measured, from the input's 50% point
-    set wave {}
     if {[dict size [dict get $state ramps]]} {
         set times [wave_times [dict get $state ramps] [expr {$slew_ps * 1e-12}] \
             [expr {$load_fF * 1e-15}] $edge]
@@ -307,14 +340,11 @@ proc lipole::libflow::point {context id edge slew_ps load_fF {levels {}}} {
         set early [lindex $wave 0 0]
         if {$input_mid + $early < 0.0} { set input_mid [expr {-$early}] }
         set wave [lmap point $wave {list [expr {$input_mid + [lindex $point 0]}] [lindex $point 1]}]
-        set gate_begin [lindex $wave 0 0]
-        set gate_ramp [expr {[lindex $wave end 0] - $gate_begin}]
     } else {
-        set gate_ramp $ramp
-        set gate_begin $input_begin
+        set wave [lipole::timing::ramp_wave $input_begin $ramp]
     }
-    lassign [lipole::timing::integrate $circuit [expr {$load_fF * 1e-15}] $input_mid \
-        $gate_begin $gate_ramp [list $output_share $share_low $share_high] $settled $wave $levels] \
+    lassign [lipole::timing::integrate $circuit [expr {$load_fF * 1e-15}] $input_mid $wave \
+        [list $output_share $share_low $share_high] $settled $levels] \
         delay transition times
     set result [list [expr {$delay * 1e12}] [expr {$transition * 1e12 * $derate}]]
     if {[llength $levels]} { lappend result [lmap time $times {expr {$time - $input_mid}}] }
@@ -382,23 +412,8 @@ proc lipole::libflow::timing_arc {path out} {
     variable refine_points
     set job [lipole::read_file $path]
     set corner [dict get $job corner]
-    set supply [lipole::corner $corner supply]
     set header [dict get $job header]
-    set context [dict create states [dict get $job states] thresholds [dict get $header thresholds]]
-    set mean [list apply {{pair} {expr {0.5 * ([dict get $pair pulldown] + [dict get $pair pullup])}}}]
-    dict for {id state} [dict get $job states] {
-        set outcap [dict get $state outcap]
-        set couplings {}
-        dict for {net pair} [dict get $outcap joints_fF] {
-            foreach network {pulldown pullup} { dict set couplings $network:$net [{*}$mean $pair] }
-        }
-        foreach edge {fall rise} {
-            set circuit [lipole::timing::circuit [dict get $state record] $edge $supply \
-                [{*}$mean [dict get $outcap output_fF]] [{*}$mean [dict get $outcap coupling_fF]] $couplings]
-            dict set context circuits $id $edge $circuit
-            dict set context settled $id $edge [lipole::timing::settle $circuit]
-        }
-    }
+    set context [context $corner [dict get $job states] [dict get $header thresholds]]
     set index_1 [dict get $header template index_1]
     set index_2 [dict get $header template index_2]
     set values {}

@@ -415,7 +415,8 @@ proc lipole::report::cell_errors {items corner} {
         set cell [lindex $parts 0]
         set reference [tcl::mathfunc::max {*}[dict get $item ngspice_ps]]
         set difference [expr {[dict get $item table_ps] - $reference}]
-        set share [expr {abs($difference) / max(0.05 * abs($reference), 2.0)}]
+        set share [expr {abs($difference) / max($lipole::libflow::bound_share * abs($reference), \
+            $lipole::libflow::bound_ps)}]
         set part [lindex $parts 2]/[expr {[lindex $parts end] eq "between" ? "between" : "grid"}]
         if {![dict exists $result $cell]} { dict set result $cell [dict create items 0 failed 0 worst {}] }
         dict set result $cell items [expr {[dict get $result $cell items] + 1}]

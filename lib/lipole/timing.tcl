@@ -348,18 +348,16 @@ proc lipole::timing::settle {circuit} {
 }
 
 # Delay and slew of one edge into a lumped load, in s: the stage's gate
-# ramps straight (ramp seconds rail to rail) from gate_begin, or follows
-# wave when one is given (see gate_at), the input's 50% point is at
-# input_mid, and the output is measured by the thresholds (shares of the
-# supply: output, slew lower and upper). The edge starts from start ({vout
-# states}, the circuit's settled state) or settles first. With levels
-# (shares of the output's swing), a third value lists the time at which the
-# output passes each.
-proc lipole::timing::integrate {circuit load input_mid gate_begin ramp thresholds {start {}} {wave {}} {levels {}}} {
+# follows wave (see gate_at; ramp_wave gives a straight ramp), the input's
+# 50% point is at input_mid, and the output is measured by the thresholds
+# (shares of the supply: output, slew lower and upper). The edge starts from
+# start ({vout states}, the circuit's settled state) or settles first. With
+# levels (shares of the output's swing), a third value lists the time at
+# which the output passes each.
+proc lipole::timing::integrate {circuit load input_mid wave thresholds {start {}} {levels {}}} {
     variable step_share
     variable ramp_share
     variable step_limit
-    if {$wave eq {}} { set wave [ramp_wave $gate_begin $ramp] }
     check_wave $wave
     set wave_begin [lindex $wave 0 0]
     set wave_end [lindex $wave end 0]
