@@ -170,3 +170,42 @@ proc helpers::cell_run {target cell {batch {}}} {
     }
     return [dict get $runs $corner $cell]
 }
+
+# Stand in for every dipole with a linear resistor whose conductance grows
+# with its gate drive, I = (vg / 0.7 V) vd / R. The output then follows
+# C dV/dt = (0.7 V - V - Vin) / R, a first-order lag of the inverted input,
+# whose answer is known in closed form for a ramp and for a step.
+proc helpers::linear_current {p vg vd} {
+    if {$vg <= 0.0} { return 0.0 }
+    return [expr {$vg / 0.7 * $vd / [dict get $p R]}]
+}
+
+# Build a one-device-each inverter record with the stand-in parameters
+proc helpers::linear_record {resistance} {
+    set tree_down [lipole::stack::tree [list [dict create kind element nets {VSS Y} gates A devices M0]] Y VSS]
+    set tree_up [lipole::stack::tree [list [dict create kind element nets {VDD Y} gates A devices M1]] Y VDD]
+    set record [dict create output Y stage {kind single gate A} held {pulldown {A 1} pullup {A 0}}]
+    foreach network {pulldown pullup} tree [list $tree_down $tree_up] {
+        set name [lipole::stack::name [lindex [lipole::stack::leaves $tree] 0]]
+        dict set record $network [dict create structure $tree capacitances_fF {} \
+            devices [dict create $name [dict create parameters [dict create R $resistance]]]]
+    }
+    return $record
+}
+
+# Run with the stand-in in place of the dipoles' current tables
+proc helpers::with_resistors {script} {
+    rename ::lipole::timing::table ::lipole::timing::table_of_dipole
+    rename ::lipole::timing::lookup ::lipole::timing::lookup_of_dipole
+    proc ::lipole::timing::table {p supply} { return $p }
+    proc ::lipole::timing::lookup {p vg vd} {
+        if {$vd < 0.0} { return [expr {-[helpers::linear_current $p [expr {$vg - $vd}] [expr {-$vd}]]}] }
+        return [helpers::linear_current $p $vg $vd]
+    }
+    set code [catch {uplevel 1 $script} result]
+    rename ::lipole::timing::table {}
+    rename ::lipole::timing::lookup {}
+    rename ::lipole::timing::table_of_dipole ::lipole::timing::table
+    rename ::lipole::timing::lookup_of_dipole ::lipole::timing::lookup
+    return -code $code $result
+}

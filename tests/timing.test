@@ -5,45 +5,6 @@ package require lipole
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 helpers::isolate timing
 
-# Stand in for every dipole with a linear resistor whose conductance grows
-# with its gate drive, I = (vg / 0.7 V) vd / R. The output then follows
-# C dV/dt = (0.7 V - V - Vin) / R, a first-order lag of the inverted input,
-# whose answer is known in closed form for a ramp and for a step.
-proc linear_current {p vg vd} {
-    if {$vg <= 0.0} { return 0.0 }
-    return [expr {$vg / 0.7 * $vd / [dict get $p R]}]
-}
-
-# Build a one-device-each inverter record with the stand-in parameters
-proc linear_record {resistance} {
-    set tree_down [lipole::stack::tree [list [dict create kind element nets {VSS Y} gates A devices M0]] Y VSS]
-    set tree_up [lipole::stack::tree [list [dict create kind element nets {VDD Y} gates A devices M1]] Y VDD]
-    set record [dict create output Y stage {kind single gate A} held {pulldown {A 1} pullup {A 0}}]
-    foreach network {pulldown pullup} tree [list $tree_down $tree_up] {
-        set name [lipole::stack::name [lindex [lipole::stack::leaves $tree] 0]]
-        dict set record $network [dict create structure $tree capacitances_fF {} \
-            devices [dict create $name [dict create parameters [dict create R $resistance]]]]
-    }
-    return $record
-}
-
-# Run with the stand-in in place of the dipoles' current tables
-proc with_resistors {script} {
-    rename lipole::timing::table lipole::timing::table_of_dipole
-    rename lipole::timing::lookup lipole::timing::lookup_of_dipole
-    proc lipole::timing::table {p supply} { return $p }
-    proc lipole::timing::lookup {p vg vd} {
-        if {$vd < 0.0} { return [expr {-[linear_current $p [expr {$vg - $vd}] [expr {-$vd}]]}] }
-        return [linear_current $p $vg $vd]
-    }
-    set code [catch {uplevel 1 $script} result]
-    rename lipole::timing::table {}
-    rename lipole::timing::lookup {}
-    rename lipole::timing::table_of_dipole lipole::timing::table
-    rename lipole::timing::lookup_of_dipole lipole::timing::lookup
-    return -code $code $result
-}
-
 # Falling output of the lag to a ramp of length T from 0, by its closed form:
 # V = 0.7 - 0.7 (t - tau (1 - exp(-t / tau))) / T during the ramp, then a
 # decay from V(T) with tau. A step is the limit T -> 0.
@@ -73,7 +34,7 @@ proc lag_edge {ramp tau} {
 }
 
 set supply 0.7
-set record [linear_record 1000.0]
+set record [helpers::linear_record 1000.0]
 set load 10e-15
 set tau [expr {1000.0 * ($load + 1e-15)}]
 
@@ -81,7 +42,7 @@ set tau [expr {1000.0 * ($load + 1e-15)}]
 proc edge_against_lag {edge ramp} {
     global record supply load tau
     set begin 20e-12
-    lassign [with_resistors {
+    lassign [helpers::with_resistors {
         set circuit [lipole::timing::circuit $record $edge $supply 1.0 0.0]
         lipole::timing::integrate $circuit $load [expr {$begin + 0.5 * $ramp}] \
             [lipole::timing::ramp_wave $begin $ramp] {0.5 0.1 0.9}
@@ -110,7 +71,7 @@ test timing-1.5 {a straight ramp given as a three-point waveform gives the close
     set begin 20e-12
     set ramp 40e-12
     set wave [list [list $begin 0.0] [list [expr {$begin + 0.25 * $ramp}] 0.25] [list [expr {$begin + $ramp}] 1.0]]
-    lassign [with_resistors {
+    lassign [helpers::with_resistors {
         set circuit [lipole::timing::circuit $record fall $supply 1.0 0.0]
         lipole::timing::integrate $circuit $load [expr {$begin + 0.5 * $ramp}] $wave {0.5 0.1 0.9} {} {0.3 0.5}
     }] delay slew times
@@ -141,7 +102,7 @@ test timing-1.8 {a waveform of one point fails, and a garbled point fails} -body
 test timing-1.4 {an edge that needs more steps than the limit fails} -body {
     set saved $lipole::timing::step_limit
     set lipole::timing::step_limit 10
-    set code [catch {with_resistors {
+    set code [catch {helpers::with_resistors {
         set circuit [lipole::timing::circuit $record fall $supply 1.0 0.0]
         lipole::timing::integrate $circuit $load 20e-12 [lipole::timing::ramp_wave 20e-12 1e-15] {0.5 0.1 0.9}
     }} message]

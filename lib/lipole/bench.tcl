@@ -74,3 +74,71 @@ proc lipole::bench::driver {cells} {
     if {![llength $delivered]} { error "no driver model is delivered at $corner" }
     puts "delivered_worst_pct = [lindex [lipole::proof::worst $delivered] 0]"
 }
+
+# Nets bench: lipole's figures of the corner's sample, as the delay stage
+# wrote them, against ladder runs of signoff's netlist. Prints the worst
+# share of each kind of item and of the pi-swap fault's net.
+proc lipole::bench::nets {} {
+    set corner [environment SIGNOFF_CORNER]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set folder [environment SIGNOFF_DIR]
+    set target [lipole::deck::signoff_target $corner $header $netlist [file join $folder runs]]
+    lassign [lipole::dcalcflow::plan $corner 0] names slews
+
+    # lipole's figures and one ladder deck an item
+    set decks {}
+    set slots {}
+    foreach name $names {
+        set path [lipole::dcalcflow::result_path $corner $name]
+        if {![file readable $path]} { error "no delay result $path: run lipole delays at $corner first" }
+        set result [lipole::read_file $path]
+        foreach edge {fall rise} {
+            foreach slew $slews {
+                set item {}
+                foreach candidate [dict get $result items] {
+                    if {[dict get $candidate key] eq [list $edge $slew]} { set item $candidate }
+                }
+                if {$item eq {}} { error "$path holds no item at $edge and $slew ps" }
+                lappend decks [lipole::deck::ladder $target [dict get $result network] [dict get $result sides] \
+                    [dict get $result arc] $edge [expr {$slew * 1e-12}] [lipole::dcalcflow::hint $item]]
+                lappend slots [list $name $edge $slew $item [dict get $result network]]
+            }
+        }
+    }
+    set entries [lipole::run::batch $decks [dict get $target runs]]
+
+    # shares of every item
+    set kinds {dp {} far_delay {} far_slew {}}
+    set errors {dp {} far_delay {} far_slew {}}
+    set fault {}
+    foreach slot $slots deck $decks entry $entries {
+        lassign $slot name edge slew item network
+        set reference [lipole::dcalcflow::reference_of $entry $deck $network]
+        set label "$name $edge $slew ps"
+        set value [lindex [dict get $item dp] 0]
+        set expected [lindex [dict get $reference dp] 0]
+        set share [lipole::dcalc::share $value $expected]
+        dict lappend kinds dp [list $share $label]
+        dict lappend errors dp [expr {100.0 * ($value - $expected) / $expected}]
+        if {$name eq $lipole::dcalcflow::fault_net} { lappend fault [list $share $label] }
+        dict for {instance pair} [dict get $item sinks] {
+            foreach kind {far_delay far_slew} value $pair expected [dict get $reference sinks $instance] {
+                dict lappend kinds $kind [list [lipole::dcalc::share $value $expected] "$label $instance"]
+                dict lappend errors $kind [expr {100.0 * ($value - $expected) / $expected}]
+            }
+        }
+    }
+    foreach kind {dp far_delay far_slew} {
+        lassign [lipole::dcalc::worst [dict get $kinds $kind]] share label
+        puts "${kind}_share = $share"
+        set magnitudes [lmap value [dict get $errors $kind] {expr {abs($value)}}]
+        puts "${kind}_worst_pct = [tcl::mathfunc::max {*}$magnitudes]"
+        puts "${kind}_median_pct = [lipole::dcalc::median $magnitudes]"
+        puts stderr "lipole: nets at $corner: worst $kind share $share at $label"
+    }
+    if {[llength $fault]} {
+        puts "dp_share_$lipole::dcalcflow::fault_net = [lindex [lipole::dcalc::worst $fault] 0]"
+    }
+    puts "items = [llength $slots]"
+}

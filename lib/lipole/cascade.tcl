@@ -101,16 +101,9 @@ proc lipole::cascade::first_arc {model id} {
     set gate [dict get $record stage gate]
     set pin [dict get $record pin]
     set side [dict remove [dict get $record pulldown vector] $pin $gate]
-    dict for {other candidate} [dict get $model arcs] {
-        if {[dict get $candidate output] ne $gate || [dict get $candidate pin] ne $pin} continue
-        set vector [dict get $candidate pulldown vector]
-        set same 1
-        dict for {net level} $side {
-            if {![dict exists $vector $net] || [dict get $vector $net] != $level} { set same 0 }
-        }
-        if {$same} { return $other }
-    }
-    error "[dict get $model cell] $id: no arc from $pin to $gate in the side state $side"
+    set other [lipole::libflow::matching_arc $model $pin $side $gate]
+    if {$other eq {}} { error "[dict get $model cell] $id: no arc from $pin to $gate in the side state $side" }
+    return $other
 }
 
 # Output's delay and slew of a two-stage arc whose gate is another output,

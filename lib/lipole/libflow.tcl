@@ -213,10 +213,12 @@ proc lipole::libflow::joints {record} {
 
 # Linear interpolation of a table between grid points, as a Liberty reader
 # does: bilinear in the cell of index_1 x index_2 that holds (x, y). A point
-# outside the index is an error, since the tables are only read inside.
-proc lipole::libflow::interpolate {index_1 index_2 rows x y} {
-    set i [interval $index_1 $x]
-    set j [interval $index_2 $y]
+# outside the index is an error, since the tables are only read inside,
+# unless extend is set, which reads it on the edge cell's extension.
+proc lipole::libflow::interpolate {index_1 index_2 rows x y {extend 0}} {
+    set choose [expr {$extend ? "edge_interval" : "interval"}]
+    set i [$choose $index_1 $x]
+    set j [$choose $index_2 $y]
     set x0 [lindex $index_1 $i]
     set x1 [lindex $index_1 [expr {$i + 1}]]
     set y0 [lindex $index_2 $j]
@@ -241,6 +243,32 @@ proc lipole::libflow::interval {index value} {
         if {$value < [lindex $index [expr {$i + 1}]]} break
     }
     return $i
+}
+
+# Interval of an ascending index for a value, the first or the last
+# interval for a value beyond the index's ends.
+proc lipole::libflow::edge_interval {index value} {
+    set last [expr {[llength $index] - 1}]
+    if {$last < 1} { error "an index needs two values, not [llength $index]" }
+    if {$value <= [lindex $index 0]} { return 0 }
+    if {$value >= [lindex $index end]} { return [expr {$last - 1}] }
+    return [interval $index $value]
+}
+
+# The first arc of a model from pin whose pull-down vector holds the
+# levels of side, and, when output is given, to that output; empty if none.
+proc lipole::libflow::matching_arc {model pin side {output {}}} {
+    dict for {id record} [dict get $model arcs] {
+        if {[dict get $record pin] ne $pin} continue
+        if {$output ne {} && [dict get $record output] ne $output} continue
+        set vector [dict get $record pulldown vector]
+        set same 1
+        dict for {input level} $side {
+            if {![dict exists $vector $input] || [dict get $vector $input] != $level} { set same 0 }
+        }
+        if {$same} { return $id }
+    }
+    return {}
 }
 
 # Table of the slowest side state: at each entry the greatest value over
@@ -317,38 +345,50 @@ proc lipole::libflow::context {corner states thresholds} {
 # With levels (shares of the output's swing), a third value lists the times
 # in s, from the input's 50% point, at which the output passes each.
 proc lipole::libflow::point {context id edge slew_ps load_fF {levels {}}} {
-    variable input_begin
-    set state [dict get $context states $id]
     set circuit [dict get $context circuits $id $edge]
     set settled [dict get $context settled $id $edge]
+    lassign [stage_wave $context $id $edge $slew_ps $load_fF] input_mid wave
+    lassign [lipole::timing::integrate $circuit [expr {$load_fF * 1e-15}] $input_mid $wave \
+        [output_shares $context] $settled $levels] delay transition times
+    set derate [dict get $context thresholds slew_derate_from_library]
+    set result [list [expr {$delay * 1e12}] [expr {$transition * 1e12 * $derate}]]
+    if {[llength $levels]} { lappend result [lmap time $times {expr {$time - $input_mid}}] }
+    return $result
+}
+
+# Output's thresholds as shares of the supply: {output slew_lower slew_upper}.
+proc lipole::libflow::output_shares {context} {
+    set thresholds [dict get $context thresholds]
+    return [list [expr {[dict get $thresholds output_threshold_pct_rise] / 100.0}] \
+        [expr {[dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}] \
+        [expr {[dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]]
+}
+
+# Gate waveform of one side state's stage on one edge at an input slew and
+# load: the input itself as a straight ramp, or the internal net's own
+# waveform, as measured, from the input's 50% point. Returns {input_mid
+# wave}, the input's 50% point in s and the wave as timing::gate_at takes it.
+proc lipole::libflow::stage_wave {context id edge slew_ps load_fF} {
+    variable input_begin
+    set state [dict get $context states $id]
     set thresholds [dict get $context thresholds]
     set share_low [expr {[dict get $thresholds slew_lower_threshold_pct_rise] / 100.0}]
     set share_high [expr {[dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]
     set input_share [expr {[dict get $thresholds input_threshold_pct_rise] / 100.0}]
-    set output_share [expr {[dict get $thresholds output_threshold_pct_rise] / 100.0}]
     set derate [dict get $thresholds slew_derate_from_library]
     set slew [expr {$slew_ps * 1e-12 / $derate}]
     set ramp [expr {$slew / ($share_high - $share_low)}]
     set input_mid [expr {$input_begin + $input_share * $ramp}]
-
-    # drive the stage's gate with the input, or with the internal net's own
-    # waveform, as measured, from the input's 50% point
-    if {[dict size [dict get $state ramps]]} {
-        set times [wave_times [dict get $state ramps] [expr {$slew_ps * 1e-12}] \
-            [expr {$load_fF * 1e-15}] $edge]
-        set wave [wave_of $times $lipole::electrical::levels]
-        set early [lindex $wave 0 0]
-        if {$input_mid + $early < 0.0} { set input_mid [expr {-$early}] }
-        set wave [lmap point $wave {list [expr {$input_mid + [lindex $point 0]}] [lindex $point 1]}]
-    } else {
-        set wave [lipole::timing::ramp_wave $input_begin $ramp]
+    if {![dict size [dict get $state ramps]]} {
+        return [list $input_mid [lipole::timing::ramp_wave $input_begin $ramp]]
     }
-    lassign [lipole::timing::integrate $circuit [expr {$load_fF * 1e-15}] $input_mid $wave \
-        [list $output_share $share_low $share_high] $settled $levels] \
-        delay transition times
-    set result [list [expr {$delay * 1e12}] [expr {$transition * 1e12 * $derate}]]
-    if {[llength $levels]} { lappend result [lmap time $times {expr {$time - $input_mid}}] }
-    return $result
+    set times [wave_times [dict get $state ramps] [expr {$slew_ps * 1e-12}] \
+        [expr {$load_fF * 1e-15}] $edge]
+    set wave [wave_of $times $lipole::electrical::levels]
+    set early [lindex $wave 0 0]
+    if {$input_mid + $early < 0.0} { set input_mid [expr {-$early}] }
+    set wave [lmap point $wave {list [expr {$input_mid + [lindex $point 0]}] [lindex $point 1]}]
+    return [list $input_mid $wave]
 }
 
 # Times at which the internal net passes each level, from the input's 50%

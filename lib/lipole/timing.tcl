@@ -113,6 +113,26 @@ proc lipole::timing::circuit {record edge supply output_fF coupling_fF {node_cou
         output_capacitance [expr {$output_fF * 1e-15}] coupling [expr {$coupling_fF * 1e-15}]]
 }
 
+# Circuit with a pi load on its output: the output node keeps the near
+# capacitance (the load passed to step and integrate), and the far node
+# behind the resistance is one more state, pi:far. Resistance in ohm,
+# capacitance in F. With extra, the far node takes that much more
+# capacitance once it has passed level (V) in the direction of sign (1
+# rising, -1 falling), as receiver pins do past their input threshold.
+proc lipole::timing::with_pi {circuit resistance capacitance {extra 0.0} {level 0.0} {sign 1}} {
+    if {![string is double -strict $resistance] || $resistance <= 0.0} {
+        error "the pi model's resistance must be positive, not $resistance"
+    }
+    if {![string is double -strict $capacitance] || $capacitance <= 0.0} {
+        error "the pi model's far capacitance must be positive, not $capacitance"
+    }
+    dict set circuit pi [expr {1.0 / $resistance}]
+    dict set circuit nodes pi:far $capacitance
+    dict set circuit couplings pi:far 0.0
+    if {$extra != 0.0} { dict set circuit pi_piece [list $extra $level $sign] }
+    return $circuit
+}
+
 # Absolute voltage of a net of one network: the output, a rail, or a state.
 proc lipole::timing::potential {circuit network net vout states} {
     if {$net eq [dict get $circuit output]} { return $vout }
@@ -154,6 +174,11 @@ proc lipole::timing::currents {circuit vout states vgate} {
         } elseif {[dict exists $into $network:$to]} {
             dict set into $network:$to [expr {[dict get $into $network:$to] + $current}]
         }
+    }
+    if {[dict exists $circuit pi]} {
+        set current [expr {($vout - [dict get $states pi:far]) * [dict get $circuit pi]}]
+        set into_output [expr {$into_output - $current}]
+        dict set into pi:far [expr {[dict get $into pi:far] + $current}]
     }
     return [list $into_output $into]
 }
@@ -213,9 +238,15 @@ proc lipole::timing::residuals {circuit ctotal vout states out0 into0 g0 g1 dt t
     set old [expr {1.0 - $weight}]
     set values [list [expr {$ctotal * ($trial_out - $vout) - [dict get $circuit coupling] * ($g1 - $g0)
         - $dt * ($old * $out0 + $weight * $out1)}]]
+    set piece [expr {[dict exists $circuit pi_piece] ? [dict get $circuit pi_piece] : {}}]
     dict for {name value} $trial_states {
-        lappend values [expr {[dict get $nodes $name] * ($value - [dict get $states $name])
-            - [dict get $couplings $name] * ($g1 - $g0)
+        set before [dict get $states $name]
+        set charge [expr {[dict get $nodes $name] * ($value - $before)}]
+        if {$piece ne {} && $name eq "pi:far"} {
+            lassign $piece extra level sign
+            set charge [expr {$charge + $sign * $extra * (max(0.0, $sign * ($value - $level)) - max(0.0, $sign * ($before - $level)))}]
+        }
+        lappend values [expr {$charge - [dict get $couplings $name] * ($g1 - $g0)
             - $dt * ($old * [dict get $into0 $name] + $weight * [dict get $into1 $name])}]
     }
     return $values
@@ -353,8 +384,9 @@ proc lipole::timing::settle {circuit} {
 # (shares of the supply: output, slew lower and upper). The edge starts from
 # start ({vout states}, the circuit's settled state) or settles first. With
 # levels (shares of the output's swing), a third value lists the time at
-# which the output passes each.
-proc lipole::timing::integrate {circuit load input_mid wave thresholds {start {}} {levels {}}} {
+# which the output passes each. With record, the named variable receives
+# the output's waveform, a list of {time voltage} at every step taken.
+proc lipole::timing::integrate {circuit load input_mid wave thresholds {start {}} {levels {}} {record {}}} {
     variable step_share
     variable ramp_share
     variable step_limit
@@ -378,6 +410,10 @@ proc lipole::timing::integrate {circuit load input_mid wave thresholds {start {}
     set dt [expr {min(0.05 * $span, 1e-12)}]
     set limit [expr {$step_share * $supply}]
     set ends [lmap point $wave {lindex $point 0}]
+    if {$record ne {}} {
+        upvar 1 $record points
+        set points [list [list $t $vout]]
+    }
     for {set count 0} {$count < $step_limit} {incr count} {
 
         # keep a step on the gate's move to a share of it, since the
@@ -408,6 +444,7 @@ proc lipole::timing::integrate {circuit load input_mid wave thresholds {start {}
         set change [expr {abs($vnext - $vout)}]
         set vout $vnext
         set states $states_next
+        if {$record ne {}} { lappend points [list $t $vout] }
         if {[dict size $crossed] == [llength $marks] && $t > $wave_end} {
             set first [dict get $crossed [expr {($falling ? $upper : $lower) * $supply}]]
             set mid [dict get $crossed [expr {$middle * $supply}]]

@@ -1,0 +1,716 @@
+# Delay calculation: driving point, far end and effective capacitance
+
+namespace eval lipole::dcalc {
+    # far end: the driving-point waveform's time points are cut until
+    # halving the longest step moves no far-end figure by more than
+    # settle_ps, in at most cut_rounds halvings; the source is held at its
+    # last value for at most hold_steps steps after its last point. The
+    # halving stops only where two halvings in a row each moved no figure
+    # by more than settle_margin of settle_ps, so that one more halving
+    # holds the rule too.
+    variable settle_ps 0.05
+    variable settle_margin 0.5
+    variable cut_rounds 12
+    variable hold_steps 4000
+
+    # receiver capacitances follow the sinks' own slews, until none moves
+    # by more than cap_share, in at most cap_passes passes
+    variable cap_share 0.001
+    variable cap_passes 8
+
+    # the driving-point integration runs on until the pin has passed this
+    # share of its swing, so that the far end has a source to the end
+    variable tail_share 0.999
+
+    # effective capacitance: passes until it moves by less than ceff_share
+    variable ceff_share 0.001
+    variable ceff_passes 30
+
+    # an item's allowance: 5% of ngspice or 2 ps, whichever is larger
+    variable bound_share 0.05
+    variable bound_ps 2.0
+}
+
+# Tree of a net for the far end, from the network that read_spef gives:
+# nodes in order from the driver pin out (a parent before its children),
+# each node's parent index, its conductance to the parent in 1/kohm and its
+# wire capacitance in fF, and each receiver's node index.
+proc lipole::dcalc::ladder {network} {
+    set tree [lipole::reduce::orient $network]
+    set caps [expr {[dict exists $network caps] ? [dict get $network caps] : {}}]
+    set index {}
+    set nodes {}
+    set parents {}
+    set conductances {}
+    set wire {}
+    dict for {node link} $tree {
+        lassign $link parent kohm
+        dict set index $node [llength $nodes]
+        lappend nodes $node
+        if {$parent eq {}} {
+            lappend parents -1
+            lappend conductances 0.0
+        } else {
+            lappend parents [dict get $index $parent]
+            lappend conductances [expr {1.0 / $kohm}]
+        }
+        lappend wire [expr {[dict exists $caps $node] ? double([dict get $caps $node]) : 0.0}]
+    }
+    set sinks {}
+    dict for {instance receiver} [dict get $network receivers] {
+        dict set sinks $instance [dict get $index [dict get $receiver node]]
+    }
+    return [dict create nodes $nodes parents $parents conductances $conductances caps $wire sinks $sinks]
+}
+
+# Charge that a receiver pin has taken at a share of its edge's swing,
+# over the swing in V: low capacitance up to the switch, high beyond.
+proc lipole::dcalc::pin_charge {low high switch progress} {
+    if {$progress <= $switch} { return [expr {$low * $progress}] }
+    return [expr {$low * $switch + $high * ($progress - $switch)}]
+}
+
+# Time at which a straight segment from (t0, p0) to (t1, p1) passes level.
+proc lipole::dcalc::crossing {t0 p0 t1 p1 level} {
+    if {$p1 == $p0} { return $t1 }
+    return [expr {$t0 + ($t1 - $t0) * ($level - $p0) / ($p1 - $p0)}]
+}
+
+# Far end: the source waveform (a list of {time_ps volts}, rising or
+# falling from `from` to `to`) applied as an ideal source at the tree's
+# root, integrated by the trapezoidal rule at the source's time points,
+# each interval cut into equal steps of at most `longest` ps, and held at
+# its last value after its last point. Each step is solved by one pass
+# from the leaves to the root and one back. A receiver pin takes
+# capacitance low (fF) up to `switch` of its swing and high from there; a
+# step in which a pin passes its switch is cut short where it does, so the
+# change falls on the crossing. Returns INSTANCE -> list of the times (ps)
+# at which the pin passes each share of its swing in marks, ascending; with
+# record, also waves INSTANCE -> {{time_ps volts} ...}.
+proc lipole::dcalc::far_end {ladder caps source longest from to switch marks {record 0}} {
+    variable hold_steps
+    if {![string is double -strict $longest] || $longest <= 0.0} { error "the longest step must be a positive number of ps, not $longest" }
+    if {[llength $source] < 2} { error "the far end needs a source of two points or more" }
+    set swing [expr {double($to - $from)}]
+    if {$swing == 0.0} { error "the source's rails are equal" }
+    set parents [dict get $ladder parents]
+    set conductances [dict get $ladder conductances]
+    set wire [dict get $ladder caps]
+    set count [llength $parents]
+
+    # receivers: instance, node and two capacitances
+    set pins {}
+    dict for {instance node} [dict get $ladder sinks] {
+        if {![dict exists $caps $instance]} { error "receiver $instance has no capacitance" }
+        lassign [dict get $caps $instance] low high
+        foreach value [list $low $high] {
+            if {![string is double -strict $value] || $value < 0.0} {
+                error "receiver $instance: capacitance '$value' is not a number of fF of 0 or more"
+            }
+        }
+        lappend pins [list $instance $node $low $high]
+    }
+    set marks [lsort -real $marks]
+
+    # the source's points, each interval cut
+    set points {}
+    foreach point [lrange $source 1 end] previous [lrange $source 0 end-1] {
+        lassign $previous t0 v0
+        lassign $point t1 v1
+        if {$t1 <= $t0} { error "the source's times must ascend, and $t1 follows $t0" }
+        set parts [expr {max(1, int(ceil(($t1 - $t0) / $longest - 1e-9)))}]
+        for {set k 1} {$k <= $parts} {incr k} {
+            lappend points [list [expr {$t0 + ($t1 - $t0) * $k / double($parts)}] \
+                [expr {$v0 + ($v1 - $v0) * $k / double($parts)}]]
+        }
+    }
+    set last [lindex $source end 1]
+    set h_hold $longest
+
+    # start every node at the source's first value
+    lassign [lindex $source 0] t now
+    set voltages [lrepeat $count [expr {double($now)}]]
+    set times {}
+    set waves {}
+    if {$record} {
+        foreach pin $pins { dict set waves [lindex $pin 0] [list [list $t $now]] }
+    }
+    set index 0
+    set held 0
+    while 1 {
+        set finished [expr {[dict size $times] == [llength $pins] && [done $times $marks]}]
+        if {$finished && !$record} break
+        if {$index < [llength $points]} {
+            lassign [lindex $points $index] target value
+        } else {
+            if {$finished} break
+            if {[incr held] > $hold_steps} {
+                error "the far end did not pass every mark within $hold_steps steps after the source's last point"
+            }
+            set target [expr {$t + $h_hold}]
+            set value $last
+            lappend points [list $target $value]
+        }
+
+        # currents into every node at the old time
+        set currents [lrepeat $count 0.0]
+        for {set i 1} {$i < $count} {incr i} {
+            set p [lindex $parents $i]
+            set flow [expr {[lindex $conductances $i] * ([lindex $voltages $p] - [lindex $voltages $i])}]
+            lset currents $i [expr {[lindex $currents $i] + $flow}]
+            lset currents $p [expr {[lindex $currents $p] - $flow}]
+        }
+
+        # each pin's straight piece of charge: the one it stands on
+        set extra [lrepeat $count 0.0]
+        set anchors [lrepeat $count 0.0]
+        set progress {}
+        foreach pin $pins {
+            lassign $pin instance node low high
+            set v [lindex $voltages $node]
+            set p [expr {($v - $from) / $swing}]
+            dict set progress $instance $p
+            set charge [expr {$swing * [pin_charge $low $high $switch $p]}]
+            if {$p < $switch - 1e-9} {
+                set slope $low
+                set offset [expr {-$low * $from}]
+            } else {
+                set slope $high
+                set offset [expr {$low * $switch * $swing - $high * ($from + $switch * $swing)}]
+            }
+            lset extra $node [expr {[lindex $extra $node] + $slope}]
+            lset anchors $node [expr {[lindex $anchors $node] + $charge - $offset}]
+        }
+
+        # take the whole step, or cut it where the first pin passes its
+        # switch, found by a few linear corrections
+        set share 1.0
+        for {set pass 0} {1} {incr pass} {
+            set h [expr {$share * ($target - $t)}]
+            set source_next [expr {$now + $share * ($value - $now)}]
+            set next [tree_step $parents $conductances $wire $extra $anchors $voltages $currents \
+                [expr {2.0 / $h}] $source_next]
+            set shortest 1.0
+            set crossed 0
+            foreach pin $pins {
+                lassign $pin instance node
+                set p0 [dict get $progress $instance]
+                set p1 [expr {([lindex $next $node] - $from) / $swing}]
+                if {($p0 < $switch - 1e-9) != ($p1 < $switch - 1e-9) && abs($p1 - $switch) > 1e-9} {
+                    set crossed 1
+                    set shortest [expr {min($shortest, ($switch - $p0) / ($p1 - $p0))}]
+                }
+            }
+            if {!$crossed} break
+            if {$pass >= 8} { error "a receiver's switch could not be placed in the step at [format %.4g $t] ps" }
+            set share [expr {$share * $shortest}]
+        }
+
+        # note the marks each pin passes
+        set t_next [expr {$t + $h}]
+        foreach pin $pins {
+            lassign $pin instance node
+            set p0 [dict get $progress $instance]
+            set p1 [expr {([lindex $next $node] - $from) / $swing}]
+            foreach mark $marks {
+                if {[dict exists $times $instance $mark]} continue
+                if {$p1 >= $mark && $p0 < $mark} {
+                    dict set times $instance $mark [crossing $t $p0 $t_next $p1 $mark]
+                }
+            }
+            if {$record} { dict lappend waves $instance [list $t_next [lindex $next $node]] }
+        }
+        set voltages $next
+        set t $t_next
+        set now $source_next
+        if {$share >= 1.0} { incr index }
+    }
+
+    set result {}
+    foreach pin $pins {
+        set instance [lindex $pin 0]
+        dict set result $instance [lmap mark $marks {dict get $times $instance $mark}]
+    }
+    if {$record} { return [list $result $waves] }
+    return $result
+}
+
+# Whether every pin has passed every mark.
+proc lipole::dcalc::done {times marks} {
+    dict for {instance passed} $times {
+        if {[dict size $passed] < [llength $marks]} { return 0 }
+    }
+    return 1
+}
+
+# One trapezoidal step of the tree: the new voltages, with the root at
+# source. Each node's equation (2 C / h + its conductances) v' - its
+# neighbours' conductances times theirs = 2 C v / h + its current now is
+# eliminated from the leaves to the root and solved back out. A pin adds
+# its piece's slope to C and its charge less the piece's offset to C v.
+proc lipole::dcalc::tree_step {parents conductances wire extra anchors voltages currents k2 source} {
+    set count [llength $parents]
+    set diagonal {}
+    set right {}
+    foreach c $wire e $extra a $anchors v $voltages i $currents g $conductances {
+        lappend diagonal [expr {$k2 * ($c + $e) + $g}]
+        lappend right [expr {$k2 * ($c * $v + $a) + $i}]
+    }
+    for {set i [expr {$count - 1}]} {$i > 0} {incr i -1} {
+        set p [lindex $parents $i]
+        set g [lindex $conductances $i]
+        set d [lindex $diagonal $i]
+        lset diagonal $p [expr {[lindex $diagonal $p] + $g - $g * $g / $d}]
+        lset right $p [expr {[lindex $right $p] + $g * [lindex $right $i] / $d}]
+    }
+    set result [list $source]
+    for {set i 1} {$i < $count} {incr i} {
+        set p [lindex $parents $i]
+        lappend result [expr {([lindex $right $i] + [lindex $conductances $i] * [lindex $result $p]) / [lindex $diagonal $i]}]
+    }
+    return $result
+}
+
+# Far end with the step rule: a first pass steps at the source's own time
+# points, then the longest step starts at the longest of the source's
+# intervals that begin before the last pin passes its last mark, and is
+# halved until two halvings in a row each move no pin's time at any mark by
+# more than settle_margin of settle_ps. One halving alone is not enough,
+# because coarse steps in the source's tail can agree by chance (on
+# bufx8_m2_150 at tt, steps of 110 ps and 55 ps agreed within 0.05 ps while
+# both put the far end's slew 2 ps off), and the moves do not shrink
+# steadily (bufx8_m3m5_250 at ff, rising at 80 ps, moved 0.029, 0.053 and
+# 0.048 ps on three halvings in a row). Returns {times longest move}: the
+# times at the finest step, that step in ps and the larger of the two last
+# moves.
+proc lipole::dcalc::far_end_settled {ladder caps source from to switch marks} {
+    variable settle_ps
+    variable settle_margin
+    variable cut_rounds
+    set first [far_end $ladder $caps $source [expr {[lindex $source end 0] - [lindex $source 0 0]}] \
+        $from $to $switch $marks]
+    set end 0.0
+    dict for {instance times} $first { set end [expr {max($end, [lindex $times end])}] }
+    set longest 0.0
+    foreach point [lrange $source 1 end] previous [lrange $source 0 end-1] {
+        if {[lindex $previous 0] >= $end} break
+        set longest [expr {max($longest, [lindex $point 0] - [lindex $previous 0])}]
+    }
+    set before [far_end $ladder $caps $source $longest $from $to $switch $marks]
+    set moves {}
+    for {set round 0} {$round < $cut_rounds} {incr round} {
+        set longest [expr {0.5 * $longest}]
+        set after [far_end $ladder $caps $source $longest $from $to $switch $marks]
+        lappend moves [largest_move $before $after]
+        set before $after
+        set last [lrange $moves end-1 end]
+        if {[llength $last] == 2 && [tcl::mathfunc::max {*}$last] <= $settle_margin * $settle_ps} {
+            return [list $after $longest [tcl::mathfunc::max {*}$last]]
+        }
+    }
+    error "halving the far end's steps still moved a figure by [format %.4f [lindex $moves end]] ps at a longest step of [format %.4g $longest] ps"
+}
+
+# Largest difference between two sets of pin times, in ps.
+proc lipole::dcalc::largest_move {before after} {
+    set move 0.0
+    dict for {instance times} $before {
+        foreach a $times b [dict get $after $instance] {
+            set move [expr {max($move, abs($a - $b))}]
+        }
+    }
+    return $move
+}
+
+# Shares of an edge's swing at which figures are read, from the
+# thresholds: the slew's first threshold, the middle and its second, and
+# the receiver's input threshold where its capacitance changes.
+proc lipole::dcalc::marks {thresholds edge} {
+    set lower [expr {[dict get $thresholds slew_lower_threshold_pct_$edge] / 100.0}]
+    set upper [expr {[dict get $thresholds slew_upper_threshold_pct_$edge] / 100.0}]
+    set middle [expr {[dict get $thresholds output_threshold_pct_$edge] / 100.0}]
+    set input [expr {[dict get $thresholds input_threshold_pct_$edge] / 100.0}]
+    if {$edge eq "rise"} { return [list $lower $middle $upper $input] }
+    return [list [expr {1.0 - $upper}] [expr {1.0 - $middle}] [expr {1.0 - $lower}] [expr {1.0 - $input}]]
+}
+
+# Delay from input_mid and slew of a pin from its times at the marks, in ps.
+proc lipole::dcalc::figures {marks times input_mid derate} {
+    lassign $marks first middle last
+    set sorted [lsort -real -unique [lrange $marks 0 2]]
+    set at {}
+    foreach mark $sorted time $times { dict set at $mark $time }
+    return [list [expr {[dict get $at $middle] - $input_mid}] \
+        [expr {([dict get $at $last] - [dict get $at $first]) * $derate}]]
+}
+
+# Receiver capacitances {low high} in fF at a slew in ps, linear between
+# the slews of a table {{slew_ps low high} ...} and held beyond its ends.
+proc lipole::dcalc::receiver_at {table slew_ps} {
+    if {![llength $table]} { error "the receiver has no capacitance table" }
+    set table [lsort -real -index 0 $table]
+    if {$slew_ps <= [lindex $table 0 0]} { return [lrange [lindex $table 0] 1 2] }
+    if {$slew_ps >= [lindex $table end 0]} { return [lrange [lindex $table end] 1 2] }
+    foreach row [lrange $table 1 end] previous [lrange $table 0 end-1] {
+        lassign $previous s0 l0 h0
+        lassign $row s1 l1 h1
+        if {$slew_ps <= $s1} {
+            set u [expr {($slew_ps - $s0) / double($s1 - $s0)}]
+            return [list [expr {$l0 + $u * ($l1 - $l0)}] [expr {$h0 + $u * ($h1 - $h0)}]]
+        }
+    }
+}
+
+# Charge that a pi load {C1 R C2 ?extra level sign?} (F, ohm, F, F, V)
+# takes while its near node follows a waveform {{t v} ...} (s, V) from its
+# first point to time end, with its far node following through R exactly
+# along each straight piece. The far node takes extra more capacitance
+# past level in the direction of sign, with the time constant of the
+# capacitance where the piece starts.
+proc lipole::dcalc::pi_charge {pi wave end} {
+    lassign $pi c1 resistance c2 extra level sign
+    if {$extra eq {}} { lassign {0.0 0.0 1} extra level sign }
+    lassign [lindex $wave 0] t v
+    set start $v
+    set far $v
+    foreach point [lrange $wave 1 end] {
+        lassign $point t1 v1
+        if {$t1 > $end} {
+            set v1 [expr {$v + ($v1 - $v) * ($end - $t) / ($t1 - $t)}]
+            set t1 $end
+        }
+        set h [expr {$t1 - $t}]
+        if {$h > 0.0} {
+            if {$resistance <= 0.0 || $c2 <= 0.0} {
+                set far $v1
+            } else {
+                set far_capacitance [expr {$sign * ($far - $level) > 0.0 ? $c2 + $extra : $c2}]
+                set tau [expr {$resistance * $far_capacitance}]
+                set slope [expr {($v1 - $v) / $h}]
+                set far [expr {$v1 - $slope * $tau + ($far - $v + $slope * $tau) * exp(-$h / $tau)}]
+            }
+        }
+        set t $t1
+        set v $v1
+        if {$t >= $end} break
+    }
+    set past [expr {max(0.0, $sign * ($far - $level)) - max(0.0, $sign * ($start - $level))}]
+    return [list [expr {$c1 * ($v - $start) + $c2 * ($far - $start) + $sign * $extra * $past}] [expr {$v - $start}]]
+}
+
+# Time at which a waveform {{t v} ...} passes a level, linear between
+# points; empty when it does not.
+proc lipole::dcalc::passes {wave level} {
+    lassign [lindex $wave 0] t0 v0
+    foreach point [lrange $wave 1 end] {
+        lassign $point t1 v1
+        if {($v0 < $level && $v1 >= $level) || ($v0 > $level && $v1 <= $level)} {
+            return [crossing $t0 $v0 $t1 $v1 $level]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return {}
+}
+
+# Effective capacitance of a pi load {C1 R C2} (F, ohm, F) against a
+# driver: drive is a command prefix that, given a lumped load in F, returns
+# the driver's waveform {{t v} ...} into it. Each pass drives the present
+# value and takes the charge that the pi load takes under that waveform up
+# to the time the waveform passes level (V), over the voltage moved. Starts
+# from start (F), or C1 + C2. Returns {value passes converged}; a load that
+# moves by more than ceff_share after ceff_passes passes is a miss
+# (converged 0) with the last value.
+proc lipole::dcalc::ceff {pi drive level {start {}}} {
+    variable ceff_share
+    variable ceff_passes
+    lassign $pi c1 resistance c2
+    set value [expr {$start eq {} ? $c1 + $c2 : $start}]
+    for {set pass 1} {$pass <= $ceff_passes} {incr pass} {
+        set wave [{*}$drive $value]
+        set end [passes $wave $level]
+        if {$end eq {}} { error "the driver's waveform into [format %.4g $value] F does not pass [format %.4g $level] V" }
+        lassign [pi_charge $pi $wave $end] charge moved
+        set next [expr {$charge / $moved}]
+        if {abs($next - $value) <= $ceff_share * abs($value)} {
+            return [list $next $pass 1]
+        }
+        set value $next
+    }
+    return [list $value $ceff_passes 0]
+}
+
+# An item's share of its allowance: its error against ngspice over 5% of
+# the ngspice value or 2 ps, whichever is larger.
+proc lipole::dcalc::share {value reference} {
+    variable bound_share
+    variable bound_ps
+    foreach number [list $value $reference] {
+        if {![string is double -strict $number]} { error "cannot take a share of '$number'" }
+    }
+    return [expr {abs($value - $reference) / max($bound_share * abs($reference), $bound_ps)}]
+}
+
+# Largest of a list of {share label} items, the first on a tie; an empty
+# list is an error, since a worst of nothing would read as a pass.
+proc lipole::dcalc::worst {items} {
+    if {![llength $items]} { error "no items to take the worst of" }
+    set best {}
+    foreach item $items {
+        lassign $item value
+        if {![string is double -strict $value]} { error "item '$item' has no share" }
+        if {$best eq {} || $value > [lindex $best 0]} { set best $item }
+    }
+    return $best
+}
+
+# Median of a list of numbers.
+proc lipole::dcalc::median {values} {
+    if {![llength $values]} { error "no values to take the median of" }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set half [expr {$count / 2}]
+    if {$count % 2} { return [lindex $sorted $half] }
+    return [expr {0.5 * ([lindex $sorted [expr {$half - 1}]] + [lindex $sorted $half])}]
+}
+
+# Levels {from to} in V of an arc's input pin on an edge of its output
+# (fall: the pull-down turns on).
+proc lipole::dcalc::input_levels {record edge supply} {
+    set pin [dict get $record pin]
+    set on [expr {$edge eq "fall" ? "pulldown" : "pullup"}]
+    set off [expr {$edge eq "fall" ? "pullup" : "pulldown"}]
+    return [list [expr {[dict get $record $off vector $pin] * $supply}] \
+        [expr {[dict get $record $on vector $pin] * $supply}]]
+}
+
+# Stage's gate waveform for an input given as {slew_ps S} (a straight ramp
+# of that Liberty slew) or as {wave {{t v} ...}} (s, V at the input pin).
+# A single stage's gate is the input itself. A two-stage arc's gate is an
+# internal net, measured for straight ramps, so a given waveform enters by
+# its own 50% point and slew. load_fF picks the internal net's waveform
+# between the measured loads, held at their ends. Returns {input_mid wave}.
+proc lipole::dcalc::input_wave {context id edge input load_fF} {
+    set state [dict get $context states $id]
+    set ramps [dict get $state ramps]
+    if {[dict size $ramps]} {
+        set loads [lsort -real [dict keys [dict get $ramps [lindex [dict keys $ramps] 0]]]]
+        set load_fF [expr {min(max($load_fF, [lindex $loads 0] * 1e15), [lindex $loads end] * 1e15)}]
+    }
+    if {[dict exists $input slew_ps]} {
+        return [lipole::libflow::stage_wave $context $id $edge [dict get $input slew_ps] $load_fF]
+    }
+    if {![dict exists $input wave]} { error "an input is {slew_ps S} or {wave {{t v} ...}}, not '$input'" }
+    set points [dict get $input wave]
+    lipole::timing::check_wave $points
+    set circuit [dict get $context circuits $id $edge]
+    set supply [dict get $circuit supply]
+    lassign [input_levels [dict get $state record] $edge $supply] from to
+    set thresholds [dict get $context thresholds]
+    set direction [expr {$to > $from ? "rise" : "fall"}]
+    set middle [expr {$from + ($to - $from) * [dict get $thresholds input_threshold_pct_$direction] / 100.0}]
+    set input_mid [passes $points $middle]
+    if {$input_mid eq {}} { error "the input waveform does not pass its [format %.4g $middle] V threshold" }
+
+    # a single stage follows the input as a share of its swing, from its
+    # last point at the first rail to its first point at the second, since
+    # the integrator's step follows the length of the wave
+    if {![dict size $ramps]} {
+        set shares [lmap point $points {
+            list [lindex $point 0] [expr {([lindex $point 1] - $from) / ($to - $from)}]
+        }]
+        set first 0
+        set last [expr {[llength $shares] - 1}]
+        foreach point $shares position [lsearch -all $shares *] {
+            if {[lindex $point 1] <= 0.0} { set first $position }
+        }
+        foreach point [lreverse $shares] position [lreverse [lsearch -all $shares *]] {
+            if {[lindex $point 1] >= 1.0} { set last $position }
+        }
+        if {$last <= $first} { set last [expr {[llength $shares] - 1}]; set first 0 }
+        return [list $input_mid [lrange $shares $first $last]]
+    }
+
+    # a two-stage arc takes the measured waveform at the input's own slew
+    set lower [expr {$from + ($to - $from) * [dict get $thresholds slew_lower_threshold_pct_$direction] / 100.0}]
+    set upper [expr {$from + ($to - $from) * [dict get $thresholds slew_upper_threshold_pct_$direction] / 100.0}]
+    if {$direction eq "fall"} { lassign [list $upper $lower] lower upper }
+    set first [passes $points [expr {$direction eq "rise" ? $lower : $upper}]]
+    set last [passes $points [expr {$direction eq "rise" ? $upper : $lower}]]
+    if {$first eq {} || $last eq {}} { error "the input waveform does not pass its slew thresholds" }
+    set slew_ps [expr {($last - $first) * 1e12 * [dict get $thresholds slew_derate_from_library]}]
+    set slews [lsort -real [dict keys $ramps]]
+    set slew_ps [expr {min(max($slew_ps, [lindex $slews 0] * 1e12), [lindex $slews end] * 1e12)}]
+    lassign [lipole::libflow::stage_wave $context $id $edge $slew_ps $load_fF] measured_mid wave
+    return [list $input_mid [lmap point $wave {
+        list [expr {[lindex $point 0] - $measured_mid + $input_mid}] [lindex $point 1]
+    }]]
+}
+
+# Driving point: one side state's stage integrated into a pi load {C1 R
+# C2 ?extra?} (F, ohm, F, F), the far node of the pi one more state, until
+# the pin has passed tail_share of its swing. The far node takes extra
+# more capacitance past the receivers' input threshold. Returns a dict of
+# input_mid (s), the pin's wave {{t v} ...} (s, V) and its delay and slew
+# (ps) by the thresholds.
+proc lipole::dcalc::drive {context id edge input pi {tail {}}} {
+    variable tail_share
+    if {$tail eq {}} { set tail $tail_share }
+    lassign $pi c1 resistance c2 extra
+    if {$extra eq {}} { set extra 0.0 }
+    set circuit [dict get $context circuits $id $edge]
+    lassign [dict get $context settled $id $edge] vout states
+    if {$resistance > 0.0 && $c2 > 0.0} {
+        lassign [switch_level $context $id $edge] level sign
+        set circuit [lipole::timing::with_pi $circuit $resistance $c2 $extra $level $sign]
+        dict set states pi:far $vout
+    } elseif {$extra != 0.0} {
+        error "a lumped load takes no extra capacitance"
+    } else {
+        set c1 [expr {$c1 + $c2}]
+    }
+    set load_fF [expr {($c1 + $c2) * 1e15}]
+    lassign [input_wave $context $id $edge $input $load_fF] input_mid wave
+
+    # start the integration no later than the input's first move
+    set offset [expr {min(0.0, [lindex $wave 0 0] - 1e-12)}]
+    set wave [lmap point $wave {list [expr {[lindex $point 0] - $offset}] [lindex $point 1]}]
+    lassign [lipole::timing::integrate $circuit $c1 [expr {$input_mid - $offset}] $wave \
+        [lipole::libflow::output_shares $context] [list $vout $states] [list $tail] points] delay transition
+    set derate [dict get $context thresholds slew_derate_from_library]
+    return [dict create input_mid $input_mid \
+        wave [lmap point $points {list [expr {[lindex $point 0] + $offset}] [lindex $point 1]}] \
+        delay [expr {$delay * 1e12}] slew [expr {$transition * 1e12 * $derate}]]
+}
+
+# Voltage at which receiver pins on an edge pass their input threshold,
+# and the edge's direction (1 rising, -1 falling).
+proc lipole::dcalc::switch_level {context id edge} {
+    set supply [dict get $context circuits $id $edge supply]
+    set share [lindex [marks [dict get $context thresholds] $edge] 3]
+    if {$edge eq "rise"} { return [list [expr {$share * $supply}] 1] }
+    return [list [expr {(1.0 - $share) * $supply}] -1]
+}
+
+# Driver's waveform into a lumped load (F), for the effective capacitance,
+# until it has passed a share of its swing.
+proc lipole::dcalc::lumped {context id edge input share capacitance} {
+    return [dict get [drive $context $id $edge $input [list $capacitance 0.0 0.0] $share] wave]
+}
+
+# One net and edge: the driving point into the net's pi model and the far
+# end of the whole tree. The receivers' capacitances follow each sink's
+# own slew, from tables INSTANCE -> {{slew_ps low_fF high_fF} ...} of the
+# arriving edge. The pi model takes every pin at its low capacitance, and
+# its far node the sum of the pins' increases past their input threshold,
+# since the charge of the pins up to that point sets the driving-point
+# delay. The pi model, the driving point and the far end (by
+# the step rule) are taken again until no capacitance moves by more than
+# cap_share. Returns a dict of times in ps,
+# capacitances in fF and resistances in kohm: pi {C1 R C2 extra}, moments, elmore, dp
+# {delay slew}, sinks INSTANCE -> {delay slew}, caps INSTANCE -> {low
+# high}, passes, step, move, far_seconds (the last far end's own time),
+# input_mid and the driving point's wave {{t_ps v} ...}.
+proc lipole::dcalc::evaluate {context id edge input network ladder tables} {
+    variable cap_share
+    variable cap_passes
+    set thresholds [dict get $context thresholds]
+    set derate [dict get $thresholds slew_derate_from_library]
+    set supply [dict get $context circuits $id $edge supply]
+    lassign [expr {$edge eq "fall" ? [list $supply 0.0] : [list 0.0 $supply]}] from to
+    set all [marks $thresholds $edge]
+    set marks [lrange $all 0 2]
+    set switch [lindex $all 3]
+    set last [lindex [lsort -real $marks] end]
+
+    # start every sink at the input's slew, and take the pins' capacitances
+    # again at the sinks' own slews until none moves by more than cap_share
+    if {[dict exists $input slew_ps]} {
+        set guess [dict get $input slew_ps]
+    } else {
+        set guess 20.0
+    }
+    set caps [dict map {instance table} $tables {receiver_at $table $guess}]
+    for {set pass 1} {1} {incr pass} {
+        set pin_caps [dict map {instance pair} $caps {lindex $pair 0}]
+        set extra 0.0
+        dict for {instance pair} $caps { set extra [expr {$extra + [lindex $pair 1] - [lindex $pair 0]}] }
+        set moments [lipole::reduce::moments $network $pin_caps]
+        lassign [lipole::reduce::pi $moments] c1 kohm c2
+        set pi [list [expr {$c1 * 1e-15}] [expr {$kohm * 1e3}] [expr {$c2 * 1e-15}] [expr {$extra * 1e-15}]]
+        set point [drive $context $id $edge $input $pi]
+        set source [lmap sample [dict get $point wave] {list [expr {[lindex $sample 0] * 1e12}] [lindex $sample 1]}]
+        set start [clock microseconds]
+        lassign [far_end_settled $ladder $caps $source $from $to $switch $marks] times step step_move
+        set far_seconds [expr {([clock microseconds] - $start) * 1e-6}]
+        set next [dict map {instance table} $tables {
+            pin_caps $table [dict get $times $instance] $marks $switch $derate
+        }]
+        set move [largest_cap_move $caps $next]
+        if {$move <= $cap_share} break
+        if {$pass >= $cap_passes} {
+            error "the receivers' capacitances still moved by [format %.3g [expr {100.0 * $move}]]% after $cap_passes passes"
+        }
+        set caps $next
+    }
+    set input_mid [expr {[dict get $point input_mid] * 1e12}]
+    set sinks [dict map {instance list} $times {figures $marks $list $input_mid $derate}]
+    return [dict create pi [list $c1 $kohm $c2 $extra] moments $moments \
+        elmore [lipole::reduce::elmore $network $pin_caps] \
+        dp [list [dict get $point delay] [dict get $point slew]] sinks $sinks caps $caps \
+        passes $pass step $step move $step_move far_seconds $far_seconds input_mid $input_mid times $times \
+        from $from to $to switch $switch marks $marks source $source]
+}
+
+# Capacitances {low high} of a receiver pin whose edge passed the marks
+# (ascending shares of its swing) at times (ps): each taken from the table
+# at the slew of a straight ramp that would cross the same part of the
+# swing in the same time, below and above the switch. A far-end edge is no
+# ramp, and its tail from the middle up lasts longer than a ramp of the
+# same 10% to 90% slew (NAND2x2_ASAP7_75t_L A at ss, falling at 10 ps at
+# the end of 5 um of M2: 1.53 fF from the slew of 30 ps against 1.8 fF
+# from the 50% to 90% part alone).
+proc lipole::dcalc::pin_caps {table times marks switch derate} {
+    lassign $marks first middle last
+    lassign $times t_first t_middle t_last
+    set span [expr {$last - $first}]
+    set low_slew [expr {($t_middle - $t_first) * $span / ($middle - $first) * $derate}]
+    set high_slew [expr {($t_last - $t_middle) * $span / ($last - $middle) * $derate}]
+    return [list [lindex [receiver_at $table $low_slew] 0] [lindex [receiver_at $table $high_slew] 1]]
+}
+
+# Largest relative change of any receiver's capacitance between two passes.
+proc lipole::dcalc::largest_cap_move {before after} {
+    set move 0.0
+    dict for {instance pair} $after {
+        foreach value $pair previous [dict get $before $instance] {
+            set move [expr {max($move, abs($value - $previous) / max(abs($previous), 1e-12))}]
+        }
+    }
+    return $move
+}
+
+# Effective capacitances of a pi load {C1 R C2 extra} (fF, kohm, fF, fF),
+# extra taken on by the far node past the receivers' input threshold, against one
+# side state's stage: up to the output's middle threshold and up to the
+# slew's second threshold. Returns {first second}, each {value_fF passes
+# converged}.
+proc lipole::dcalc::effective {context id edge input pi} {
+    set thresholds [dict get $context thresholds]
+    set supply [dict get $context circuits $id $edge supply]
+    lassign [expr {$edge eq "fall" ? [list $supply 0.0] : [list 0.0 $supply]}] from to
+    lassign [marks $thresholds $edge] first middle last
+    lassign [switch_level $context $id $edge] level sign
+    set extra [expr {[llength $pi] > 3 ? [lindex $pi 3] : 0.0}]
+    set load [list [expr {[lindex $pi 0] * 1e-15}] [expr {[lindex $pi 1] * 1e3}] [expr {[lindex $pi 2] * 1e-15}] \
+        [expr {$extra * 1e-15}] $level $sign]
+    set result {}
+    set start {}
+    foreach share [list $middle [lindex [lsort -real [list $first $last]] end]] {
+        set drive [list lipole::dcalc::lumped $context $id $edge $input $share]
+        lassign [ceff $load $drive [expr {$from + $share * ($to - $from)}] $start] value passes converged
+        lappend result [list [expr {$value * 1e15}] $passes $converged]
+        set start $value
+    }
+    return $result
+}

@@ -1,0 +1,435 @@
+# Delay calculation tests
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require lipole
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+helpers::isolate dcalc
+
+# Build a network dict of a chain of nodes from the driver pin d
+# Each link is {NODE kohm fF}; the last node holds the receiver r1:A.
+proc chain {links {receivers {}}} {
+    set resistors {}
+    set caps [dict create d 0.0]
+    set previous d
+    foreach link $links {
+        lassign $link node kohm fF
+        lappend resistors [list $previous $node $kohm]
+        dict set caps $node $fF
+        set previous $node
+    }
+    if {![llength $receivers]} { set receivers [dict create r1 [dict create cell INVx1_ASAP7_75t_R pin A node $previous]] }
+    return [dict create name chain driver [dict create instance drv cell INVx1_ASAP7_75t_R pin Y node d] \
+        receivers $receivers caps $caps resistors $resistors]
+}
+
+# Source waveform of a ramp, in ps and V, with a point every step
+proc ramp_source {length swing step stop} {
+    set points {}
+    for {set t 0.0} {$t <= $stop + 1e-9} {set t [expr {$t + $step}]} {
+        lappend points [list $t [expr {$t >= $length ? $swing : $swing * $t / $length}]]
+    }
+    return $points
+}
+
+# One RC segment driven by a ramp of length T, by its closed form
+proc segment_voltage {t ramp tau swing} {
+    if {$t <= $ramp} { return [expr {$swing / $ramp * ($t - $tau * (1.0 - exp(-$t / $tau)))}] }
+    set end [segment_voltage $ramp $ramp $tau $swing]
+    return [expr {$swing - ($swing - $end) * exp(-($t - $ramp) / $tau)}]
+}
+
+proc segment_time {level ramp tau swing} {
+    set low 0.0
+    set high [expr {$ramp + 50.0 * $tau}]
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[segment_voltage $middle $ramp $tau $swing] < $level} { set low $middle } else { set high $middle }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+set marks {0.1 0.5 0.9}
+
+# Far end against closed forms
+# 2 kohm into 5 fF of wire and receiver, tau = 10 ps, a 20 ps ramp given
+# by its two end points and held after
+test dcalc-1.1 {one RC segment driven by a ramp meets its closed form within 0.05 ps} -body {
+    puts "dcalc.test: far end of one RC segment against its closed form"
+    set ladder [lipole::dcalc::ladder [chain {{n1 2.0 3.0}}]]
+    lassign [lipole::dcalc::far_end_settled $ladder {r1 {2.0 2.0}} {{0.0 0.0} {20.0 0.7}} 0.0 0.7 0.5 $marks] times longest move
+    set exact [lmap level {0.07 0.35 0.63} {segment_time $level 20.0 10.0 0.7}]
+    set worst 0.0
+    foreach time [dict get $times r1] reference $exact { set worst [expr {max($worst, abs($time - $reference))}] }
+    list [expr {$worst < 0.05}] [expr {$move <= 0.05}] [expr {$longest <= 5.0}]
+} -result {1 1 1}
+
+test dcalc-1.2 {a falling source gives the mirrored closed form} -body {
+    set ladder [lipole::dcalc::ladder [chain {{n1 2.0 3.0}}]]
+    lassign [lipole::dcalc::far_end_settled $ladder {r1 {2.0 2.0}} {{0.0 0.7} {20.0 0.0}} 0.7 0.0 0.5 $marks] times
+    set exact [lmap level {0.07 0.35 0.63} {segment_time $level 20.0 10.0 0.7}]
+    set worst 0.0
+    foreach time [dict get $times r1] reference $exact { set worst [expr {max($worst, abs($time - $reference))}] }
+    expr {$worst < 0.05}
+} -result 1
+
+# A step through 10 kohm into a pin of 1 fF below its 50% point and 3 fF
+# above: tau 10 ps to 50%, then 30 ps, so 50% at 10 ln 2 and 90% 30 ln 5 later
+test dcalc-1.3 {a receiver switches from its low to its high capacitance at its 50% crossing} -body {
+    set ladder [lipole::dcalc::ladder [chain {{n1 10.0 0.0}}]]
+    set source [concat {{0.0 0.0} {0.01 0.7}} [lmap t {1 2 5 10 20 40 80 160 320} {list $t 0.7}]]
+    lassign [lipole::dcalc::far_end_settled $ladder {r1 {1.0 3.0}} $source 0.0 0.7 0.5 $marks] times
+    lassign [dict get $times r1] t10 t50 t90
+    set half [expr {0.005 + 10.0 * log(2.0)}]
+    list [expr {abs($t50 - $half) < 0.05}] [expr {abs($t90 - ($half + 30.0 * log(5.0))) < 0.05}] \
+        [expr {abs($t10 - (0.005 + 10.0 * log(1.0 / 0.9))) < 0.05}]
+} -result {1 1 1}
+
+# A line of five 1 kohm segments with 1 fF each, the receiver at its end
+test dcalc-1.4 {a pin of two capacitances lies between the pin of either one, in delay and slew} -body {
+    set ladder [lipole::dcalc::ladder [chain {{n1 1.0 1.0} {n2 1.0 1.0} {n3 1.0 1.0} {n4 1.0 1.0} {n5 1.0 1.0}}]]
+    set source [ramp_source 10.0 0.7 0.5 400.0]
+    set figures {}
+    foreach caps {{1.0 1.0} {1.0 3.0} {3.0 3.0}} {
+        lassign [lipole::dcalc::far_end_settled $ladder [list r1 $caps] $source 0.0 0.7 0.5 $marks] times
+        lassign [dict get $times r1] t10 t50 t90
+        lappend figures [list $t50 [expr {$t90 - $t10}]]
+    }
+    lassign $figures low both high
+    list [expr {abs([lindex $both 0] - [lindex $low 0]) < 0.05}] \
+        [expr {[lindex $both 0] < [lindex $high 0]}] \
+        [expr {[lindex $low 1] < [lindex $both 1] && [lindex $both 1] < [lindex $high 1]}]
+} -result {1 1 1}
+
+# A fanout: the near receiver switches early and slows the far one
+test dcalc-1.5 {a near pin's switch to its high capacitance puts the far pin's delay between the two} -body {
+    set network [chain {{n1 1.0 1.0} {n2 1.0 1.0} {n3 1.0 1.0} {n4 1.0 1.0}}]
+    dict set network resistors [concat [dict get $network resistors] {{n1 near 0.1}}]
+    dict set network caps near 0.0
+    dict set network receivers [dict create r1 [dict create cell INVx1_ASAP7_75t_R pin A node n4] \
+        r2 [dict create cell INVx1_ASAP7_75t_R pin A node near]]
+    set ladder [lipole::dcalc::ladder $network]
+    set source [ramp_source 10.0 0.7 0.5 400.0]
+    set delays {}
+    foreach caps {{1.0 1.0} {1.0 4.0} {4.0 4.0}} {
+        lassign [lipole::dcalc::far_end_settled $ladder [list r1 {1.0 1.0} r2 $caps] $source 0.0 0.7 0.5 $marks] times
+        lappend delays [lindex [dict get $times r1] 1]
+    }
+    lassign $delays low both high
+    expr {$low < $both && $both < $high}
+} -result 1
+
+# Step rule
+# 300 segments of 20 ohm and 0.1 fF, 6 kohm and 30 fF in all, driven by a
+# 40 ps ramp given every 2 ps
+set line_links {}
+for {set index 1} {$index <= 300} {incr index} { lappend line_links [list n$index 0.02 0.1] }
+set line [lipole::dcalc::ladder [chain $line_links]]
+set line_source [ramp_source 40.0 0.7 2.0 120.0]
+
+test dcalc-2.1 {halving stops where it moves no figure by more than 0.05 ps, near a far finer cut} -body {
+    puts "dcalc.test: step rule on a 300-segment line"
+    lassign [lipole::dcalc::far_end_settled $line {r1 {0.5 0.6}} $line_source 0.0 0.7 0.5 $marks] times longest move
+    set fine [lipole::dcalc::far_end $line {r1 {0.5 0.6}} $line_source [expr {0.25 * $longest}] 0.0 0.7 0.5 $marks]
+    list [expr {$move <= 0.05}] [expr {[lipole::dcalc::largest_move $times $fine] <= 0.05}]
+} -result {1 1}
+
+test dcalc-2.2 {a line that needs more halvings than the count allows fails} -body {
+    set saved $lipole::dcalc::cut_rounds
+    set lipole::dcalc::cut_rounds 2
+    set saved_ps $lipole::dcalc::settle_ps
+    set lipole::dcalc::settle_ps 1e-9
+    set code [catch {lipole::dcalc::far_end_settled $line {r1 {0.5 0.6}} $line_source 0.0 0.7 0.5 $marks} message]
+    set lipole::dcalc::cut_rounds $saved
+    set lipole::dcalc::settle_ps $saved_ps
+    list $code [string match "halving the far end's steps still moved a figure by * ps at a longest step of 0.5 ps" $message]
+} -result {1 1}
+
+# A stand-in far end whose pin passes its middle mark at scripted times,
+# one a pass: the first pass at the source's points, one at the longest
+# step that matters (2 ps here), then one a halving. A move of 0.026 ps
+# lies just past the margin of 0.025 ps, and 0.024 ps just inside it.
+proc scripted_far_end {times} {
+    set ::scripted $times
+    rename lipole::dcalc::far_end lipole::dcalc::far_end_of_tree
+    proc lipole::dcalc::far_end {ladder caps source longest from to switch marks {record 0}} {
+        set ::scripted [lassign $::scripted time]
+        return [list r1 [list 0.0 $time 1.0]]
+    }
+}
+
+proc restore_far_end {} {
+    rename lipole::dcalc::far_end {}
+    rename lipole::dcalc::far_end_of_tree lipole::dcalc::far_end
+}
+
+test dcalc-2.5 {halvings that move a figure just past the margin go on, and two just inside it stop} -body {
+    set result {}
+    foreach times {{10.0 10.0 10.026 10.026 10.026} {10.0 10.0 10.024 10.024}} {
+        scripted_far_end $times
+        set code [catch {lipole::dcalc::far_end_settled $line {r1 {0.5 0.6}} $line_source 0.0 0.7 0.5 $marks} settled]
+        restore_far_end
+        lappend result $code [format %.4g [lindex $settled 1]] [llength $::scripted]
+    }
+    set result
+} -result {0 0.25 0 0 0.5 0}
+
+test dcalc-2.3 {a source that never brings the far end to its last mark fails} -body {
+    set saved $lipole::dcalc::hold_steps
+    set lipole::dcalc::hold_steps 5
+    set code [catch {lipole::dcalc::far_end $line {r1 {0.5 0.6}} {{0.0 0.0} {1.0 0.7}} 1.0 0.0 0.7 0.5 $marks} message]
+    set lipole::dcalc::hold_steps $saved
+    list $code $message
+} -result {1 {the far end did not pass every mark within 5 steps after the source's last point}}
+
+test dcalc-2.4 {a receiver without a capacitance and a garbled one fail} -body {
+    list [catch {lipole::dcalc::far_end $line {} $line_source 2.0 0.0 0.7 0.5 $marks} one] $one \
+        [catch {lipole::dcalc::far_end $line {r1 {0.5 x}} $line_source 2.0 0.0 0.7 0.5 $marks} two] $two
+} -result {1 {receiver r1 has no capacitance} 1 {receiver r1: capacitance 'x' is not a number of fF of 0 or more}}
+
+# Pi model, Elmore delay and effective capacitance of a two-segment net
+# Driver pin d (0.5 fF), 1 kohm to a (1.0 fF), 2 kohm to b (0.5 fF of wire
+# and a 2.0 fF pin). By hand:
+#   y1 = 0.5 + 1.0 + 2.5 = 4.0 fF
+#   m1(a) = -1 (1.0 + 2.5) = -3.5 ps, m1(b) = -3.5 - 2 (2.5) = -8.5 ps
+#   y2 = 1.0 (-3.5) + 2.5 (-8.5) = -24.75 fF ps
+#   m2(a) = 1 (3.5 + 21.25) = 24.75, m2(b) = 24.75 + 2 (21.25) = 67.25
+#   y3 = 1.0 (24.75) + 2.5 (67.25) = 192.875 fF ps^2
+#   C2 = 24.75^2 / 192.875 = 3.175956, C1 = 4.0 - C2 = 0.824044 fF
+#   R = 192.875^2 / 24.75^3 = 2.453727 kohm, Elmore to b = 8.5 ps
+set two_segment [dict create name two driver [dict create instance drv cell INVx1_ASAP7_75t_R pin Y node d] \
+    receivers [dict create r1 [dict create cell INVx1_ASAP7_75t_R pin A node b]] \
+    caps {d 0.5 a 1.0 b 0.5} resistors {{d a 1.0} {a b 2.0}}]
+
+test dcalc-3.1 {the pi model and Elmore delay of a two-segment net match the hand calculation} -body {
+    set moments [lipole::reduce::moments $two_segment {r1 2.0}]
+    lassign [lipole::reduce::pi $moments] c1 r c2
+    set elmore [dict get [lipole::reduce::elmore $two_segment {r1 2.0}] r1]
+    list [format %.6f $c1] [format %.6f $r] [format %.6f $c2] [format %.4f $elmore]
+} -result {0.824044 2.453727 3.175956 8.5000}
+
+# Against a 20 ps ramp that no load slows, the far node lags by tau =
+# R C2 = 7.7929 ps, so up to 10 ps it has moved 1 - (tau / 10)(1 - exp(-10 /
+# tau)) = 0.43668 of the near node, and Ceff = C1 + 0.43668 C2 = 2.21092 fF
+proc fixed_ramp {capacitance} { return {{0.0 0.0} {20e-12 0.7}} }
+
+test dcalc-3.2 {the effective capacitance of the two-segment net matches the hand calculation} -body {
+    set pi {0.824044e-15 2453.727 3.175956e-15}
+    lassign [lipole::dcalc::ceff $pi fixed_ramp 0.35] value passes converged
+    set tau [expr {2453.727 * 3.175956e-15}]
+    set exact [expr {0.824044e-15 + 3.175956e-15 * (1.0 - $tau / 10e-12 * (1.0 - exp(-10e-12 / $tau)))}]
+    list [expr {abs($value - $exact) < 1e-6 * $exact}] [format %.4f [expr {$exact * 1e15}]] $converged
+} -result {1 2.2109 1}
+
+test dcalc-3.3 {the effective capacitance of a pure capacitor load equals it} -body {
+    lassign [lipole::dcalc::ceff {5e-15 0.0 0.0} fixed_ramp 0.35] value passes converged
+    list [expr {abs($value - 5e-15) < 1e-24}] $passes $converged
+} -result {1 1 1}
+
+# A driver whose edge turns fast above 3 fF and slow below it: the pi of
+# 1 fF, 10 kohm and 10 fF then reads near 1 fF and near 11 fF by turns
+proc flipping {capacitance} {
+    if {$capacitance > 3e-15} { return {{0.0 0.0} {0.1e-12 0.7}} }
+    return {{0.0 0.0} {2000e-12 0.7}}
+}
+
+test dcalc-3.4 {a load that does not converge in 30 passes is a miss} -body {
+    lassign [lipole::dcalc::ceff {1e-15 10000.0 10e-15} flipping 0.35] value passes converged
+    list $passes $converged
+} -result {30 0}
+
+test dcalc-3.5 {a load that converges on the 30th pass is no miss, and one pass less is} -body {
+    set saved $lipole::dcalc::ceff_passes
+    set pi {0.824044e-15 2453.727 3.175956e-15}
+    lassign [lipole::dcalc::ceff $pi fixed_ramp 0.35] value passes
+    set lipole::dcalc::ceff_passes $passes
+    set met [lindex [lipole::dcalc::ceff $pi fixed_ramp 0.35] 2]
+    set lipole::dcalc::ceff_passes [expr {$passes - 1}]
+    set short [lindex [lipole::dcalc::ceff $pi fixed_ramp 0.35] 2]
+    set lipole::dcalc::ceff_passes $saved
+    list $passes $met $short
+} -result {2 1 0}
+
+# A pi of 1 ohm follows its near node, so up to 90% of a rising or a
+# falling swing the far node's 2 fF past 50% add 2 x 0.4 / 0.9 fF, which
+# is 4.8889 fF in all, within 0.1% for the lag of the far node
+test dcalc-3.7 {the far node's extra capacitance past the threshold counts on both edges} -body {
+    set values {}
+    foreach wave {{{0.0 0.0} {20e-12 0.7}} {{0.0 0.7} {20e-12 0.0}}} level {0.63 0.07} sign {1 -1} {
+        lassign [lipole::dcalc::pi_charge [list 1e-15 1.0 3e-15 2e-15 0.35 $sign] $wave 18e-12] charge moved
+        lappend values [expr {abs($charge / $moved * 1e15 - (4.0 + 2.0 * 0.4 / 0.9)) < 1e-3 * 4.8889}]
+    }
+    set values
+} -result {1 1}
+
+test dcalc-3.6 {a driver whose waveform never reaches the level fails} -body {
+    lipole::dcalc::ceff {5e-15 0.0 0.0} fixed_ramp 0.8
+} -returnCodes error -result {the driver's waveform into 5e-15 F does not pass 0.8 V}
+
+# Driving point with a linear driver
+# The stand-in inverter of 1 kohm pulls the output by (0.7 - V - Vin) / R,
+# so with a pi of 2 fF, 1 kohm and 5 fF behind 1 fF of its own output the
+# edge is linear, and a fine Runge-Kutta run is the second simulation.
+proc linear_pi {edge ramp near far r_wire stop {extra 0.0}} {
+    set h 0.01e-12
+    set v [expr {$edge eq "fall" ? 0.7 : 0.0}]
+    set vf $v
+    set t 0.0
+    set begin 20e-12
+    set points {}
+    set derivative [list apply {{t v vf near far r_wire edge begin ramp extra} {
+        set share [expr {$t <= $begin ? 0.0 : ($t >= $begin + $ramp ? 1.0 : ($t - $begin) / $ramp)}]
+        set gate [expr {$edge eq "fall" ? 0.7 * $share : 0.7 * (1.0 - $share)}]
+        set wire [expr {($v - $vf) / $r_wire}]
+        set past [expr {$edge eq "fall" ? $vf < 0.35 : $vf > 0.35}]
+        list [expr {((0.7 - $v - $gate) / 1000.0 - $wire) / $near}] [expr {$wire / ($far + ($past ? $extra : 0.0))}]
+    }}]
+    set fixed [list $near $far $r_wire $edge $begin $ramp $extra]
+    while {$t < $stop} {
+        lassign [{*}$derivative $t $v $vf {*}$fixed] a1 b1
+        set t2 [expr {$t + 0.5 * $h}]
+        lassign [{*}$derivative $t2 [expr {$v + 0.5 * $h * $a1}] [expr {$vf + 0.5 * $h * $b1}] {*}$fixed] a2 b2
+        lassign [{*}$derivative $t2 [expr {$v + 0.5 * $h * $a2}] [expr {$vf + 0.5 * $h * $b2}] {*}$fixed] a3 b3
+        lassign [{*}$derivative [expr {$t + $h}] [expr {$v + $h * $a3}] [expr {$vf + $h * $b3}] {*}$fixed] a4 b4
+        set v [expr {$v + $h / 6.0 * ($a1 + 2 * $a2 + 2 * $a3 + $a4)}]
+        set vf [expr {$vf + $h / 6.0 * ($b1 + 2 * $b2 + 2 * $b3 + $b4)}]
+        set t [expr {$t + $h}]
+        lappend points [list $t $v]
+    }
+    return $points
+}
+
+proc linear_context {edge} {
+    set record [helpers::linear_record 1000.0]
+    dict set record pin A
+    dict set record pulldown vector {A 1}
+    dict set record pullup vector {A 0}
+    helpers::with_resistors {
+        set circuit [lipole::timing::circuit $record $edge 0.7 1.0 0.0]
+        set settled [lipole::timing::settle $circuit]
+    }
+    return [dict create states [dict create A->Y [dict create record $record outcap {} ramps {}]] \
+        thresholds {input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50
+            output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 10 slew_lower_threshold_pct_fall 10
+            slew_upper_threshold_pct_rise 90 slew_upper_threshold_pct_fall 90 slew_derate_from_library 1} \
+        circuits [dict create A->Y [dict create $edge $circuit]] settled [dict create A->Y [dict create $edge $settled]]]
+}
+
+test dcalc-4.1 {the driving point into a pi meets a fine Runge-Kutta run of the same circuit} -body {
+    puts "dcalc.test: driving point of a linear driver into a pi against Runge-Kutta"
+    set results {}
+    foreach edge {fall rise} {
+        set context [linear_context $edge]
+        set result [helpers::with_resistors {
+            lipole::dcalc::drive $context A->Y $edge {slew_ps 16} {2e-15 1000.0 5e-15}
+        }]
+        set reference [linear_pi $edge 20e-12 3e-15 5e-15 1000.0 150e-12]
+        set levels [expr {$edge eq "fall" ? {0.35 0.63 0.07} : {0.35 0.07 0.63}}]
+        lassign [lmap level $levels {lipole::dcalc::passes $reference $level}] mid first last
+        set delay [expr {($mid - 30e-12) * 1e12}]
+        set slew [expr {($last - $first) * 1e12}]
+        lappend results [expr {abs([dict get $result delay] - $delay) < 0.01}] \
+            [expr {abs([dict get $result slew] - $slew) < 0.02}]
+    }
+    set results
+} -result {1 1 1 1}
+
+# With 4 fF more on the far node past 0.35 V, a falling and a rising edge
+# must both slow, and meet the Runge-Kutta run of the same switch
+test dcalc-4.5 {a far node that takes more capacitance past the threshold meets Runge-Kutta on both edges} -body {
+    set results {}
+    foreach edge {fall rise} {
+        set context [linear_context $edge]
+        set result [helpers::with_resistors {
+            list [lipole::dcalc::drive $context A->Y $edge {slew_ps 16} {2e-15 1000.0 5e-15 4e-15}] \
+                [lipole::dcalc::drive $context A->Y $edge {slew_ps 16} {2e-15 1000.0 5e-15}]
+        }]
+        lassign $result switched plain
+        set reference [linear_pi $edge 20e-12 3e-15 5e-15 1000.0 200e-12 4e-15]
+        set levels [expr {$edge eq "fall" ? {0.35 0.63 0.07} : {0.35 0.07 0.63}}]
+        lassign [lmap level $levels {lipole::dcalc::passes $reference $level}] mid first last
+        set delay [expr {($mid - 30e-12) * 1e12}]
+        set slew [expr {($last - $first) * 1e12}]
+        lappend results [expr {abs([dict get $switched delay] - $delay) < 0.02}] \
+            [expr {abs([dict get $switched slew] - $slew) < 0.05}] \
+            [expr {[dict get $switched slew] > [dict get $plain slew] + 1.0}]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+test dcalc-4.2 {a pi of 1 ohm drives as its two capacitances together} -body {
+    set context [linear_context fall]
+    set result [helpers::with_resistors {
+        list [lipole::dcalc::drive $context A->Y fall {slew_ps 16} {2e-15 1.0 5e-15}] \
+            [lipole::dcalc::drive $context A->Y fall {slew_ps 16} {7e-15 0.0 0.0}]
+    }]
+    lassign $result with_wire lumped
+    expr {abs([dict get $with_wire delay] - [dict get $lumped delay]) < 0.01}
+} -result 1
+
+test dcalc-4.3 {an input given as a waveform drives as the same ramp given by its slew} -body {
+    set context [linear_context fall]
+    set result [helpers::with_resistors {
+        list [lipole::dcalc::drive $context A->Y fall {slew_ps 16} {2e-15 1000.0 5e-15}] \
+            [lipole::dcalc::drive $context A->Y fall {wave {{0 0} {20e-12 0} {40e-12 0.7}}} {2e-15 1000.0 5e-15}]
+    }]
+    lassign $result ramp wave
+    list [expr {abs([dict get $ramp delay] - [dict get $wave delay]) < 1e-6}] \
+        [expr {abs([dict get $ramp slew] - [dict get $wave slew]) < 1e-6}]
+} -result {1 1}
+
+test dcalc-4.4 {a pi with a resistance that is not positive fails} -body {
+    lipole::timing::with_pi {} -5.0 1e-15
+} -returnCodes error -result {the pi model's resistance must be positive, not -5.0}
+
+# Interpolation
+# A 3 x 3 table whose entries all differ, read by hand:
+#   (7, 2): u 0.4, v 1/3 in the first cell, 5.6667
+#   (30, 3): u 2/3, v 2/3, 20.5556; (25, 10): u 0.5, v 0.5 in the last cell, 30.75
+#   (50, 20): u 4/3, v 4/3 on the last cell, 87.5556; (2, 0.5): u -0.6, v -1/6, 0.5667
+set index_1 {5.0 10.0 40.0}
+set index_2 {1.0 4.0 16.0}
+set rows {{3 5 11} {7 12 20} {17 30 61}}
+
+test dcalc-5.1 {the table is read off the grid in both axes, in the first and the last interval} -body {
+    lmap point {{7.0 2.0} {30.0 3.0} {25.0 10.0} {10.0 16.0}} {
+        lassign $point x y
+        format %.4f [lipole::libflow::interpolate $index_1 $index_2 $rows $x $y 1]
+    }
+} -result {5.6667 20.5556 30.7500 20.0000}
+
+test dcalc-5.2 {a point outside the table is read on the edge cell's extension} -body {
+    lmap point {{50.0 20.0} {2.0 0.5}} {
+        lassign $point x y
+        format %.4f [lipole::libflow::interpolate $index_1 $index_2 $rows $x $y 1]
+    }
+} -result {87.5556 0.5667}
+
+test dcalc-5.3 {receiver capacitances are linear between slews, in the last interval, and held beyond} -body {
+    set table {{5.0 0.40 0.50} {20.0 0.45 0.60} {80.0 0.47 0.80}}
+    lmap slew {10.0 50.0 2.0 200.0} { lmap value [lipole::dcalc::receiver_at $table $slew] { format %.4f $value } }
+} -result {{0.4167 0.5333} {0.4600 0.7000} {0.4000 0.5000} {0.4700 0.8000}}
+
+# Shares and worsts
+test dcalc-6.1 {the worst share is the largest, given in either order} -body {
+    list [lipole::dcalc::worst {{0.4 a} {1.2 b} {0.9 c}}] [lipole::dcalc::worst {{0.9 c} {1.2 b} {0.4 a}}]
+} -result {{1.2 b} {1.2 b}}
+
+test dcalc-6.2 {a share is the error over 5% of ngspice or 2 ps, whichever is larger} -body {
+    list [lipole::dcalc::share 105.0 100.0] [lipole::dcalc::share 11.0 10.0] [lipole::dcalc::share 9.0 10.0]
+} -result {1.0 0.5 0.5}
+
+test dcalc-6.3 {a share just above 1 stays above 1} -body {
+    set share [lipole::dcalc::share 105.0001 100.0]
+    list [expr {$share > 1.0}] [expr {[lipole::dcalc::share 104.9999 100.0] <= 1.0}]
+} -result {1 1}
+
+test dcalc-6.4 {the worst of nothing and a garbled share fail} -body {
+    list [catch {lipole::dcalc::worst {}} one] $one [catch {lipole::dcalc::worst {{x a}}} two] $two \
+        [catch {lipole::dcalc::share 1.0 ngspice} three] $three
+} -result {1 {no items to take the worst of} 1 {item 'x a' has no share} 1 {cannot take a share of 'ngspice'}}
+
+test dcalc-6.5 {the median of an odd and an even count} -body {
+    list [lipole::dcalc::median {3 1 2}] [lipole::dcalc::median {4 1 3 2}]
+} -result {2 2.5}
+
+helpers::finish

@@ -1,6 +1,19 @@
 # lipole
 
-lipole models the output stage of an ASAP7 standard cell as two networks, the pull-up and the pull-down seen from the output pin, each composed in series and parallel from one fitted nonlinear dipole for each device element. The dipole and the protocol that fits its seven parameters come from the doctoral thesis *Phenomenological study and modelling of elementary TTL and CMOS logic functions under electromagnetically coupled disturbances* (B. Heddebaut, University of Lille, 1992), chapter IV. lipole adds a smooth gate overdrive, whose slope factor n carries the subthreshold current, and a gate-drive term beta, and each gives back the thesis's expression at its neutral value. It runs ngspice sweeps of the kit's transistor netlists, fits each device dipole on sweeps that force the device's own drain and source nets at the bottom of the proof range and at the nominal supply, and proves each composed network on its own supply family, which no device fit read. The models are written as Tcl dicts that can be queried in `tclsh` and in OpenSTA's `sta`, with the small-signal capacitance of every internal node of a stack. lipole also reports the stage current of the two composed networks against ngspice while the stage's gate steps from 0 V to the supply, from the lowest drive that the slowest edge of the kit's delay tables reaches, and an error histogram for each flavour. The nets stage is built as well. It builds the RC tree of each net of `tests/cases/nets` from the platform's layer values, writes it as SPEF with a Verilog netlist of its driver and receivers, reads the SPEF back, and gives each net its admittance moments, its pi model and the Elmore delay to every sink, with the receivers' input capacitances from lipole's own ngspice runs. OpenSTA reads every net at tt, ss and ff. The timing stage integrates each arc's two composed networks into a lumped load, with every internal node of a stack as a state of its own, on the kit's delay grid and the points where the table bends too fast for interpolation, and writes an NLDM Liberty for each corner (`build/lib/lipole_CORNER.lib`). The Liberty has no internal power yet. The delay calculation with its far-end waveforms, SDF, the mapping of a design and timed paths of the plan are not built yet. They stand in `signoff/pending`.
+lipole models the output stage of an ASAP7 standard cell as two networks, the pull-up and the pull-down seen from the output pin, each composed from one fitted nonlinear dipole for each device element. The dipole and its seven-parameter fitting protocol come from the doctoral thesis *Phenomenological study and modelling of elementary TTL and CMOS logic functions under electromagnetically coupled disturbances* (B. Heddebaut, University of Lille, 1992), chapter IV, with a smooth gate overdrive and a gate-drive term added. Every number comes from lipole's own ngspice runs on the kit's transistor netlists. The models drive an NLDM Liberty and a delay calculator that integrates the fitted driver into each net's pi model and the driving-point waveform through the whole RC tree, which ngspice runs of the full nets confirm.
+
+| stage | command | writes | built |
+| --- | --- | --- | --- |
+| drivers | `lipole drivers`, `lipole report` | driver models `build/models/CORNER/CELL.tcl`, `reports/drivers.md` | yes |
+| nets | `lipole nets` | SPEF and Verilog of every net, moments, pi models and Elmore delays, `reports/nets.md` | yes |
+| timing | `lipole liberty`, `lipole unequal` | `build/lib/lipole_CORNER.lib`, FAx1 at unequal loads | yes, without internal power |
+| delay calculation | `lipole delays`, `lipole dcalc`, `lipole dcalc-report` | driving-point and far-end delay and slew, effective capacitances, `reports/dcalc.md` | yes |
+| OpenSTA peers and mapping | | each OpenSTA calculator beside lipole, a design mapped by Yosys | no (`lipole-peers`, `lipole-mapping`) |
+| timed paths | | waveforms stage by stage, SDF | no (`lipole-paths`, `lipole-sdf`) |
+| playback | | ngspice subcircuits of the models | no (`lipole-playback`) |
+| switching current and holding resistance | | Icom, tcom, tau_com, spectra, holding resistances | no (`lipole-switching-current`, `lipole-holding-resistance`) |
+
+A stage that is not built stands in `signoff/pending` under the row named in the table.
 
 ## Getting started
 
@@ -9,7 +22,7 @@ make
 make check
 ```
 
-`make` runs the main job on the embedded default set and writes `reports/drivers.md` with the histograms `reports/drivers_histogram_{R,L,SL}.svg`. It then builds every net at the three corners and writes `reports/nets.md`, writes the Liberty of each corner, and compares FAx1_ASAP7_75t_L's sum output at unequal loads on its two outputs with ngspice. The default set is six cells (INVx1_ASAP7_75t_R, NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL) at the tt, ss and ff corners, and the nets are driven and received by the five of them other than FAx1_ASAP7_75t_L. `make check` runs the unit tests, which also build every net at tt and read it in OpenSTA, rebuilds the driver models, checks `signoff/pending` against them, rebuilds the Liberty of every corner and the unequal-load comparison, runs `signoff run signoff/lipole.toml` and prints `signoff/pending`. `tclsh bin/lipole timing-report` then writes `reports/timing.md` from that sign-off run.
+`make` runs the main job on the embedded default set and writes `reports/drivers.md` with the histograms `reports/drivers_histogram_{R,L,SL}.svg`. It then builds every net at the three corners and writes `reports/nets.md`, writes the Liberty of each corner, compares FAx1_ASAP7_75t_L's sum output at unequal loads on its two outputs with ngspice, and times every net at every corner by lipole's delay calculator and by an ngspice run of the whole net, which `reports/dcalc.md` compares. The default set is six cells (INVx1_ASAP7_75t_R, NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL) at the tt, ss and ff corners, and the nets are driven and received by the five of them other than FAx1_ASAP7_75t_L. `make check` runs the unit tests, which also build every net at tt and read it in OpenSTA, rebuilds the driver models, checks `signoff/pending` against them, rebuilds the Liberty of every corner and the unequal-load comparison, times the fixed sample of nets that the sign-off's nets bench judges, runs `signoff run signoff/lipole.toml` and prints `signoff/pending`. `tclsh bin/lipole timing-report` then writes `reports/timing.md` from that sign-off run.
 
 ## Tools
 
@@ -26,6 +39,6 @@ make check
 
 ## Sign-off
 
-Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that open items remain, and that every check that failed stands in `signoff/pending`. `signoff/lipole.toml` gives the Liberty of each corner, which signoff's liberty, logic, arcs and reference checks judge whole against ngspice and the kit's own tables, and it holds the composed networks of NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL within 5% of Idsat at every corner and the worst delivered model of each corner to the same bound. It must catch two planted faults: theta flipped in every device dipole where the model file is written, and the pull-up's dipole used for a falling output in the timing stage. INVx1_ASAP7_75t_R misses the driver bound at ff and is left out of the delivered models and of the Liberty at that corner. FAx1_ASAP7_75t_L is left out of the Liberty at every corner, because OpenSTA cannot look its sum output up at its carry output's own load, and an own check compares that delay with ngspice instead. Arcs whose tables miss 5% or 2 ps are left out of the Liberty. Each of these stands in `signoff/pending` with its measured error, and `reports/timing.md` gives the figures of the run that made it. A pass does not cover the parts that `signoff/pending` lists as not built.
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that open items remain, and that every check that failed stands in `signoff/pending`. `signoff/lipole.toml` gives the Liberty of each corner, which signoff's liberty, logic, arcs and reference checks judge whole against ngspice and the kit's own tables, and it holds the composed networks of NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL within 5% of Idsat at every corner and the worst delivered model of each corner to the same bound. Its nets bench runs ngspice on the whole ladder of a fixed sample of nets at each corner (12 at tt, 4 at ss and 4 at ff) and holds lipole's driving-point delay and far-end delay and slew at every sink within 5% or 2 ps, whichever is larger, at tt, ss and ff. It must catch three planted faults: theta flipped in every device dipole where the model file is written, the pull-up's dipole used for a falling output in the timing stage, and the pi model's near and far capacitances swapped on BUFx8_ASAP7_75t_SL driving 150 um of M2. INVx1_ASAP7_75t_R misses the driver bound at ff and is left out of the delivered models and of the Liberty at that corner. FAx1_ASAP7_75t_L is left out of the Liberty at every corner, because OpenSTA cannot look its sum output up at its carry output's own load, and an own check compares that delay with ngspice instead. Arcs whose tables miss 5% or 2 ps are left out of the Liberty. Each of these stands in `signoff/pending` with its measured error, and `reports/timing.md` gives the figures of the run that made it. A pass does not cover the parts that `signoff/pending` lists as not built.
 
 The user guide is `doc/guide.md`, and the project's review of its plan is `doc/design_review.rst`.
