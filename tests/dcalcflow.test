@@ -97,10 +97,10 @@ test dcalcflow-2.2 {the command's far end of invx1_m2_10 meets the ladder run wi
     set loaded [lipole::driver::load $model]
     set arc [lipole::libflow::arc_of [dict get $loaded arcs A->Y] A->Y]
     set target [lipole::deck::kit_target tt]
-    set decks [lmap edge {fall rise} {lipole::deck::ladder $target $network $sides $arc $edge 20e-12}]
+    set items [lmap edge {fall rise} {dict create network $network sides $sides arc $arc edge $edge slew 20e-12}]
     set shares {}
-    foreach edge {fall rise} deck $decks entry [lipole::run::batch $decks] {
-        set reference [lipole::dcalcflow::reference_of $entry $deck $network]
+    foreach edge {fall rise} read [lipole::reference::ladders $target $items] {
+        set reference [lipole::dcalcflow::reference_of $read]
         foreach value [dict get $figures $edge] expected [dict get $reference sinks r1] {
             lappend shares [expr {[lipole::dcalc::share $value $expected] <= 1.0}]
         }
@@ -150,6 +150,36 @@ test dcalcflow-3.3 {the sample holds the plan's nets, and no net of a driver tha
     }
     set problems
 } -result {{tt: 12 nets at 10 80} {ss: 4 nets at 20} {ff: 4 nets at 20}}
+
+test dcalcflow-3.5 {a miss must stand in signoff/pending, and a row must still miss at a corner that ran} -body {
+    set found {lipole-dcalc-miss:a_net/tt {{1.2 x}} lipole-dcalc-miss:b_net/ss {{1.01 y}}}
+    set keys {lipole-dcalc-miss:b_net/ss lipole-dcalc-miss:c_net/tt lipole-dcalc-miss:d_net/ff lipole-mapping}
+    lipole::dcalcflow::miss_problems $found {tt ss} $keys
+} -result {{lipole-dcalc-miss:a_net/tt misses (x) and is not in signoff/pending} {lipole-dcalc-miss:c_net/tt stands in signoff/pending but no longer misses}}
+
+test dcalcflow-3.6 {a share just past 1 is a miss and one at 1 is not, and the worst of a net's items is named} -setup {
+    set saved [array get ::env LIPOLE_BUILD]
+    set ::env(LIPOLE_BUILD) [makeDirectory dcalcflow-misses]
+    set item {key {fall 10} dp {10.0 5.0} sinks {r1 {42.0 102.0001} r2 {40.0 10.0}}
+        reference {dp {10.0 5.0} sinks {r1 {40.0 97.1429} r2 {38.0 8.0}}}}
+    lipole::write_file [lipole::dcalcflow::result_path tt nokit_net] [dict create name nokit_net every 1 items [list $item]]
+} -body {
+    dict map {key list} [lipole::dcalcflow::misses tt] { lmap pair $list {lindex $pair 1} }
+} -cleanup {
+    array set ::env $saved
+} -result {lipole-dcalc-miss:nokit_net/tt {{far-end slew at r1, fall at 10 ps, 102.00 ps against 97.14 ps (share 1.000)}}}
+
+test dcalcflow-3.7 {a run on a few nets keeps the receivers that the file already holds} -setup {
+    set saved [array get ::env LIPOLE_BUILD]
+    set ::env(LIPOLE_BUILD) [makeDirectory dcalcflow-receivers]
+} -body {
+    lipole::dcalcflow::write_receivers tt {INVx1_ASAP7_75t_R {A {}}} {INVx1_ASAP7_75t_R {A {rise {} fall {}}}}
+    lipole::dcalcflow::write_receivers tt {NAND2x2_ASAP7_75t_L {B {A 1}}} {NAND2x2_ASAP7_75t_L {B {rise {} fall {}}}}
+    set saved_file [lipole::dcalcflow::read_receivers [lipole::dcalcflow::receivers_path tt]]
+    list [lsort [dict keys [dict get $saved_file sides]]] [lsort [dict keys [dict get $saved_file receivers]]]
+} -cleanup {
+    array set ::env $saved
+} -result {{INVx1_ASAP7_75t_R NAND2x2_ASAP7_75t_L} {INVx1_ASAP7_75t_R NAND2x2_ASAP7_75t_L}}
 
 test dcalcflow-3.4 {the nets bench without the delay stage's results fails naming the file} -setup {
     set saved [array get ::env LIPOLE_BUILD]

@@ -254,6 +254,23 @@ test reference-4.2 {a measure that does not resolve fails the run and names the 
         edge fall slew 20e-12]]
 } -returnCodes error -match glob -result {deck ladder_invx1_m2_10_tt_fall_20ps: error line in log *: Error: measure*}
 
+# With no base, a hint of 8 ps gives a settling time of 12 ps, which ends
+# the rising run before its sink passes 90% (about 45 ps after the ramp);
+# doubled twice it is 48 ps, and the run gives the unhinted figures
+test reference-4.4 {a ladder run too short for its hint runs again, doubled, and one that runs out of rounds fails} -body {
+    set saved_base $lipole::reference::hint_base
+    set saved_rounds $lipole::reference::hint_rounds
+    set lipole::reference::hint_base 0.0
+    set plain [lindex [lipole::reference::ladders $target [lrange $items 1 1]] 0]
+    set hinted [lindex [lipole::reference::ladders $target [list [dict merge [lindex $items 1] {hint 8e-12}]]] 0]
+    set lipole::reference::hint_rounds 1
+    set code [catch {lipole::reference::ladders $target [list [dict merge [lindex $items 1] {hint 7e-12}]]} message]
+    set lipole::reference::hint_base $saved_base
+    set lipole::reference::hint_rounds $saved_rounds
+    list [expr {abs([dict get $hinted sinks r1 slew] - [dict get $plain sinks r1 slew]) < 1e-14}] \
+        $code [string match "deck ladder_invx1_m2_10_tt_rise_20ps: error line in log *" $message]
+} -result {1 1 1}
+
 puts "reference.test: running the receiver deck of INVx1_ASAP7_75t_R at tt, 5 and 80 ps"
 
 # Charge into pin A on a rising ramp with 0.72 fF on Y, up to 50% and from

@@ -86,8 +86,8 @@ proc lipole::bench::nets {} {
     set target [lipole::deck::signoff_target $corner $header $netlist [file join $folder runs]]
     lassign [lipole::dcalcflow::plan $corner 0] names slews
 
-    # lipole's figures and one ladder deck an item
-    set decks {}
+    # lipole's figures and one ladder an item
+    set ladders {}
     set slots {}
     foreach name $names {
         set path [lipole::dcalcflow::result_path $corner $name]
@@ -100,21 +100,20 @@ proc lipole::bench::nets {} {
                     if {[dict get $candidate key] eq [list $edge $slew]} { set item $candidate }
                 }
                 if {$item eq {}} { error "$path holds no item at $edge and $slew ps" }
-                lappend decks [lipole::deck::ladder $target [dict get $result network] [dict get $result sides] \
-                    [dict get $result arc] $edge [expr {$slew * 1e-12}] [lipole::dcalcflow::hint $item]]
-                lappend slots [list $name $edge $slew $item [dict get $result network]]
+                lappend ladders [lipole::dcalcflow::ladder_item $result $item]
+                lappend slots [list $name $edge $slew $item]
             }
         }
     }
-    set entries [lipole::run::batch $decks [dict get $target runs]]
+    set reads [lipole::reference::ladders $target $ladders]
 
     # shares of every item
     set kinds {dp {} far_delay {} far_slew {}}
     set errors {dp {} far_delay {} far_slew {}}
     set fault {}
-    foreach slot $slots deck $decks entry $entries {
-        lassign $slot name edge slew item network
-        set reference [lipole::dcalcflow::reference_of $entry $deck $network]
+    foreach slot $slots read $reads {
+        lassign $slot name edge slew item
+        set reference [lipole::dcalcflow::reference_of $read]
         set label "$name $edge $slew ps"
         set value [lindex [dict get $item dp] 0]
         set expected [lindex [dict get $reference dp] 0]

@@ -609,7 +609,8 @@ proc lipole::dcalc::lumped {context id edge input share capacitance} {
 # cap_share. Returns a dict of times in ps,
 # capacitances in fF and resistances in kohm: pi {C1 R C2 extra}, moments, elmore, dp
 # {delay slew}, sinks INSTANCE -> {delay slew}, caps INSTANCE -> {low
-# high}, passes, step, move, far_seconds (the last far end's own time),
+# high}, passes, step, move, far_seconds (the time of every far end with its
+# step rule, over every pass),
 # input_mid and the driving point's wave {{t_ps v} ...}.
 proc lipole::dcalc::evaluate {context id edge input network ladder tables} {
     variable cap_share
@@ -631,6 +632,7 @@ proc lipole::dcalc::evaluate {context id edge input network ladder tables} {
         set guess 20.0
     }
     set caps [dict map {instance table} $tables {receiver_at $table $guess}]
+    set far_seconds 0.0
     for {set pass 1} {1} {incr pass} {
         set pin_caps [dict map {instance pair} $caps {lindex $pair 0}]
         set extra 0.0
@@ -642,7 +644,7 @@ proc lipole::dcalc::evaluate {context id edge input network ladder tables} {
         set source [lmap sample [dict get $point wave] {list [expr {[lindex $sample 0] * 1e12}] [lindex $sample 1]}]
         set start [clock microseconds]
         lassign [far_end_settled $ladder $caps $source $from $to $switch $marks] times step step_move
-        set far_seconds [expr {([clock microseconds] - $start) * 1e-6}]
+        set far_seconds [expr {$far_seconds + ([clock microseconds] - $start) * 1e-6}]
         set next [dict map {instance table} $tables {
             pin_caps $table [dict get $times $instance] $marks $switch $derate
         }]

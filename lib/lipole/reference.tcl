@@ -17,6 +17,7 @@ namespace eval lipole::reference {
     # time is a base plus a multiple of it instead
     variable hint_base 200e-12
     variable hint_share 1.5
+    variable hint_rounds 3
 
     # receiver transient: one a slew, its longest step a share of the ramp,
     # and the time after the ramp
@@ -261,17 +262,46 @@ proc lipole::reference::read_ladder {path log name receivers} {
 }
 
 # Run ladder decks and read them
-# Each item is a dict of network, sides, arc, edge and slew. Returns one
-# dict for each item, in order: the deck's name and what read_ladder gives.
+# Each item is a dict of network, sides, arc, edge, slew and, if it has
+# one, hint. Returns one dict for each item, in order: the deck's name and
+# what read_ladder gives. A run sized by a hint that fails is run again
+# with the hint doubled, at most hint_rounds times, because a hint that
+# came out too early would otherwise end the run before its measures.
 proc lipole::reference::ladders {target items} {
-    set decks [lmap item $items {
-        dict with item {}
-        lipole::deck::ladder $target $network $sides $arc $edge $slew
-    }]
+    variable hint_rounds
+    set pending [lsearch -all $items *]
+    set done {}
+    for {set round 0} {1} {incr round} {
+        set decks [lmap index $pending {
+            set item [lindex $items $index]
+            set hint [expr {[dict exists $item hint] ? [dict get $item hint] * 2 ** $round : {}}]
+            lipole::deck::ladder $target [dict get $item network] [dict get $item sides] [dict get $item arc] \
+                [dict get $item edge] [dict get $item slew] $hint
+        }]
+        if {![catch {lipole::run::batch $decks [dict get $target runs]} entries]} {
+            foreach index $pending deck $decks entry $entries { dict set done $index [list $deck $entry] }
+            break
+        }
+        set message $entries
+        set failed {}
+        foreach index $pending deck $decks {
+            set entry [file join [lipole::run::cache_dir] [lipole::run::key [dict get $deck text]]]
+            if {[file isdirectory $entry]} {
+                dict set done $index [list $deck $entry]
+            } else {
+                lappend failed $index
+            }
+        }
+        set hinted [lmap index $failed {expr {[dict exists [lindex $items $index] hint] ? $index : [continue]}}]
+        if {$round >= $hint_rounds || [llength $hinted] < [llength $failed]} { error $message }
+        lipole::flow::log "[llength $failed] ladder runs failed within their hinted length; running them again twice as long"
+        set pending $failed
+    }
     set results {}
-    foreach item $items deck $decks entry [lipole::run::batch $decks [dict get $target runs]] {
+    foreach index [lsearch -all $items *] {
+        lassign [dict get $done $index] deck entry
         set name [dict get $deck name]
-        set instances [dict keys [dict get $item network receivers]]
+        set instances [dict keys [dict get [lindex $items $index] network receivers]]
         lappend results [dict merge [dict create name $name] [read_ladder [file join $entry ladder.txt] \
             [file join $entry run.log] $name $instances]]
     }

@@ -451,7 +451,9 @@ proc lipole::report::dcalc {corners command} {
         50% point and slews between 10% and 90%. An error is (lipole - ngspice) / ngspice, and a\
         share is the error over 5% of ngspice or 2 ps, whichever is larger. The effective\
         capacitances and the cell delay of lipole's own table at them are reported only, and never\
-        drive the far end." ""]
+        drive the far end. lipole's far end is timed in `tclsh` over every halving of its step rule\
+        and every pass over the receivers' capacitances, and ngspice's time is that of the run that\
+        filled its cache entry." ""]
 
     # gather every item
     set rows {}
@@ -460,8 +462,9 @@ proc lipole::report::dcalc {corners command} {
         foreach path $files {
             if {[file tail $path] eq "receivers.tcl"} continue
             set result [lipole::read_file $path]
+            if {![dict get $result every]} { error "$path comes from the sample; run lipole delays -every -reference" }
             foreach item [dict get $result items] {
-                if {![dict exists $item reference]} { error "$path holds no reference runs; run lipole delays -reference" }
+                if {![dict exists $item reference]} { error "$path holds no reference runs; run lipole delays -every -reference" }
                 dict lappend rows $corner [list [dict get $result name] [dict get $result network] $item]
             }
         }
