@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed three times, once before any design work, once more against the requirements and once after the driver model was revised. Each finding came with a failing case. The tables give, for each finding, the case in short, its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A part that is not built yet is named by its row in ``signoff/pending``. The figures of the failing cases are those of the review, unless a row says otherwise.
 
-Five runs are named below. The run at commit 0a22c88 is ``tclsh bin/lipole drivers; tclsh bin/lipole report`` at that commit, which composes every network from device dipoles. The same command at commit 41a94c6, whose stage code is unchanged, gave the same figures and made the committed ``reports/drivers.md``. The run at commit 798f1dd is the same command at that commit with uncommitted changes, with one dipole for each network, and its figures are kept where a row compares the two. The sign-off run is a ``signoff run signoff/lipole.toml`` at commit 0a22c88 with the delivered models of that commit. It ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught, and only that verdict is quoted here. The nets run is ``tclsh bin/lipole nets`` at commit 01ee93c with the nets code uncommitted, which is the code of commit f633755. It built every net of ``tests/cases/nets`` at tt, ss and ff, and the same command at commit 41a94c6 gave the same figures and made the committed ``reports/nets.md`` from tt.
+Six runs are named below. The run at commit 0a22c88 is ``tclsh bin/lipole drivers; tclsh bin/lipole report`` at that commit, which composes every network from device dipoles. The same command at commit 41a94c6, whose stage code is unchanged, gave the same figures and made the committed ``reports/drivers.md``. The run at commit 798f1dd is the same command at that commit with uncommitted changes, with one dipole for each network, and its figures are kept where a row compares the two. The sign-off run is a ``signoff run signoff/lipole.toml`` at commit 0a22c88 with the delivered models of that commit. It ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught, and only that verdict is quoted here. The nets run is ``tclsh bin/lipole nets`` at commit 01ee93c with the nets code uncommitted, which is the code of commit f633755. It built every net of ``tests/cases/nets`` at tt, ss and ff, and the same command at commit 41a94c6 gave the same figures and made the committed ``reports/nets.md`` from tt. The delay run is ``tclsh bin/lipole delays -every -reference; tclsh bin/lipole dcalc-report`` at commit 5b64bd3, which timed every net whose driver is delivered at each corner by lipole and by an ngspice run of the whole net and made the committed ``reports/dcalc.md``.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - A driving-point waveform taken from the effective capacitance misses the far-end bound even behind a perfect driver (INVx1_ASAP7_75t_R at tt into 100 um of M3, far-end slew 38% low), because one capacitor has no shielded tail.
      - high
      - The fitted driver is integrated into the pi model, and that waveform drives the whole tree. The effective capacitance is still computed and reported beside OpenSTA's.
-     - Not built (``lipole-dcalc``). The net of the failing case is written as ``invx1_m3_100`` (INVx1_ASAP7_75t_R into 100 um of M3 and one INVx1_ASAP7_75t_R input), and its pi model is computed, but the fitted driver is not integrated into it yet.
+     - ``lib/lipole/dcalc.tcl`` integrates the fitted driver into the pi model and drives the whole tree with that waveform, and ``tests/dcalc.test`` holds the driving point of a linear stand-in driver into a pi model within 0.01 ps of a fine Runge-Kutta run of the same circuit. The net of the failing case is written as ``invx1_m3_100`` (INVx1_ASAP7_75t_R into 100 um of M3 and one INVx1_ASAP7_75t_R input) and is in the nets bench's sample at tt and ss. In the delay run its far-end slew came within 0.23% of ngspice at tt and 0.26% at ss, on both edges and every input slew, where the failing case's waveform from one capacitor missed by 38%. Its effective capacitances (8.1 to 10.0 fF to the middle threshold and 13.8 to 14.6 fF to the slew's second at tt, against 16.0 fF of wire and pin) are reported beside the cell delay of lipole's own table at them and drive nothing.
    * - DR2
      - Leaving a missed cell or arc out inside a run hides the planted faults. With theta flipped, INVx1's fit would not be written and the bench would crash, which signoff does not count as a catch.
      - high
@@ -61,12 +61,12 @@ Findings of the first review
      - A fit that only just meets 5% of Idsat uses the whole timing budget (a current shift of 5% of Idsat moved delay by 5.5% and slew by 8 to 10%).
      - high
      - An error budget gives each step a target, 2% of Idsat for the fit.
-     - ``reports/drivers.md`` of the run at commit 0a22c88 gives the error of each device dipole and of each composed network at each supply, and the stage current at each gate level, to be read against their 2% targets. 88 of the 255 device dipoles and 87 of the 228 composed networks meet the fit target at every proof supply. The composed networks are judged on every point of the network's supply family, where the run at commit 798f1dd judged the validation points of one dipole for each network and counted 150 of 228 (55 at commit 1c3d54e). No arc meets the stage-current target on both edges from its start drive. Stacks reach at most 10.65% (NAND2x2_ASAP7_75t_L ``B->Y/A`` at ss, rising output), where one dipole for each network reached 121.44%, and two-stage arcs reach 30.91%. The Liberty's delays and slews are judged by signoff's arcs check within 5% or 2 ps of ngspice, and ``reports/timing.md`` gives the worst item of each cell and corner. Two arcs miss at ss and are left out (``lipole-arc:...``). The delay calculation is not built (``lipole-dcalc``).
+     - ``reports/drivers.md`` of the run at commit 0a22c88 gives the error of each device dipole and of each composed network at each supply, and the stage current at each gate level, to be read against their 2% targets. 88 of the 255 device dipoles and 87 of the 228 composed networks meet the fit target at every proof supply. The composed networks are judged on every point of the network's supply family, where the run at commit 798f1dd judged the validation points of one dipole for each network and counted 150 of 228 (55 at commit 1c3d54e). No arc meets the stage-current target on both edges from its start drive. Stacks reach at most 10.65% (NAND2x2_ASAP7_75t_L ``B->Y/A`` at ss, rising output), where one dipole for each network reached 121.44%, and two-stage arcs reach 30.91%. The Liberty's delays and slews are judged by signoff's arcs check within 5% or 2 ps of ngspice, and ``reports/timing.md`` gives the worst item of each cell and corner. Two arcs miss at ss and are left out (``lipole-arc:...``). The delay run reports the driving point against its 1% target (157 of 422 driving-point delays within it, median 1.33%) and the far-end step of ``invx1_m2_5`` against its 0.5% target (up to -2.21%), and both stand in ``signoff/pending`` (``lipole-budget-driving-point``, ``lipole-budget-far-end``).
    * - DR10
      - The pi-swap fault is not caught on the far-end row of a wire-dominated net (BUFx8 on 200 um of M2, -4.3% clean and +4.2% swapped, both inside the bound).
      - high
      - Each net gets a driving-point delay row, and the fault is planted on BUFx8 with 150 um of M2, where that row moves by 49%.
-     - The net is written as ``bufx8_m2_150`` (BUFx8_ASAP7_75t_SL into 150 um of M2 and one INVx1_ASAP7_75t_R input). In the nets run its wire and its two vias hold 6.969 kohm and 27.681 fF, and its pi model is C1 4.660 fF, R 3.411 kohm and C2 23.637 fF. The driving-point and far-end rows come with the delay stage (``lipole-dcalc``), and the fault with them (``lipole-fault:pi_swap``).
+     - The net is written as ``bufx8_m2_150`` (BUFx8_ASAP7_75t_SL into 150 um of M2 and one INVx1_ASAP7_75t_R input). In the nets run its wire and its two vias hold 6.969 kohm and 27.681 fF, and its pi model is C1 4.660 fF, R 3.411 kohm and C2 23.637 fF. The nets bench holds its driving-point delay in the spec row ``nets_driving_point_bufx8_m2_150`` at tt, ss and ff, and the fault ``tests/faults/pi_swap.patch`` swaps C1 and C2 in ``lipole::reduce::pi``, rebuilds the net at tt and must fail that row. On a copy of the project with the code of commit 0e4323e and the fault applied, the driving-point delay at tt moved from -3.1%, -4.0%, -2.1% and -4.0% (fall and rise at 10 and 80 ps, shares up to 0.64) to +46.7%, +25.5%, +52.8% and +30.9% (shares 4.08 to 4.50), and the far-end delay from -1.5 to -2.0% to +5.2 to +6.3%.
    * - DR11
      - The 2 ps floor of a stage does not add up to the 10% path bound. On a 16.4 ps stage the 2 ps floor is 12%, and two stages that pass can fail the path.
      - medium
@@ -76,7 +76,7 @@ Findings of the first review
 Findings of the later reviews
 -----------------------------
 
-DR12 to DR15 come from the second review, which read the plan against the requirements. DR16 to DR20 come from the review of the revised driver model, which worked the new fit supplies, the smooth overdrive, the beta term and one dipole per device of a stack through the rest of the plan.
+DR12 to DR15 come from the second review, which read the plan against the requirements. DR16 to DR20 come from the review of the revised driver model, which worked the new fit supplies, the smooth overdrive, the beta term and one dipole per device of a stack through the rest of the plan. DR21 to DR25 come from the review of the delay, path, playback and next-release stages.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ DR12 to DR15 come from the second review, which read the plan against the requir
      - The far-end and path rows were held at tt only, so a miss at ss (0.63 V, nearer threshold) would ship with a green CI, although signoff calls every bench once for each corner.
      - high
      - The far-end and path rows hold at tt, ss and ff inside ``signoff run``, with fewer nets at ss and ff.
-     - Every net is built and read by OpenSTA at tt, ss and ff, and in the nets run all 29 nets were read without a warning at the three corners. ``tests/netsta.test`` reads every net at tt and ``invx1_m2_10`` at ss and ff, and fails on any warning. The far-end rows come with the delay stage (``lipole-dcalc``) and the path rows with the paths (``lipole-paths``).
+     - Every net is built and read by OpenSTA at tt, ss and ff, and in the nets run all 29 nets were read without a warning at the three corners. ``tests/netsta.test`` reads every net at tt and ``invx1_m2_10`` at ss and ff, and fails on any warning. The nets bench runs at every corner on a fixed sample (12 nets at 10 and 80 ps at tt, 4 at 20 ps at ss and at ff, both edges), and its spec rows ``nets_driving_point``, ``nets_far_delay`` and ``nets_far_slew`` hold the worst share of each kind at 1 or less at tt, ss and ff. The path rows come with the paths (``lipole-paths``).
    * - DR14
      - A stack's dipole fitted on the supply family cannot serve timing, because that family holds every gate of the stack at the supply, while in a transition only the switching gate moves. On the gate family at tt, NAND2x2_ASAP7_75t_L ``A->Y/B`` missed by 42%, AOI22x1_ASAP7_75t_SL ``B1->Y`` by 38% and FAx1_ASAP7_75t_L ``B->SN/A&CI`` by 57% at 0.45 V, against 2.6% for INVx1_ASAP7_75t_R, and a probe that fitted one dipole for each arc on the gate family itself still left 5 to 24%.
      - high
@@ -132,6 +132,31 @@ DR12 to DR15 come from the second review, which read the plan against the requir
      - medium
      - The start is the drive of the network that turns on (the level for the pull-down, the supply less the level for the pull-up), from one transient for each cell, corner and edge.
      - ``tests/proof.test`` (the start drive of both edges and of a following stage from transient rows), ``tests/gate.test`` (a drive just below the start is left out and one at the start counted), and the run at commit 0a22c88, whose report gives both start drives of every cell at every corner (INVx1_ASAP7_75t_R at tt 0.3597 V for the pull-down and 0.3652 V for the pull-up).
+   * - DR21
+     - The Gaussian's spectrum cannot stay within 3 dB of the transform of ngspice's supply current out to its -20 dB frequency, because a heavily loaded pulse is a plateau whose spectrum falls like a sinc (INVx1_ASAP7_75t_R at tt, 5.3 to 45.5 dB low there), and the Gaussian's own charge missed the pulse's by up to 12%.
+     - high
+     - The Gaussian is held to 3 dB up to the -10 dB frequency and its departure at -20 dB is reported. lipole's own supply-current waveform is held to 3 dB up to -20 dB, and the charge compared is the pulse's.
+     - Not built (``lipole-switching-current``).
+   * - DR22
+     - A falling output draws almost no supply current through its channels, so 5% of its Icom is a few nA, and a rising output's input coupling into VDD was left out of the model's supply current (5.5% of the pulse's charge at 5 ps and 0.72 fF).
+     - high
+     - Each input's capacitance to the supply is measured and its current added, a falling output is judged by its charge, and Icom and tau_com are figures of rising outputs.
+     - Not built (``lipole-switching-current``).
+   * - DR23
+     - A receiver pin taken as its charge over the whole swing adds 4 to 5% to the far-end delay of short nets (INVx1_ASAP7_75t_R into 5 um of M2 and one INVx1_ASAP7_75t_R), because up to its 50% point the pin takes only 0.43 to 0.47 fF of its 0.615 fF.
+     - medium
+     - Each receiver pin and edge gets two capacitances from lipole's own runs, one up to the 50% point and one from there to the slew's second threshold, and the far end switches at the pin's 50% crossing. The far-end error of ``invx1_m2_5`` is reported against the 0.5% target.
+     - ``decks/receiver.sp`` measures both capacitances of every pin and edge at the kit's seven slews with 0.72 fF on the output (INVx1_ASAP7_75t_R A at tt, rising: 0.432 and 0.471 fF at 5 ps, 0.469 and 0.830 fF at 80 ps), and ``tests/reference.test`` holds them. ``tests/dcalc.test`` holds the switch at the crossing against the closed form of a step through a resistor into a pin of 1 and 3 fF, the delay of a pin of two capacitances equal to its low one and its slew between the two, and a near pin's switch slowing a far one. The pi model takes the pins at their low capacitance and its far node the rest past the threshold, because one value a pin put the driving point of ``invx1_fanout4_m2`` 12.5% late on a probe. A pin's two capacitances are read at the slews of ramps that cross its two parts of the swing in the same time. ``invx1_m2_5``, whose receiver is NAND2x2_ASAP7_75t_L A, shows the far-end step's own part of the error at up to -2.21% against the 0.5% target in the delay run, and its falling far-end slew misses the bound at tt and ss (``lipole-budget-far-end``, ``lipole-dcalc-miss:invx1_m2_5/...``), because that pin takes more charge past its 50% point in the ladder than a ramp of the same timing gives.
+   * - DR24
+     - The budget's measured column did not add up, the Liberty line fell from a measured 11.3 to a planned 10 minutes with nothing to save the time, and the far end had no line (node by node in Tcl, about 4 core-minutes for the sample, again in the fault's rebuild).
+     - medium
+     - The budget is set from CI runs measured on two cores, the Tcl lines are halved only through a speed issue, and the far end has its own line. Its steps are the driving-point waveform's time points, cut until halving them moves no far-end figure by more than 0.05 ps, which CI checks on one net a corner.
+     - ``lipole::dcalc::far_end_settled`` cuts the source's intervals to a longest step and halves it until two halvings in a row each move no figure by more than 0.025 ps, and the delay stage halves once more on ``invx1_m3_100`` at tt, ``bufx8_m2_150`` at ss and ``nand2_m2m4_120`` at ff in CI, and on every net in ``make``, failing if a figure moves by more than 0.05 ps. One halving alone agreed by chance on ``bufx8_m2_150``, and the moves of ``bufx8_m3m5_250`` at ff were 0.029, 0.053 and 0.048 ps in a row, which failed the check once before the two-halving margin. ``tests/dcalc.test`` holds one RC segment against its closed form within 0.05 ps, the rule on a 300-segment line against a step four times finer, the margin just inside and past it, and a count that runs out. The nets bench reads the delay stage's figures and never integrates them again, and ``reports/runtime.md`` gives the stage's time.
+   * - DR25
+     - Scaling out could not list its decks up front, the cache key hashed the ``.spiceinit`` text with the absolute path of ``bsimcmg.osdi``, and two writers of one entry on a shared folder could leave a torn one.
+     - medium
+     - Decks are listed and run in rounds, one a stage. The key hashes the ``.spiceinit`` with the OSDI path replaced by the binary's content hash, and a cache entry is written under a temporary name and renamed.
+     - A cache entry is written under a temporary name in the cache folder and renamed into place (``lipole::run::store``). The key and the rounds are not built (``lipole-scaling``).
 
 Cases of the second review
 --------------------------
@@ -150,7 +175,7 @@ The second review first raised its four cases as R1 to R4, which are DR12 to DR1
      - Fixed as DR12 gives it. FAx1_ASAP7_75t_L is left out of the Liberty at every corner with its own row, so no table gives SN's delay at the wrong carry load, and ``lipole unequal`` checks SN at unequal loads against ngspice through lipole's own model. The delays meet 5% or 2 ps, and the slews that miss are listed.
    * - R2
      - The far-end and path rows would be gated at tt only.
-     - Not built yet. The rule stands in ``lipole-dcalc`` and ``lipole-paths``. Those rows hold at tt, ss and ff inside ``signoff run``, with fewer nets at ss and ff if time is short, but never none.
+     - Fixed for the nets as DR13 gives it: the nets bench's rows hold at tt, ss and ff inside ``signoff run``, with 12 nets at tt and 4 at ss and at ff. The path rows are not built yet and keep the same rule in ``lipole-paths``.
    * - R3
      - The dipole of a stack seen by the gate family differs from the one that the supply family proves, because a transition drives only the switching transistor of the stack.
      - Fixed by the composition of device dipoles (DR14). The NAND2x2_ASAP7_75t_L pull-down at tt, with the output at 0.56 V, A at 0.55 V and B and the supply at 0.70 V, carried 246 uA on a probe, against 173 uA at the saturated point of the 0.55 V supply curve (both gates at 0.55 V), so one dipole cannot match both. Each device dipole is now fitted at both fit supplies on its own families and judged on their unseen points, the composed network is held to 5% on every point of the network's own supply family, and the gate family is reported. In the run at commit 0a22c88 every arc is within 3.42% at the supply, and the stacks reach at most 10.65% from the start drive, where one dipole for each network reached 121.44%. The gate family has no bound yet (``lipole-gate-family``).

@@ -30,7 +30,7 @@ make check
 | --- | --- |
 | `tclsh` and `make` | the package, the command line `bin/lipole` and the targets above |
 | ngspice | every operating point, DC sweep, AC run and transient, with the kit's BSIM-CMG model loaded through OSDI |
-| OpenSTA (`sta`) | reading every net's Verilog and SPEF with the kit Liberty, and loading the package next to a timed design to query a driver model |
+| OpenSTA (`sta`) | reading every net's Verilog and SPEF with the kit Liberty, and loading the package next to a timed design to query a driver model or time a net with `lipole::dcalc` |
 | Yosys | reading a written library in `tests/liberty.test`; `signoff` reads the Liberty with it too, and the plan's mapping test will need it (pending row `lipole-mapping`) |
 | tcllib | `sha256` for the run cache and `math::linearalgebra` for the fit (`.ci/run` installs it from Debian) |
 | `signoff` | the machine's sign-off command, run by `make check` |

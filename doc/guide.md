@@ -8,7 +8,9 @@ For every arc of a cell, lipole finds the devices that conduct under each networ
 
 A net joins the output of one cell to the inputs of others through wire segments. For every net of `tests/cases/nets`, lipole builds an RC tree from the layer values of the platform's `setRC.tcl`, writes it as SPEF with a Verilog netlist of the driver and the receivers, and reads the SPEF back. Every figure of the net is computed from the tree that was read back, and OpenSTA reads the same file. The receivers load the tree with their input capacitances from lipole's own ngspice runs. The reduction gives the first three moments of the driving-point admittance, the pi model of O'Brien and Savarino and the Elmore delay to every sink, and OpenSTA's wire delay on the same files is reported beside the Elmore delay (see Nets).
 
-The driver stage is built, with stacks composed from device dipoles, the gate-family check, the small-signal capacitance of every internal node and the error histograms. The gate family is reported without a bound (`lipole-gate-family`). The timing stage is built: it integrates each arc's composed networks into a lumped load, with every internal node of a stack as a state of its own, and writes an NLDM Liberty for each corner, which `signoff` judges whole (see Timing model and Liberty). The nets stage is built as well, with the net descriptions, the RC trees, their SPEF and Verilog, the receivers' pin capacitances, the moments, pi models and Elmore delays and the OpenSTA reading of every net, and it gates nothing yet. Internal power, the delay calculation (the effective capacitance, the driving-point and far-end waveforms and their reference runs), SDF, timed paths, the mapping of a design onto the Liberty, the playback subcircuit, the switching current and the holding resistance are not built. Each stands in `signoff/pending`.
+lipole times a net by integrating the composed networks of its driver's arc into the net's pi model, with the far node of the pi as one more state, and by applying the waveform at the driver pin as an ideal source at the root of the whole RC tree. Each receiver pin takes one capacitance up to its input threshold and another beyond it, both from lipole's own ngspice runs. The effective capacitance is computed against the same driver and reported, but it never drives the far end. The delays and slews at the driver pin and at every sink are compared with one ngspice transient of the whole net, in which the driver and the receivers are their transistor netlists (see Delay calculation).
+
+The driver stage is built, with stacks composed from device dipoles, the gate-family check, the small-signal capacitance of every internal node and the error histograms. The gate family is reported without a bound (`lipole-gate-family`). The timing stage is built: it integrates each arc's composed networks into a lumped load, with every internal node of a stack as a state of its own, and writes an NLDM Liberty for each corner, which `signoff` judges whole (see Timing model and Liberty). The nets stage is built as well, with the net descriptions, the RC trees, their SPEF and Verilog, the receivers' pin capacitances, the moments, pi models and Elmore delays and the OpenSTA reading of every net. The delay calculation is built, with the driving point into the pi model, the far end through the whole tree, the effective capacitance, the ladder references in ngspice and the nets bench that `signoff` runs at each corner. Internal power, OpenSTA's delay calculators as peers beside lipole's, SDF, timed paths, the mapping of a design onto the Liberty, the playback subcircuit, the switching current and the holding resistance are not built. Each stands in `signoff/pending`.
 
 ### Data flow
 
@@ -37,6 +39,10 @@ The stages run in this order.
 | Liberty | `lib/lipole/liberty.tcl`, `lib/lipole/libflow.tcl` | tables, truth tables, pin capacitances, leakage, `signoff/pending` | `build/lib/lipole_CORNER.lib`, `build/lib/lipole_CORNER.time`, `build/lib/sample_tt_INVx1.lib` |
 | unequal loads | `lib/lipole/cascade.tcl`, `decks/cascade.sp` | FAx1_ASAP7_75t_L's driver model | `build/cascade/CORNER.txt` |
 | timing report | `lib/lipole/report.tcl` | `build/signoff/lipole/report.json`, `build/cascade`, `build/lib` | `reports/timing.md`, `reports/lipole_tt_INVx1.lib` |
+| receiver capacitance | `lib/lipole/reference.tcl`, `decks/receiver.sp` | prepared netlists, the side inputs of the nets' Verilog, the slews of the kit's delay template | the low and the high capacitance of every input pin of the nets' cells at each slew and edge, in `build/dcalc/CORNER/receivers.tcl` |
+| delays | `lib/lipole/dcalc.tcl`, `lib/lipole/dcalcflow.tcl` (`delay-net`) | `tests/cases/nets`, layer RC, driver models, electrical results, the Liberty stage's tables, receiver capacitances | `build/spef/CORNER/NAME.spef`, `build/dcalc/CORNER/NAME.job`, `build/dcalc/CORNER/NAME.tcl` |
+| ladder references | `lib/lipole/reference.tcl`, `decks/ladder.sp` | the SPEF read back, prepared netlists, side inputs, the delay results | the ngspice delay and slew of the driving point and every sink, and the run's time, added to `build/dcalc/CORNER/NAME.tcl` |
+| delay report | `lib/lipole/report.tcl` | `build/dcalc` of every corner | `reports/dcalc.md` |
 
 The kit stage copies the cell's subcircuit and its `PM_CELL%NET` parasitic subcircuits into `build/netlists/CELL.sp`. Device cards are renamed with an `N` prefix, because ngspice needs it for OSDI devices, and lose their `W=` value, because BSIM-CMG takes `nfin`. The device terminals of each pin and internal net are found from the `PM_` instances. A port other than VDD and VSS that reaches only gate terminals is an input, every other such port is an output, and the remaining nets are internal. A missing kit file or a cell that the netlist lacks stops the run with a message that names the file. When a deck must force an internal net, `lipole::kit::expose` writes a copy of the prepared netlist whose subcircuit has that net as one more port, taken at the node of the net's first device terminal (`build/netlists/BUFx8_ASAP7_75t_SL_gate_4.sp` holds the subcircuit `BUFx8_ASAP7_75t_SL_gate_4`).
 
@@ -58,11 +64,13 @@ Run every command from the project's root.
 
 | command | effect |
 | --- | --- |
-| `make` | `lipole drivers`, then `lipole report`, `lipole nets`, `lipole liberty` and `lipole unequal` |
-| `make check` | `make test`, removes `build/fit`, `build/models`, `build/lib`, `build/liberty` and `build/cascade`, then `lipole drivers`, `lipole check-pending`, `lipole liberty`, `lipole unequal` and `signoff run signoff/lipole.toml`, and prints `signoff/pending` |
+| `make` | `lipole drivers`, then `lipole report`, `lipole nets`, `lipole liberty`, `lipole unequal`, `lipole delays -every -reference` and `lipole dcalc-report` |
+| `make check` | `make test`, removes `build/fit`, `build/models`, `build/lib`, `build/liberty`, `build/cascade` and `build/dcalc`, then `lipole drivers`, `lipole check-pending`, `lipole liberty`, `lipole unequal`, `lipole delays` and `signoff run signoff/lipole.toml`, and prints `signoff/pending` |
 | `make liberty` | `lipole liberty` |
 | `make unequal` | `lipole unequal` |
 | `make nets` | `lipole nets` |
+| `make delays` | `lipole delays -every -reference` |
+| `make dcalc-report` | `lipole dcalc-report` |
 | `make test` | `tclsh tests/all.tcl` |
 | `make clean` | removes `build/`, the cache included |
 | `tclsh bin/lipole drivers ?-cells CELLS? ?-corners CORNERS?` | runs every deck, fits every distinct device family, composes and proves every network, checks every arc on its gate family, writes every model file and error list and delivers the models that `signoff/pending` does not leave out |
@@ -73,27 +81,32 @@ Run every command from the project's root.
 | `tclsh bin/lipole unequal ?-corners CORNERS?` | compares FAx1_ASAP7_75t_L's SN at unequal loads with ngspice, writes `build/cascade/CORNER.txt`, and fails unless every miss stands in `signoff/pending` and every such row still misses |
 | `tclsh bin/lipole timing-report` | writes `reports/timing.md` from the last `signoff run` and the build, and copies the INVx1_ASAP7_75t_R sample library to `reports/lipole_tt_INVx1.lib` |
 | `tclsh bin/lipole timing-arc JOB OUT` | integrates the tables of one input pin and output, every side state and both edges, from a job file that `lipole liberty` writes |
-| `tclsh bin/lipole bench driver` | the sign-off bench, run by `signoff` at each corner |
+| `tclsh bin/lipole delays ?-corners CORNERS? ?-nets NETS? ?-every? ?-reference?` | builds the sign-off's sample of nets at each corner (every net with `-every`, or the nets that `-nets` names), measures their receivers, times every net on the worker pool and writes `build/dcalc/CORNER`, and with `-reference` runs the ladder of every item and adds its figures |
+| `tclsh bin/lipole delay-net JOB OUT` | times every edge and slew of one net from a job file that `lipole delays` writes |
+| `tclsh bin/lipole dcalc SPEF MODEL ?-net NAME? ?-slew PS? ?-edge EDGE? ?-arc ID? ?-receivers FILE?` | prints the pi model, the driving-point delay and slew, both effective capacitances and every sink's delay and slew of the SPEF's net, driven by the model |
+| `tclsh bin/lipole dcalc-report` | writes `reports/dcalc.md` from `build/dcalc` of every corner, which must hold the reference runs |
+| `tclsh bin/lipole bench driver` | the driver bench, run by `signoff` at each corner |
+| `tclsh bin/lipole bench nets` | the nets bench, run by `signoff` at each corner |
 | `tclsh bin/lipole fit-device CORNER NETWORK SUPPLY_RUN THRESHOLD_RUN OUT` | fits and judges one device dipole from the cache entries of its supply and threshold families and writes the fit record to OUT |
 | `tclsh bin/lipole prove-arc JOB OUT` | composes both networks of one arc from the device fits that the job file names, proves them and the stage current on the gate family, and writes the arc's record and proof points to OUT |
 | `tclsh bin/lipole kit CELL` | prepares one cell's netlist and prints its ports, inputs, outputs and internal nets |
 | `tclsh bin/lipole current MODEL ARC NETWORK VG VD` | prints one current of a model file, in A, with every gate of the network at VG |
 
-The default cell list is INVx1_ASAP7_75t_R, NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL, and the default corners are tt, ss and ff. `make check` removes the old models first so that a model of an earlier run cannot be signed off. `lipole drivers` starts `fit-device` and `prove-arc` itself on the worker pool, one process for each device family and each arc, so you need them only to repeat one fit or one arc. The job file of an arc is `build/fit/arcs/CORNER/CELL/ARC-job.txt`. An arc name must be quoted in the shell, because `>` redirects:
+The default cell list is INVx1_ASAP7_75t_R, NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL, and the default corners are tt, ss and ff. `make check` removes the old models first so that a model of an earlier run cannot be signed off. `lipole drivers` starts `fit-device` and `prove-arc` itself on the worker pool, one process for each device family and each arc, so you need them only to repeat one fit or one arc. The job file of an arc is `build/fit/arcs/CORNER/CELL/ARC-job.txt`. In the same way `lipole delays` starts one `delay-net` for each net, from `build/dcalc/CORNER/NAME.job`. An arc name must be quoted in the shell, because `>` redirects:
 
 ```
 tclsh bin/lipole current build/models/tt/INVx1_ASAP7_75t_R.tcl 'A->Y' pulldown 0.70 0.35
 ```
 
-The run times of `make` are given in `reports/runtime.md`.
+The run times of `make`, of the delay stage and of CI are given in `reports/runtime.md`.
 
 ## Environment
 
 | variable | default | effect |
 | --- | --- | --- |
 | `PDK_ROOT` | none (required) | folder that holds `asap7` |
-| `FLOW_HOME` | none (required by the nets stage and its tests) | flow folder whose `platforms/asap7` holds `setRC.tcl`, `config.mk` and the kit Liberty |
-| `LIPOLE_JOBS` | the core count | number of ngspice workers, of fit and proof workers, and of OpenSTA runs |
+| `FLOW_HOME` | none (required by the nets and delay stages and their tests) | flow folder whose `platforms/asap7` holds `setRC.tcl`, `config.mk` and the kit Liberty |
+| `LIPOLE_JOBS` | the core count | number of ngspice workers, of fit and proof workers, of OpenSTA runs and of the delay stage's `delay-net` workers |
 | `LIPOLE_BUILD` | `build` in the project | folder of every generated file |
 | `LIPOLE_CACHE` | `cache` in the build folder | folder of the run cache |
 | `LIPOLE_KITLIB` | `lipole-kitlib` in `$TMPDIR`, or in `/tmp` | folder of the trimmed copies of the kit Liberty that OpenSTA reads |
@@ -421,7 +434,7 @@ Each side state's timing group carries its `when` and `sdf_cond`. For an input p
 
 ## Nets
 
-A net runs from the output pin of one driver cell to the input pins of its receivers, through wire segments on the metal layers of the platform. lipole builds the net's RC tree, writes the tree as SPEF with a small Verilog netlist of the driver and the receivers, and reads its own SPEF back. Every figure of the net is computed from the tree that was read back, and OpenSTA reads the same two files, so lipole and OpenSTA work on one description of the wire. The tree is loaded at each receiver with the pin capacitance that lipole measures with ngspice. The reduction then gives the moments of the driving-point admittance, the pi model and the Elmore delay to every sink. The driver model is not yet integrated into the pi model, so the nets stage gives no delay of its own against ngspice (`lipole-dcalc`).
+A net runs from the output pin of one driver cell to the input pins of its receivers, through wire segments on the metal layers of the platform. lipole builds the net's RC tree, writes the tree as SPEF with a small Verilog netlist of the driver and the receivers, and reads its own SPEF back. Every figure of the net is computed from the tree that was read back, and OpenSTA reads the same two files, so lipole and OpenSTA work on one description of the wire. The tree is loaded at each receiver with the pin capacitance that lipole measures with ngspice. The reduction then gives the moments of the driving-point admittance, the pi model and the Elmore delay to every sink. The delay calculation drives the same tree with the fitted driver (see Delay calculation).
 
 ### Layer RC
 
@@ -454,7 +467,7 @@ receivers {
 }
 ```
 
-The driver and the receivers are INVx1_ASAP7_75t_R, NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R and BUFx8_ASAP7_75t_SL. FAx1_ASAP7_75t_L is refused, because the kit's Liberty of FAx1 makes OpenSTA warn 1212 and every net must read without a warning. lipole's own Liberty is to leave FAx1 out for the same reason.
+The driver and the receivers are INVx1_ASAP7_75t_R, NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R and BUFx8_ASAP7_75t_SL. FAx1_ASAP7_75t_L is refused, because the kit's Liberty of FAx1 makes OpenSTA warn 1212 and every net must read without a warning. lipole's own Liberty leaves FAx1 out as well (see What the Liberty holds).
 
 The segments must form a tree with the driver at its root. Every point has one parent, every segment is reached from `driver`, every receiver sits on a point that a segment reaches, and every branch ends in a receiver. A description that breaks one of these rules, leaves out a key, or names a cell or pin that is not allowed stops the run with a message that names the file and, where there is one, the point, segment or receiver at fault. A receiver without its pin is named by its point. The cases of `tests/cases/nets_bad/` fail in these ways.
 
@@ -493,7 +506,7 @@ The comment on each receiver's `*I` line keeps its point, so a read gives back t
 
 ### Receiver pin capacitance
 
-The capacitance of each input pin is charge over swing, from lipole's own ngspice runs (`lib/lipole/pins.tcl`, `decks/pincap.sp`). One deck for each cell and corner holds one instance of the cell for each input pin, and it is cached as every other deck is. Each pin has its own source, which rises in 10 ps and falls in 10 ps, 200 ps later. The other inputs of that instance hold the side state of the pin's first arc, so the output switches, and the output is left open. The charge that the source delivers from each edge to the next edge or to the end of the run, divided by the supply, gives the pin's rise and fall capacitance. A second run of INVx1_ASAP7_75t_R at tt with 40 ps edges agrees within 10% (`tests/pins.test`). The reduction adds the mean of the rise and the fall capacitance at each receiver pin. The SPEF holds no pin capacitance, so OpenSTA takes the pins from the Liberty.
+The capacitance of each input pin is charge over swing, from lipole's own ngspice runs (`lib/lipole/pins.tcl`, `decks/pincap.sp`). One deck for each cell and corner holds one instance of the cell for each input pin, and it is cached as every other deck is. Each pin has its own source, which rises in 10 ps and falls in 10 ps, 200 ps later. The other inputs of that instance hold the side state of the pin's first arc, so the output switches, and the output is left open. The charge that the source delivers from each edge to the next edge or to the end of the run, divided by the supply, gives the pin's rise and fall capacitance. A second run of INVx1_ASAP7_75t_R at tt with 40 ps edges agrees within 10% (`tests/pins.test`). The reduction adds the mean of the rise and the fall capacitance at each receiver pin. The SPEF holds no pin capacitance, so OpenSTA takes the pins from the Liberty. The delay calculation gives each pin two capacitances of its own instead (see Receiver pins).
 
 The capacitances at tt, in fF, are these:
 
@@ -608,7 +621,230 @@ puts [lipole::reduce::elmore $net {r1 0.61515}]
 
 Both `tclsh` and `sta -no_init -exit` print `4.659761402541015 3.4110080269060004 23.636688597459038` and `r1 100.74340982700022`, the figures of the report's row.
 
-The nets gate nothing yet. The row `lipole-dcalc` of `signoff/pending` holds the rule that each net is to get a driving-point delay row and far-end delay and slew rows, held at tt, ss and ff inside `signoff run`, and `lipole-fault:pi_swap` names bufx8_m2_150 as the net of the pi-swap fault.
+The nets stage gates nothing itself. Its nets are timed and judged by the delay calculation, described next.
+
+## Delay calculation
+
+The delay calculation times a net from its driver's input to the driver pin and to every sink. The driver is the fitted model, integrated into the net's pi model, and the waveform that it gives at the driver pin drives the whole RC tree read back from the SPEF (DR1). Each receiver pin takes two capacitances, and both follow the slew that reaches the pin. The effective capacitance is computed beside these figures and reported, but it never drives the far end. Each net, edge and input slew is an item, and every item can be compared with one ngspice transient of the whole net.
+
+### Driving point
+
+The driving point is integrated as the timing stage integrates a table point (see Integration), with the arc's composed networks, every internal node of a stack as a state, the same step control and the same start. The load is the net's pi model (O'Brien and Savarino, see Reduction) in place of a lumped capacitor. C1 sits at the pin together with the cell's own output capacitance, and the far node behind R holds C2 and is one more state of the integration.
+
+The pi model is made with every receiver pin at its low capacitance, the charge that the pin takes up to its own 50% point. Once the far node passes the receivers' input threshold, it takes in addition the sum of the pins' increases (high less low capacitance), and the charge stays continuous across the threshold. A single capacitance for each pin, its charge up to 90% of the swing, made the driving point of invx1_fanout4_m2 at tt 12.5% late (falling output, 10 ps). In a probe of that item (not a committed test), ngspice gave 28.74 ps with the four receivers replaced by those single capacitances, lipole 28.89 ps, and ngspice with the real receivers 25.67 ps. The error therefore lay in the receivers' single capacitance, and every one of the four receivers added to it. With the split capacitance, the run that made `reports/dcalc.md` gives 25.94 ps for that item (+1.05%).
+
+The input is a straight ramp given by its Liberty slew, or any waveform given as time and voltage pairs at the input pin. A single stage follows the waveform as given. The stage of a two-stage arc is driven by its internal net, whose waveform the gate-ramp decks measured for straight ramps. That waveform is taken at the input's own slew and at the pi's total capacitance, and it is placed on the input's own 50% point, so a waveform given as pairs enters by its 50% point and its 10% to 90% slew alone. The integration runs until the pin has passed 99.9% of its swing, so that the far end has a source for its whole edge. Delay runs from the input's 50% point to the pin's and slew from 10% to 90%, by the kit's thresholds.
+
+### Far end
+
+The pin's waveform is applied as an ideal source at the root of the tree, with every resistor and node capacitance of the SPEF read back. Each step follows the trapezoidal rule and is solved directly by one pass from the leaves to the root and one back. The steps fall on the source's time points, and each interval of the source is cut into equal steps no longer than a longest step. After the source's last point the source is held at its last value until every pin has passed its last mark, for at most 4000 steps. A pin's marks are the slew's first threshold, the middle threshold and the slew's second threshold.
+
+A receiver pin takes its low capacitance up to the input threshold and its high capacitance beyond it. A step in which a pin crosses its threshold is cut where the pin crosses, so that the change falls on the crossing.
+
+The longest step is set by halving (DR24):
+
+1. A first pass steps at the source's own time points.
+2. The longest step starts at the longest interval of the source that begins before the last pin passes its last mark in the first pass.
+3. The step is halved until two halvings in a row each move no pin's time at any mark by more than 0.025 ps, at most 12 times. Past that the item fails.
+
+One halving alone is not enough, because coarse steps in the source's tail can agree by chance. On bufx8_m2_150 at tt, steps of 110 ps and 55 ps agreed within 0.05 ps while both put the far-end slew 2 ps off. The moves do not shrink steadily either, and bufx8_m3m5_250 at ff (rising, 80 ps) moved by 0.029, 0.053 and 0.048 ps on three halvings in a row. The limit of 0.025 ps, half of 0.05 ps, leaves room for one more halving to hold within 0.05 ps, and the stage checks that on some nets (see Running the delay stage).
+
+### Receiver pins
+
+Each input pin of the nets' cells has two capacitances for each arriving edge, from lipole's own ngspice runs (`decks/receiver.sp`, DR23). One deck for each cell and slew holds one instance for each input pin and edge. Each instance has its own ideal ramp on the pin, its other inputs tied as the net's Verilog ties them (the side state of the pin's first arc), and every output loaded with 0.72 fF. The charge into the pin up to its 50% point, over half the supply, is the low capacitance. The charge from there to 90% of the swing, over 40% of the supply, is the high capacitance. The capacitances are tabulated at the seven slews of the kit's delay template (5 to 320 ps), read linearly between them and held beyond the ends. INVx1_ASAP7_75t_R A at tt gave these values in the run that made `reports/dcalc.md`, in fF:
+
+| slew (ps) | rising low | rising high | falling low | falling high |
+| --- | --- | --- | --- | --- |
+| 5 | 0.432 | 0.471 | 0.437 | 0.458 |
+| 20 | 0.451 | 0.625 | 0.455 | 0.583 |
+| 80 | 0.469 | 0.830 | 0.469 | 0.823 |
+| 320 | 0.488 | 0.809 | 0.482 | 0.814 |
+
+The deck sets `.option abstol=1e-11`. The input sources carry about 5 pA of gate leakage, which fails ngspice's default current tolerance of 1 pA and costs Newton iterations on every step, and a NAND2x2_ASAP7_75t_L deck without the option ran for 14 minutes. It also sets `.option klu`, which solves the matrix of a deck of many instances in about 70% of the time that the default solver takes, to the same figures.
+
+An edge at the far end is no ramp, and its tail from the middle up lasts longer than that of a ramp of the same 10% to 90% slew. Each pin's low capacitance is therefore read at the slew of a straight ramp that crosses 10% to 50% in the same time as the pin, and its high capacitance at the slew of a ramp that crosses 50% to 90% in the same time. The first pass takes every pin at the input's slew (20 ps for an input given as a waveform). The pi model, the driving point and the far end are then taken again with the capacitances that the sinks' own edges give, until no capacitance moves by more than 0.1%, in at most 8 passes.
+
+### Effective capacitance
+
+The effective capacitance is found against the fitted driver into a lumped load. It starts at C1 + C2. Each pass integrates the driver into the present value, takes the charge that the pi load takes under that waveform up to the time the waveform passes the middle threshold, and divides it by the voltage moved. The far node follows R exactly along each straight piece of the waveform and takes the receivers' extra capacitance past their threshold. The value is settled when a pass moves it by 0.1% or less, and a value that has not settled after 30 passes is reported as a miss. A second value is taken in the same way up to the slew's second threshold, starting from the first.
+
+The cell delay of lipole's own tables (the Liberty stage's tables of the arc) is read at the input slew and the first value, and the table's slew at the second value, on the edge cell's extension where a value lies outside the index. These figures are reported only. On invx1_m3_100 at tt (falling, 10 ps), the run that made `reports/dcalc.md` gives 8.128 fF and 13.792 fF, and the table gives 33.15 ps at the first value, where the driving point is 41.18 ps and ngspice 41.06 ps.
+
+### Reference runs
+
+The reference of an item is one ngspice transient of the whole net (`decks/ladder.sp`):
+
+- The driver is its transistor netlist. Its arc's input is a straight ramp of the item's slew from 10% to 90%, and its other inputs are tied by the vector of the network that turns on.
+- The wire is every resistor and capacitance of the SPEF read back, each node with its own name.
+- Each receiver is its own transistor netlist, with its other inputs tied as the net's Verilog ties them and every output loaded with 0.72 fF.
+- The step is at most 0.25 ps. Halving it to 0.125 ps moved delays by at most 0.003 ps and slews by at most 0.009 ps on invx1_m2_10 and bufx8_m2_150 at tt, 20 ps (a probe, not a committed test).
+- After the ramp, the run lasts 800 ps plus 8 times the largest Elmore delay of the net with 1 fF on every pin. When the delay calculator's result is given as a hint, it lasts 200 ps plus 1.5 times the latest delay plus slew of the driving point or any sink instead. A run that fails within its hinted length is run again with the hint doubled, at most three times, because a hint that came out too early would otherwise end the run before its measures. A run that still fails, or one without a hint, fails with the deck's name.
+
+The deck measures the delay from the input's 50% point to each pin's 50% point and the slew from 10% to 90%. Its last line, `rusage totalcputime`, makes ngspice print `Total elapsed time (seconds)` into `run.log`, which is read as the run's own wall time. An item's error is (lipole - ngspice) / ngspice, and its share is the absolute error over the larger of 5% of ngspice and 2 ps.
+
+### Results
+
+The figures below come from `tclsh bin/lipole delays -every -reference; tclsh bin/lipole dcalc-report` at commit 5b64bd3, which wrote `reports/dcalc.md`. Every net of `tests/cases/nets` was timed at 10 and 80 ps, and at ss and ff also at 20 ps, on both edges, against the ladder runs of the kit netlists. The seven INVx1_ASAP7_75t_R nets were left out at ff, where that driver is not delivered. The errors are in % of ngspice.
+
+| corner | items | driving point worst | far-end delay worst | far-end delay median | far-end slew worst | far-end slew median | worst share (driving point, delay, slew) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 116 | 7.66 | 5.84 | 1.21 | 11.82 | 0.84 | 0.942, 1.106, 1.434 |
+| ss | 174 | 6.19 | 6.20 | 1.10 | 11.09 | 0.84 | 0.900, 1.241, 1.918 |
+| ff | 132 | 8.62 | 6.26 | 1.80 | 11.19 | 0.77 | 0.741, 1.250, 0.888 |
+
+No driving-point delay exceeds its allowance. The largest driving-point errors lie on short delays, such as nand2_m2m4_120 at ff (rising, 10 ps), 14.64 ps against 16.02 ps (-8.62%, share 0.691). Three items exceed their allowance at tt, eight at ss and seven at ff, all on nets outside the corner's sample (see What the delay calculation does not do). Every item of the sample stays within its allowance against the kit netlists, and the worst shares of the sample are 0.873 at tt (far-end delay of bufx8_trunk4_m4 at r2, rising, 80 ps), 0.662 at ss (far-end slew of nand2_trunk3_m3 at r1, falling, 20 ps) and 0.701 at ff (far-end slew of aoi22_trunk2_m2m3 at r2, falling, 20 ps).
+
+The three nets of the design review gave these figures at tt with a 10 ps input, lipole against ngspice in ps:
+
+| net | edge | driving-point delay | far-end delay | far-end slew |
+| --- | --- | --- | --- | --- |
+| bufx8_m2_150 | fall | 17.45 / 18.02 (-3.13%) | 97.12 / 98.68 (-1.58%) | 196.66 / 196.39 (+0.14%) |
+| bufx8_m2_150 | rise | 16.67 / 17.03 (-2.13%) | 97.85 / 99.38 (-1.54%) | 200.83 / 200.48 (+0.18%) |
+| invx1_m3_100 | fall | 41.18 / 41.06 (+0.29%) | 73.12 / 73.07 (+0.07%) | 143.97 / 144.13 (-0.10%) |
+| invx1_m3_100 | rise | 53.73 / 53.49 (+0.46%) | 85.76 / 85.72 (+0.05%) | 178.00 / 177.60 (+0.23%) |
+| invx1_m2_10 | fall | 12.80 / 12.64 (+1.23%) | 13.48 / 13.34 (+1.09%) | 19.15 / 19.90 (-3.78%) |
+| invx1_m2_10 | rise | 14.71 / 14.48 (+1.60%) | 15.40 / 15.18 (+1.44%) | 25.24 / 26.40 (-4.39%) |
+
+The far-end slew of invx1_m3_100, which a waveform from the effective capacitance alone missed by 38% (DR1), comes within 0.23%. The results files of the same run give the following. Every item was checked with one more halving of its far end's settled step, and none moved by more than 0.037 ps. The settled longest step lay between 0.43 and 6.4 ps. The receivers' capacitances settled in 2 passes on 241 items, 3 on 165, 4 on 13 and 5 on 3, and both effective capacitances settled on every item.
+
+### The nets bench
+
+`signoff` runs the bench `nets` (`tclsh bin/lipole bench nets`) once for each corner. The bench does not integrate again. It reads lipole's figures of the corner's sample from `build/dcalc`, which `lipole delays` of `make check` writes, builds the ladder deck of every item on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and compares. Each ladder takes lipole's figures of its item as the hint for its length. The sample is fixed in `lipole::dcalcflow::sample`, with fewer nets at ss and ff (DR13), and every net at every slew is taken on both edges:
+
+| corner | input slews (ps) | nets |
+| --- | --- | --- |
+| tt | 10, 80 | invx1_m2_10, invx1_m3_100, bufx8_m2_150, invx1_fanout4_m2, nand2_m3_25, nand2_trunk3_m3, aoi22_m2_50, aoi22_fanout4_m3, xor2_m4_40, xor2_spread3_m2, bufx8_trunk4_m4, bufx8_m5_300 |
+| ss | 20 | bufx8_m2_150, invx1_m3_100, nand2_trunk3_m3, xor2_spread3_m2 |
+| ff | 20 | bufx8_m2_150, nand2_m2m4_120, aoi22_trunk2_m2m3, xor2_m3_15 |
+
+The bench prints these lines:
+
+| line | value |
+| --- | --- |
+| `dp_share`, `far_delay_share`, `far_slew_share` | the worst share of the driving-point delays, of the far-end delays at every sink and of the far-end slews at every sink |
+| `dp_worst_pct`, `far_delay_worst_pct`, `far_slew_worst_pct` | the worst absolute error of each kind, in % of ngspice |
+| `dp_median_pct`, `far_delay_median_pct`, `far_slew_median_pct` | the median absolute error of each kind |
+| `dp_share_bufx8_m2_150` | the worst driving-point share of bufx8_m2_150 |
+| `items` | the number of items |
+
+Each spec row holds its figure at 1 or less, at tt, ss and ff:
+
+| spec row | figure |
+| --- | --- |
+| `nets_driving_point` | `nets.dp_share` |
+| `nets_far_delay` | `nets.far_delay_share` |
+| `nets_far_slew` | `nets.far_slew_share` |
+| `nets_driving_point_bufx8_m2_150` | `nets.dp_share_bufx8_m2_150` |
+
+The bench stops with the file's name when a result of the sample is missing, so you must run `lipole delays` at the corner first. Note that under `signoff` the bench's ladder runs go one at a time, and its run folder shows one worker.
+
+### The pi-swap fault
+
+The fault `pi_swap` (`tests/faults/pi_swap.patch`) swaps C1 and C2 where `lipole::reduce::pi` makes the pi model, so the driver sees C2 at its pin and C1 behind R (DR10). `signoff` builds the patched copy with `tclsh bin/lipole delays -corners tt -nets bufx8_m2_150`, and it must fail the spec row `nets_driving_point_bufx8_m2_150`. A run of the delay stage on a copy patched in this way, with the code of commit 0e4323e, gave these errors on bufx8_m2_150 at tt, beside those of the run that made `reports/dcalc.md`:
+
+| edge | input slew (ps) | driving-point delay, swapped | driving-point delay, clean |
+| --- | --- | --- | --- |
+| fall | 10 | +46.7% (share 4.21) | -3.13% |
+| fall | 80 | +25.5% | -4.03% |
+| rise | 10 | +52.8% (share 4.50) | -2.13% |
+| rise | 80 | +30.9% | -4.02% |
+
+The far-end delay went from between -1.54% and -2.00% clean to between +5.2% and +6.3% swapped. In the CI run of commit 0e4323e that `reports/runtime.md` times, `signoff run` caught the fault on the row's value at tt, a share of 4.50.
+
+### Running the delay stage
+
+`make` runs `tclsh bin/lipole delays -every -reference` and then `tclsh bin/lipole dcalc-report`, and `make delays` and `make dcalc-report` run them alone. `make check` removes `build/dcalc` and runs `tclsh bin/lipole delays`, which times the sign-off's sample without reference runs. The stage needs the driver models, the tables of `lipole liberty`, `FLOW_HOME` and `PDK_ROOT`. At each corner that `-corners` names (tt, ss and ff by default), it works in these steps:
+
+1. It builds each net's SPEF and reads it back. Without `-every` these are the nets of the sample. `-every` takes every net of `tests/cases/nets` at 10 and 80 ps, and at ss and ff also at 20 ps, and leaves out, with a log line, each net whose driver is not delivered at the corner. `-nets` replaces either set with the nets it names.
+2. It measures the receivers of every cell of those nets at the template's slews.
+3. It writes one job for each net and runs `lipole delay-net` on the worker pool. The driver switches its first input, with the other inputs at the side state of that pin's first arc, and every item is taken on both edges. On one net of each corner of the sample (invx1_m3_100 at tt, bufx8_m2_150 at ss and nand2_m2m4_120 at ff), and on every net with `-every`, the far end is taken once more at half the settled step, and the stage fails if a time moves by more than 0.05 ps.
+4. With `-reference`, it runs the ladder of every item on the kit netlists, with lipole's figures as the hint, and adds the figures to the results.
+
+| file | contents |
+| --- | --- |
+| `build/spef/CORNER/NAME.spef` | the net's SPEF |
+| `build/dcalc/CORNER/receivers.tcl` | the side inputs (`sides`) and the capacitances (`receivers`, each cell, pin and edge with `{slew low high}` in s and F) of the corner's cells |
+| `build/dcalc/CORNER/NAME.job` | the job of one net, with its tree, the driver's arc, the side inputs, the arc's electrical results and tables, the receivers' tables and the items |
+| `build/dcalc/CORNER/NAME.tcl` | a Tcl dict of the net, its tree, the driver's arc and side inputs, and one entry for each item |
+| `reports/dcalc.md` | the report, from every corner's results |
+
+The entry of an item holds these keys, with times in ps, capacitances in fF and resistances in kohm:
+
+| key | contents |
+| --- | --- |
+| `key` | `{edge slew}` |
+| `pi` | `{C1 R C2 extra}`, with every pin at its low capacitance, and the sum of the pins' increases |
+| `moments`, `elmore` | the moments and each sink's Elmore delay, with every pin at its low capacitance |
+| `dp` | the driving point's `{delay slew}` |
+| `sinks` | each sink's `{delay slew}` |
+| `caps` | each sink's `{low high}` |
+| `passes` | the passes over the receivers' capacitances |
+| `step`, `move` | the far end's settled longest step and the larger of its last two moves |
+| `check_move` | the move of one more halving, where the stage checked it |
+| `effective` | `{first second}`, each `{value passes converged}` |
+| `nldm` | the delay of lipole's table at the first value and its slew at the second |
+| `far_seconds`, `seconds` | the time of every far end of the item with its step rule, and of the whole item, in s |
+| `reference` | with `-reference`, the ladder's `dp`, `sinks` and `seconds` |
+
+Note that `lipole delays` deletes a net's old result before it integrates, and without `-reference` it writes no reference figures, so `lipole dcalc-report` stops after `make check` until `lipole delays -every -reference` has run again. The stage adds the cells of the nets it runs to `receivers.tcl` and keeps the cells that the file already holds. With `-every -reference` it then holds every net's items over their allowance against the rows `lipole-dcalc-miss:NET/CORNER` of `signoff/pending`, and fails when a miss has no row or a row of a corner that ran no longer misses. The stage logs the nets it integrates and the ladder decks it runs at each corner, with the workers and the times.
+
+`reports/dcalc.md` gives the worst and median errors and the worst shares of each corner, the far-end aims, the far end of invx1_m2_5, and a row for every net, edge, slew and sink with the effective capacitances, the table delay at the first of them, and the times of lipole's far end and of the ngspice run. Note that the far end's time is taken over every halving of its step rule and every pass over the receivers' capacitances, and the ngspice time is that of the run that filled the cache entry. `lipole dcalc-report` stops on a result that `-every` did not make or that holds no reference runs.
+
+### The dcalc command and the Tcl procedures
+
+`tclsh bin/lipole dcalc SPEF MODEL` times the net of a SPEF file from a driver model file, and prints the result:
+
+```
+tclsh bin/lipole dcalc build/spef/tt/bufx8_m2_150.spef build/models/tt/BUFx8_ASAP7_75t_SL.tcl -slew 20
+```
+
+| option | default | effect |
+| --- | --- | --- |
+| `-net NAME` | none | the net that the SPEF must hold |
+| `-slew PS` | 20 | the input's Liberty slew, in ps |
+| `-edge EDGE` | `both` | `fall`, `rise` or `both`, the edge of the driver's output |
+| `-arc ID` | the arc of the driver's first input at its side state | the model's arc |
+| `-receivers FILE` | `build/dcalc/CORNER/receivers.tcl` of the model's corner | the receivers' side inputs and capacitances |
+
+The first line names the net, the corner, the driver, its arc and the input slew. For each edge the command then prints the pi model with the extra capacitance that the far node takes past the receivers' input threshold, the driving-point delay and slew, both effective capacitances (a value that did not settle is marked as a miss), and one line with the delay and slew of each sink:
+
+```
+net NAME at CORNER: driver CELL ARC, input slew S ps
+EDGE: pi C1 ... fF, R ... kohm, C2 ... fF, and ... fF more on C2 past the receivers' input threshold
+EDGE: driving point delay ... ps, slew ... ps
+EDGE: effective capacitance ... fF to the middle threshold, ... fF to the slew's second
+EDGE: sink INSTANCE/PIN delay ... ps, slew ... ps
+```
+
+The command fails with the file and the net on a net that the SPEF does not hold, a driver cell that lipole does not know or that is not the model's cell, a SPEF that does not parse, a missing or garbled receivers file and a sink without a receiver capacitance. It runs the arc's output-capacitance deck, and for a two-stage arc its gate-ramp decks, through the run cache, so it needs `PDK_ROOT` and `FLOW_HOME`. The same text comes from `lipole::dcalc` in `tclsh` or at the `sta` prompt, after `lappend auto_path lib` and `package require lipole` in the project's root.
+
+These procedures run in `tclsh` and in `sta`:
+
+| command | returns |
+| --- | --- |
+| `lipole::dcalc SPEF MODEL ?-net NAME? ?-slew PS? ?-edge EDGE? ?-arc ID? ?-receivers FILE?` | the command's text |
+| `lipole::dcalc::ladder NETWORK` | the tree of a network that `lipole::nets::read_spef` gives, ordered from the driver pin out, for the far end |
+| `lipole::dcalc::evaluate CONTEXT ID EDGE INPUT NETWORK LADDER TABLES` | one item, a dict with `pi`, `moments`, `elmore`, `dp`, `sinks`, `caps`, `passes`, `step`, `move`, `far_seconds`, `input_mid` and the driving point's waveform as `source` |
+| `lipole::dcalc::drive CONTEXT ID EDGE INPUT PI ?TAIL?` | the driving point into PI `{C1 R C2 ?extra?}` (F, ohm, F, F), a dict of `input_mid` (s), `wave` (`{t v}` in s and V), `delay` and `slew` (ps), integrated until the pin has passed TAIL of its swing (0.999) |
+| `lipole::dcalc::far_end LADDER CAPS SOURCE LONGEST FROM TO SWITCH MARKS ?RECORD?` | each sink's times (ps) at MARKS, at one longest step, and with RECORD 1 also each pin's waveform |
+| `lipole::dcalc::far_end_settled LADDER CAPS SOURCE FROM TO SWITCH MARKS` | `{times longest move}`, the times at the settled step, that step and the larger of the last two moves (ps) |
+| `lipole::dcalc::effective CONTEXT ID EDGE INPUT PI` | `{first second}` for PI `{C1 R C2 extra}` (fF, kohm, fF, fF), each `{value_fF passes converged}` |
+| `lipole::dcalc::ceff PI DRIVE LEVEL ?START?` | `{value passes converged}` in F, against a driver that DRIVE gives |
+| `lipole::reference::receivers TARGET CELLS SIDES SLEWS` | each cell, pin and edge with `{slew low high}` for each slew, in s and F |
+| `lipole::deck::ladder TARGET NETWORK SIDES ARC EDGE SLEW ?HINT?` | the ladder deck of one item, for `lipole::run::batch` |
+| `lipole::reference::ladders TARGET ITEMS` | runs ladder decks and gives each one's `name`, `dp`, `sinks` (delays and slews in s) and `seconds` |
+
+CONTEXT is the timing context of the Liberty stage, which `lipole::dcalc` builds with `lipole::libflow::context` from `lipole::dcalcflow::arc_state`, and ID is the model's arc. INPUT is `{slew_ps S}` or `{wave {{t v} ...}}` in s and V at the input pin. TABLES gives each sink's `{slew_ps low_fF high_fF}` rows of the arriving edge, and CAPS each sink's `{low high}` in fF. SOURCE is the driving point's waveform as `{t v}` in ps and V, FROM and TO are its rails in V, SWITCH is the input threshold and MARKS the ascending marks, both as shares of the swing, and LONGEST is in ps. DRIVE is a command prefix that, given a lumped load in F, returns the driver's waveform into it, and LEVEL is in V. TARGET is `lipole::deck::kit_target CORNER`, or `lipole::deck::signoff_target` for signoff's netlist, SIDES gives each cell's pins with the levels of their other inputs (`lipole::netflow::sides`), ARC is the driver's arc as `lipole::libflow::arc_of` gives it, and SLEW and HINT are in s. ITEMS is a list of dicts of `network`, `sides`, `arc`, `edge` and `slew`.
+
+### What the delay calculation does not do
+
+The pi model does not hold the driving point of branched resistive nets of BUFx8_ASAP7_75t_SL. In the results files of the run that made `reports/dcalc.md`, the driving-point slew of bufx8_spread4_m4m3 (four receivers spread along 180 um of M4 and M3) is 9 to 24% fast at tt, 4 to 9% at ss and 20 to 34% at ff, and the near sink r1 follows that tail. Its far-end delay at r1 misses at every corner, by -5.5% at tt, -6.2% at ss and -6.2% at ff in the worst item. On bufx8_trunk4_m4 (100 um of M4 that splits into four branches of M3), the driving-point slew is 25 to 39% fast at ff, and three items miss there (worst -6.2%). That net holds at tt, where it is in the sample.
+
+The receiver NAND2x2_ASAP7_75t_L A takes more charge past its 50% point in the ladder than its capacitance from a ramp gives. In a probe at ss, falling at 20 ps (not a committed test), it took 2.16 fF in the ladder against 1.93 fF from a ramp of the same 50% to 90% time. On invx1_m2_5, the shortest net, the far-end slew misses by -11.8% at tt and -11.0% at ss in the worst items, and the far-end step's own part of the delay error reaches -2.21% at tt and -1.44% at ss (rising, 10 ps), where its budget is 0.5%.
+
+nand2_fanout1_m3 (NAND2x2_ASAP7_75t_L into 45 um of M3 and a stub of 2 um of M2 to one XOR2xp5_ASAP7_75t_R input) misses the far-end slew at ss by -5.0% (share 1.005), in one item.
+
+The driving point's budget is 1%, and 157 of the 422 driving-point delays are within it (median 1.33%). The far end aims at 4% on delay and 6% on slew, and it reaches 5.84% and 11.82% at tt, 6.20% and 11.09% at ss and 6.26% and 11.19% at ff. The far end with its step rule also aims at a hundredth of the time of the net's ngspice run. In the results files of the run that made `reports/dcalc.md`, timed over every halving of its step rule and every pass over the receivers' capacitances, it took 1.8% to 213% of that time (median 21.6%), and the whole item, with the driving point and the effective capacitances, 5.1% to 280% (median 57%). The ngspice times are those of the runs that filled the cache, seven at once. Each of these misses stands in `signoff/pending` (see Sign-off and the pending list). OpenSTA's calculators are not yet run beside lipole's (`lipole-peers`).
 
 ## Sign-off and the pending list
 
@@ -631,15 +867,19 @@ A spec row must hold at every corner, so a cell has a row of its own only when i
 | `driver_BUFx8_ASAP7_75t_SL` | `driver.worst_pct_BUFx8_ASAP7_75t_SL` |
 | `driver_delivered` | `driver.delivered_worst_pct` |
 
-INVx1_ASAP7_75t_R misses at ff and stands in `signoff/pending` as `lipole-driver:INVx1_ASAP7_75t_R/ff` with its error, and as `lipole:liberty:INVx1_ASAP7_75t_R/ff/present`, signoff's own key for a cell left out of a corner's library. The arcs left out of the Liberty stand there as `lipole-arc:CELL/CORNER/ARC`, each with its measured error, and the misses of the unequal-load check as `lipole-unequal:...`. signoff does not see the `lipole-arc` rows, since the arc is no longer in the library, and nothing checks that such a row still misses. `lipole check-pending` fails when a miss lacks its row or a row no longer misses. The other rows of `signoff/pending` name the parts that are not built yet, the faults that cannot be planted before them, and the unit tests that fail for a known reason (`lipole-test:NAME`). The row `lipole-gate-family` gives the worst budget figure of each kind of arc over the three corners.
+The file also defines the bench `nets` (`tclsh bin/lipole bench nets`), which judges lipole's delays on the sign-off's sample of nets against ladder runs of signoff's netlist. Its lines and its four spec rows, `nets_driving_point`, `nets_far_delay`, `nets_far_slew` and `nets_driving_point_bufx8_m2_150`, are given in The nets bench.
+
+INVx1_ASAP7_75t_R misses at ff and stands in `signoff/pending` as `lipole-driver:INVx1_ASAP7_75t_R/ff` with its error, and as `lipole:liberty:INVx1_ASAP7_75t_R/ff/present`, signoff's own key for a cell left out of a corner's library. The arcs left out of the Liberty stand there as `lipole-arc:CELL/CORNER/ARC`, each with its measured error, and the misses of the unequal-load check as `lipole-unequal:...`. signoff does not see the `lipole-arc` rows, since the arc is no longer in the library, and nothing checks that such a row still misses. `lipole check-pending` fails when a miss lacks its row or a row no longer misses. The delay calculation's misses stand there too. Each net outside a corner's sample that misses its allowance at that corner has a row `lipole-dcalc-miss:NET/CORNER` with its number of items over the allowance and its worst item. `lipole delays -every -reference` fails when such a miss has no row or such a row no longer misses. `lipole-dcalc-aim`, `lipole-dcalc-speed`, `lipole-budget-driving-point` and `lipole-budget-far-end` give the far end's aims, the speed aim and the error budget's targets for the driving point and the far-end step, each with its figures, and nothing checks that these four still miss. The other rows of `signoff/pending` name the parts that are not built yet and the unit tests that fail for a known reason (`lipole-test:NAME`), and `lipole-scaling` notes that the run cache does not carry over to a machine whose kit lies at another path (DR25). The row `lipole-gate-family` gives the worst budget figure of each kind of arc over the three corners.
 
 The fault `flip_theta` (`tests/faults/flip_theta.patch`) flips the sign of theta in every device dipole in `lipole::driver::write`, where the model file is written, after the protocol and the refinement, so the fits themselves are unchanged. `signoff` applies it to a copy of the project, rebuilds the fit at tt with `tclsh bin/lipole drivers -corners tt`, and must see the spec row `driver_NAND2x2_ASAP7_75t_L` fail. Note that the flip leaves a dipole whose theta is held at 0 unchanged. Every AOI22x1_ASAP7_75t_SL device at tt holds theta at 0, so that cell stays at 2.60% under the fault and its row cannot catch it. The stacked pull-down devices of NAND2x2_ASAP7_75t_L hold theta at 0 as well, but its single-device pull-ups do not. In a probe of the flipped models at tt, NAND2x2_ASAP7_75t_L went to 59.41%, XOR2xp5_ASAP7_75t_R to 111.77%, FAx1_ASAP7_75t_L to 40.11% and INVx1_ASAP7_75t_R to 101.42%.
+
+The fault `pi_swap` swaps the pi model's two capacitances and is described in The pi-swap fault.
 
 A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models of that commit, ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught. Its bench figures are not quoted here. That pass covered the driver models only, before the Liberty was built. The figures of the Liberty's sign-off are in `reports/timing.md`, which names its run.
 
 ## Tests
 
-`make test` runs every file in `tests/` with `tcltest`, each in its own build and cache folders. The files that run ngspice need `PDK_ROOT`. `tests/nets.test`, `tests/pins.test` and `tests/netsta.test` also need `FLOW_HOME`, and the last two run `sta`. A test that `signoff/pending` lists as `lipole-test:NAME` still fails in its own file, but it does not fail the run, and `tests/all.tcl` prints its reason. A listed test that passes or does not run fails the run, so the list stays true. At present the list holds `fit-2.1`, `fit-2.2` and `fit-6.1` (see Protocol).
+`make test` runs every file in `tests/` with `tcltest`, each in its own build and cache folders. The files that run ngspice need `PDK_ROOT`. `tests/nets.test`, `tests/pins.test`, `tests/netsta.test`, `tests/reference.test` and `tests/dcalcflow.test` also need `FLOW_HOME`, and `tests/pins.test`, `tests/netsta.test` and `tests/dcalcflow.test` run `sta`. A test that `signoff/pending` lists as `lipole-test:NAME` still fails in its own file, but it does not fail the run, and `tests/all.tcl` prints its reason. A listed test that passes or does not run fails the run, so the list stays true. At present the list holds `fit-2.1`, `fit-2.2` and `fit-6.1` (see Protocol).
 
 | file | checks |
 | --- | --- |
@@ -659,11 +899,14 @@ A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models
 | `tests/nets.test` | the layer table of the platform's `setRC.tcl`, scratch copies of it with a changed, a garbled, a negative and a zero value, M1 refused with its reason, a layer that the file lacks and a missing file, via stacks up and down, a two-segment tree on `tests/cases/setrc_round.tcl` against hand counts and totals, the failing descriptions of `tests/cases/nets_bad`, the SPEF of two nets written, read back and written again unchanged, its header and connections, the garbled cases `tests/cases/spef_*.spef`, the tied inputs of the Verilog, and every net of the sample built, written and read back |
 | `tests/reduce.test` | the moments, pi model and Elmore delay of a two-segment net against hand values within 0.1%, unequal branches in both orders and a tie, a uniform line of 100 sections against the moments of the distributed line within 1%, and the errors for loops, nodes off the tree and resistances that are not positive |
 | `tests/pins.test` | the input capacitances of INVx1_ASAP7_75t_R and NAND2x2_ASAP7_75t_L at tt, the inverter's again with 40 ps edges within 10%, garbled pin capacitance rows, the kit Liberty file of a cell, a cell group cut at its closing brace, a trimmed NAND2x2 file that OpenSTA reads without a warning, and the OpenSTA logs of `tests/cases/sta_logs` |
-| `tests/timing.test` | the integrator with linear resistors standing in for both dipoles into a capacitor, a step and a 40 ps ramp against the closed form within 0.1% on both edges, the same ramp given as a three-point waveform with the output's crossing times, the waveform's reading and its errors, an edge that needs more steps than the limit, and the fitted INVx1_ASAP7_75t_R against an ngspice transient within 5% |
+| `tests/timing.test` | the integrator with linear resistors standing in for both dipoles (from `tests/helpers.tcl`) into a capacitor, a step and a 40 ps ramp against the closed form within 0.1% on both edges, the same ramp given as a three-point waveform with the output's crossing times, the waveform's reading and its errors, an edge that needs more steps than the limit, and the fitted INVx1_ASAP7_75t_R against an ngspice transient within 5% |
 | `tests/electrical.test` | the outcap and gateramp decks (titles, sources, analyses, loads, levels, exposed nets), their output files made up, garbled, short, missing, not positive or not ascending, and ngspice runs of INVx1_ASAP7_75t_R and BUFx8_ASAP7_75t_SL at tt |
 | `tests/liberty.test` | the header of the tt kit file against the thresholds, units and index read by hand, a header without thresholds, a template without index_2, a missing file, the LEF area, functions from truth tables, SDF conditions, the leakage deck and its output, and a written library of two made-up cells read by OpenSTA and Yosys |
 | `tests/libflow.test` | bilinear interpolation on a table whose entries all differ, off the grid in both axes and in the last interval, points just outside the index, the slowest side state in both orders, the refinement limit just inside and past both of its bounds, the internal net's times off the grid in both axes, in the last interval and on an axis of one value, the waveform carried on to the rails, the grouping of arcs by pin, the timing groups with a listed arc, a missing and a garbled tables file, and one round of refinement on two made-up planes whose slowest bends, against a hand count |
 | `tests/cascade.test` | the unequal-load bound just inside and past both limits, the pending rows of its misses, the gate output's arc, the cascade deck's loads and ties, and its output made up, short, garbled, missing and negative |
 | `tests/netsta.test` | every net built and read by OpenSTA at tt, failing on any error or warning line and on a sink without a wire delay, invx1_m2_10 read at ss and ff, and the moments taken from the SPEF that OpenSTA read |
+| `tests/dcalc.test` | the far end of one RC segment against its closed form on both edges, a receiver that switches from its low to its high capacitance at its 50% crossing against the closed form, a pin of two capacitances between the pins of either one, a near pin's switch slowing the far pin of a fanout, the step rule on a line of 300 segments against a cut four times finer, halvings just past and just inside the margin, a line that needs more halvings than the count, a source that never brings the far end to its last mark and receivers without or with a garbled capacitance, the pi model and Elmore delay of a two-segment net and its effective capacitance against hand calculations, a pure capacitor, a load that does not settle in 30 passes and one that settles on the 30th, the far node's extra capacitance on both edges, a driver that never reaches the level, the driving point with the stand-in resistors into a pi against a fine Runge-Kutta run (also with extra capacitance past the threshold on both edges), a pi of 1 ohm against a lumped load, an input waveform against the same ramp given by its slew, a pi whose resistance is not positive, table and receiver interpolation inside and outside the index, and the share, worst and median |
+| `tests/reference.test` | the ladder deck of a hand-written line (name, includes, every resistor and capacitance, tied and loaded cells, step and length, measures of both edges, a receiver that the side inputs leave out, node names that differ in case or punctuation, and signoff's single netlist), the receiver deck's instances and charge measures and a cell that the side inputs leave out, the ladder and receiver outputs read good, short, garbled, failed, negative or missing and a log without its run time, ngspice ladder runs of invx1_m2_10 at tt on both edges, a measure that does not resolve, a run too short for its hint run again doubled and one that runs out of rounds, and the receiver capacitances of INVx1_ASAP7_75t_R A at tt at 5 and 80 ps within 5% of the probe's values |
+| `tests/dcalcflow.test` | the `lipole dcalc` errors (a net that the SPEF does not hold, an unknown driver cell, a SPEF that does not parse, a sink without a receiver capacitance, a missing and a garbled receivers file, a driver that is not the model's, and bad options), the command on invx1_m2_10 at tt on both edges, its sink within 5% or 2 ps of the ladder run, the same text in `sta`, the arc of a pin by its side inputs in either order, the ladder's hint, the sample against the delivered drivers, the misses against `signoff/pending` both ways, a share just past 1 and one at 1, a receivers file that keeps the cells of an earlier run, and the nets bench without the stage's results |
 
-The stage current of the composed networks (`lipole::proof::stage_composed`), the capacitance deck and the second gate deck of a two-stage arc have no unit test of their own. They are exercised only by `lipole drivers`. Likewise the nets report (`lipole::report::nets`) and the results files of `build/nets` are exercised only by `lipole nets`.
+The stage current of the composed networks (`lipole::proof::stage_composed`), the capacitance deck and the second gate deck of a two-stage arc have no unit test of their own. They are exercised only by `lipole drivers`. Likewise the nets report (`lipole::report::nets`) and the results files of `build/nets` are exercised only by `lipole nets`. The delay stage itself (`lipole::dcalcflow::delays` and `net_job`), the delay report and the bench's ladder runs are exercised only by `lipole delays`, `lipole dcalc-report` and `signoff run`. `lipole::dcalc::evaluate`, `effective` and `pin_caps`, which reads each pin's capacitances at the slews of its own edge, have no test of their own and run in `tests/dcalcflow.test` through the command.

@@ -23,6 +23,13 @@ The timing stage (`lipole liberty`, the electrical decks and the integration of 
 
 At 94def82 the gate-ramp decks run at every load of the template, seven times as many as at 0c765cc, and refinement also checks the group without `when`. The 49 integrations of NAND2x2_ASAP7_75t_L `A->Y/B` falling at tt took 1.91 s in `tclsh` at 0c765cc (39 ms each).
 
+The delay stage (`lipole delays`) times every net by lipole and, with `-reference`, runs the ladder references on the kit netlists:
+
+| commit | run | time | split |
+| --- | --- | --- | --- |
+| 0e4323e | `lipole delays -every -reference`, 7 workers, the ladder runs of the sample already cached | 5 min 57 s | tt 77.9 s, ss 134.9 s, ff 143.9 s, of which the integrations took 52.1 s, 69.6 s and 70.8 s |
+| 5b64bd3 | the same, 6 workers on six cores, every ladder run cached | 3 min 17 s | tt 55.1 s, ss 70.7 s, ff 70.4 s, of which the integrations took 37.2 s, 51.7 s and 53.0 s |
+
 ## CI
 
 | commit | `make check` on 2 cores | split |
@@ -32,5 +39,7 @@ At 94def82 the gate-ramp decks run at every load of the template, seven times as
 | 01ee93c | 1338 s | tests 14 s, decks 283 s, device fits 243 s, composition and proof 236 s, then `signoff run` (spec 145 s, faults 391 s) |
 
 A CI run of 0c765cc on a clean clone, pinned to two cores, was stopped when 94def82 replaced it, after tests, decks 290 s, device fits 233 s, composition and proof 249 s and the Liberty of tt in 208.5 s.
+
+A CI run of 0e4323e on a clean clone pinned to two cores with `taskset -c 0,1`, with the machine's other cores busy with the delay stage's runs for its first 15 minutes, ended with exit 0 and SIGNOFF OPEN after 3670 s of `make check` (61.2 minutes). Its split was tests 82.5 s, decks 510.3 s, device fits 258.6 s, composition and proof 477.3 s, the Liberty 401.0 s at tt, 450.3 s at ss and 393.3 s at ff, the delay stage 62.4 s at tt, 22.2 s at ss and 22.4 s at ff, and then `signoff run` (logic 214 s, spec 219 s and arcs 223 s side by side, faults 694 s). The same stages ran 1.5 to 1.9 times as long as in the CI run of 30c6b4c on this machine (decks 271 s, device fits 178 s, composition and proof 269 s, the Liberty 206.7 s, 239.0 s and 229.4 s), so the machine ran at about the speed of the slower machine of the plan's budget that day. The delay stage adds its 107 s, the nets bench inside the spec check, and the pi-swap fault, whose spec check took 12 s because the bench found the ladder runs of ss and ff in the copied cache and ran new ones only at tt, where its rebuilt net changed their length.
 
 The budget is 60 minutes on two cores.
