@@ -599,19 +599,19 @@ proc lipole::dcalc::lumped {context id edge input share capacitance} {
 }
 
 # One net and edge: the driving point into the net's pi model and the far
-# end of the whole tree. The receivers' capacitances follow each sink's
-# own slew, from tables INSTANCE -> {{slew_ps low_fF high_fF} ...} of the
+# end of the whole tree. The receivers' capacitances follow each sink's own
+# edge, from tables INSTANCE -> {{slew_ps low_fF high_fF} ...} of the
 # arriving edge. The pi model takes every pin at its low capacitance, and
 # its far node the sum of the pins' increases past their input threshold,
 # since the charge of the pins up to that point sets the driving-point
-# delay. The pi model, the driving point and the far end (by
-# the step rule) are taken again until no capacitance moves by more than
-# cap_share. Returns a dict of times in ps,
-# capacitances in fF and resistances in kohm: pi {C1 R C2 extra}, moments, elmore, dp
-# {delay slew}, sinks INSTANCE -> {delay slew}, caps INSTANCE -> {low
-# high}, passes, step, move, far_seconds (the time of every far end with its
-# step rule, over every pass),
-# input_mid and the driving point's wave {{t_ps v} ...}.
+# delay. The pi model, the driving point and the far end (by the step rule)
+# are taken again until no capacitance moves by more than cap_share.
+# Returns a dict of times in ps, capacitances in fF and resistances in
+# kohm: pi {C1 R C2 extra}, moments, elmore, dp {delay slew}, sinks
+# INSTANCE -> {delay slew}, caps INSTANCE -> {low high}, passes, step,
+# move, far_seconds (every far end with its step rule, over every pass),
+# input_mid, times, and the source {{t_ps v} ...} with from, to, switch
+# and marks, which a finer far end takes again.
 proc lipole::dcalc::evaluate {context id edge input network ladder tables} {
     variable cap_share
     variable cap_passes
@@ -622,7 +622,6 @@ proc lipole::dcalc::evaluate {context id edge input network ladder tables} {
     set all [marks $thresholds $edge]
     set marks [lrange $all 0 2]
     set switch [lindex $all 3]
-    set last [lindex [lsort -real $marks] end]
 
     # start every sink at the input's slew, and take the pins' capacitances
     # again at the sinks' own slews until none moves by more than cap_share
@@ -668,10 +667,11 @@ proc lipole::dcalc::evaluate {context id edge input network ladder tables} {
 # (ascending shares of its swing) at times (ps): each taken from the table
 # at the slew of a straight ramp that would cross the same part of the
 # swing in the same time, below and above the switch. A far-end edge is no
-# ramp, and its tail from the middle up lasts longer than a ramp of the
-# same 10% to 90% slew (NAND2x2_ASAP7_75t_L A at ss, falling at 10 ps at
-# the end of 5 um of M2: 1.53 fF from the slew of 30 ps against 1.8 fF
-# from the 50% to 90% part alone).
+# ramp, and its tail from the middle up lasts longer than that of a ramp of
+# the same 10% to 90% slew. NAND2x2_ASAP7_75t_L A at ss, falling at 20 ps
+# at the end of 5 um of M2, took 2.16 fF past its 50% point in the ladder,
+# where the ramp of the same 50% to 90% time gives 1.93 fF and the ramp of
+# the same 10% to 90% slew 1.79 fF.
 proc lipole::dcalc::pin_caps {table times marks switch derate} {
     lassign $marks first middle last
     lassign $times t_first t_middle t_last
