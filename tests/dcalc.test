@@ -432,4 +432,147 @@ test dcalc-6.5 {the median of an odd and an even count} -body {
     list [lipole::dcalc::median {3 1 2}] [lipole::dcalc::median {4 1 3 2}]
 } -result {2 2.5}
 
+# Far-end steps and kept pivots
+# A line of 30 uneven segments with pins on n9 and two on n30, and the
+# fanout of dcalc-1.5 with its near pin
+proc pinned_line {} {
+    set links {}
+    for {set index 1} {$index <= 30} {incr index} {
+        lappend links [list n$index [expr {0.3 + 0.0137 * $index * ($index % 5 + 1)}] [expr {0.1 * ($index % 7)}]]
+    }
+    set network [chain $links]
+    dict set network receivers [dict create r1 [dict create cell INVx1_ASAP7_75t_R pin A node n30] \
+        r2 [dict create cell INVx1_ASAP7_75t_R pin A node n9] r3 [dict create cell INVx1_ASAP7_75t_R pin A node n30]]
+    return [lipole::dcalc::ladder $network]
+}
+
+proc fanout {} {
+    set network [chain {{n1 1.0 1.0} {n2 1.0 1.0} {n3 1.0 1.0} {n4 1.0 1.0}}]
+    dict set network resistors [concat [dict get $network resistors] {{n1 near 0.1}}]
+    dict set network caps near 0.0
+    dict set network receivers [dict create r1 [dict create cell INVx1_ASAP7_75t_R pin A node n4] \
+        r2 [dict create cell INVx1_ASAP7_75t_R pin A node near]]
+    return [lipole::dcalc::ladder $network]
+}
+
+# Largest misfit of a step's node equations by the trapezoidal rule, with
+# each pin's slope and charge, over the largest term of each
+proc step_misfit {ladder extra anchors voltages k2 next} {
+    set parents [dict get $ladder parents]
+    set conductances [dict get $ladder conductances]
+    set count [llength $parents]
+    set sums {}
+    set scales {}
+    foreach c [dict get $ladder caps] v $voltages x $next node [lsearch -all $parents *] {
+        set e [expr {[dict exists $extra $node] ? [dict get $extra $node] : 0.0}]
+        set a [expr {[dict exists $anchors $node] ? [dict get $anchors $node] : 0.0}]
+        lappend sums [expr {$k2 * (($c + $e) * $x - $c * $v - $a)}]
+        lappend scales [expr {abs($k2 * ($c + $e) * $x)}]
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set p [lindex $parents $i]
+        set g [lindex $conductances $i]
+        set flow [expr {$g * ([lindex $next $i] - [lindex $next $p] + [lindex $voltages $i] - [lindex $voltages $p])}]
+        foreach node [list $i $p] sign {1.0 -1.0} {
+            lset sums $node [expr {[lindex $sums $node] + $sign * $flow}]
+            lset scales $node [expr {max([lindex $scales $node], abs($g * [lindex $next $i]), abs($g * [lindex $voltages $i]))}]
+        }
+    }
+    set worst 0.0
+    foreach sum [lrange $sums 1 end] scale [lrange $scales 1 end] {
+        set worst [expr {max($worst, abs($sum) / $scale)}]
+    }
+    return $worst
+}
+
+test dcalc-7.1 {a line's step taken as a line and as a tree agrees to the bit, and both trees meet their node equations} -body {
+    puts "dcalc.test: far-end steps on a line and a fanout, and the kept pivots"
+    set result {}
+    foreach {ladder line} [list [pinned_line] 1 [fanout] 0] {
+        set parents [dict get $ladder parents]
+        set conductances [dict get $ladder conductances]
+        set wire [dict get $ladder caps]
+        set same 1
+        set misfit 0.0
+        foreach h {0.37 1.9 0.05} tilt {0.019 -0.007 0.002} {
+            set k2 [expr {2.0 / $h}]
+            set voltages [lmap node [lsearch -all $parents *] { expr {0.7 - $tilt * $node + 0.013 * ($node % 3)} }]
+            set extra {}
+            set anchors {}
+            foreach node [dict values [dict get $ladder sinks]] {
+                set before [expr {[dict exists $extra $node] ? [dict get $extra $node] : 0.0}]
+                dict set extra $node [expr {$before + 0.6 + $h * $node}]
+                dict set anchors $node [expr {$tilt * $node - 0.2}]
+            }
+            set pivots [lipole::dcalc::pivots $parents $conductances $wire $extra $k2 0]
+            set next [lipole::dcalc::tree_step $parents $conductances $wire $pivots $anchors $voltages $k2 0.65 0]
+            set misfit [expr {max($misfit, [step_misfit $ladder $extra $anchors $voltages $k2 $next])}]
+            if {$line} {
+                set line_pivots [lipole::dcalc::pivots $parents $conductances $wire $extra $k2 1]
+                set line_next [lipole::dcalc::tree_step $parents $conductances $wire $line_pivots $anchors $voltages $k2 0.65 1]
+                set same [expr {$same && $line_pivots eq $pivots && $line_next eq $next}]
+            }
+        }
+        lappend result $same [expr {$misfit < 1e-12}]
+    }
+    set result
+} -result {1 1 1 1}
+
+# A stand-in step that checks the pivots the far end gives it against
+# pivots taken afresh for the step's own length and the pieces that the
+# pins stand on at its start, then takes the step
+proc checked_steps {ladder caps from to switch} {
+    set ::checked [dict create ladder $ladder caps $caps from $from swing [expr {$to - $from}] switch $switch \
+        steps 0 builds 0 wrong 0 lengths {} pieces {}]
+    rename lipole::dcalc::tree_step lipole::dcalc::plain_step
+    rename lipole::dcalc::pivots lipole::dcalc::plain_pivots
+    proc lipole::dcalc::pivots {args} {
+        dict incr ::checked builds
+        return [lipole::dcalc::plain_pivots {*}$args]
+    }
+    proc lipole::dcalc::tree_step {parents conductances wire pivots anchors voltages k2 source line} {
+        set extra {}
+        set pieces {}
+        dict for {instance node} [dict get $::checked ladder sinks] {
+            lassign [dict get $::checked caps $instance] low high
+            set share [expr {([lindex $voltages $node] - [dict get $::checked from]) / [dict get $::checked swing]}]
+            set slope [expr {$share < [dict get $::checked switch] - 1e-9 ? $low : $high}]
+            lappend pieces $slope
+            set before [expr {[dict exists $extra $node] ? [dict get $extra $node] : 0.0}]
+            dict set extra $node [expr {$before + $slope}]
+        }
+        if {[lipole::dcalc::plain_pivots $parents $conductances $wire $extra $k2 $line] ne $pivots} {
+            dict incr ::checked wrong
+        }
+        dict incr ::checked steps
+        dict set ::checked lengths $k2 1
+        dict set ::checked pieces $pieces 1
+        return [lipole::dcalc::plain_step $parents $conductances $wire $pivots $anchors $voltages $k2 $source $line]
+    }
+}
+
+proc plain_steps {} {
+    rename lipole::dcalc::tree_step {}
+    rename lipole::dcalc::pivots {}
+    rename lipole::dcalc::plain_step lipole::dcalc::tree_step
+    rename lipole::dcalc::plain_pivots lipole::dcalc::pivots
+}
+
+# Steps of 0.25 ps, two to an interval of the source, whose lengths differ
+# in their last bits, and pins that switch to another capacitance
+test dcalc-7.2 {the far end's kept pivots are rebuilt when a pin switches or the step changes} -body {
+    set result {}
+    set source [ramp_source 10.0 0.7 0.5 60.0]
+    foreach ladder [list [pinned_line] [fanout]] {
+        set caps {r1 {1.0 3.0} r2 {2.0 0.5} r3 {0.5 0.8}}
+        checked_steps $ladder $caps 0.0 0.7 0.5
+        set code [catch {lipole::dcalc::far_end $ladder $caps $source 0.3 0.0 0.7 0.5 $marks} message]
+        plain_steps
+        set steps [dict get $::checked steps]
+        lappend result $code [dict get $::checked wrong] [expr {[dict size [dict get $::checked pieces]] > 1}] \
+            [expr {[dict size [dict get $::checked lengths]] > 1}] [expr {[dict get $::checked builds] < $steps}]
+    }
+    set result
+} -result {0 0 1 1 1 0 0 1 1 1}
+
 helpers::finish

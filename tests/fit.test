@@ -231,4 +231,20 @@ test fit-7.5 {limits names each bound a dipole sits on} -body {
         [lipole::fit::limits [dict replace $p n 2.0]] [lipole::fit::limits $p]
 } -result {{{n at 1.0} {theta held at 0} {beta held at 0}} {{n at 2.0}} {}}
 
+# Check the sweep figures that the residuals keep
+# The figures of the last curves are kept, so the residuals must follow a
+# change of the curves, and a falling sweep must still fail at its point.
+test fit-8.1 {the residuals follow a change of the curves} -body {
+    set first [lipole::fit::current_residuals $p $curves]
+    set doubled [dict map {supply curve} $curves {
+        lmap sample $curve {list [lindex $sample 0] [expr {2.0 * [lindex $sample 1]}]}
+    }]
+    set second [lipole::fit::current_residuals $p $doubled]
+    list [expr {$second ne $first}] [expr {[lipole::fit::current_residuals $p $curves] eq $first}]
+} -result {1 1}
+
+test fit-8.2 {the residuals fail on a sweep whose current falls} -body {
+    lipole::fit::residuals $p {0.45 {{0.0 1e-5} {0.1 2e-5} {0.2 1e-5} {0.3 3e-5}}} {}
+} -returnCodes error -result {measured current does not rise with Vd at 0.45 V, 0 V}
+
 helpers::finish

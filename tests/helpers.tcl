@@ -193,19 +193,27 @@ proc helpers::linear_record {resistance} {
     return $record
 }
 
-# Run with the stand-in in place of the dipoles' current tables
+# Run with the stand-in tabulated in place of the dipoles' current tables.
+# The stand-in is bilinear in vg and vd above vg = 0, so the table's
+# bilinear lookup gives it exactly.
 proc helpers::with_resistors {script} {
     rename ::lipole::timing::table ::lipole::timing::table_of_dipole
-    rename ::lipole::timing::lookup ::lipole::timing::lookup_of_dipole
-    proc ::lipole::timing::table {p supply} { return $p }
-    proc ::lipole::timing::lookup {p vg vd} {
-        if {$vd < 0.0} { return [expr {-[helpers::linear_current $p [expr {$vg - $vd}] [expr {-$vd}]]}] }
-        return [helpers::linear_current $p $vg $vd]
+    proc ::lipole::timing::table {p supply} {
+        set grid $lipole::timing::grid
+        set gate_low -0.1
+        set count [expr {int(ceil(($supply + 0.3) / $grid)) + 1}]
+        set rows {}
+        for {set i 0} {$i < $count} {incr i} {
+            set row {}
+            for {set j 0} {$j < $count} {incr j} {
+                lappend row [helpers::linear_current $p [expr {$gate_low + $i * $grid}] [expr {$j * $grid}]]
+            }
+            lappend rows $row
+        }
+        return [list $gate_low $count $rows]
     }
     set code [catch {uplevel 1 $script} result]
     rename ::lipole::timing::table {}
-    rename ::lipole::timing::lookup {}
     rename ::lipole::timing::table_of_dipole ::lipole::timing::table
-    rename ::lipole::timing::lookup_of_dipole ::lipole::timing::lookup
     return -code $code $result
 }

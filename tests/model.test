@@ -245,4 +245,63 @@ test model-9.4 {a dipole without beta fails the check} -body {
     lipole::dipole::check [dict remove $p beta]
 } -returnCodes error -result {dipole has no parameter beta}
 
+# Read currents through the fast paths
+# The samples cover cut-off (Vg 0.20 V under vt with n 0), the resistive and
+# saturated regions, a negative Vd, and Vd -2.0 V, whose resistive
+# denominator is negative. A fast path must give the very value of the plain
+# one, so the lists are compared as strings.
+set samples {{0.20 0.30} {0.70 0.10} {0.70 0.60} {0.70 -0.20} {0.70 -2.0}}
+
+test model-10.1 {sample_currents gives exactly the values of current} -body {
+    lmap dipole [list $p $smooth $outside] {
+        set expected [lmap sample $samples {lipole::dipole::current $dipole {*}$sample}]
+        expr {[lipole::dipole::sample_currents [lipole::dipole::values $dipole] $samples] eq $expected}
+    }
+} -result {1 1 1}
+
+test model-10.2 {point_currents gives exactly the values of current_at} -body {
+    set vds {0.30 0.10 0.60 -0.20 -2.0}
+    lmap dipole [list $p $smooth $outside] {
+        set values [lipole::dipole::values $dipole]
+        lmap vg {0.20 0.70} {
+            set point [lipole::dipole::saturation $dipole $vg]
+            expr {[lipole::dipole::point_currents $values $point $vds]
+                  eq [lmap vd $vds {lipole::dipole::current_at $dipole $point $vd}]}
+        }
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+# Bisection as first written, with the full slope of Rd at every midpoint
+proc written_vdsat {p u} {
+    set g [lipole::dipole::gate_factor $p $u]
+    set slope [expr {[dict get $p A1] / pow($u, [dict get $p r1])}]
+    set high [lipole::dipole::vdsat_theory $p $u $g]
+    if {$high eq {}} { return {} }
+    set low 0.0
+    if {[lipole::dipole::resistive_slope $p $u $g $low] >= $slope} { return 0.0 }
+    for {set step 0} {$step < $lipole::dipole::bisection_steps} {incr step} {
+        set vd [expr {0.5 * ($low + $high)}]
+        if {[lipole::dipole::resistive_slope $p $u $g $vd] >= $slope} {
+            set high $vd
+        } else {
+            set low $vd
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# The bisection decides most steps from a shorter form of the slope, which
+# must leave every result the same to the last bit. A negative alpha takes
+# the full slope at every step.
+test model-10.3 {the bisection gives exactly the result of the full slope} -body {
+    set dipoles [list $p [dict replace $smooth beta 2.0] [dict replace $p r1 2.2] [dict replace $p alpha -0.2]]
+    lmap dipole $dipoles {
+        set same 1
+        foreach u {1e-6 1e-3 0.02 0.1 0.3 0.42 0.7 1.0 1.5} {
+            if {[lipole::dipole::vdsat_bisection $dipole $u] ne [written_vdsat $dipole $u]} { set same 0 }
+        }
+        set same
+    }
+} -result {1 1 1 1}
+
 helpers::finish

@@ -46,6 +46,19 @@ test stack-1.4 {a drive beyond the table fails} -body {
     lipole::stack::table_vdsat $table 1.6
 } -returnCodes error -result {drive 1.6 V lies beyond the Vdsat_sim table}
 
+# Each dipole keeps its last saturation point, so an element at a kept, a
+# new and a reversed drive must give exactly the dipole's own current.
+test stack-1.5 {element_current gives exactly the dipole's current through its table} -body {
+    lmap {vg vd} {0.70 0.30 0.70 0.10 0.50 0.30 0.70 -0.20 0.20 0.30 0.70 0.0} {
+        if {$vd < 0.0} {
+            set expected [expr {-[lipole::dipole::current $steep [expr {$vg - $vd}] [expr {-$vd}] $table]}]
+        } else {
+            set expected [lipole::dipole::current $steep $vg $vd $table]
+        }
+        expr {[lipole::stack::element_current $steep $vg $vd] == $expected}
+    }
+} -result {1 1 1 1 1 1}
+
 # Series composition of linear resistors
 # Each device stands in as vd / R, with R in ohms from its parameters. The
 # solve hints are cleared so that every solve starts from the middle of its

@@ -141,3 +141,95 @@ proc lipole::bench::nets {} {
     }
     puts "items = [llength $slots]"
 }
+
+# Tcl stage timing
+
+namespace eval lipole::bench {
+    variable time_units {fit compose arc farend}
+    variable figure_share 1e-5
+}
+
+# One unit timed on the library of a tree: {seconds figures}.
+proc lipole::bench::time_unit {libdir unit rounds} {
+    set script [file join $lipole::root bin lipole-time-unit]
+    set cases [file join $lipole::root tests cases time]
+    if {[catch {exec [info nameofexecutable] $script $libdir $cases $unit $rounds 2>@1} output]} {
+        error "unit $unit on $libdir failed: $output"
+    }
+    return [read_unit $output "unit $unit on $libdir"]
+}
+
+# Seconds and figures of a unit's output, which must hold those two lines
+# and nothing else.
+proc lipole::bench::read_unit {output label} {
+    set seconds {}
+    set figures {}
+    foreach line [split [string trim $output] \n] {
+        if {[regexp {^seconds (\S+)$} $line -> value] && [string is double -strict $value] && $value >= 0.0} {
+            set seconds $value
+        } elseif {[regexp {^figures (.+)$} $line -> value] && ![catch {llength [lindex $value 0]} count] && $count} {
+            set figures [lindex $value 0]
+            foreach figure $figures {
+                if {![string is double -strict $figure]} { error "$label printed a figure that is no number: $figure" }
+            }
+        } else {
+            error "$label printed a line that does not parse: $line"
+        }
+    }
+    if {$seconds eq {} || $figures eq {}} { error "$label printed no [expr {$seconds eq {} ? "seconds" : "figures"}]" }
+    return [list $seconds $figures]
+}
+
+# Largest change between two lists of figures, as a share of the larger
+# magnitude of each pair.
+proc lipole::bench::figure_change {before after} {
+    if {[llength $before] != [llength $after]} {
+        error "the trees gave [llength $before] and [llength $after] figures"
+    }
+    set largest 0.0
+    foreach a $before b $after {
+        set scale [expr {max(abs($a), abs($b))}]
+        if {$scale == 0.0} continue
+        set largest [expr {max($largest, abs($a - $b) / $scale)}]
+    }
+    return $largest
+}
+
+# Time every unit on this tree and, with against, on another tree's library
+# in alternation, keeping each one's fastest of repeats, and print
+# `UNIT_seconds = S`, with against also `UNIT_before_seconds`, `UNIT_ratio`
+# and `UNIT_figure_change`. A figure that moves by more than figure_share
+# between the trees fails the bench after every unit has printed.
+proc lipole::bench::time_stages {{against {}} {repeats 3} {rounds 1}} {
+    variable time_units
+    variable figure_share
+    set own [file join $lipole::root lib]
+    set other {}
+    if {$against ne {}} {
+        set other [file join [file normalize $against] lib]
+        if {![file readable [file join $other lipole lipole.tcl]]} { error "$against holds no lipole library" }
+    }
+    set moved {}
+    foreach unit $time_units {
+        set best {}
+        set best_before {}
+        for {set repeat 0} {$repeat < $repeats} {incr repeat} {
+            if {$other ne {}} {
+                lassign [time_unit $other $unit $rounds] seconds before
+                if {$best_before eq {} || $seconds < $best_before} { set best_before $seconds }
+            }
+            lassign [time_unit $own $unit $rounds] seconds figures
+            if {$best eq {} || $seconds < $best} { set best $seconds }
+        }
+        puts "${unit}_seconds = [format %.4f $best]"
+        if {$other eq {}} continue
+        set change [figure_change $before $figures]
+        puts "${unit}_before_seconds = [format %.4f $best_before]"
+        puts "${unit}_ratio = [format %.3f [expr {$best / $best_before}]]"
+        puts "${unit}_figure_change = [format %.3g $change]"
+        if {$change > $figure_share} { lappend moved "$unit ([format %.3g $change])" }
+    }
+    if {[llength $moved]} {
+        error "figures moved by more than [format %g $figure_share] of their value between the trees: [join $moved {, }]"
+    }
+}

@@ -98,8 +98,18 @@ proc lipole::dcalc::far_end {ladder caps source longest from to switch marks {re
     set wire [dict get $ladder caps]
     set count [llength $parents]
 
+    # check for a line, every node's parent the node before it
+    set line 1
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $parents $i] != $i - 1} {
+            set line 0
+            break
+        }
+    }
+
     # receivers: instance, node and two capacitances
     set pins {}
+    set zeros {}
     dict for {instance node} [dict get $ladder sinks] {
         if {![dict exists $caps $instance]} { error "receiver $instance has no capacitance" }
         lassign [dict get $caps $instance] low high
@@ -109,6 +119,7 @@ proc lipole::dcalc::far_end {ladder caps source longest from to switch marks {re
             }
         }
         lappend pins [list $instance $node $low $high]
+        dict set zeros $node 0.0
     }
     set marks [lsort -real $marks]
 
@@ -137,6 +148,7 @@ proc lipole::dcalc::far_end {ladder caps source longest from to switch marks {re
     }
     set index 0
     set held 0
+    set kept {}
     while 1 {
         set finished [expr {[dict size $times] == [llength $pins] && [done $times $marks]}]
         if {$finished && !$record} break
@@ -152,18 +164,9 @@ proc lipole::dcalc::far_end {ladder caps source longest from to switch marks {re
             lappend points [list $target $value]
         }
 
-        # currents into every node at the old time
-        set currents [lrepeat $count 0.0]
-        for {set i 1} {$i < $count} {incr i} {
-            set p [lindex $parents $i]
-            set flow [expr {[lindex $conductances $i] * ([lindex $voltages $p] - [lindex $voltages $i])}]
-            lset currents $i [expr {[lindex $currents $i] + $flow}]
-            lset currents $p [expr {[lindex $currents $p] - $flow}]
-        }
-
         # each pin's straight piece of charge: the one it stands on
-        set extra [lrepeat $count 0.0]
-        set anchors [lrepeat $count 0.0]
+        set anchors $zeros
+        set slopes {}
         set progress {}
         foreach pin $pins {
             lassign $pin instance node low high
@@ -178,8 +181,8 @@ proc lipole::dcalc::far_end {ladder caps source longest from to switch marks {re
                 set slope $high
                 set offset [expr {$low * $switch * $swing - $high * ($from + $switch * $swing)}]
             }
-            lset extra $node [expr {[lindex $extra $node] + $slope}]
-            lset anchors $node [expr {[lindex $anchors $node] + $charge - $offset}]
+            lappend slopes $slope
+            dict set anchors $node [expr {[dict get $anchors $node] + $charge - $offset}]
         }
 
         # take the whole step, or cut it where the first pin passes its
@@ -188,8 +191,26 @@ proc lipole::dcalc::far_end {ladder caps source longest from to switch marks {re
         for {set pass 0} {1} {incr pass} {
             set h [expr {$share * ($target - $t)}]
             set source_next [expr {$now + $share * ($value - $now)}]
-            set next [tree_step $parents $conductances $wire $extra $anchors $voltages $currents \
-                [expr {2.0 / $h}] $source_next]
+            set k2 [expr {2.0 / $h}]
+
+            # keep the pivots of each step length and set of pieces
+            # The steps of one interval of the source differ in their last
+            # bits and alternate between a few lengths, so the pivots of
+            # every length are kept, not only the last. The store is
+            # emptied when it holds 32, to bound its size.
+            set key [list $k2 $slopes]
+            if {![dict exists $kept $key]} {
+                if {[dict size $kept] >= 32} { set kept {} }
+                set extra $zeros
+                foreach pin $pins slope $slopes {
+                    set node [lindex $pin 1]
+                    dict set extra $node [expr {[dict get $extra $node] + $slope}]
+                }
+                dict set kept $key [pivots $parents $conductances $wire $extra $k2 $line]
+            }
+            set pivots [dict get $kept $key]
+
+            set next [tree_step $parents $conductances $wire $pivots $anchors $voltages $k2 $source_next $line]
             set shortest 1.0
             set crossed 0
             foreach pin $pins {
@@ -243,30 +264,112 @@ proc lipole::dcalc::done {times marks} {
     return 1
 }
 
+# Pivots of a step: each node's diagonal, 2 C / h plus its conductances,
+# once its children have been eliminated into it. A pin adds the slope of
+# its piece to its node's C (extra: NODE -> slope). The pivots depend only
+# on the step and the pins' pieces, so far_end keeps them. On a line (line
+# 1, each node's parent the node before it) each pivot is carried to the
+# next node in.
+proc lipole::dcalc::pivots {parents conductances wire extra k2 line} {
+    set loaded $wire
+    dict for {node slope} $extra {
+        lset loaded $node [expr {[lindex $wire $node] + $slope}]
+    }
+    if {$line} {
+        set below 0.0
+        set drop 0.0
+        set pivots [lmap c [lreverse $loaded] g [lreverse $conductances] {
+            set pivot [expr {$c * $k2 + $g + $below - $drop}]
+            set below $g
+            set drop [expr {$g * $g / $pivot}]
+            set pivot
+        }]
+        return [lreverse $pivots]
+    }
+    set diagonal [lmap c $loaded g $conductances {expr {$c * $k2 + $g}}]
+    set i [llength $parents]
+    foreach p [lreverse [lrange $parents 1 end]] g [lreverse [lrange $conductances 1 end]] {
+        incr i -1
+        set d [lindex $diagonal $i]
+        lset diagonal $p [expr {[lindex $diagonal $p] + $g - $g * $g / $d}]
+    }
+    return $diagonal
+}
+
 # One trapezoidal step of the tree: the new voltages, with the root at
 # source. Each node's equation (2 C / h + its conductances) v' - its
 # neighbours' conductances times theirs = 2 C v / h + its current now is
-# eliminated from the leaves to the root and solved back out. A pin adds
-# its piece's slope to C and its charge less the piece's offset to C v.
-proc lipole::dcalc::tree_step {parents conductances wire extra anchors voltages currents k2 source} {
-    set count [llength $parents]
-    set diagonal {}
-    set right {}
-    foreach c $wire e $extra a $anchors v $voltages i $currents g $conductances {
-        lappend diagonal [expr {$k2 * ($c + $e) + $g}]
-        lappend right [expr {$k2 * ($c * $v + $a) + $i}]
+# eliminated from the leaves to the root and solved back out, with the
+# diagonal taken from the pivots. A pin adds its charge less its piece's
+# offset to its node's C v (anchors: NODE -> value).
+proc lipole::dcalc::tree_step {parents conductances wire pivots anchors voltages k2 source line} {
+    if {$line} {
+        # take currents and right sides from the far end in
+        # The nodes between pins are taken in runs without the anchor term,
+        # and each pin's node on its own. On a line every product and sum
+        # takes its fresh value on the left, where Tcl can reuse it in
+        # place. Swapping the operands of one operation changes no bit.
+        set rights {}
+        set below 0.0
+        set carry 0.0
+        set high [expr {[llength $voltages] - 1}]
+        foreach node [lsort -integer -decreasing -unique [list 0 {*}[dict keys $anchors]]] {
+            set low [expr {$node + 1}]
+            lappend rights {*}[lmap v [lreverse [lrange $voltages $low $high]] \
+                up [lreverse [lrange $voltages $node [expr {$high - 1}]]] \
+                c [lreverse [lrange $wire $low $high]] g [lreverse [lrange $conductances $low $high]] \
+                d [lreverse [lrange $pivots $low $high]] {
+                set flow [expr {($up - $v) * $g}]
+                set right [expr {$c * $v * $k2 + ($flow - $below) + $carry}]
+                set carry [expr {$right * $g / $d}]
+                set below $flow
+                set right
+            }]
+            if {$node == 0} break
+            set v [lindex $voltages $node]
+            set g [lindex $conductances $node]
+            set flow [expr {([lindex $voltages [expr {$node - 1}]] - $v) * $g}]
+            set right [expr {([lindex $wire $node] * $v + [dict get $anchors $node]) * $k2 + ($flow - $below) + $carry}]
+            set carry [expr {$right * $g / [lindex $pivots $node]}]
+            set below $flow
+            lappend rights $right
+            set high [expr {$node - 1}]
+        }
+
+        # solve out from the source
+        set x $source
+        return [linsert [lmap right [lreverse $rights] g [lrange $conductances 1 end] d [lrange $pivots 1 end] {
+            set x [expr {($g * $x + $right) / $d}]
+        }] 0 $source]
     }
-    for {set i [expr {$count - 1}]} {$i > 0} {incr i -1} {
-        set p [lindex $parents $i]
-        set g [lindex $conductances $i]
-        set d [lindex $diagonal $i]
-        lset diagonal $p [expr {[lindex $diagonal $p] + $g - $g * $g / $d}]
+
+    # sum the currents into every node at the old time
+    set count [llength $parents]
+    set currents [lrepeat $count 0.0]
+    set i 0
+    foreach p [lrange $parents 1 end] g [lrange $conductances 1 end] v [lrange $voltages 1 end] {
+        incr i
+        set flow [expr {$g * ([lindex $voltages $p] - $v)}]
+        lset currents $i [expr {[lindex $currents $i] + $flow}]
+        lset currents $p [expr {[lindex $currents $p] - $flow}]
+    }
+
+    # eliminate the right sides from the leaves to the root
+    set charges [lrepeat $count 0.0]
+    dict for {node anchor} $anchors { lset charges $node $anchor }
+    set right [lmap c $wire a $charges v $voltages current $currents {expr {$k2 * ($c * $v + $a) + $current}}]
+    set i $count
+    foreach p [lreverse [lrange $parents 1 end]] g [lreverse [lrange $conductances 1 end]] \
+        d [lreverse [lrange $pivots 1 end]] {
+        incr i -1
         lset right $p [expr {[lindex $right $p] + $g * [lindex $right $i] / $d}]
     }
+
+    # solve out from the source
     set result [list $source]
-    for {set i 1} {$i < $count} {incr i} {
-        set p [lindex $parents $i]
-        lappend result [expr {([lindex $right $i] + [lindex $conductances $i] * [lindex $result $p]) / [lindex $diagonal $i]}]
+    foreach p [lrange $parents 1 end] g [lrange $conductances 1 end] d [lrange $pivots 1 end] \
+        r [lrange $right 1 end] {
+        lappend result [expr {($r + $g * [lindex $result $p]) / $d}]
     }
     return $result
 }

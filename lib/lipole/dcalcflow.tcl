@@ -195,7 +195,7 @@ proc lipole::dcalcflow::delays {corners {every 0} {names {}} {reference 0}} {
         write_receivers $corner $sides $receivers
 
         # one job a net for the worker pool
-        set commands {}
+        set jobs_run {}
         set outputs {}
         dict for {name back} $nets {
             set cell [dict get $back driver cell]
@@ -208,19 +208,19 @@ proc lipole::dcalcflow::delays {corners {every 0} {names {}} {reference 0}} {
             set check [expr {$every || ([dict exists $step_nets $corner] && [dict get $step_nets $corner] eq $name)}]
             set job [lipole::build_dir dcalc $corner $name.job]
             set out [result_path $corner $name]
-            file delete $out
             lipole::write_file $job [dict create corner $corner name $name every $every network $back \
                 cell $cell id $id arc [lipole::libflow::arc_of [dict get $model arcs $id] $id] sides $sides \
                 state [arc_state $corner $cell $model $id $header] thresholds [dict get $header thresholds] \
                 tables [arc_tables $corner $cell [dict get $model arcs $id] $id] \
                 receivers [net_tables $back $receivers] items $items check $check]
-            lappend commands [list [info nameofexecutable] [file join $lipole::root bin lipole] delay-net $job $out]
+            lappend jobs_run [dict create name "delay-net $corner $name" kind delay-net args [list $job] out $out]
             lappend outputs $name $out
         }
         lipole::flow::log "integrating [dict size $nets] nets at $corner on [lipole::run::jobs] workers"
         set integrated [clock milliseconds]
-        lipole::run::commands $commands
-        lipole::flow::log "integrated [dict size $nets] nets at $corner in [lipole::flow::seconds $integrated] s"
+        set counts [lipole::jobs::run $jobs_run]
+        lipole::flow::log "integrated [dict get $counts computed] nets and found [dict get $counts found]\
+            at $corner in [lipole::flow::seconds $integrated] s"
 
         # the ladder runs of the kit's netlists
         if {$reference} {

@@ -9,6 +9,7 @@ namespace eval lipole::fit {
     variable damping_tries 40
     variable subthreshold_points 4
     variable n_range {1.0 2.0}
+    variable measured
 }
 
 # Supply family results: for each supply, the 101 points of the sweep indexed
@@ -276,44 +277,74 @@ proc lipole::fit::residuals {p curves threshold} {
 }
 
 proc lipole::fit::all_residuals {p curves threshold} {
+    set values [lipole::dipole::values $p]
     set currents {}
     set resistances {}
-    dict for {supply curve} $curves {
-        set point [lipole::dipole::saturation $p $supply]
-        set isat [lindex $curve end 1]
-        set model {}
-        foreach sample $curve {
-            lassign $sample vd id
-            set value [lipole::dipole::current_at $p $point $vd]
-            lappend model $value
-            lappend currents [expr {$value eq {} ? 1.0 : ($value - $id) / $isat}]
+
+    # A model current is a number or empty, and is tested as a number,
+    # because comparing a fresh double as a string first formats it.
+    foreach {supply vds ids isat rises} [measured $curves] {
+        set point [lipole::dipole::point $values $supply {}]
+        set model [lipole::dipole::point_currents $values $point $vds]
+        foreach value $model id $ids {
+            lappend currents [expr {[string is double -strict $value] ? ($value - $id) / $isat : 1.0}]
         }
-        for {set index 1} {$index < [llength $curve] - 1} {incr index} {
-            lassign [lindex $curve [expr {$index - 1}]] v0 i0
-            lassign [lindex $curve [expr {$index + 1}]] v1 i1
-            if {$i1 <= $i0} {
-                error "measured current does not rise with Vd at $supply V, [lipole::fmt $v0 4] V"
-            }
-            set m0 [lindex $model [expr {$index - 1}]]
-            set m1 [lindex $model [expr {$index + 1}]]
-            if {$m0 eq {} || $m1 eq {} || $m1 <= $m0} {
+
+        # compare Rd by central differences
+        if {![llength $rises]} continue
+        foreach m0 [lrange $model 0 end-2] m1 [lrange $model 2 end] rise $rises {
+            if {![string is double -strict $m0] || ![string is double -strict $m1] || $m1 <= $m0} {
                 lappend resistances 1.0
             } else {
-                lappend resistances [expr {log(($i1 - $i0) / ($m1 - $m0))}]
+                lappend resistances [expr {log($rise / ($m1 - $m0))}]
             }
         }
     }
+
+    # compare the threshold family
     set thresholds {}
     if {[llength $threshold]} {
         set lower [lindex [lsort -real [dict keys $curves]] 0]
         set isat [lindex [dict get $curves $lower] end 1]
-        foreach sample $threshold {
-            lassign $sample vg vd id
-            set value [lipole::dipole::current $p $vg $vd]
-            lappend thresholds [expr {$value eq {} ? 1.0 : ($value - $id) / $isat}]
+        foreach sample $threshold value [lipole::dipole::sample_currents $values $threshold] {
+            set id [lindex $sample 2]
+            lappend thresholds [expr {[string is double -strict $value] ? ($value - $id) / $isat : 1.0}]
         }
     }
     return [list $currents $resistances $thresholds]
+}
+
+# Sweep figures that the residuals read, for each supply: the supply, the
+# drain voltages, the currents, the saturated current and the rise of the
+# current over each pair of next-but-one points. The figures of the last
+# curves are kept, because the refinement passes the same curves every time.
+proc lipole::fit::measured {curves} {
+    variable measured
+    if {[info exists measured] && [lindex $measured 0] eq $curves} { return [lindex $measured 1] }
+    set result {}
+    dict for {supply curve} $curves {
+        set vds {}
+        set ids {}
+        foreach sample $curve {
+            lassign $sample vd id
+            lappend vds $vd
+            lappend ids $id
+        }
+        set rises {}
+        if {[llength $curve] >= 3} {
+            foreach before [lrange $curve 0 end-2] after [lrange $curve 2 end] {
+                lassign $before v0 i0
+                lassign $after v1 i1
+                if {$i1 <= $i0} {
+                    error "measured current does not rise with Vd at $supply V, [lipole::fmt $v0 4] V"
+                }
+                lappend rises [expr {$i1 - $i0}]
+            }
+        }
+        lappend result $supply $vds $ids [lindex $curve end 1] $rises
+    }
+    set measured [list $curves $result]
+    return $result
 }
 
 proc lipole::fit::cost {residuals} {
@@ -407,18 +438,20 @@ proc lipole::fit::refine {p curves threshold} {
             lappend columns [lmap a $rh b $r {expr {($a - $b) / $h}}]
         }
         set count [llength $x]
-        set normal {}
+
+        # form the normal matrix from its upper triangle
+        set normal [lrepeat $count [lrepeat $count 0.0]]
         set gradient {}
         for {set i 0} {$i < $count} {incr i} {
-            set row {}
-            for {set j 0} {$j < $count} {incr j} {
+            set column [lindex $columns $i]
+            for {set j $i} {$j < $count} {incr j} {
                 set sum 0.0
-                foreach a [lindex $columns $i] b [lindex $columns $j] { set sum [expr {$sum + $a * $b}] }
-                lappend row $sum
+                foreach a $column b [lindex $columns $j] { set sum [expr {$a * $b + $sum}] }
+                lset normal $i $j $sum
+                lset normal $j $i $sum
             }
-            lappend normal $row
             set sum 0.0
-            foreach a [lindex $columns $i] b $r { set sum [expr {$sum + $a * $b}] }
+            foreach a $column b $r { set sum [expr {$a * $b + $sum}] }
             lappend gradient [expr {-$sum}]
         }
         set largest 0.0
@@ -470,10 +503,12 @@ proc lipole::fit::refine {p curves threshold} {
 proc lipole::fit::dipole {curves threshold phit} {
     lassign [protocol $curves $threshold $phit] protocol passes
     lassign [refine $protocol $curves $threshold] refined refine_passes
-    set written [expr {[cost [residuals $refined $curves $threshold]]
-        < [cost [residuals $protocol $curves $threshold]] ? "refined" : "protocol"}]
-    set protocol_r [current_residuals $protocol $curves]
-    set refined_r [current_residuals $refined $curves]
+    set refined_all [all_residuals $refined $curves $threshold]
+    set protocol_all [all_residuals $protocol $curves $threshold]
+    set written [expr {[cost [concat {*}$refined_all]]
+        < [cost [concat {*}$protocol_all]] ? "refined" : "protocol"}]
+    set protocol_r [lindex $protocol_all 0]
+    set refined_r [lindex $refined_all 0]
     return [dict create written $written \
         parameters [expr {$written eq "refined" ? $refined : $protocol}] \
         protocol $protocol refined $refined limits [limits $refined] \

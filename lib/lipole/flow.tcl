@@ -175,7 +175,7 @@ proc lipole::flow::drivers {cells corners} {
     log "ran or found [llength $decks] decks in [seconds $start] s"
 
     # fit every distinct device family once, on the worker pool
-    set commands {}
+    set jobs_run {}
     set fitted {}
     foreach slot $slots {
         lassign $slot corner cell id network kind name family
@@ -184,17 +184,17 @@ proc lipole::flow::drivers {cells corners} {
         set out [device_path $corner [dict get $files supply]]
         if {$out in $fitted} continue
         lappend fitted $out
-        file delete $out
-        lappend commands [list [info nameofexecutable] [file join $lipole::root bin lipole] \
-            fit-device $corner $network [dict get $files supply] [dict get $files threshold] $out]
+        lappend jobs_run [dict create name "fit-device $corner $cell $network $name" kind fit-device \
+            args [list $corner $network [dict get $files supply] [dict get $files threshold]] out $out]
     }
-    log "fitting [llength $commands] device families on [lipole::run::jobs] workers"
+    log "fitting [llength $jobs_run] device families on [lipole::run::jobs] workers"
     set start [clock milliseconds]
-    lipole::run::commands $commands
-    log "fitted [llength $commands] device families in [seconds $start] s"
+    set counts [lipole::jobs::run $jobs_run]
+    log "fitted [dict get $counts computed] device families and found [dict get $counts found]\
+        in [seconds $start] s"
 
     # compose and prove every arc on the worker pool
-    set commands {}
+    set jobs_run {}
     foreach corner $corners {
         foreach cell $cells {
             set job [dict get $jobs $corner $cell]
@@ -204,17 +204,16 @@ proc lipole::flow::drivers {cells corners} {
             foreach arc [dict get $job arcs] {
                 set path [arc_path $corner $cell [dict get $arc id] job]
                 set out [arc_path $corner $cell [dict get $arc id] result]
-                file delete $out
                 lipole::write_file $path [arc_job $corner $arc [dict get $cell_entries [dict get $arc id]] $starts]
-                lappend commands [list [info nameofexecutable] [file join $lipole::root bin lipole] \
-                    prove-arc $path $out]
+                lappend jobs_run [dict create name "prove-arc $corner $cell [dict get $arc id]" kind prove-arc \
+                    args [list $path] out $out]
             }
         }
     }
-    log "composing and proving [llength $commands] arcs on [lipole::run::jobs] workers"
+    log "composing and proving [llength $jobs_run] arcs on [lipole::run::jobs] workers"
     set start [clock milliseconds]
-    lipole::run::commands $commands
-    log "proved [llength $commands] arcs in [seconds $start] s"
+    set counts [lipole::jobs::run $jobs_run]
+    log "proved [dict get $counts computed] arcs and found [dict get $counts found] in [seconds $start] s"
 
     # gather each model, then write and deliver it
     set summary {}

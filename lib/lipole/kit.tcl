@@ -68,6 +68,13 @@ proc lipole::kit::subcircuits {text} {
     set blocks {}
     set name {}
     foreach card [cards $text] {
+
+        # split only the cards that can be .subckt or .ends, because the
+        # kit's netlists hold about 100000 cards
+        if {[string index [string trimleft $card] 0] ne "."} {
+            if {$name ne {}} { lappend body $card }
+            continue
+        }
         set words [regexp -all -inline {\S+} $card]
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".subckt"} {

@@ -2,6 +2,8 @@
 
 namespace eval lipole::kitlib {
     variable texts {}
+    variable indices
+    array set indices {}
 }
 
 proc lipole::kitlib::folder {} {
@@ -53,12 +55,49 @@ proc lipole::kitlib::file_of {cell corner} {
         if {![string match "*_${flavour}VT_${tag}_nldm_*" $name]} continue
         set path [file join [folder] $name]
         if {![file exists $path]} continue
-        if {[string first "cell ($cell)" [text $path]] >= 0} { lappend found $path }
+        if {$cell in [index $path cells]} { lappend found $path }
     }
     if {[llength $found] != 1} {
         error "cell $cell at $corner: [llength $found] kit Liberty files hold it in [folder]"
     }
     return [lindex $found 0]
+}
+
+# Part of a kit Liberty file's index: the names of its cells (every name
+# that follows "cell (") or its header (the text ahead of its first cell
+# group). The index is kept in the run cache, by the file's path, size and
+# time of change, because the largest files hold 22 MB of text, and a warm
+# run of the main job would read each of them in every stage.
+proc lipole::kitlib::index {path part} {
+    variable indices
+    if {![file readable $path]} { error "cannot read $path" }
+    file stat $path status
+    set stamp [list [file normalize $path] $status(size) $status(mtime)]
+    if {![info exists indices($stamp)]} {
+        set entry [file join [lipole::run::cache_dir] kitlib \
+            [lindex [lipole::run::hash_texts [list [encoding convertto utf-8 $stamp]]] 0].tcl]
+        set value {}
+        if {[file readable $entry]} {
+            set value [lipole::read_file $entry]
+            if {[catch {dict get $value stamp} read] || $read ne $stamp
+                    || ![dict exists $value cells] || ![dict exists $value header]} {
+                set value {}
+            }
+        }
+        if {$value eq {}} {
+            set text [text $path]
+            set cells {}
+            foreach {match name} [regexp -all -inline {cell \(([^)]*)\)} $text] { lappend cells $name }
+            set header $text
+            if {[regexp -indices {\n\s*cell\s*\(} $text where]} {
+                set header [string range $text 0 [lindex $where 0]]
+            }
+            set value [dict create stamp $stamp cells [lsort -unique $cells] header $header]
+            lipole::write_file $entry $value
+        }
+        set indices($stamp) $value
+    }
+    return [dict get $indices($stamp) $part]
 }
 
 # The group that starts at a cell's header, to its closing brace.

@@ -28,10 +28,7 @@ proc lipole::liberty::header {cell corner} {
 proc lipole::liberty::read_header {path} {
     variable thresholds
     variable units
-    set text [lipole::kitlib::text $path]
-    if {[regexp -indices {\n\s*cell\s*\(} $text where]} {
-        set text [string range $text 0 [lindex $where 0]]
-    }
+    set text [lipole::kitlib::index $path header]
     set text [regsub -all {/\*.*?\*/} $text {}]
 
     # read the thresholds

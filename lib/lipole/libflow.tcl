@@ -114,7 +114,7 @@ proc lipole::libflow::liberty {corners {chosen -}} {
 
         # write a job for each input pin and output of a cell, with all its
         # side states, and integrate them on the pool
-        set commands {}
+        set jobs_run {}
         foreach cell $cells {
             set model [dict get $models $cell]
             set slews [lmap value [dict get $headers $cell template index_1] {expr {$value * 1e-12}}]
@@ -139,17 +139,18 @@ proc lipole::libflow::liberty {corners {chosen -}} {
                 set name [join $pair ->]
                 set job [job_path $corner $cell $name job]
                 set out [job_path $corner $cell $name tables]
-                file delete $out
                 lipole::write_file $job [dict create corner $corner header [dict get $headers $cell] \
                     states $states]
-                lappend commands [list [info nameofexecutable] [file join $lipole::root bin lipole] \
-                    timing-arc $job $out]
+                lappend jobs_run [dict create name "timing-arc $corner $cell $name" kind timing-arc \
+                    args [list $job] out $out]
             }
         }
-        lipole::flow::log "integrating the tables of [llength $commands] pins at $corner on [lipole::run::jobs] workers"
+        lipole::flow::log "integrating the tables of [llength $jobs_run] pins at $corner on [lipole::run::jobs] workers"
         set electrical [clock milliseconds]
-        lipole::run::commands $commands
+        set counts [lipole::jobs::run $jobs_run]
         set integrated [clock milliseconds]
+        lipole::flow::log "integrated [dict get $counts computed] pins and found [dict get $counts found]\
+            in [lipole::flow::seconds $electrical] s"
 
         # gather each cell and write the library
         set keys [lipole::flow::pending_keys]

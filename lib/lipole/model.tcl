@@ -78,24 +78,68 @@ proc lipole::dipole::vdsat_theory {p u g} {
 # when one is given. A drive under 1 pV is taken as cut off, because it
 # carries less than 1e-24 A and its saturation slope would overflow.
 proc lipole::dipole::saturation {p vg {table {}}} {
+    return [point [values $p] $vg $table]
+}
+
+# Parameter values of a dipole in the order of names
+proc lipole::dipole::values {p} {
+    variable names
+    return [lmap name $names {dict get $p $name}]
+}
+
+# Saturation point from the parameter values, as a list that reads as the
+# dict of saturation. The steps of overdrive, gate_factor, resistive_current
+# and resistive_rd are written out with their own expressions, in their own
+# order, because the fit takes tens of thousands of points.
+proc lipole::dipole::point {values vg table} {
     variable smallest_drive
-    set u [overdrive $p $vg]
+    lassign $values vt k theta alpha delta A1 r1 n beta phit
+
+    # smooth the overdrive
+    set excess [expr {$vg - $vt}]
+    if {$n == 0.0} {
+        set u [expr {max($excess, 0.0)}]
+    } else {
+        set scale [expr {2.0 * $n * $phit}]
+        set ratio [expr {$excess / $scale}]
+        if {$ratio > 40.0} {
+            set u $excess
+        } elseif {$ratio < -40.0} {
+            set u [expr {$scale * exp($ratio)}]
+        } else {
+            set u [expr {$scale * log(1.0 + exp($ratio))}]
+        }
+    }
     if {$u <= $smallest_drive} { return {state cutoff} }
-    set k [dict get $p k]
-    set g [gate_factor $p $u]
+
+    # check the gate factor and the saturation slope
+    set g [expr {1.0 + $theta * $u + $beta * $u * $u}]
     if {$k <= 0.0 || $g <= 0.0} { return {state outside} }
-    set slope [expr {[dict get $p A1] / pow($u, [dict get $p r1])}]
+    set slope [expr {$A1 / pow($u, $r1)}]
     if {$slope <= 0.0 || $slope == Inf} { return {state outside} }
+
+    # find Vdsat_sim
     if {$table eq {}} {
-        set vdsat [vdsat_search $p $u $g $slope]
+        set vdsat [search $k $alpha $delta $u $g $slope]
     } else {
         set vdsat [lipole::stack::table_vdsat $table $u]
     }
-    if {$vdsat eq {}} { return {state outside} }
-    set isat [resistive_current $p $u $g $vdsat]
-    set rdsat [resistive_rd $p $u $g $vdsat]
-    if {$isat eq {} || $rdsat == Inf || $rdsat <= 0.0} { return {state outside} }
-    return [dict create state on u $u g $g vdsat $vdsat isat $isat rdsat $rdsat slope $slope]
+
+    # Test for a number rather than for the empty string, because comparing
+    # a fresh double as a string first formats it.
+    if {![string is double -strict $vdsat]} { return {state outside} }
+
+    # take the current and Rd at Vdsat_sim
+    set d [expr {$g + $alpha * $vdsat}]
+    set inside [expr {$d > 0.0}]
+    if {$inside} {
+        set isat [expr {0.5 * $k * (2.0 * $u - (1.0 + $delta) * $vdsat) * $vdsat / $d}]
+    }
+    set numerator [expr {2.0 * $g * ($u - $vdsat * (1.0 + $delta)) - $alpha * (1.0 + $delta) * $vdsat * $vdsat}]
+    if {$numerator <= 0.0} { return {state outside} }
+    set rdsat [expr {2.0 * $d * $d / ($k * $numerator)}]
+    if {!$inside || $rdsat == Inf || $rdsat <= 0.0} { return {state outside} }
+    return [list state on u $u g $g vdsat $vdsat isat $isat rdsat $rdsat slope $slope]
 }
 
 # Vdsat_sim of a drive by bisection; empty outside the domain.
@@ -108,31 +152,105 @@ proc lipole::dipole::vdsat_bisection {p u} {
     return [vdsat_search $p $u $g $slope]
 }
 
-# Bisection below the theoretical Vdsat. The slope is written out inside the
-# loop, because the fit evaluates this bisection millions of times.
+# Bisection below the theoretical Vdsat.
 proc lipole::dipole::vdsat_search {p u g slope} {
+    return [search [dict get $p k] [dict get $p alpha] [dict get $p delta] $u $g $slope]
+}
+
+# Bisection on plain parameter values, with the steps of vdsat_theory and
+# resistive_slope written out. The loop forms its constant factors once and
+# takes the factors of two of the slope together as 4/k. Scaling by two and
+# swapping the operands of a sum or a product are exact, so every midpoint
+# and every decision is the same to the last bit. A fresh value stands first
+# wherever it can, because Tcl then reuses its object for the result.
+proc lipole::dipole::search {k alpha delta u g slope} {
     variable bisection_steps
-    set high [vdsat_theory $p $u $g]
-    if {$high eq {}} { return {} }
-    set k [dict get $p k]
-    set alpha [dict get $p alpha]
-    set e [expr {1.0 + [dict get $p delta]}]
+
+    # bound by the theoretical Vdsat
+    set e [expr {1.0 + $delta}]
+    set denominator [expr {$e * $g + $alpha * $u}]
+    if {$e <= 0.0 || $denominator <= 0.0 || $g <= 0.0} { return {} }
+    set high [expr {$g * $u / $denominator}]
+
+    # check the slope at 0 V
     set low 0.0
-    if {[resistive_slope $p $u $g $low] >= $slope} { return 0.0 }
-    for {set step 0} {$step < $bisection_steps} {incr step} {
-        set vd [expr {0.5 * ($low + $high)}]
-        set d [expr {$g + $alpha * $vd}]
-        set numerator [expr {2.0 * $g * ($u - $vd * $e) - $alpha * $e * $vd * $vd}]
-        if {$numerator <= 0.0
-                || 2.0 / $k * (2.0 * $d * $alpha * $numerator
-                    + $d * $d * (2.0 * $g * $e + 2.0 * $alpha * $e * $vd))
+    set d [expr {$g + $alpha * $low}]
+    set numerator [expr {2.0 * $g * ($u - $low * $e) - $alpha * $e * $low * $low}]
+    if {$numerator <= 0.0} {
+        set start Inf
+    } else {
+        set change [expr {-2.0 * $g * $e - 2.0 * $alpha * $e * $low}]
+        set start [expr {2.0 / $k * (2.0 * $d * $alpha * $numerator - $d * $d * $change)
+                         / ($numerator * $numerator)}]
+    }
+    if {$start >= $slope} { return 0.0 }
+
+    # form the constant factors
+    set twice_g [expr {2.0 * $g}]
+    set alpha_e [expr {$alpha * $e}]
+    set g_e [expr {$g * $e}]
+    set four_over_k [expr {2.0 * (2.0 / $k)}]
+
+    # Decide most steps without the written slope. Its numerator equals
+    # 2 d g (2 alpha u + g e), because the terms in Vd cancel, and N is taken
+    # roughly as 2 g u - (2 g e + alpha e Vd) Vd. Within the limits below, and
+    # with the rough N at least a tenth of 2 g u + alpha u^2 / e, this slope
+    # lies within 1e-13 of the written one. It decides only the steps where it
+    # is more than 1e-12 away from the target, and the written N and slope
+    # decide the others, which keeps every result the same to the last bit.
+    if {$k > 0.0 && $u > 0.0 && $slope > 0.0 && $slope < Inf && $alpha >= 0.0
+            && $alpha * $u <= 100.0 * $g * $e} {
+        set scale [expr {$four_over_k * $g * (2.0 * $alpha * $u + $g_e)}]
+        set rise [expr {$scale * $alpha}]
+        set base [expr {$scale * $g}]
+        set upper [expr {$slope * (1.0 + 1e-12)}]
+        set lower [expr {$slope * (1.0 - 1e-12)}]
+        set top [expr {$twice_g * $u}]
+        set linear [expr {$twice_g * $e}]
+        set floor [expr {0.1 * ($top + $alpha * $u * $u / $e)}]
+        for {set step 0} {$step < $bisection_steps} {incr step} {
+            set vd [expr {($low + $high) * 0.5}]
+            set rough [expr {$top - ($alpha_e * $vd + $linear) * $vd}]
+            if {$rough >= $floor} {
+                set bound [expr {($rise * $vd + $base) / ($rough * $rough)}]
+                if {$bound >= $upper} {
+                    set high $vd
+                    continue
+                }
+                if {$bound <= $lower} {
+                    set low $vd
+                    continue
+                }
+            }
+            set numerator [expr {($u - $vd * $e) * $twice_g - $alpha_e * $vd * $vd}]
+            set d [expr {$alpha * $vd + $g}]
+            if {$numerator <= 0.0} {
+                set high $vd
+            } elseif {($alpha * $d * $numerator + $d * $d * ($alpha_e * $vd + $g_e)) * $four_over_k
                     / ($numerator * $numerator) >= $slope} {
+                set high $vd
+            } else {
+                set low $vd
+            }
+        }
+        return [expr {($low + $high) * 0.5}]
+    }
+
+    # halve the bracket on the written slope
+    for {set step 0} {$step < $bisection_steps} {incr step} {
+        set vd [expr {($low + $high) * 0.5}]
+        set d [expr {$alpha * $vd + $g}]
+        set numerator [expr {($u - $vd * $e) * $twice_g - $alpha_e * $vd * $vd}]
+        if {$numerator <= 0.0} {
+            set high $vd
+        } elseif {($alpha * $d * $numerator + $d * $d * ($alpha_e * $vd + $g_e)) * $four_over_k
+                / ($numerator * $numerator) >= $slope} {
             set high $vd
         } else {
             set low $vd
         }
     }
-    return [expr {0.5 * ($low + $high)}]
+    return [expr {($low + $high) * 0.5}]
 }
 
 # Current at one drain voltage of a gate drive's saturation point; an empty
@@ -142,13 +260,70 @@ proc lipole::dipole::current_at {p point vd} {
         cutoff { return 0.0 }
         outside { return {} }
     }
-    dict with point {}
+    set vdsat [dict get $point vdsat]
+
+    # take the resistive branch as resistive_current does
     if {$vd <= $vdsat} {
-        return [resistive_current $p $u $g $vd]
+        set denominator [expr {[dict get $point g] + [dict get $p alpha] * $vd}]
+        if {$denominator <= 0.0} { return {} }
+        return [expr {0.5 * [dict get $p k] * (2.0 * [dict get $point u] - (1.0 + [dict get $p delta]) * $vd)
+                      * $vd / $denominator}]
     }
-    set argument [expr {1.0 + $slope * ($vd - $vdsat) / $rdsat}]
+    set slope [dict get $point slope]
+    set argument [expr {1.0 + $slope * ($vd - $vdsat) / [dict get $point rdsat]}]
     if {$argument <= 0.0} { return {} }
-    return [expr {$isat + log($argument) / $slope}]
+    return [expr {[dict get $point isat] + log($argument) / $slope}]
+}
+
+# Currents of a point from point at a list of drain voltages, each as
+# current_at gives it. This proc and sample_currents read the point by
+# position, as point builds it.
+proc lipole::dipole::point_currents {values point vds} {
+    lassign $point key state key u key g key vdsat key isat key rdsat key slope
+    switch -- $state {
+        cutoff { return [lrepeat [llength $vds] 0.0] }
+        outside { return [lrepeat [llength $vds] {}] }
+    }
+    lassign $values vt k theta alpha delta
+    set half_k [expr {0.5 * $k}]
+    set twice_u [expr {2.0 * $u}]
+    set e [expr {1.0 + $delta}]
+    return [lmap vd $vds {
+        if {$vd <= $vdsat} {
+            set denominator [expr {$g + $alpha * $vd}]
+            if {$denominator <= 0.0} { list } else {
+                expr {$half_k * ($twice_u - $e * $vd) * $vd / $denominator}
+            }
+        } else {
+            set argument [expr {1.0 + $slope * ($vd - $vdsat) / $rdsat}]
+            if {$argument <= 0.0} { list } else { expr {$isat + log($argument) / $slope} }
+        }
+    }]
+}
+
+# Currents at samples that each begin with a gate drive and a drain voltage,
+# each as current gives it, from the parameter values.
+proc lipole::dipole::sample_currents {values samples} {
+    lassign $values vt k theta alpha delta
+    set half_k [expr {0.5 * $k}]
+    set e [expr {1.0 + $delta}]
+    return [lmap sample $samples {
+        lassign $sample vg vd
+        lassign [point $values $vg {}] key state key u key g key vdsat key isat key rdsat key slope
+        if {$state eq "cutoff"} {
+            set value 0.0
+        } elseif {$state ne "on"} {
+            list
+        } elseif {$vd <= $vdsat} {
+            set denominator [expr {$g + $alpha * $vd}]
+            if {$denominator <= 0.0} { list } else {
+                expr {$half_k * (2.0 * $u - $e * $vd) * $vd / $denominator}
+            }
+        } else {
+            set argument [expr {1.0 + $slope * ($vd - $vdsat) / $rdsat}]
+            if {$argument <= 0.0} { list } else { expr {$isat + log($argument) / $slope} }
+        }
+    }]
 }
 
 proc lipole::dipole::current {p vg vd {table {}}} {

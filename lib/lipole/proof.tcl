@@ -29,11 +29,13 @@ proc lipole::proof::threshold_passes {corner supply} {
 proc lipole::proof::unseen {corner supply} {
     set last [expr {$lipole::sweep_points - 1}]
     set fit [lmap value [lipole::corner $corner fit] {format %.2f $value}]
+    set read [expr {[format %.2f $supply] in $fit}]
+    set passes [expr {!$read && [threshold_passes $corner $supply]}]
     set indices {}
     for {set index 0} {$index <= $last} {incr index} {
-        if {[format %.2f $supply] in $fit} {
+        if {$read} {
             if {$index % 2 == 1} { lappend indices $index }
-        } elseif {$index == $last && [threshold_passes $corner $supply]} {
+        } elseif {$index == $last && $passes} {
             continue
         } else {
             lappend indices $index
@@ -49,12 +51,14 @@ proc lipole::proof::point_errors {p supply curve indices} {
     if {![string is double -strict $isat] || $isat <= 0.0} {
         error "no saturated current at $supply V"
     }
-    set point [lipole::dipole::saturation $p $supply]
+    set values [lipole::dipole::values $p]
+    set point [lipole::dipole::point $values $supply {}]
+    set samples [lmap index $indices {lindex $curve $index}]
+    set models [lipole::dipole::point_currents $values $point [lmap sample $samples {lindex $sample 0}]]
     set pairs {}
-    foreach index $indices {
-        lassign [lindex $curve $index] vd id
-        set model [lipole::dipole::current_at $p $point $vd]
-        set share [expr {$model eq {} ? 1.0 : abs($model - $id) / $isat}]
+    foreach sample $samples model $models {
+        lassign $sample vd id
+        set share [expr {[string is double -strict $model] ? abs($model - $id) / $isat : 1.0}]
         lappend pairs [list $share [list $supply [format %.4f $vd]]]
     }
     return $pairs

@@ -101,9 +101,56 @@ proc lipole::run::include_hash {path depth} {
 }
 
 proc lipole::run::key {text} {
-    set parts [list [normalize $text] [spiceinit] \
-        [file_hash [lipole::kit::osdi_file]] [ngspice_version]]
-    return [sha2::sha256 -hex [join $parts \n---\n]]
+    return [lindex [keys [list $text]] 0]
+}
+
+# Keys of many decks, hashed by one sha256sum call a few hundred at a time,
+# because the pure-Tcl hash of a deck takes a few milliseconds and a warm
+# run of the main job keys about two thousand.
+proc lipole::run::keys {texts} {
+    set tail [join [list [spiceinit] [file_hash [lipole::kit::osdi_file]] [ngspice_version]] \n---\n]
+    return [hash_texts [lmap text $texts {string cat [normalize $text] \n---\n $tail}]]
+}
+
+# SHA-256 of each text, as sha2::sha256 gives it for a text of single-byte
+# characters.
+proc lipole::run::hash_texts {texts} {
+    if {![llength $texts]} { return {} }
+    set folder [lipole::build_dir hashes p[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    set hashes {}
+    set index 0
+    for {set first 0} {$first < [llength $texts]} {incr first 400} {
+        set paths {}
+        foreach text [lrange $texts $first [expr {$first + 399}]] {
+            set path [file join $folder $index]
+            set channel [open $path w]
+            fconfigure $channel -translation binary
+            puts -nonewline $channel $text
+            close $channel
+            lappend paths $path
+            incr index
+        }
+        if {[catch {exec sha256sum {*}$paths} output]} {
+            file delete -force $folder
+            error "sha256sum failed: $output"
+        }
+        set lines [split [string trim $output] \n]
+        if {[llength $lines] != [llength $paths]} {
+            file delete -force $folder
+            error "sha256sum gave [llength $lines] hashes for [llength $paths] files"
+        }
+        foreach line $lines path $paths {
+            if {![regexp {^([0-9a-f]{64})\s+\*?(.*)$} $line -> hash named] || $named ne $path} {
+                file delete -force $folder
+                error "sha256sum printed a line that does not parse: $line"
+            }
+            lappend hashes $hash
+        }
+    }
+    file delete -force $folder
+    return $hashes
 }
 
 # Read a wrdata file as rows of numbers; header lines are skipped.
@@ -241,8 +288,7 @@ proc lipole::run::batch {decks {runs {}}} {
     set entries {}
     set queue {}
     set index 0
-    foreach deck $decks {
-        set key [key [dict get $deck text]]
+    foreach deck $decks key [keys [lmap deck $decks {dict get $deck text}]] {
         set entry [file join [cache_dir] $key]
         if {[file isdirectory $entry]} {
             lappend entries $entry

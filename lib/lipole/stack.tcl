@@ -7,9 +7,13 @@ namespace eval lipole::stack {
     variable table_lowest 1e-6
     variable table_highest 1.5
     variable tables
+    variable dipoles
     variable hints
+    variable device_netlists
     array set tables {}
+    array set dipoles {}
     array set hints {}
+    array set device_netlists {}
 }
 
 # Structure
@@ -216,7 +220,11 @@ proc lipole::stack::table_vdsat {table u} {
 
 # Current of a device element at its gate drive and drain-source voltage,
 # both in the network's own magnitudes; a negative vd reverses the device.
+# Each dipole keeps its parameter values, its table and its last saturation
+# point, because the drive of the element at the rail stays the same through
+# a whole solve.
 proc lipole::stack::element_current {p vg vd} {
+    variable dipoles
     if {$vd < 0.0} {
         set vg [expr {$vg - $vd}]
         set vd [expr {-$vd}]
@@ -224,9 +232,25 @@ proc lipole::stack::element_current {p vg vd} {
     } else {
         set sign 1.0
     }
-    set point [lipole::dipole::saturation $p $vg [table $p]]
+
+    # take the saturation point of the drive
+    if {[info exists dipoles($p)]} {
+        lassign $dipoles($p) values table drive point
+        if {$vg != $drive} {
+            set point [lipole::dipole::point $values $vg $table]
+            set dipoles($p) [list $values $table $vg $point]
+        }
+    } else {
+        set values [lipole::dipole::values $p]
+        set table [table $p]
+        set point [lipole::dipole::point $values $vg $table]
+        set dipoles($p) [list $values $table $vg $point]
+    }
+
+    # A current is a number or empty, and is tested as a number, because
+    # comparing a fresh double as a string first formats it.
     set value [lipole::dipole::current_at $p $point $vd]
-    return [expr {$value eq {} ? {} : $sign * $value}]
+    return [expr {[string is double -strict $value] ? $sign * $value : {}}]
 }
 
 # Current of an oriented part from its from net at potential high to its to
@@ -351,9 +375,13 @@ proc lipole::stack::solve_node {first rest devices levels high low} {
 # the rest, and the first part's current.
 proc lipole::stack::node_balance {first rest devices levels high low x} {
     set in [current $first $devices $levels $high $x]
-    if {$in eq {}} { return {} }
-    set out [series_current $rest $devices $levels $x $low]
-    if {$out eq {}} { return {} }
+    if {![string is double -strict $in]} { return {} }
+    if {[llength $rest] == 1} {
+        set out [current [lindex $rest 0] $devices $levels $x $low]
+    } else {
+        set out [series_current $rest $devices $levels $x $low]
+    }
+    if {![string is double -strict $out]} { return {} }
     return [list [expr {$in - $out}] $in]
 }
 
@@ -379,6 +407,16 @@ proc lipole::stack::reverse {part} {
 # become the port m_RAIL. An internal gate net gets a port at its first
 # terminal. Returns the path, the subcircuit name and the added ports.
 proc lipole::stack::device_netlist {topology element} {
+    variable device_netlists
+
+    # take the copy made earlier in this process from the same netlist,
+    # because the element's decks of every corner and arc ask for it again
+    set text [lipole::read_file [dict get $topology netlist]]
+    set memo [list [lipole::build_dir netlists] $element]
+    if {[info exists device_netlists($memo)] && [lindex $device_netlists($memo) 0] eq $text} {
+        return [lindex $device_netlists($memo) 1]
+    }
+
     set cell [dict get $topology cell]
     set devices [dict get $topology devices]
     set measured [dict get $element devices]
@@ -433,7 +471,7 @@ proc lipole::stack::device_netlist {topology element} {
         [expr {[llength $merged] ? "net [join $merged { and }] merged" : "no net merged"}]"]
     set wiring {}
     set inside 0
-    foreach line [lrange [split [lipole::read_file [dict get $topology netlist]] \n] 1 end] {
+    foreach line [lrange [split $text \n] 1 end] {
         set words [regexp -all -inline {\S+} $line]
         set first [lindex $words 0]
         if {[string tolower $first] eq ".subckt" && [lindex $words 1] eq $cell} {
@@ -469,5 +507,6 @@ proc lipole::stack::device_netlist {topology element} {
     }
     set path [lipole::build_dir netlists $name.sp]
     lipole::write_file $path [join $result \n]\n
+    set device_netlists($memo) [list $text [list $path $name $added]]
     return [list $path $name $added]
 }

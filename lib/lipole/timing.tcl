@@ -40,35 +40,6 @@ proc lipole::timing::table {p supply} {
     return $tables($key)
 }
 
-# Current of a device from its table, bilinear between grid points; a
-# negative vd reverses the device, a drive below the grid is cut off, and a
-# point beyond the grid takes the grid's edge, which only a Newton trial on
-# its way in can reach.
-proc lipole::timing::lookup {table vg vd} {
-    variable grid
-    if {$vd < 0.0} {
-        return [expr {-[lookup $table [expr {$vg - $vd}] [expr {-$vd}]]}]
-    }
-    lassign $table gate_low count rows
-    set x [expr {($vg - $gate_low) / $grid}]
-    set y [expr {$vd / $grid}]
-    if {$x < 0.0} { return 0.0 }
-    set last [expr {$count - 1 - 1e-9}]
-    set x [expr {min($x, $last)}]
-    set y [expr {min($y, $last)}]
-    set i [expr {int($x)}]
-    set j [expr {int($y)}]
-    set fx [expr {$x - $i}]
-    set fy [expr {$y - $j}]
-    set row0 [lindex $rows $i]
-    set row1 [lindex $rows [expr {$i + 1}]]
-    set a [lindex $row0 $j]
-    set b [lindex $row0 [expr {$j + 1}]]
-    set c [lindex $row1 $j]
-    set d [lindex $row1 [expr {$j + 1}]]
-    return [expr {(1.0 - $fx) * ((1.0 - $fy) * $a + $fy * $b) + $fx * ((1.0 - $fy) * $c + $fy * $d)}]
-}
-
 # Elements of one network of an arc, each with its dipole's current table:
 # {network name from to gates table}. Nets are those of the oriented tree.
 proc lipole::timing::elements {record network supply} {
@@ -133,52 +104,115 @@ proc lipole::timing::with_pi {circuit resistance capacitance {extra 0.0} {level 
     return $circuit
 }
 
-# Absolute voltage of a net of one network: the output, a rail, or a state.
-proc lipole::timing::potential {circuit network net vout states} {
-    if {$net eq [dict get $circuit output]} { return $vout }
-    if {$net eq "VSS"} { return 0.0 }
-    if {$net eq "VDD"} { return [dict get $circuit supply] }
-    return [dict get $states $network:$net]
-}
-
-# Currents at one instant: the current into the output and into each state
-# node, in A, with the stage's gate at vgate. Empty where a device is outside
-# its domain.
-proc lipole::timing::currents {circuit vout states vgate} {
+# Circuit in the form the step loop reads: lists indexed by state, with
+# each element's nets coded as positions in {vout 0 supply states...} and
+# as the output (-1), a state's index or neither (-2) for its currents, and
+# its gate as the stage's (1) or held at a level.
+proc lipole::timing::compile {circuit names} {
     set supply [dict get $circuit supply]
     set gate [dict get $circuit gate]
     set output [dict get $circuit output]
-    set into_output 0.0
-    set into [dict map {node value} $states {expr {0.0}}]
+    set index {}
+    set position 0
+    foreach name $names { dict set index $name $position; incr position }
+    set elements {}
     foreach element [dict get $circuit elements] {
         lassign $element network name from to gates table
-        set absolute [expr {$gate in $gates ? $vgate : [dict get $circuit held [lindex $gates 0]]}]
-        set high [potential $circuit $network $from $vout $states]
-        set low [potential $circuit $network $to $vout $states]
-        if {$network eq "pulldown"} {
-            set level $absolute
-            set current [lookup $table [expr {$level - $low}] [expr {$high - $low}]]
+        set moved [expr {$gate in $gates}]
+        set level [expr {$moved ? 0.0 : [dict get $circuit held [lindex $gates 0]]}]
+        set codes {}
+        set into {}
+        foreach net [list $from $to] {
+            if {$net eq $output} {
+                lappend codes 0
+            } elseif {$net eq "VSS"} {
+                lappend codes 1
+            } elseif {$net eq "VDD"} {
+                lappend codes 2
+            } else {
+                lappend codes [expr {[dict get $index $network:$net] + 3}]
+            }
+            lappend into [expr {$net eq $output ? -1 : ([dict exists $index $network:$net] ? [dict get $index $network:$net] : -2)}]
+        }
+        lassign $table gate_low count rows
+        lappend elements [list [expr {$network eq "pulldown"}] {*}$codes {*}$into $moved $level \
+            $gate_low [expr {$count - 1 - 1e-9}] $rows]
+    }
+    set caps [lmap name $names {dict get $circuit nodes $name}]
+    set couplings [lmap name $names {dict get $circuit couplings $name}]
+    set pi {}
+    if {[dict exists $circuit pi]} {
+        set pi [list [dict get $circuit pi] [dict get $index pi:far]]
+        if {[dict exists $circuit pi_piece]} { lappend pi {*}[dict get $circuit pi_piece] }
+    }
+    return [list $supply $elements $caps $couplings $pi [dict get $circuit coupling] \
+        [dict get $circuit output_capacitance] $names]
+}
+
+# Currents of a compiled circuit: {into_output into}, into a list by state.
+proc lipole::timing::compiled_currents {compiled vout states vgate} {
+    variable grid
+    lassign $compiled supply elements
+    set into_output 0.0
+    set into [lrepeat [llength $states] 0.0]
+    set potentials [list $vout 0.0 $supply {*}$states]
+    foreach element $elements {
+        lassign $element pulldown from to from_into to_into moved level gate_low last rows
+        set absolute [expr {$moved ? $vgate : $level}]
+        set high [lindex $potentials $from]
+        set low [lindex $potentials $to]
+        if {$pulldown} {
+            set vg [expr {$absolute - $low}]
+            set vd [expr {$high - $low}]
         } else {
-            set level [expr {$supply - $absolute}]
-            set current [lookup $table [expr {$level - ($supply - $low)}] [expr {$low - $high}]]
+            set level_up [expr {$supply - $absolute}]
+            set vg [expr {$level_up - ($supply - $low)}]
+            set vd [expr {$low - $high}]
         }
-        # Physical current from the from net to the to net
-        if {$network eq "pullup"} { set current [expr {-$current}] }
-        if {$from eq $output} {
+
+        # look the current up bilinearly; a negative vd reverses the
+        # device, a drive below the grid is cut off, and a point beyond the
+        # grid takes the grid's edge, which only a Newton trial reaches
+        set reversed [expr {$vd < 0.0}]
+        if {$reversed} {
+            set vg [expr {$vg - $vd}]
+            set vd [expr {-$vd}]
+        }
+        set x [expr {($vg - $gate_low) / $grid}]
+        if {$x < 0.0} {
+            set current 0.0
+        } else {
+            set y [expr {$vd / $grid}]
+            if {$x > $last} { set x $last }
+            if {$y > $last} { set y $last }
+            set i [expr {int($x)}]
+            set j [expr {int($y)}]
+            set fx [expr {$x - $i}]
+            set fy [expr {$y - $j}]
+            set row0 [lindex $rows $i]
+            set row1 [lindex $rows [expr {$i + 1}]]
+            set current [expr {(1.0 - $fx) * ((1.0 - $fy) * [lindex $row0 $j] + $fy * [lindex $row0 [expr {$j + 1}]])
+                + $fx * ((1.0 - $fy) * [lindex $row1 $j] + $fy * [lindex $row1 [expr {$j + 1}]])}]
+        }
+        if {$reversed} { set current [expr {-$current}] }
+        if {!$pulldown} { set current [expr {-$current}] }
+        if {$from_into == -1} {
             set into_output [expr {$into_output - $current}]
-        } elseif {[dict exists $into $network:$from]} {
-            dict set into $network:$from [expr {[dict get $into $network:$from] - $current}]
+        } elseif {$from_into >= 0} {
+            lset into $from_into [expr {[lindex $into $from_into] - $current}]
         }
-        if {$to eq $output} {
+        if {$to_into == -1} {
             set into_output [expr {$into_output + $current}]
-        } elseif {[dict exists $into $network:$to]} {
-            dict set into $network:$to [expr {[dict get $into $network:$to] + $current}]
+        } elseif {$to_into >= 0} {
+            lset into $to_into [expr {[lindex $into $to_into] + $current}]
         }
     }
-    if {[dict exists $circuit pi]} {
-        set current [expr {($vout - [dict get $states pi:far]) * [dict get $circuit pi]}]
+    set pi [lindex $compiled 4]
+    if {[llength $pi]} {
+        lassign $pi conductance far
+        set current [expr {($vout - [lindex $states $far]) * $conductance}]
         set into_output [expr {$into_output - $current}]
-        dict set into pi:far [expr {[dict get $into pi:far] + $current}]
+        lset into $far [expr {[lindex $into $far] + $current}]
     }
     return [list $into_output $into]
 }
@@ -226,37 +260,22 @@ proc lipole::timing::check_wave {wave} {
     }
 }
 
-# Residuals of the trapezoidal rule (weight 0.5 on each end of the step) or
-# of backward Euler (weight 1 on the new end) at a trial, the output first
-# and then each state, or empty where a current cannot be taken.
-proc lipole::timing::residuals {circuit ctotal vout states out0 into0 g0 g1 dt trial_out trial_states {weight 0.5}} {
-    set next [currents $circuit $trial_out $trial_states $g1]
-    if {$next eq {}} { return {} }
-    lassign $next out1 into1
-    set nodes [dict get $circuit nodes]
-    set couplings [dict get $circuit couplings]
-    set old [expr {1.0 - $weight}]
-    set values [list [expr {$ctotal * ($trial_out - $vout) - [dict get $circuit coupling] * ($g1 - $g0)
-        - $dt * ($old * $out0 + $weight * $out1)}]]
-    set piece [expr {[dict exists $circuit pi_piece] ? [dict get $circuit pi_piece] : {}}]
-    dict for {name value} $trial_states {
-        set before [dict get $states $name]
-        set charge [expr {[dict get $nodes $name] * ($value - $before)}]
-        if {$piece ne {} && $name eq "pi:far"} {
-            lassign $piece extra level sign
-            set charge [expr {$charge + $sign * $extra * (max(0.0, $sign * ($value - $level)) - max(0.0, $sign * ($before - $level)))}]
-        }
-        lappend values [expr {$charge - [dict get $couplings $name] * ($g1 - $g0)
-            - $dt * ($old * [dict get $into0 $name] + $weight * [dict get $into1 $name])}]
-    }
-    return $values
-}
-
 # Solve a small dense system by Gaussian elimination with partial pivoting;
 # empty when it is singular.
 proc lipole::timing::solve {matrix values} {
-    set count [llength $values]
-    for {set i 0} {$i < $count} {incr i} { lset matrix $i [concat [lindex $matrix $i] [lindex $values $i]] }
+    set factors [factor $matrix]
+    if {$factors eq {}} { return {} }
+    return [substitute $factors $values]
+}
+
+# Gaussian elimination of a small dense matrix with partial pivoting, kept
+# as {steps rows} so that the Newton passes of a step, which share one
+# Jacobian, solve by substitution alone. Each step of a column is {pivot
+# {row factor ...}}, and rows is the eliminated matrix. Empty when the
+# matrix is singular.
+proc lipole::timing::factor {matrix} {
+    set count [llength $matrix]
+    set steps {}
     for {set column 0} {$column < $count} {incr column} {
         set pivot $column
         for {set row [expr {$column + 1}]} {$row < $count} {incr row} {
@@ -270,15 +289,40 @@ proc lipole::timing::solve {matrix values} {
         }
         set head [lindex $matrix $column]
         set lead [lindex $head $column]
+        set eliminated {}
         for {set row [expr {$column + 1}]} {$row < $count} {incr row} {
             set factor [expr {[lindex $matrix $row $column] / $lead}]
             if {$factor == 0.0} continue
             lset matrix $row [lmap a [lindex $matrix $row] b $head {expr {$a - $factor * $b}}]
+            lappend eliminated $row $factor
         }
+        lappend steps [list $pivot $eliminated]
+    }
+    return [list $steps $matrix]
+}
+
+# Solution of a factored system for one right-hand side, by the same
+# operations that the elimination of the augmented matrix takes.
+proc lipole::timing::substitute {factors values} {
+    lassign $factors steps matrix
+    set count [llength $values]
+    set column 0
+    foreach step $steps {
+        lassign $step pivot eliminated
+        if {$pivot != $column} {
+            set swap [lindex $values $pivot]
+            lset values $pivot [lindex $values $column]
+            lset values $column $swap
+        }
+        set head [lindex $values $column]
+        foreach {row factor} $eliminated {
+            lset values $row [expr {[lindex $values $row] - $factor * $head}]
+        }
+        incr column
     }
     set result [lrepeat $count 0.0]
     for {set row [expr {$count - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $matrix $row $count]
+        set sum [lindex $values $row]
         for {set column [expr {$row + 1}]} {$column < $count} {incr column} {
             set sum [expr {$sum - [lindex $matrix $row $column] * [lindex $result $column]}]
         }
@@ -287,32 +331,56 @@ proc lipole::timing::solve {matrix values} {
     return $result
 }
 
-# One trapezoidal step of length dt from (vout, states) at time t: Newton
-# steps on the new values with the difference Jacobian of the first pass
-# kept for the others, limited by count. Returns {vout states} or empty when
-# the step does not converge.
-proc lipole::timing::step {circuit load vout states t dt wave {fresh 0} {weight 0.5}} {
+# Residuals of the trapezoidal rule (weight 0.5 on each end of the step) or
+# of backward Euler (weight 1 on the new end) at a trial, the output first
+# and then each state, or empty where a current cannot be taken.
+proc lipole::timing::compiled_residuals {compiled ctotal vout states out0 into0 g0 g1 dt trial {weight 0.5}} {
+    set trial_states [lrange $trial 1 end]
+    set next [compiled_currents $compiled [lindex $trial 0] $trial_states $g1]
+    if {$next eq {}} { return {} }
+    lassign $next out1 into1
+    lassign $compiled supply elements caps couplings pi coupling
+    set old [expr {1.0 - $weight}]
+    set values [list [expr {$ctotal * ([lindex $trial 0] - $vout) - $coupling * ($g1 - $g0)
+        - $dt * ($old * $out0 + $weight * $out1)}]]
+    set far [expr {[llength $pi] > 2 ? [lindex $pi 1] : -1}]
+    set index 0
+    foreach value $trial_states before $states capacitance $caps node_coupling $couplings \
+            current0 $into0 current1 $into1 {
+        set charge [expr {$capacitance * ($value - $before)}]
+        if {$index == $far} {
+            lassign $pi conductance far extra level sign
+            set charge [expr {$charge + $sign * $extra * (max(0.0, $sign * ($value - $level)) - max(0.0, $sign * ($before - $level)))}]
+        }
+        lappend values [expr {$charge - $node_coupling * ($g1 - $g0)
+            - $dt * ($old * $current0 + $weight * $current1)}]
+        incr index
+    }
+    return $values
+}
+
+# One step of a compiled circuit with its states as a list: {vout states}
+# or empty when the step does not converge.
+proc lipole::timing::compiled_step {compiled circuit load vout states t dt wave {fresh 0} {weight 0.5}} {
     variable newton_limit
-    set ctotal [expr {[dict get $circuit output_capacitance] + $load}]
-    set nodes [dict get $circuit nodes]
+    lassign $compiled supply elements caps couplings pi coupling output_capacitance
+    set ctotal [expr {$output_capacitance + $load}]
     set g0 [gate_at $circuit $wave $t]
     set g1 [gate_at $circuit $wave [expr {$t + $dt}]]
-    set now [currents $circuit $vout $states $g0]
+    set now [compiled_currents $compiled $vout $states $g0]
     if {$now eq {}} { return {} }
     lassign $now out0 into0
-    set names [dict keys $states]
 
     # start from an explicit step
-    set supply [dict get $circuit supply]
-    set x [concat [list [expr {$vout + ($out0 * $dt + [dict get $circuit coupling] * ($g1 - $g0)) / $ctotal}]] \
-        [lmap name $names {expr {[dict get $states $name] + [dict get $into0 $name] * $dt / [dict get $nodes $name]}}]]
+    set x [list [expr {$vout + ($out0 * $dt + $coupling * ($g1 - $g0)) / $ctotal}]]
+    foreach value $states current $into0 capacitance $caps {
+        lappend x [expr {$value + $current * $dt / $capacitance}]
+    }
     set x [lmap value $x {expr {min(max($value, -0.2 * $supply), 1.2 * $supply)}}]
     set count [llength $x]
     set matrix {}
     for {set pass 0} {$pass < $newton_limit} {incr pass} {
-        set trial_states {}
-        foreach name $names value [lrange $x 1 end] { dict set trial_states $name $value }
-        set r [residuals $circuit $ctotal $vout $states $out0 $into0 $g0 $g1 $dt [lindex $x 0] $trial_states $weight]
+        set r [compiled_residuals $compiled $ctotal $vout $states $out0 $into0 $g0 $g1 $dt $x $weight]
         if {$r eq {}} { return {} }
 
         # build the Jacobian by differences on the first pass (on every pass
@@ -322,28 +390,40 @@ proc lipole::timing::step {circuit load vout states t dt wave {fresh 0} {weight 
             for {set j 0} {$j < $count} {incr j} {
                 set h 1e-6
                 set shifted [lreplace $x $j $j [expr {[lindex $x $j] + $h}]]
-                set shifted_states {}
-                foreach name $names value [lrange $shifted 1 end] { dict set shifted_states $name $value }
-                set rh [residuals $circuit $ctotal $vout $states $out0 $into0 $g0 $g1 $dt \
-                    [lindex $shifted 0] $shifted_states $weight]
+                set rh [compiled_residuals $compiled $ctotal $vout $states $out0 $into0 $g0 $g1 $dt \
+                    $shifted $weight]
                 if {$rh eq {}} { return {} }
                 lappend columns [lmap a $rh b $r {expr {($a - $b) / $h}}]
             }
             set matrix {}
             for {set i 0} {$i < $count} {incr i} { lappend matrix [lmap column $columns {lindex $column $i}] }
+            set factors [factor $matrix]
+            if {$factors eq {}} { return {} }
         }
-        set delta [solve $matrix [lmap value $r {expr {-$value}}]]
-        if {$delta eq {}} { return {} }
+        set delta [substitute $factors [lmap value $r {expr {-$value}}]]
         set x [lmap a $x b $delta {expr {$a + $b}}]
         set moved 0.0
         foreach b $delta { set moved [expr {max($moved, abs($b))}] }
         if {$moved < 1e-7} {
-            set next_states {}
-            foreach name $names value [lrange $x 1 end] { dict set next_states $name $value }
-            return [list [lindex $x 0] $next_states]
+            return [list [lindex $x 0] [lrange $x 1 end]]
         }
     }
     return {}
+}
+
+# One trapezoidal step of length dt from (vout, states) at time t: Newton
+# steps on the new values with the difference Jacobian of the first pass
+# kept for the others, limited by count. Returns {vout states} or empty when
+# the step does not converge.
+proc lipole::timing::step {circuit load vout states t dt wave {fresh 0} {weight 0.5}} {
+    set names [dict keys $states]
+    set next [compiled_step [compile $circuit $names] $circuit $load $vout [dict values $states] \
+        $t $dt $wave $fresh $weight]
+    if {$next eq {}} { return {} }
+    lassign $next vout values
+    set result {}
+    foreach name $names value $values { dict set result $name $value }
+    return [list $vout $result]
 }
 
 # DC state at the edge's first vector: a settling run of 1 us with the gate
@@ -361,18 +441,25 @@ proc lipole::timing::settle {circuit} {
         set network [lindex [split $name :] 0]
         dict set states $name [expr {$network eq "pulldown" ? 0.5 * $vout : 0.5 * ($vout + $supply)}]
     }
+    set names [dict keys $states]
+    set compiled [compile $circuit $names]
+    set values [dict values $states]
     set t 0.0
     set dt 1e-12
     for {set count 0} {$count < $settle_steps} {incr count} {
-        set next [step $circuit $load $vout $states $t $dt {{1.0 0.0} {2.0 1.0}} 1 1.0]
+        set next [compiled_step $compiled $circuit $load $vout $values $t $dt {{1.0 0.0} {2.0 1.0}} 1 1.0]
         if {$next eq {}} {
             set dt [expr {0.25 * $dt}]
             if {$dt < 1e-15} { error "the circuit has no DC state at the edge's first vector" }
             continue
         }
-        lassign $next vout states
+        lassign $next vout values
         set t [expr {$t + $dt}]
-        if {$t > $settle_time} { return [list $vout $states] }
+        if {$t > $settle_time} {
+            set states {}
+            foreach name $names value $values { dict set states $name $value }
+            return [list $vout $states]
+        }
         set dt [expr {$dt * 2.0}]
     }
     error "the circuit did not settle at the edge's first vector within $settle_steps steps"
@@ -397,6 +484,8 @@ proc lipole::timing::integrate {circuit load input_mid wave thresholds {start {}
     lassign $thresholds middle lower upper
     if {$start eq {}} { set start [settle $circuit] }
     lassign $start vout states
+    set compiled [compile $circuit [dict keys $states]]
+    set states [dict values $states]
     set falling [expr {[dict get $circuit edge] eq "fall"}]
     set marks [list [expr {$upper * $supply}] [expr {$middle * $supply}] [expr {$lower * $supply}]]
     if {!$falling} { set marks [lreverse $marks] }
@@ -425,7 +514,7 @@ proc lipole::timing::integrate {circuit load input_mid wave thresholds {start {}
         foreach corner $ends {
             if {$t < $corner - 1e-18 && $t + $dt > $corner} { set dt [expr {$corner - $t}] }
         }
-        set next [step $circuit $load $vout $states $t $dt $wave]
+        set next [compiled_step $compiled $circuit $load $vout $states $t $dt $wave]
         if {$next eq {} || abs([lindex $next 0] - $vout) > $limit} {
             set dt [expr {0.5 * $dt}]
             if {$dt < 1e-18} { error "the step shrank below 1e-18 s at [format %.4g $t] s" }

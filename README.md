@@ -24,6 +24,8 @@ make check
 
 `make` runs the main job on the embedded default set and writes `reports/drivers.md` with the histograms `reports/drivers_histogram_{R,L,SL}.svg`. It then builds every net at the three corners and writes `reports/nets.md`, writes the Liberty of each corner, compares FAx1_ASAP7_75t_L's sum output at unequal loads on its two outputs with ngspice, and times every net at every corner by lipole's delay calculator and by an ngspice run of the whole net, which `reports/dcalc.md` compares. The default set is six cells (INVx1_ASAP7_75t_R, NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL) at the tt, ss and ff corners, and the nets are driven and received by the five of them other than FAx1_ASAP7_75t_L. `make check` runs the unit tests, which also build every net at tt and read it in OpenSTA, rebuilds the driver models, checks `signoff/pending` against them, rebuilds the Liberty of every corner and the unequal-load comparison, times the fixed sample of nets that the sign-off's nets bench judges, runs `signoff run signoff/lipole.toml` and prints `signoff/pending`. `tclsh bin/lipole timing-report` then writes `reports/timing.md` from that sign-off run.
 
+Every ngspice run, fit, composition and integration is filed in the run cache (`build/cache`) under the hash of its inputs and of the code that computes it, so a second `make` runs only what a changed netlist, model card or source file touches. `tclsh bin/lipole bench-time -against TREE` times one unit of each Tcl stage on fixed inputs against another checkout of the project, and `reports/runtime.md` gives the figures.
+
 ## Tools
 
 | tool | used for |

@@ -87,6 +87,7 @@ Run every command from the project's root.
 | `tclsh bin/lipole dcalc-report` | writes `reports/dcalc.md` from `build/dcalc` of every corner, which must hold the reference runs |
 | `tclsh bin/lipole bench driver` | the driver bench, run by `signoff` at each corner |
 | `tclsh bin/lipole bench nets` | the nets bench, run by `signoff` at each corner |
+| `tclsh bin/lipole bench-time ?-against TREE? ?-repeats N? ?-rounds N?` | times one device fit, one composed network's proof, one stack arc's 49 integrations and one far-end integration of a 300-segment line on the inputs in `tests/cases/time`, and with `-against` the same units on another tree's library, in alternation, with the ratio of each and the largest change of its figures |
 | `tclsh bin/lipole fit-device CORNER NETWORK SUPPLY_RUN THRESHOLD_RUN OUT` | fits and judges one device dipole from the cache entries of its supply and threshold families and writes the fit record to OUT |
 | `tclsh bin/lipole prove-arc JOB OUT` | composes both networks of one arc from the device fits that the job file names, proves them and the stage current on the gate family, and writes the arc's record and proof points to OUT |
 | `tclsh bin/lipole kit CELL` | prepares one cell's netlist and prints its ports, inputs, outputs and internal nets |
@@ -152,6 +153,23 @@ A pool of workers, as many as `LIPOLE_JOBS` or the core count, runs the decks wi
 The cache key of a deck is the SHA-256 of the deck's text with every include path replaced by the hash of that file, the `.spiceinit` text, the hash of the OSDI binary and the ngspice version line. A file that includes others is hashed by its text with those includes replaced in the same way. A changed netlist, model card or compiled model therefore makes a new key, and the same deck built in another folder finds its entry. Included files are hashed with `sha256sum` once a process and remembered by path, size and time of change, because the pure-Tcl hash of the model card is slow and every deck includes one. Note that a file rewritten with the same size within the same second keeps its old hash until the process ends. Where `sha256sum` is missing, tcllib's `sha256` hashes the file.
 
 A run fails when its exit status is missing or not zero, when its log or console holds an error line (such as an error, an abort, a timestep too small, a missing vector or no convergence), or when an output file is missing, holds a value that is not a number or has the wrong number of rows. Warnings of a singular matrix or of failed gmin or source stepping do not fail a run, because ngspice prints them on the way to an operating point that a later step reaches. A run that does not converge prints an error or stops short of its rows, and it still fails. The error names the deck and its log, the run folder is kept under `build/failed/DECK`, and the run is never cached.
+
+The cache keys of a run's decks are hashed by one `sha256sum` call for every 400 decks, from their texts written to `build/hashes`, because the pure-Tcl hash takes about 5 ms a deck and a warm run of the main job keys about two thousand decks.
+
+### Filed job results
+
+Every fit (`fit-device`), composition (`prove-arc`) and integration (`timing-arc`, `delay-net`) runs as a job on the worker pool, and its result is filed in the `jobs` folder of the run cache under a key of its own (`lib/lipole/jobs.tcl`). The key is the SHA-256 of the kind of job, the content hash of every source file of the code that the kind runs, and its arguments. A run folder of the cache is taken by its name, which is its deck's own key. A file, such as a job file that the parent writes, is taken by its text, in which every path of a file or run folder that it names is replaced by that file's content hash or that folder's name. The key therefore does not depend on where the project or the cache lies, and the copy of the project that `signoff` builds for a fault finds the results of the jobs that its patch does not touch. A job whose key is filed is not run, and its result is copied to the file where the job would have written it.
+
+| kind | source files besides `bin/lipole` and `lipole.tcl` |
+| --- | --- |
+| `fit-device` | `flow.tcl`, `fit.tcl`, `model.tcl`, `proof.tcl`, `run.tcl` |
+| `prove-arc` | `flow.tcl`, `model.tcl`, `proof.tcl`, `stack.tcl`, `fit.tcl`, `deck.tcl`, `run.tcl` |
+| `timing-arc` | `libflow.tcl`, `timing.tcl`, `stack.tcl`, `model.tcl`, `electrical.tcl`, `flow.tcl` |
+| `delay-net` | `dcalcflow.tcl`, `dcalc.tcl`, `libflow.tcl`, `timing.tcl`, `stack.tcl`, `model.tcl`, `electrical.tcl`, `reduce.tcl`, `flow.tcl` |
+
+`tests/jobs.test` runs a job of each kind with every proc and namespace variable of the project traced, and fails when one of them is defined in a file that the table does not list for that kind, or when the job reads a file that neither its arguments nor its job file name. Note that a traced job of INVx1_ASAP7_75t_R does not reach every file that a kind may run (a two-stage arc reads the internal net's levels from `electrical.tcl`), so the lists also hold files that the test does not see used. When you move code between files, update the lists in `lib/lipole/jobs.tcl` and that test tells you whether they still hold.
+
+A result is written under a temporary name in the `jobs` folder and renamed into place, with a first line that names its kind and key and a second that gives its length and CRC-32. A result whose lines do not match it is torn or garbled. It is reported with the job's name, deleted and computed again, and it is never read as a result. A job that fails files nothing. `make check` still removes the models, the Liberty and the delay results and writes them again, from filed results where their keys match. On a clean clone the cache is empty, so every job runs.
 
 Once every deck has run, `lipole drivers` works in two more rounds on the same number of workers. The same element appears in several arcs, and device decks with the same text share one cache entry, so each distinct device family is fitted once. In the first round, `tclsh bin/lipole fit-device` fits each of them and writes `build/fit/devices/CORNER/KEY.txt`, where KEY names the cache entry of the element's supply family. In the second round, `tclsh bin/lipole prove-arc` composes and proves each arc from those fits and writes `build/fit/arcs/CORNER/CELL/ARC-result.txt`. The parent then gathers the arcs of each cell into its model file. A worker that exits non-zero stops the run with its command and its output.
 
@@ -894,6 +912,8 @@ A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models
 | `tests/proof.test` | the worst error, the choice of validation points, and the start drive from transient rows of both edges and of a following stage, with the errors for rows that stop short, start past the swing or are garbled |
 | `tests/histogram.test` | bins with values on their edges in both orders, quantiles, error lists, the Markdown table and the SVG figure |
 | `tests/flow.test` | the pending rows against the bound and the fit points |
+| `tests/jobs.test` | job keys that do not depend on where the project or a job file lies, that change with one byte more in an input file, in a file that a job file names, in a run folder's name or in a source file of the kind (and only for the kinds that run it), an unknown kind and a folder outside the cache, filed results read back, torn, garbled, mislabelled, with garbled sizes, without a header or missing, a job computed once and then found, a garbled result reported with the job's name and computed again, a result left under its temporary name, a failed job that files nothing, a warm rerun of INVx1_ASAP7_75t_R and BUFx8_ASAP7_75t_SL at tt that finds every job, a rerun after INVx1_ASAP7_75t_R's netlist is touched that computes that cell's jobs alone, and the traced source files and file reads of a job of each kind against its list and its arguments |
+| `tests/benchtime.test` | a unit's output read good, garbled, short, with a figure that is no number or a negative time, the largest change of figures just under and just past its limit in both orders, figures of unequal count, the far-end unit run on this tree, a tree without a library, an unknown unit and a missing input |
 | `tests/run.test` | output reading, the threshold table, failed runs, the cache key (OSDI binary, include paths, the memo of include hashes by size and time of change, nested includes), the run folder's `.spiceinit` and commands on the worker pool |
 | `tests/sta.test` | the same composed driver current in `tclsh` and in OpenSTA |
 | `tests/nets.test` | the layer table of the platform's `setRC.tcl`, scratch copies of it with a changed, a garbled, a negative and a zero value, M1 refused with its reason, a layer that the file lacks and a missing file, via stacks up and down, a two-segment tree on `tests/cases/setrc_round.tcl` against hand counts and totals, the failing descriptions of `tests/cases/nets_bad`, the SPEF of two nets written, read back and written again unchanged, its header and connections, the garbled cases `tests/cases/spef_*.spef`, the tied inputs of the Verilog, and every net of the sample built, written and read back |

@@ -11,6 +11,9 @@ These are wall-clock times of the main job and of CI on this machine (8 cores; C
 | 0a22c88 | cold `make`, 8 workers | 4 min 6 s | decks 98 s, device fits 51 s, composition and proof 63 s |
 | 0a22c88 | warm `make`, 8 workers | 2 min 25 s | decks 6 s, device fits 49 s, composition and proof 72 s |
 | 41a94c6 | warm `make` (drivers, report and nets), 8 workers | 2 min 43 s | decks 6 s, device fits 48 s, composition and proof 80 s, nets 11 s |
+| ac3260a | warm `make`, 6 workers, with other runs beside it | 18 min 1 s | every fit, composition and integration done again |
+| this change | `make` with every deck and the drivers' and tt delay jobs filed, 8 workers | 5 min 45 s | the Liberty's integrations 70.0 s, 73.0 s and 59.3 s, the delay jobs at ss and ff 40.8 s and 55.3 s |
+| this change | warm `make`, 8 workers | 44 s | drivers 8.3 s, report 7.0 s, nets 6.6 s, liberty 3.8 s, unequal 4.4 s, delays 16.3 s, dcalc-report 0.4 s, each target timed alone after the whole run |
 
 The nets stage alone (29 nets at three corners, with the pin capacitance decks and one OpenSTA run a net) took 16.6 s cold and 11.0 s warm on 8 workers, with the code of commit f633755.
 
@@ -29,6 +32,21 @@ The delay stage (`lipole delays`) times every net by lipole and, with `-referenc
 | --- | --- | --- | --- |
 | 0e4323e | `lipole delays -every -reference`, 7 workers, the ladder runs of the sample already cached | 5 min 57 s | tt 77.9 s, ss 134.9 s, ff 143.9 s, of which the integrations took 52.1 s, 69.6 s and 70.8 s |
 | 5b64bd3 | the same, 6 workers on six cores, every ladder run cached | 3 min 17 s | tt 55.1 s, ss 70.7 s, ff 70.4 s, of which the integrations took 37.2 s, 51.7 s and 53.0 s |
+
+## Tcl stages
+
+`tclsh bin/lipole bench-time -against TREE` times one unit of each Tcl stage on the fixed inputs of `tests/cases/time`, on this tree and on another tree's library in alternation, and keeps the fastest of three runs of each. The table gives one such run on this machine (8 cores, one unit at a time), with ac3260a checked out as the other tree. The units are one device fit (NAND2x2_ASAP7_75t_L's lower pull-down device at tt, with its three proofs), one composed network's proof (that device's pull-down stack), the 49 integrations of the falling output of NAND2x2_ASAP7_75t_L A->Y/B at tt over the kit's template, and one far-end integration of BUFx8_ASAP7_75t_SL into 300 um of M5 (309 nodes).
+
+| unit | ac3260a (s) | this change (s) | ratio | largest change of its figures |
+| --- | --- | --- | --- | --- |
+| device fit | 1.045 | 0.462 | 0.442 | 0 |
+| composed network's proof | 0.503 | 0.121 | 0.240 | 0 |
+| 49 integrations of a stack arc | 2.221 | 0.894 | 0.402 | 0 |
+| far end of a 300-segment line | 0.675 | 0.186 | 0.276 | 0 |
+
+The work is the same and only its bookkeeping changed: the dipole's saturation point is found in one proc and kept for a drive, the bisection decides most of its steps on a shorter form of the slope that cannot change a decision, the fit evaluates each supply curve in one call, an element keeps its table and last saturation point, the integrator compiles the circuit into lists and looks the current tables up in line, a Newton step factors its Jacobian once for all its passes, and the far end keeps the elimination of its tree for each step length and set of pin pieces and walks a line without list traffic. Every model, fit record, error list, Liberty table, unequal-load result, delay result and report that the run of ac3260a and the run of this change wrote under `make` was compared number by number, and none moved (2,010,446 numbers in 725 files of `build/` and 164,165 in the 80 delay results, their run times left out). The far end's run times in `reports/dcalc.md` are the only figures that changed.
+
+Every fit, composition and integration is filed in the run cache under the hash of its inputs and of its code (see the guide's Filed job results), so a warm `make` only gathers and writes. The rest of the warm run is kept short by hashing deck keys with one `sha256sum` call for every 400 decks, by keeping each element's device netlist for the process, by reading only the `.subckt` and `.ends` cards of the kit netlists word by word, and by an index of the kit Liberty files' cells and headers in the run cache.
 
 ## CI
 
