@@ -55,9 +55,12 @@ Every fit, composition and integration is filed in the run cache under the hash 
 | a483dde | 523 s | as reported by CI for that landing |
 | 46a27f8 | 702 s | tests 12 s, decks 153 s, network fits 196 s, then `signoff run` (spec 138 s, faults 175 s) |
 | 01ee93c | 1338 s | tests 14 s, decks 283 s, device fits 243 s, composition and proof 236 s, then `signoff run` (spec 145 s, faults 391 s) |
+| 4968525 | 1984 s | see below |
 
 A CI run of 0c765cc on a clean clone, pinned to two cores, was stopped when 94def82 replaced it, after tests, decks 290 s, device fits 233 s, composition and proof 249 s and the Liberty of tt in 208.5 s.
 
 A CI run of 0e4323e on a clean clone pinned to two cores with `taskset -c 0,1`, with the machine's other cores busy with the delay stage's runs for its first 15 minutes, ended with exit 0 and SIGNOFF OPEN after 3670 s of `make check` (61.2 minutes). Its split was tests 82.5 s, decks 510.3 s, device fits 258.6 s, composition and proof 477.3 s, the Liberty 401.0 s at tt, 450.3 s at ss and 393.3 s at ff, the delay stage 62.4 s at tt, 22.2 s at ss and 22.4 s at ff, and then `signoff run` (logic 214 s, spec 219 s and arcs 223 s side by side, faults 694 s). The same stages ran 1.5 to 1.9 times as long as in the CI run of 30c6b4c on this machine (decks 271 s, device fits 178 s, composition and proof 269 s, the Liberty 206.7 s, 239.0 s and 229.4 s), so the machine ran at about the speed of the slower machine of the plan's budget that day. The delay stage adds its 107 s, the nets bench inside the spec check, and the pi-swap fault, whose spec check took 12 s because the bench found the ladder runs of ss and ff in the copied cache and ran new ones only at tt, where its rebuilt net changed their length.
+
+A CI run of 4968525 on a clean clone pinned to two cores with `taskset -c 0,1`, with small probes on the machine's other cores, ended with exit 0 and SIGNOFF OPEN after 1984 s of `make check` (33.1 minutes). Its split was tests 89.5 s, decks 394.4 s, device fits 139.2 s, composition and proof 152.5 s, the Liberty 201.5 s at tt, 191.2 s at ss and 159.8 s at ff, the delay stage 40.2 s at tt, 16.4 s at ss and 16.4 s at ff, and then `signoff run` (logic 204 s, spec 204 s and arcs 214 s side by side, faults 326 s). The fault builds found the results of every job that their patches do not touch in the copied cache, so the faults took less than half their time at 0e4323e.
 
 The budget is 60 minutes on two cores.
