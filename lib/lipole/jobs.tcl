@@ -147,13 +147,8 @@ proc lipole::jobs::binary_text {path} {
 # with its kind, key, length and CRC-32, and anything that does not match
 # them is torn or garbled.
 proc lipole::jobs::read_entry {path kind key} {
-    if {[catch {
-        set channel [open $path r]
-        fconfigure $channel -translation binary
-        set data [read $channel]
-        close $channel
-    } message]} {
-        return [list 0 "it cannot be read: $message"]
+    if {[catch {binary_text $path} data]} {
+        return [list 0 "it cannot be read: $data"]
     }
     set first [string first \n $data]
     set second [expr {$first < 0 ? -1 : [string first \n $data [expr {$first + 1}]]}]

@@ -198,8 +198,9 @@ proc lipole::dipole::search {k alpha delta u g slope} {
     # lies within 1e-13 of the written one. It decides only the steps where it
     # is more than 1e-12 away from the target, and the written N and slope
     # decide the others, which keeps every result the same to the last bit.
-    if {$k > 0.0 && $u > 0.0 && $slope > 0.0 && $slope < Inf && $alpha >= 0.0
-            && $alpha * $u <= 100.0 * $g * $e} {
+    set short [expr {$k > 0.0 && $u > 0.0 && $slope > 0.0 && $slope < Inf && $alpha >= 0.0
+        && $alpha * $u <= 100.0 * $g * $e}]
+    if {$short} {
         set scale [expr {$four_over_k * $g * (2.0 * $alpha * $u + $g_e)}]
         set rise [expr {$scale * $alpha}]
         set base [expr {$scale * $g}]
@@ -208,8 +209,10 @@ proc lipole::dipole::search {k alpha delta u g slope} {
         set top [expr {$twice_g * $u}]
         set linear [expr {$twice_g * $e}]
         set floor [expr {0.1 * ($top + $alpha * $u * $u / $e)}]
-        for {set step 0} {$step < $bisection_steps} {incr step} {
-            set vd [expr {($low + $high) * 0.5}]
+    }
+    for {set step 0} {$step < $bisection_steps} {incr step} {
+        set vd [expr {($low + $high) * 0.5}]
+        if {$short} {
             set rough [expr {$top - ($alpha_e * $vd + $linear) * $vd}]
             if {$rough >= $floor} {
                 set bound [expr {($rise * $vd + $base) / ($rough * $rough)}]
@@ -222,25 +225,11 @@ proc lipole::dipole::search {k alpha delta u g slope} {
                     continue
                 }
             }
-            set numerator [expr {($u - $vd * $e) * $twice_g - $alpha_e * $vd * $vd}]
-            set d [expr {$alpha * $vd + $g}]
-            if {$numerator <= 0.0} {
-                set high $vd
-            } elseif {($alpha * $d * $numerator + $d * $d * ($alpha_e * $vd + $g_e)) * $four_over_k
-                    / ($numerator * $numerator) >= $slope} {
-                set high $vd
-            } else {
-                set low $vd
-            }
         }
-        return [expr {($low + $high) * 0.5}]
-    }
 
-    # halve the bracket on the written slope
-    for {set step 0} {$step < $bisection_steps} {incr step} {
-        set vd [expr {($low + $high) * 0.5}]
-        set d [expr {$alpha * $vd + $g}]
+        # take the written slope
         set numerator [expr {($u - $vd * $e) * $twice_g - $alpha_e * $vd * $vd}]
+        set d [expr {$alpha * $vd + $g}]
         if {$numerator <= 0.0} {
             set high $vd
         } elseif {($alpha * $d * $numerator + $d * $d * ($alpha_e * $vd + $g_e)) * $four_over_k

@@ -411,21 +411,6 @@ proc lipole::timing::compiled_step {compiled circuit load vout states t dt wave 
     return {}
 }
 
-# One trapezoidal step of length dt from (vout, states) at time t: Newton
-# steps on the new values with the difference Jacobian of the first pass
-# kept for the others, limited by count. Returns {vout states} or empty when
-# the step does not converge.
-proc lipole::timing::step {circuit load vout states t dt wave {fresh 0} {weight 0.5}} {
-    set names [dict keys $states]
-    set next [compiled_step [compile $circuit $names] $circuit $load $vout [dict values $states] \
-        $t $dt $wave $fresh $weight]
-    if {$next eq {}} { return {} }
-    lassign $next vout values
-    set result {}
-    foreach name $names value $values { dict set result $name $value }
-    return [list $vout $result]
-}
-
 # DC state at the edge's first vector: a settling run of 1 us with the gate
 # held and 1 pF on the output, which leaves the DC state where it is, by
 # backward Euler, which damps the stiff internal nodes where the trapezoidal

@@ -5,7 +5,8 @@
 # made here in its first line. The inputs are the supply and threshold
 # families of NAND2x2_ASAP7_75t_L's lower pull-down device A:5-VSS at tt,
 # the pull-down of its arc A->Y/B with its devices' refined parameters and
-# its own supply families, the Liberty job of its pin A, and the far end of
+# its own supply families, the Liberty job of its pin A (with the kit
+# Liberty file named without its folder), and the far end of
 # BUFx8_ASAP7_75t_SL into 300 um of M5 (309 nodes) falling at 10 ps, as the
 # delay stage's first pass gives it. Run it as
 #     tclsh tests/cases/time/make.tcl
@@ -52,6 +53,7 @@ lipole::write_file [file join $here compose.tcl] "$mark\n[list corner tt network
 
 # the Liberty job of A->Y
 set job [lipole::read_file [lipole::libflow::job_path tt $cell A->Y job]]
+dict set job header file [file tail [dict get $job header file]]
 lipole::write_file [file join $here arc.tcl] "$mark\n$job\n"
 
 # the far end of the 300-segment line at its first pass
