@@ -10,7 +10,6 @@ vin in 0 pwl(@RAMP@)
 * driver
 xdriver @DRIVER_PORTS@ @DRIVER@
 
-* receivers and their output loads
 @RECEIVERS@
 
 * wire resistors, in ohms

@@ -1,4 +1,4 @@
-lipole receiver capacitance: @CELL@ at @CORNER@, charge into each input up to its 50% point and on to its upper slew threshold, slews @SLEWS@ s, outputs loaded with @LOAD@ F
+lipole receiver capacitance: @CELL@ at @CORNER@, charge into each input up to its @SWITCH@ and on to its upper slew threshold, slews @SLEWS@ s, outputs loaded with @LOAD@ F
 @HEADER@
 .include @NETLIST@
 * Tie every node to ground through 10 Gohm: a stack node between two off devices

@@ -7,7 +7,7 @@ lipole @FAMILY@ family: @CELL@ @ARC@ @NETWORK@ at @CORNER@
 vsup vdd 0 @SUPPLY@
 vfrac frac 0 0
 bout @OUTPUT@ 0 V = v(frac)*v(vdd)
-xdut @PORTS@ @CELL@
+xdut @PORTS@ @SUBCKT@
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed three times, once before any design work, once more against the requirements and once after the driver model was revised. Each finding came with a failing case. The tables give, for each finding, the case in short, its severity, the fix taken into the plan or the reason for none, and the test or run that covers it. A part that is not built yet is named by its row in ``signoff/pending``. The figures of the failing cases are those of the review, unless a row says otherwise.
 
-Six runs are named below. The run at commit 0a22c88 is ``tclsh bin/lipole drivers; tclsh bin/lipole report`` at that commit, which composes every network from device dipoles. The same command at commit 41a94c6, whose stage code is unchanged, gave the same figures and made the committed ``reports/drivers.md``. The run at commit 798f1dd is the same command at that commit with uncommitted changes, with one dipole for each network, and its figures are kept where a row compares the two. The sign-off run is a ``signoff run signoff/lipole.toml`` at commit 0a22c88 with the delivered models of that commit. It ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught, and only that verdict is quoted here. The nets run is ``tclsh bin/lipole nets`` at commit 01ee93c with the nets code uncommitted, which is the code of commit f633755. It built every net of ``tests/cases/nets`` at tt, ss and ff, and the same command at commit 41a94c6 gave the same figures and made the committed ``reports/nets.md`` from tt. The delay run is ``tclsh bin/lipole delays -every -reference; tclsh bin/lipole dcalc-report`` at commit 5b64bd3, which timed every net whose driver is delivered at each corner by lipole and by an ngspice run of the whole net and made the committed ``reports/dcalc.md``.
+Six runs are named below. The run at commit 0a22c88 is ``tclsh bin/lipole drivers; tclsh bin/lipole report`` at that commit, which composes every network from device dipoles. The same command at commit 41a94c6, whose stage code is unchanged, gave the same figures and made the committed ``reports/drivers.md``. The run at commit 798f1dd is the same command at that commit with uncommitted changes, with one dipole for each network, and its figures are kept where a row compares the two. The sign-off run is a ``signoff run signoff/lipole.toml`` at commit 0a22c88 with the delivered models of that commit. It ended with SIGNOFF PASS, with 6 of 6 spec rows met and 1 of 1 fault caught, and only that verdict is quoted here. The nets run is ``tclsh bin/lipole nets`` at commit 01ee93c with the nets code uncommitted, which is the code of commit f633755. It built every net of ``tests/cases/nets`` at tt, ss and ff, and the same command at commit 41a94c6 gave the same figures and made the committed ``reports/nets.md`` from tt. The delay run is ``tclsh bin/lipole delays -every -reference; tclsh bin/lipole dcalc-report`` at the commit that the committed ``reports/dcalc.md`` names, which timed every net whose driver is delivered at each corner by lipole and by an ngspice run of the whole net, and measured the driver's own error of every item.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - A driving-point waveform taken from the effective capacitance misses the far-end bound even behind a perfect driver (INVx1_ASAP7_75t_R at tt into 100 um of M3, far-end slew 38% low), because one capacitor has no shielded tail.
      - high
      - The fitted driver is integrated into the pi model, and that waveform drives the whole tree. The effective capacitance is still computed and reported beside OpenSTA's.
-     - ``lib/lipole/dcalc.tcl`` integrates the fitted driver into the pi model and drives the whole tree with that waveform, and ``tests/dcalc.test`` holds the driving point of a linear stand-in driver into a pi model within 0.01 ps of a fine Runge-Kutta run of the same circuit. The net of the failing case is written as ``invx1_m3_100`` (INVx1_ASAP7_75t_R into 100 um of M3 and one INVx1_ASAP7_75t_R input) and is in the nets bench's sample at tt and ss. In the delay run its far-end slew came within 0.23% of ngspice at tt and 0.26% at ss, on both edges and every input slew, where the failing case's waveform from one capacitor missed by 38%. Its effective capacitances (8.1 to 10.0 fF to the middle threshold and 13.8 to 14.6 fF to the slew's second at tt, against 16.0 fF of wire and pin) are reported beside the cell delay of lipole's own table at them and drive nothing.
+     - The plan was changed again by DR26: ``lib/lipole/coupled.tcl`` integrates the fitted driver and the whole tree together, and no single load drives the far end. ``tests/dcalc.test`` holds a ramp behind a resistor into a two-segment tree within 0.05 ps of the circuit's closed form, and the driving point of the same stand-in driver into a pi model within 0.01 ps of a fine Runge-Kutta run. The net of the failing case is written as ``invx1_m3_100`` (INVx1_ASAP7_75t_R into 100 um of M3 and one INVx1_ASAP7_75t_R input) and is in the nets bench's sample at tt and ss. In the delay run its far-end slew came within 0.18% of ngspice at tt and 0.29% at ss, on both edges and every input slew, where the failing case's waveform from one capacitor missed by 38%. Its effective capacitances (8.1 to 10.0 fF to the middle threshold and 13.8 to 14.6 fF to the slew's second at tt, against 16.0 fF of wire and pin) are reported beside the cell delay of lipole's own table at them and drive nothing.
    * - DR2
      - Leaving a missed cell or arc out inside a run hides the planted faults. With theta flipped, INVx1's fit would not be written and the bench would crash, which signoff does not count as a catch.
      - high
@@ -66,7 +66,7 @@ Findings of the first review
      - The pi-swap fault is not caught on the far-end row of a wire-dominated net (BUFx8 on 200 um of M2, -4.3% clean and +4.2% swapped, both inside the bound).
      - high
      - Each net gets a driving-point delay row, and the fault is planted on BUFx8 with 150 um of M2, where that row moves by 49%.
-     - The net is written as ``bufx8_m2_150`` (BUFx8_ASAP7_75t_SL into 150 um of M2 and one INVx1_ASAP7_75t_R input). In the nets run its wire and its two vias hold 6.969 kohm and 27.681 fF, and its pi model is C1 4.660 fF, R 3.411 kohm and C2 23.637 fF. The nets bench holds its driving-point delay in the spec row ``nets_driving_point_bufx8_m2_150`` at tt, ss and ff, and the fault ``tests/faults/pi_swap.patch`` swaps C1 and C2 in ``lipole::reduce::pi``, rebuilds the net at tt and must fail that row. On a copy of the project with the code of commit 0e4323e and the fault applied, the driving-point delay at tt moved from -3.1%, -4.0%, -2.1% and -4.0% (fall and rise at 10 and 80 ps, shares up to 0.64) to +46.7%, +25.5%, +52.8% and +30.9% (shares 4.08 to 4.50), and the far-end delay from -1.5 to -2.0% to +5.2 to +6.3%.
+     - The net is written as ``bufx8_m2_150`` (BUFx8_ASAP7_75t_SL into 150 um of M2 and one INVx1_ASAP7_75t_R input). In the nets run its wire and its two vias hold 6.969 kohm and 27.681 fF, and its pi model is C1 4.660 fF, R 3.411 kohm and C2 23.637 fF. The nets bench holds the pi model's driving-point delay in the spec row ``nets_pi_driving_point_bufx8_m2_150`` at tt, ss and ff, because the driving point that lipole predicts now comes from the whole tree and takes no pi (DR26). The fault ``tests/faults/pi_swap.patch`` swaps C1 and C2 in ``lipole::reduce::pi``, rebuilds the net at tt and must fail that row. On a copy of the project with the code of the delay run and the fault applied, the pi's driving-point delay at tt moved from +0.86%, +0.39%, +1.24% and -0.91% (fall and rise at 10 and 80 ps) to +43.1%, +23.7%, +50.4% and +28.0% (shares 3.79 to 4.29), while the driving point and far end of the whole tree did not move.
    * - DR11
      - The 2 ps floor of a stage does not add up to the 10% path bound. On a 16.4 ps stage the 2 ps floor is 12%, and two stages that pass can fail the path.
      - medium
@@ -76,7 +76,7 @@ Findings of the first review
 Findings of the later reviews
 -----------------------------
 
-DR12 to DR15 come from the second review, which read the plan against the requirements. DR16 to DR20 come from the review of the revised driver model, which worked the new fit supplies, the smooth overdrive, the beta term and one dipole per device of a stack through the rest of the plan. DR21 to DR25 come from the review of the delay, path, playback and next-release stages.
+DR12 to DR15 come from the second review, which read the plan against the requirements. DR16 to DR20 come from the review of the revised driver model, which worked the new fit supplies, the smooth overdrive, the beta term and one dipole per device of a stack through the rest of the plan. DR21 to DR25 come from the review of the delay, path, playback and next-release stages, and DR26 to DR30 from the review of the delay calculation's misses, with ngspice probes of its own.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ DR12 to DR15 come from the second review, which read the plan against the requir
      - The far-end and path rows were held at tt only, so a miss at ss (0.63 V, nearer threshold) would ship with a green CI, although signoff calls every bench once for each corner.
      - high
      - The far-end and path rows hold at tt, ss and ff inside ``signoff run``, with fewer nets at ss and ff.
-     - Every net is built and read by OpenSTA at tt, ss and ff, and in the nets run all 29 nets were read without a warning at the three corners. ``tests/netsta.test`` reads every net at tt and ``invx1_m2_10`` at ss and ff, and fails on any warning. The nets bench runs at every corner on a fixed sample (12 nets at 10 and 80 ps at tt, 4 at 20 ps at ss and at ff, both edges), and its spec rows ``nets_driving_point``, ``nets_far_delay`` and ``nets_far_slew`` hold the worst share of each kind at 1 or less at tt, ss and ff. The path rows come with the paths (``lipole-paths``).
+     - Every net is built and read by OpenSTA at tt, ss and ff, and in the nets run all 29 nets were read without a warning at the three corners. ``tests/netsta.test`` reads every net at tt and ``invx1_m2_10`` at ss and ff, and fails on any warning. The nets bench runs at every corner on a fixed sample (15 nets at 10 and 80 ps at tt, 5 at 20 ps at ss and at ff, both edges), and its spec rows ``nets_driving_point``, ``nets_far_delay`` and ``nets_far_slew`` hold the worst share of each kind at 1 or less at tt, ss and ff. The path rows come with the paths (``lipole-paths``).
    * - DR14
      - A stack's dipole fitted on the supply family cannot serve timing, because that family holds every gate of the stack at the supply, while in a transition only the switching gate moves. On the gate family at tt, NAND2x2_ASAP7_75t_L ``A->Y/B`` missed by 42%, AOI22x1_ASAP7_75t_SL ``B1->Y`` by 38% and FAx1_ASAP7_75t_L ``B->SN/A&CI`` by 57% at 0.45 V, against 2.6% for INVx1_ASAP7_75t_R, and a probe that fitted one dipole for each arc on the gate family itself still left 5 to 24%.
      - high
@@ -146,17 +146,42 @@ DR12 to DR15 come from the second review, which read the plan against the requir
      - A receiver pin taken as its charge over the whole swing adds 4 to 5% to the far-end delay of short nets (INVx1_ASAP7_75t_R into 5 um of M2 and one INVx1_ASAP7_75t_R), because up to its 50% point the pin takes only 0.43 to 0.47 fF of its 0.615 fF.
      - medium
      - Each receiver pin and edge gets two capacitances from lipole's own runs, one up to the 50% point and one from there to the slew's second threshold, and the far end switches at the pin's 50% crossing. The far-end error of ``invx1_m2_5`` is reported against the 0.5% target.
-     - ``decks/receiver.sp`` measures both capacitances of every pin and edge at the kit's seven slews with 0.72 fF on the output (INVx1_ASAP7_75t_R A at tt, rising: 0.432 and 0.471 fF at 5 ps, 0.469 and 0.830 fF at 80 ps), and ``tests/reference.test`` holds them. ``tests/dcalc.test`` holds the switch at the crossing against the closed form of a step through a resistor into a pin of 1 and 3 fF, the delay of a pin of two capacitances equal to its low one and its slew between the two, and a near pin's switch slowing a far one. The pi model takes the pins at their low capacitance and its far node the rest past the threshold, because one value a pin put the driving point of ``invx1_fanout4_m2`` 12.5% late on a probe. A pin's two capacitances are read at the slews of ramps that cross its two parts of the swing in the same time. ``invx1_m2_5``, whose receiver is NAND2x2_ASAP7_75t_L A, shows the far-end step's own part of the error at up to -2.21% against the 0.5% target in the delay run, and its falling far-end slew misses the bound at tt and ss (``lipole-budget-far-end``, ``lipole-dcalc-miss:invx1_m2_5/...``), because that pin takes more charge past its 50% point in the ladder than a ramp of the same timing gives.
+     - ``decks/receiver.sp`` measures both capacitances of every pin and edge at the kit's seven slews with 0.72 fF on the output (INVx1_ASAP7_75t_R A at tt, rising: 0.432 and 0.471 fF at 5 ps, 0.469 and 0.830 fF at 80 ps), and ``tests/reference.test`` holds them. ``tests/dcalc.test`` holds the switch at the crossing against the closed form of a step through a resistor into a pin of 1 and 3 fF, the delay of a pin of two capacitances equal to its low one and its slew between the two, and a near pin's switch slowing a far one. The coupled run cuts a step where a pin of two capacitances crosses its threshold, by secants on the step's length, and ``tests/dcalc.test`` holds a pin that cannot be placed without a cut. The pi model takes the pins at their low capacitance and its far node the rest past the threshold, because one value a pin put the driving point of ``invx1_fanout4_m2`` 12.5% late on a probe. A pin's two capacitances are read at the slews of ramps that cross its two parts of the swing in the same time. ``invx1_m2_5``, whose receiver is NAND2x2_ASAP7_75t_L A, shows the far end's own part of the error at up to -2.21% against the 0.5% target in the delay run, and its falling far-end slew misses the bound at tt and ss (``lipole-budget-far-end``, ``lipole-dcalc-miss:invx1_m2_5/...``), because that pin takes more charge past its 50% point in the ladder than a ramp of the same timing gives (DR27).
    * - DR24
      - The budget's measured column did not add up, the Liberty line fell from a measured 11.3 to a planned 10 minutes with nothing to save the time, and the far end had no line (node by node in Tcl, about 4 core-minutes for the sample, again in the fault's rebuild).
      - medium
      - The budget is set from CI runs measured on two cores, the Tcl lines are halved only through a speed issue, and the far end has its own line. Its steps are the driving-point waveform's time points, cut until halving them moves no far-end figure by more than 0.05 ps, which CI checks on one net a corner.
-     - ``lipole::dcalc::far_end_settled`` cuts the source's intervals to a longest step and halves it until two halvings in a row each move no figure by more than 0.025 ps, and the delay stage halves once more on ``invx1_m3_100`` at tt, ``bufx8_m2_150`` at ss and ``nand2_m2m4_120`` at ff in CI, and on every net in ``make``, failing if a figure moves by more than 0.05 ps. One halving alone agreed by chance on ``bufx8_m2_150``, and the moves of ``bufx8_m3m5_250`` at ff were 0.029, 0.053 and 0.048 ps in a row, which failed the check once before the two-halving margin. ``tests/dcalc.test`` holds one RC segment against its closed form within 0.05 ps, the rule on a 300-segment line against a step four times finer, the margin just inside and past it, and a count that runs out. The nets bench reads the delay stage's figures and never integrates them again, and ``reports/runtime.md`` gives the stage's time.
+     - The driver and the whole tree are integrated together (DR26), and ``lipole::dcalc::settle`` halves the scale of the coupled run's step rule (2% of the supply on the pin and every sink, 10% of the input's move) until two halvings in a row each move no time of the pin or a sink by more than 0.025 ps. The delay stage halves once more on ``invx1_m3_100`` at tt, ``bufx8_m2_150`` at ss and ``nand2_m2m4_120`` at ff in CI, and on every net in ``make``, failing if a time moves by more than 0.05 ps. In the delay run the settled scale lay between 1/32 and 1/4, and one more halving moved no time by more than 0.0044 ps. With the first design's far end, one halving alone agreed by chance on ``bufx8_m2_150``, and the moves of ``bufx8_m3m5_250`` at ff were 0.029, 0.053 and 0.048 ps in a row, which failed the check once before the two-halving margin. ``tests/dcalc.test`` holds the coupled run against a closed form and its settled scale, the margin just inside and past it, a count of halvings that runs out and a count of steps just short and just enough. The nets bench reads the delay stage's figures and never integrates them again, and ``reports/runtime.md`` gives the stage's time.
    * - DR25
      - Scaling out could not list its decks up front, the cache key hashed the ``.spiceinit`` text with the absolute path of ``bsimcmg.osdi``, and two writers of one entry on a shared folder could leave a torn one.
      - medium
      - Decks are listed and run in rounds, one a stage. The key hashes the ``.spiceinit`` with the OSDI path replaced by the binary's content hash, and a cache entry is written under a temporary name and renamed.
      - A cache entry is written under a temporary name in the cache folder and renamed into place (``lipole::run::store``). The key and the rounds are not built (``lipole-scaling``).
+   * - DR26
+     - The pi model cannot give the driving point of branched or long resistive nets: the pi's pin slew was 9 to 34% fast on ``bufx8_spread4_m4m3``, whose near sink missed its far-end delay at every corner (share 1.24 at ss), three items of ``bufx8_trunk4_m4`` missed at ff, and the pi's driving-point delay was +12.9% into 400 um of M3.
+     - high
+     - The driver and the whole tree are integrated together, the tree reduced to its pins at every step. The pi's own driving point is still integrated and held on ``bufx8_m2_150``.
+     - ``lib/lipole/coupled.tcl`` eliminates the tree's other nodes with each capacitor as its trapezoidal companion, keeps the elimination for each step length, and solves the dense system over the pins and the cell's states by Newton's passes. ``tests/dcalc.test`` holds the elimination of a four-sink tree against a dense solve of the whole tree, a tree of one capacitor against the timing stage's lumped load within 0.01 ps, a ramp behind a resistor into a two-segment tree against the closed form, and the pin's waveform as an ideal source at the root against the coupled sinks within 0.01 ps (``lipole::dcalc::far_end``, the first design's far end). ``tests/dcalcflow.test`` holds a SPEF whose tree leaves a receiver pin unconnected and a sink without a receiver capacitance. In the delay run ``bufx8_spread4_m4m3`` holds at every corner and joined the sample at tt, ss and ff, with ``bufx8_m3_400`` and ``invx1_m2_200`` at tt. The pi's driving-point delay on ``bufx8_m3_400`` is +6.7 to +15.0% at tt, where the whole tree gives -0.7 to -2.9%. ``bufx8_trunk4_m4`` still misses at ff, now at one sink alone (DR27, ``lipole-dcalc-miss:bufx8_trunk4_m4/ff``).
+   * - DR27
+     - A receiver as a capacitance cannot give the far-end slew of a short net: ``invx1_m2_5`` at ss, falling at 20 ps, took 2.162 fF past 50% at the NAND2x2_ASAP7_75t_L A pin in the ladder, and even that as a constant left the far-end slew 5.3% fast, because the Miller charge arrives late, where the driver is weak.
+     - high
+     - Each receiver is a dynamic model of its input stage, with its gate capacitances and the nets that its input devices switch integrated from the receiving cell's own networks.
+     - Not built. The receivers keep their two capacitances, and the nets that miss at a receiver stand in ``signoff/pending`` as ``lipole-dcalc-miss:NET/CORNER``: ``invx1_m2_5`` at tt and ss, ``invx1_m2_10`` at ss, ``nand2_fanout1_m3`` at ss, the new fanout of two ``nand2_fanout2_m3`` at tt and ss, and ``bufx8_trunk4_m4`` at ff.
+   * - DR28
+     - The fitted BUFx8_ASAP7_75t_SL was 1.1 to 1.9 ps early into resistive loads against its transistor netlist into the same pi, because its internal net was replayed from gate-ramp decks into the lumped total capacitance, and the pi's own error masked it.
+     - high
+     - The driver's own error is measured apart, and a two-stage cell is integrated stage by stage, its first stage composed from device dipoles and its internal net a state.
+     - For every item of the delay run, the fitted driver and the tree with every receiver as one fixed capacitance are integrated together, and ngspice runs the driver's netlist into the same load (``decks/ladder.sp`` with ``loads``). The worst own delay error was 4.53% at tt, 3.92% at ss and 5.65% at ff against the 1% target (``lipole-budget-driving-point``). A probe of BUFx8_ASAP7_75t_SL into the pi of ``bufx8_m2_150`` and ``bufx8_spread4_m4m3`` at tt and ss put 56 to 87% of its early error on the replayed net 4, which stalls under a resistive load while the pin falls fast. The first stage of every two-stage arc gated by an internal net is now walked, fitted and proved like any network (``tests/twostage.test``, BUFx8_ASAP7_75t_SL's first stage within 4.87% at tt), its net's capacitances come from ``decks/gatecap.sp``, and the delay stage integrates both stages together. ``tests/twostage.test`` holds a buffer of stand-in inverters against a Runge-Kutta run of its two coupled nodes, an input given as pairs against the same ramp, and BUFx8_ASAP7_75t_SL on a charging input against its netlist. BUFx8_ASAP7_75t_SL's driving-point delay on ``bufx8_m2_150`` at tt went from -7.4 to -9.6% with the replay into the whole tree to -0.7 to -2.9%. The Liberty's two-stage tables still replay the internal net, because with the integrated first stage two of signoff's 670 arc items missed their 2 ps allowance in a run of its arcs check on such a Liberty (BUFx8_ASAP7_75t_SL's rising slew between grid points at tt, 26.57 ps against 24.36 ps, and XOR2xp5_ASAP7_75t_R's rising delay of ``B->Y`` at ff, 40.11 ps against 37.94 ps).
+   * - DR29
+     - A receiver model chosen net by net against the ladder would give different figures in CI, the whole run and the command line, and could not be built for a pin that drives an internal net or for a cell not delivered at the corner.
+     - high
+     - A receiver model is fixed for each cell and pin from lipole's own decks; a pin that drives an internal net takes the first stage of DR28; a cell not delivered falls back to its two capacitances.
+     - Not built (DR27). The first stages that such pins will take are built and proved.
+   * - DR30
+     - A two-slope receiver table would have cost about 14 times the receiver decks of the first design, putting CI near 45 to 50 minutes on two cores.
+     - medium
+     - No table: the dynamic receiver needs small-signal capacitances at DC points and the stages that lipole already fits.
+     - Not built (DR27). No such table was built, and the receiver decks stay at one a cell and slew.
 
 Cases of the second review
 --------------------------

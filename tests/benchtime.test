@@ -40,17 +40,17 @@ test benchtime-2.2 {figures of unequal count fail} -body {
 
 # Units
 test benchtime-3.1 {a unit runs on this tree and gives figures} -body {
-    puts "benchtime.test: timing the far-end unit"
-    lassign [lipole::bench::time_unit [file join $lipole::root lib] farend 1] seconds figures
+    puts "benchtime.test: timing the unit of the driver and the whole tree"
+    lassign [lipole::bench::time_unit [file join $lipole::root lib] tree 1] seconds figures
     list [expr {$seconds > 0.0}] [llength $figures]
-} -result {1 3}
+} -result {1 6}
 
 test benchtime-3.2 {a tree without a library, an unknown unit and missing inputs fail} -body {
     set empty [makeDirectory benchtime-empty]
     list [catch {lipole::bench::time_stages $empty 1 1} one] $one \
         [catch {lipole::bench::time_unit [file join $lipole::root lib] nounit 1} two] \
         [string match "*unknown unit 'nounit'*" $two] \
-        [catch {lipole::bench::time_unit $empty farend 1} three]
+        [catch {lipole::bench::time_unit $empty tree 1} three]
 } -result [list 1 "[file join [makeDirectory benchtime-empty]] holds no lipole library" 1 1 1]
 
 test benchtime-3.3 {a missing input file fails naming it} -body {

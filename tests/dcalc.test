@@ -50,22 +50,27 @@ proc segment_time {level ramp tau swing} {
 
 set marks {0.1 0.5 0.9}
 
+# Far end of a given source at steps of at most 0.05 ps
+proc fine_far_end {ladder caps source from to} {
+    return [lipole::dcalc::far_end $ladder $caps $source 0.05 $from $to 0.5 $::marks]
+}
+
 # Far end against closed forms
 # 2 kohm into 5 fF of wire and receiver, tau = 10 ps, a 20 ps ramp given
 # by its two end points and held after
 test dcalc-1.1 {one RC segment driven by a ramp meets its closed form within 0.05 ps} -body {
     puts "dcalc.test: far end of one RC segment against its closed form"
     set ladder [lipole::dcalc::ladder [chain {{n1 2.0 3.0}}]]
-    lassign [lipole::dcalc::far_end_settled $ladder {r1 {2.0 2.0}} {{0.0 0.0} {20.0 0.7}} 0.0 0.7 0.5 $marks] times longest move
+    set times [fine_far_end $ladder {r1 {2.0 2.0}} {{0.0 0.0} {20.0 0.7}} 0.0 0.7]
     set exact [lmap level {0.07 0.35 0.63} {segment_time $level 20.0 10.0 0.7}]
     set worst 0.0
     foreach time [dict get $times r1] reference $exact { set worst [expr {max($worst, abs($time - $reference))}] }
-    list [expr {$worst < 0.05}] [expr {$move <= 0.05}] [expr {$longest <= 5.0}]
-} -result {1 1 1}
+    expr {$worst < 0.05}
+} -result 1
 
 test dcalc-1.2 {a falling source gives the mirrored closed form} -body {
     set ladder [lipole::dcalc::ladder [chain {{n1 2.0 3.0}}]]
-    lassign [lipole::dcalc::far_end_settled $ladder {r1 {2.0 2.0}} {{0.0 0.7} {20.0 0.0}} 0.7 0.0 0.5 $marks] times
+    set times [fine_far_end $ladder {r1 {2.0 2.0}} {{0.0 0.7} {20.0 0.0}} 0.7 0.0]
     set exact [lmap level {0.07 0.35 0.63} {segment_time $level 20.0 10.0 0.7}]
     set worst 0.0
     foreach time [dict get $times r1] reference $exact { set worst [expr {max($worst, abs($time - $reference))}] }
@@ -77,7 +82,7 @@ test dcalc-1.2 {a falling source gives the mirrored closed form} -body {
 test dcalc-1.3 {a receiver switches from its low to its high capacitance at its 50% crossing} -body {
     set ladder [lipole::dcalc::ladder [chain {{n1 10.0 0.0}}]]
     set source [concat {{0.0 0.0} {0.01 0.7}} [lmap t {1 2 5 10 20 40 80 160 320} {list $t 0.7}]]
-    lassign [lipole::dcalc::far_end_settled $ladder {r1 {1.0 3.0}} $source 0.0 0.7 0.5 $marks] times
+    set times [fine_far_end $ladder {r1 {1.0 3.0}} $source 0.0 0.7]
     lassign [dict get $times r1] t10 t50 t90
     set half [expr {0.005 + 10.0 * log(2.0)}]
     list [expr {abs($t50 - $half) < 0.05}] [expr {abs($t90 - ($half + 30.0 * log(5.0))) < 0.05}] \
@@ -90,7 +95,7 @@ test dcalc-1.4 {a pin of two capacitances lies between the pin of either one, in
     set source [ramp_source 10.0 0.7 0.5 400.0]
     set figures {}
     foreach caps {{1.0 1.0} {1.0 3.0} {3.0 3.0}} {
-        lassign [lipole::dcalc::far_end_settled $ladder [list r1 $caps] $source 0.0 0.7 0.5 $marks] times
+        set times [fine_far_end $ladder [list r1 $caps] $source 0.0 0.7]
         lassign [dict get $times r1] t10 t50 t90
         lappend figures [list $t50 [expr {$t90 - $t10}]]
     }
@@ -111,67 +116,18 @@ test dcalc-1.5 {a near pin's switch to its high capacitance puts the far pin's d
     set source [ramp_source 10.0 0.7 0.5 400.0]
     set delays {}
     foreach caps {{1.0 1.0} {1.0 4.0} {4.0 4.0}} {
-        lassign [lipole::dcalc::far_end_settled $ladder [list r1 {1.0 1.0} r2 $caps] $source 0.0 0.7 0.5 $marks] times
+        set times [fine_far_end $ladder [list r1 {1.0 1.0} r2 $caps] $source 0.0 0.7]
         lappend delays [lindex [dict get $times r1] 1]
     }
     lassign $delays low both high
     expr {$low < $both && $both < $high}
 } -result 1
 
-# Step rule
-# 300 segments of 20 ohm and 0.1 fF, 6 kohm and 30 fF in all, driven by a
-# 40 ps ramp given every 2 ps
+# A line of 300 segments of 20 ohm and 0.1 fF, 6 kohm and 30 fF in all
 set line_links {}
 for {set index 1} {$index <= 300} {incr index} { lappend line_links [list n$index 0.02 0.1] }
 set line [lipole::dcalc::ladder [chain $line_links]]
 set line_source [ramp_source 40.0 0.7 2.0 120.0]
-
-test dcalc-2.1 {halving stops where it moves no figure by more than 0.05 ps, near a far finer cut} -body {
-    puts "dcalc.test: step rule on a 300-segment line"
-    lassign [lipole::dcalc::far_end_settled $line {r1 {0.5 0.6}} $line_source 0.0 0.7 0.5 $marks] times longest move
-    set fine [lipole::dcalc::far_end $line {r1 {0.5 0.6}} $line_source [expr {0.25 * $longest}] 0.0 0.7 0.5 $marks]
-    list [expr {$move <= 0.05}] [expr {[lipole::dcalc::largest_move $times $fine] <= 0.05}]
-} -result {1 1}
-
-test dcalc-2.2 {a line that needs more halvings than the count allows fails} -body {
-    set saved $lipole::dcalc::cut_rounds
-    set lipole::dcalc::cut_rounds 2
-    set saved_ps $lipole::dcalc::settle_ps
-    set lipole::dcalc::settle_ps 1e-9
-    set code [catch {lipole::dcalc::far_end_settled $line {r1 {0.5 0.6}} $line_source 0.0 0.7 0.5 $marks} message]
-    set lipole::dcalc::cut_rounds $saved
-    set lipole::dcalc::settle_ps $saved_ps
-    list $code [string match "halving the far end's steps still moved a figure by * ps at a longest step of 0.5 ps" $message]
-} -result {1 1}
-
-# A stand-in far end whose pin passes its middle mark at scripted times,
-# one a pass: the first pass at the source's points, one at the longest
-# step that matters (2 ps here), then one a halving. A move of 0.026 ps
-# lies just past the margin of 0.025 ps, and 0.024 ps just inside it.
-proc scripted_far_end {times} {
-    set ::scripted $times
-    rename lipole::dcalc::far_end lipole::dcalc::far_end_of_tree
-    proc lipole::dcalc::far_end {ladder caps source longest from to switch marks {record 0}} {
-        set ::scripted [lassign $::scripted time]
-        return [list r1 [list 0.0 $time 1.0]]
-    }
-}
-
-proc restore_far_end {} {
-    rename lipole::dcalc::far_end {}
-    rename lipole::dcalc::far_end_of_tree lipole::dcalc::far_end
-}
-
-test dcalc-2.5 {halvings that move a figure just past the margin go on, and two just inside it stop} -body {
-    set result {}
-    foreach times {{10.0 10.0 10.026 10.026 10.026} {10.0 10.0 10.024 10.024}} {
-        scripted_far_end $times
-        set code [catch {lipole::dcalc::far_end_settled $line {r1 {0.5 0.6}} $line_source 0.0 0.7 0.5 $marks} settled]
-        restore_far_end
-        lappend result $code [format %.4g [lindex $settled 1]] [llength $::scripted]
-    }
-    set result
-} -result {0 0.25 0 0 0.5 0}
 
 test dcalc-2.3 {a source that never brings the far end to its last mark fails} -body {
     set saved $lipole::dcalc::hold_steps
@@ -574,5 +530,249 @@ test dcalc-7.2 {the far end's kept pivots are rebuilt when a pin switches or the
     }
     set result
 } -result {0 0 1 1 1 0 0 1 1 1}
+
+# Driver and whole tree integrated together
+# The linear stand-in driver (helpers::linear_record) is a source of 0.7 V
+# less the gate, behind 1 kohm, with 1 fF of its own at the pin. Into a
+# two-segment tree, d (0.5 fF) 1 kohm a (1.0 fF) 2 kohm b (0.5 fF and a
+# fixed pin of 2.0 fF), the circuit is linear, so its closed form is the
+# sum of its three modes, each driven by the ramp.
+proc two_segment_tree {} {
+    return [dict create name two driver [dict create instance drv cell INVx1_ASAP7_75t_R pin Y node d] \
+        receivers [dict create r1 [dict create cell INVx1_ASAP7_75t_R pin A node b]] \
+        caps {d 0.5 a 1.0 b 0.5} resistors {{d a 1.0} {a b 2.0}}]
+}
+
+# Voltage at b at time t (s) of the linear circuit with the source falling
+# from 0.7 V to 0 over a ramp of length ramp from begin, by its modes
+proc closed_form_b {t begin ramp} {
+    package require math::linearalgebra
+    set caps {1.5e-15 1.0e-15 2.5e-15}
+    set gs 1e-3
+    set g1 1e-3
+    set g2 0.5e-3
+    set conductance [list [list [expr {$gs + $g1}] [expr {-$g1}] 0.0] \
+        [list [expr {-$g1}] [expr {$g1 + $g2}] [expr {-$g2}]] [list 0.0 [expr {-$g2}] $g2]]
+    set scaled {}
+    foreach row $conductance ci $caps {
+        lappend scaled [lmap value $row cj $caps {expr {$value / sqrt($ci * $cj)}}]
+    }
+    lassign [math::linearalgebra::eigenvectorsSVD $scaled] vectors values
+    set v 0.7
+    foreach lambda $values column {0 1 2} {
+        set q [lmap row $vectors {lindex $row $column}]
+        set beta [expr {[lindex $q 0] * $gs / sqrt([lindex $caps 0])}]
+        set k [expr {-0.7 * $beta / $ramp}]
+        set tau [expr {min(max($t - $begin, 0.0), $ramp)}]
+        set z [expr {$k * ($tau / $lambda - (1.0 - exp(-$lambda * $tau)) / ($lambda * $lambda))}]
+        if {$t > $begin + $ramp} {
+            set after [expr {$t - $begin - $ramp}]
+            set z [expr {$z * exp(-$lambda * $after) + $k * $ramp / $lambda * (1.0 - exp(-$lambda * $after))}]
+        }
+        set v [expr {$v + [lindex $q 2] / sqrt([lindex $caps 2]) * $z}]
+    }
+    return $v
+}
+
+test dcalc-8.1 {a ramp behind a resistor into a two-segment tree meets the closed form of the circuit} -body {
+    puts "dcalc.test: the driver and the whole tree together against closed forms and second computations"
+    set context [linear_context fall]
+    set ladder [lipole::dcalc::ladder [two_segment_tree]]
+    set marks [lrange [lipole::dcalc::marks [dict get $context thresholds] fall] 0 2]
+    lassign [helpers::with_resistors {
+        lipole::dcalc::settle [list lipole::dcalc::coupled $context A->Y fall {slew_ps 16} $ladder {r1 {2.0 2.0}} \
+            $marks 0.5]
+    }] run scale move
+    lassign [lipole::dcalc::input_wave $context A->Y fall {slew_ps 16}] input_mid wave
+    set begin [lindex $wave 0 0]
+    set ramp [expr {[lindex $wave end 0] - $begin}]
+    set low $begin
+    set high [expr {$begin + 500e-12}]
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[closed_form_b $middle $begin $ramp] > 0.35} { set low $middle } else { set high $middle }
+    }
+    set exact [expr {0.5 * ($low + $high) * 1e12}]
+    set coupled [lindex [dict get $run sinks r1] 1]
+    list [format %.2f $exact] [expr {abs($coupled - $exact) < 0.05}] [expr {$move <= 0.025}]
+} -result {41.31 1 1}
+
+test dcalc-8.2 {a tree that is one capacitor gives the timing stage's lumped-load figures within 0.01 ps} -body {
+    set result {}
+    foreach edge {fall rise} {
+        set context [linear_context $edge]
+        set network [dict create name one driver [dict create instance drv cell INVx1_ASAP7_75t_R pin Y node d] \
+            receivers [dict create r1 [dict create cell INVx1_ASAP7_75t_R pin A node d]] caps {d 4.0} resistors {}]
+        set ladder [lipole::dcalc::ladder $network]
+        set marks [lrange [lipole::dcalc::marks [dict get $context thresholds] $edge] 0 2]
+        lassign [helpers::with_resistors {
+            list [lipole::dcalc::coupled $context A->Y $edge {slew_ps 16} $ladder {r1 {0.0 0.0}} $marks 0.5 1.0] \
+                [lipole::dcalc::drive $context A->Y $edge {slew_ps 16} {4e-15 0.0 0.0}]
+        }] run lumped
+        lassign [lipole::dcalc::figures $marks [dict get $run pin] [dict get $run input_mid] 1.0] delay slew
+        lappend result [expr {abs($delay - [dict get $lumped delay]) < 0.01}] \
+            [expr {abs($slew - [dict get $lumped slew]) < 0.01}]
+    }
+    set result
+} -result {1 1 1 1}
+
+# The fanout of dcalc-1.5 with a receiver of two capacitances on either pin
+test dcalc-8.3 {the pin's waveform of a coupled run as an ideal source at the root gives the same sinks within 0.01 ps} -body {
+    set result {}
+    foreach edge {fall rise} {
+        set context [linear_context $edge]
+        set ladder [fanout]
+        set caps {r1 {1.0 3.0} r2 {2.0 0.5}}
+        set marks [lrange [lipole::dcalc::marks [dict get $context thresholds] $edge] 0 2]
+        lassign [expr {$edge eq "fall" ? {0.7 0.0} : {0.0 0.7}}] from to
+        set run [helpers::with_resistors {
+            lipole::dcalc::coupled $context A->Y $edge {slew_ps 16} $ladder $caps $marks 0.5 0.25
+        }]
+        set far [lipole::dcalc::far_end $ladder $caps [dict get $run wave] 1e9 $from $to 0.5 $marks]
+        set worst 0.0
+        dict for {instance times} $far {
+            foreach a $times b [dict get $run sinks $instance] { set worst [expr {max($worst, abs($a - $b))}] }
+        }
+        lappend result [expr {$worst < 0.01}]
+    }
+    set result
+} -result {1 1}
+
+# A tree of nine nodes with four sinks, one of them mid-tree beside the
+# driver's pin, eliminated for one step against a dense solve of every node
+test dcalc-8.4 {the elimination over the pins of a four-sink tree meets a dense solve of the whole tree} -body {
+    set network [dict create name four driver [dict create instance drv cell INVx1_ASAP7_75t_R pin Y node d] \
+        receivers [dict create r1 [dict create cell INVx1_ASAP7_75t_R pin A node a] \
+            r2 [dict create cell INVx1_ASAP7_75t_R pin A node c] r3 [dict create cell INVx1_ASAP7_75t_R pin A node f] \
+            r4 [dict create cell INVx1_ASAP7_75t_R pin A node g]] \
+        caps {d 0.2 a 0.7 b 1.1 c 0.4 e 0.9 f 0.3 g 0.6 h 1.3 k 0.5} \
+        resistors {{d a 1.0} {a b 0.5} {b c 2.0} {a e 1.5} {e f 0.7} {e g 0.3} {b h 1.2} {h k 0.8}}]
+    set ladder [lipole::dcalc::ladder $network]
+    set shape [lipole::dcalc::shape $ladder]
+    set k2 [expr {2.0 / 0.7e-12}]
+    set count [dict get $shape count]
+    set voltages [lmap node [lsearch -all [dict get $ladder parents] *] {expr {0.7 - 0.031 * $node + 0.011 * ($node % 3)}}]
+    set pin_voltages {0.61 0.47 0.33 0.52 0.58}
+    set elimination [lipole::dcalc::eliminate $shape $k2]
+    lassign [lipole::dcalc::reduce_rights $shape $elimination $voltages $k2] reduced solved
+    set next [lipole::dcalc::expand $shape $elimination $solved $pin_voltages]
+
+    # the whole tree's matrix and right sides, dense
+    set matrix [lrepeat $count [lrepeat $count 0.0]]
+    foreach c [dict get $shape caps] node [lsearch -all [dict get $ladder parents] *] { lset matrix $node $node [expr {$k2 * $c}] }
+    set rights [lmap c [dict get $shape caps] v $voltages {expr {$k2 * $c * $v}}]
+    foreach p [lrange [dict get $ladder parents] 1 end] g [lrange [dict get $shape conductances] 1 end] \
+            node [lrange [lsearch -all [dict get $ladder parents] *] 1 end] {
+        foreach {i j} [list $node $p $p $node] {
+            lset matrix $i $i [expr {[lindex $matrix $i $i] + $g}]
+            lset matrix $i $j [expr {[lindex $matrix $i $j] - $g}]
+            lset rights $i [expr {[lindex $rights $i] + $g * ([lindex $voltages $j] - [lindex $voltages $i])}]
+        }
+    }
+
+    # solve the other nodes with the pins held, and take each pin's row
+    set pins [dict get $shape pins]
+    set others [lmap node [lsearch -all [dict get $ladder parents] *] {expr {$node in $pins ? [continue] : $node}}]
+    set sub [lmap i $others {lmap j $others {lindex $matrix $i $j}}]
+    set sides [lmap i $others {
+        set sum [lindex $rights $i]
+        foreach pin $pins v $pin_voltages { set sum [expr {$sum - [lindex $matrix $i $pin] * $v}] }
+        set sum
+    }]
+    set dense [lipole::timing::solve $sub $sides]
+    set worst 0.0
+    foreach node $others value $dense { set worst [expr {max($worst, abs($value - [lindex $next $node]))}] }
+    set all [lrepeat $count 0.0]
+    foreach node $others value $dense { lset all $node $value }
+    foreach pin $pins v $pin_voltages { lset all $pin $v }
+    set row_worst 0.0
+    foreach pin $pins right $reduced row [dict get $elimination matrix] {
+        set whole [expr {-[lindex $rights $pin]}]
+        foreach value $all a [lindex $matrix $pin] { set whole [expr {$whole + $a * $value}] }
+        set reduced_row [expr {-$right}]
+        foreach a $row v $pin_voltages { set reduced_row [expr {$reduced_row + $a * $v}] }
+        set row_worst [expr {max($row_worst, abs($whole - $reduced_row) / abs([lindex $matrix $pin $pin] * 0.7))}]
+    }
+    list [llength $pins] [expr {$worst < 1e-12}] [expr {$row_worst < 1e-12}]
+} -result {5 1 1}
+
+# A stand-in coupled run whose pin passes its middle mark at scripted times,
+# one a scale. A move of 0.026 ps lies just past the margin of 0.025 ps, and
+# 0.024 ps just inside it.
+proc scripted_run {scale} {
+    set ::scripted [lassign $::scripted time]
+    return [dict create pin [list 0.0 $time 1.0] sinks [dict create r1 [list 0.0 $time 1.0]]]
+}
+
+test dcalc-8.5 {halvings that move a figure just past the margin go on, and two just inside it stop} -body {
+    set result {}
+    foreach times {{10.0 10.0 10.026 10.026 10.026} {10.0 10.0 10.024}} {
+        set ::scripted $times
+        set code [catch {lipole::dcalc::settle scripted_run} settled]
+        lappend result $code [format %.4g [lindex $settled 1]] [llength $::scripted]
+    }
+    set result
+} -result {0 0.0625 0 0 0.25 0}
+
+test dcalc-8.6 {a run that needs more halvings than the count allows fails} -body {
+    set saved $lipole::dcalc::cut_rounds
+    set lipole::dcalc::cut_rounds 2
+    set ::scripted {10.0 10.1 10.2 10.3}
+    set code [catch {lipole::dcalc::settle scripted_run} message]
+    set lipole::dcalc::cut_rounds $saved
+    list $code $message
+} -result {1 {halving the coupled run's steps still moved a figure by 0.1000 ps at a scale of 0.25}}
+
+test dcalc-8.7 {the largest move is found at the pin or at any sink, given in either order} -body {
+    set a {pin {1.0 2.0 3.0} sinks {r1 {4.0 5.0 6.0} r2 {7.0 8.0 9.0}}}
+    set b {pin {1.0 2.01 3.0} sinks {r1 {4.0 5.0 6.0} r2 {7.0 8.03 9.0}}}
+    set c {pin {1.0 2.05 3.0} sinks {r1 {4.0 5.0 6.0} r2 {7.0 8.0 9.0}}}
+    list [format %.3f [lipole::dcalc::coupled_move $a $b]] [format %.3f [lipole::dcalc::coupled_move $b $a]] \
+        [format %.3f [lipole::dcalc::coupled_move $a $c]] [format %.3f [lipole::dcalc::coupled_move $c $a]]
+} -result {0.030 0.030 0.050 0.050}
+
+test dcalc-8.8 {a receiver without a capacitance, a garbled one and a scale that is not positive fail} -body {
+    set context [linear_context fall]
+    set ladder [lipole::dcalc::ladder [two_segment_tree]]
+    helpers::with_resistors {
+        list [catch {lipole::dcalc::coupled $context A->Y fall {slew_ps 16} $ladder {} $marks 0.5 1.0} one] $one \
+            [catch {lipole::dcalc::coupled $context A->Y fall {slew_ps 16} $ladder {r1 {x 1.0}} $marks 0.5 1.0} two] $two \
+            [catch {lipole::dcalc::coupled $context A->Y fall {slew_ps 16} $ladder {r1 {1.0 1.0}} $marks 0.5 0.0} three] $three
+    }
+} -result {1 {receiver r1 has no capacitance} 1 {receiver r1: capacitance 'x' is not a number of fF of 0 or more} 1 {the step's scale must be a positive number, not 0.0}}
+
+test dcalc-8.9 {a run that needs more steps than the count allows fails, and one step more passes} -body {
+    set context [linear_context fall]
+    set ladder [lipole::dcalc::ladder [two_segment_tree]]
+    set saved $lipole::dcalc::coupled_step_limit
+    set result [helpers::with_resistors {
+        set run [lipole::dcalc::coupled $context A->Y fall {slew_ps 16} $ladder {r1 {2.0 2.0}} $marks 0.5 1.0]
+        set steps [dict get $run steps]
+        set lipole::dcalc::coupled_step_limit $steps
+        set code [catch {lipole::dcalc::coupled $context A->Y fall {slew_ps 16} $ladder {r1 {2.0 2.0}} $marks 0.5 1.0} message]
+        set lipole::dcalc::coupled_step_limit [expr {$steps + 1}]
+        list $code $message [catch {lipole::dcalc::coupled $context A->Y fall {slew_ps 16} $ladder {r1 {2.0 2.0}} $marks 0.5 1.0}]
+    }]
+    set lipole::dcalc::coupled_step_limit $saved
+    lreplace $result 1 1 [string map [list $steps N] [lindex $result 1]]
+} -result {1 {the driver's pin and sinks did not pass their thresholds within N steps} 0}
+
+test dcalc-8.10 {a pin whose switch cannot be placed without a cut fails, and the set count of cuts places it} -body {
+    set context [linear_context fall]
+    set ladder [fanout]
+    set saved $lipole::dcalc::switch_passes
+    set result {}
+    foreach passes {0 8} {
+        set lipole::dcalc::switch_passes $passes
+        lappend result [catch {helpers::with_resistors {
+            lipole::dcalc::coupled $context A->Y fall {slew_ps 16} $ladder {r1 {1.0 3.0} r2 {2.0 0.5}} $marks 0.5 1.0
+        }} message]
+        if {$passes == 0} {
+            lappend result [string match "a receiver's switch could not be placed in the step at * ps" $message]
+        }
+    }
+    set lipole::dcalc::switch_passes $saved
+    set result
+} -result {1 1 0}
 
 helpers::finish

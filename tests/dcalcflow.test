@@ -15,7 +15,9 @@ set model [lipole::driver::path tt INVx1_ASAP7_75t_R models]
 set sides {INVx1_ASAP7_75t_R {A {}}}
 set slews [lmap value {5 10 20 40 80 160 320} {expr {$value * 1e-12}}]
 puts "dcalcflow.test: measuring the receiver capacitance of INVx1_ASAP7_75t_R A at tt"
-set receivers [lipole::reference::receivers [lipole::deck::kit_target tt] INVx1_ASAP7_75t_R $sides $slews]
+set thresholds [dict get [lipole::liberty::header INVx1_ASAP7_75t_R tt] thresholds]
+set receivers [lipole::reference::receivers [lipole::deck::kit_target tt] INVx1_ASAP7_75t_R $sides $slews \
+    [dict create INVx1_ASAP7_75t_R $thresholds]]
 set receivers_file [file join $work receivers.tcl]
 lipole::write_file $receivers_file "# receiver capacitances of the test\n[list sides $sides receivers $receivers]\n"
 
@@ -62,6 +64,13 @@ test dcalcflow-1.6 {a driver cell that is not the model's fails} -body {
     lipole::dcalc $path $model -receivers $receivers_file
 } -returnCodes error -result "[file join $work nand_driver.spef] net invx1_m2_10: the driver cell NAND2x2_ASAP7_75t_L is not the model's cell INVx1_ASAP7_75t_R ($model)"
 
+test dcalcflow-1.8 {a SPEF whose tree leaves a receiver pin unconnected fails naming the file and the pin} -body {
+    set path [file join $helpers::cases spef_unconnected_pin.spef]
+    if {![file readable $path]} { error "case $path is missing" }
+    lipole::dcalc $path $model -receivers $receivers_file
+} -returnCodes error -result "SPEF [file join $helpers::cases spef_unconnected_pin.spef] does not parse:\
+    [file join $helpers::cases spef_unconnected_pin.spef] line 28: r2:A is not connected to the tree of the driver pin drv:Y"
+
 test dcalcflow-1.7 {an option without a value, an unknown option and a bad slew fail} -body {
     list [catch {lipole::dcalc $spef $model -slew} one] $one \
         [catch {lipole::dcalc $spef $model -load 3} two] $two \
@@ -86,18 +95,21 @@ set command_text [exec [info nameofexecutable] [file join $root bin lipole] dcal
     -receivers $receivers_file 2>@1]
 set figures [sink_figures $command_text]
 
-test dcalcflow-2.1 {the command prints the pi model, both effective capacitances and the sink on both edges} -body {
+test dcalcflow-2.1 {the command prints the pi model, its driving point, both effective capacitances and the sink on both edges} -body {
     list [regexp -all -line {^(fall|rise): pi C1 } $command_text] \
+        [regexp -all -line {^(fall|rise): pi model's driving point delay [0-9.]+ ps, slew [0-9.]+ ps$} $command_text] \
         [regexp -all -line {^(fall|rise): effective capacitance [0-9.]+ fF to the middle threshold, [0-9.]+ fF to the slew's second$} $command_text] \
         [lsort [dict keys $figures]]
-} -result {2 2 {fall rise}}
+} -result {2 2 2 {fall rise}}
 
 test dcalcflow-2.2 {the command's far end of invx1_m2_10 meets the ladder run within 5% or 2 ps} -body {
     set network [lipole::nets::read_spef $spef]
     set loaded [lipole::driver::load $model]
     set arc [lipole::libflow::arc_of [dict get $loaded arcs A->Y] A->Y]
     set target [lipole::deck::kit_target tt]
-    set items [lmap edge {fall rise} {dict create network $network sides $sides arc $arc edge $edge slew 20e-12}]
+    set items [lmap edge {fall rise} {
+        dict create network $network sides $sides arc $arc edge $edge slew 20e-12 thresholds $thresholds
+    }]
     set shares {}
     foreach edge {fall rise} read [lipole::reference::ladders $target $items] {
         set reference [lipole::dcalcflow::reference_of $read]
@@ -149,7 +161,7 @@ test dcalcflow-3.3 {the sample holds the plan's nets, and no net of a driver tha
         lappend problems "$corner: [llength $names] nets at $slews"
     }
     set problems
-} -result {{tt: 12 nets at 10 80} {ss: 4 nets at 20} {ff: 4 nets at 20}}
+} -result {{tt: 15 nets at 10 80} {ss: 5 nets at 20} {ff: 5 nets at 20}}
 
 test dcalcflow-3.5 {a miss must stand in signoff/pending, and a row must still miss at a corner that ran} -body {
     set found {lipole-dcalc-miss:a_net/tt {{1.2 x}} lipole-dcalc-miss:b_net/ss {{1.01 y}}}
@@ -180,6 +192,22 @@ test dcalcflow-3.7 {a run on a few nets keeps the receivers that the file alread
 } -cleanup {
     array set ::env $saved
 } -result {{INVx1_ASAP7_75t_R NAND2x2_ASAP7_75t_L} {INVx1_ASAP7_75t_R NAND2x2_ASAP7_75t_L}}
+
+test dcalcflow-3.8 {the driver's own errors are lipole's over the kit netlist's, and an item without their runs fails} -body {
+    set item {key {fall 10} own {dp {10.2 20.0} lumped_dp {9.0 19.0}}
+        own_reference {fixed {dp {10.0 21.0} sinks {}} lumped {dp {9.9 19.0} sinks {}}}}
+    list [lmap pair [lipole::dcalcflow::own_errors $item] {lmap value $pair {format %+.3f $value}}] \
+        [catch {lipole::dcalcflow::own_errors [dict remove $item own_reference]} message] $message
+} -result {{{+2.000 -4.762} {-9.091 +0.000}} 1 {item fall 10 holds no runs of the driver's own error}}
+
+test dcalcflow-3.9 {a fixed-load ladder item takes the pins in F, a lumped one the total on the driver's node} -body {
+    set result [dict create network [lipole::nets::read_spef $spef] sides $sides arc {id A->Y pin A} thresholds $thresholds]
+    set item {key {rise 20} dp {10.0 5.0} sinks {r1 {20.0 8.0}} own {loads {r1 0.6} lumped_fF 2.5}}
+    set fixed [lipole::dcalcflow::ladder_item $result $item fixed]
+    set lumped [lipole::dcalcflow::ladder_item $result $item lumped]
+    list [dict get $fixed loads] [dict get $fixed slew] [dict get $lumped network caps] [dict get $lumped network receivers] \
+        [catch {lipole::dcalcflow::ladder_item $result $item other} message] $message
+} -result {{r1 6e-16} 2e-11 {drv:Y 2.5} {} 1 {unknown kind of ladder item 'other'}}
 
 test dcalcflow-3.4 {the nets bench without the delay stage's results fails naming the file} -setup {
     set saved [array get ::env LIPOLE_BUILD]

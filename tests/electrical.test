@@ -197,4 +197,111 @@ test electrical-5.5 {a measure that fails makes the run fail with the deck's nam
     lipole::run::batch [list $deck] [dict get $target runs]
 } -returnCodes error -match glob -result {deck gateramp_unreached: error line in log *measure*}
 
+# Build the gatecap decks of BUFx8 A->Y and XOR2xp5 A->Y/!B
+set buffer_gatecap [lipole::deck::gatecap $target $buffer $buffer_arc $buffer_stage]
+set xor [helpers::topology XOR2xp5_ASAP7_75t_R]
+set xor_arc {id A->Y/!B pin A output Y when !B sense positive_unate pulldown {A 0 B 0} pullup {A 1 B 0}}
+set xor_gatecap [lipole::deck::gatecap $target $xor $xor_arc {kind two-stage gate 5}]
+
+test electrical-6.1 {the gatecap deck's title names the cell, the arc, the gate net and the corner} -body {
+    set lines [deck_lines $buffer_gatecap]
+    list [dict get $buffer_gatecap name] [lindex $lines 0] \
+        [expr {".option rshunt=1e10" in $lines}] [dict get $buffer_gatecap outputs]
+} -result {gatecap_BUFx8_ASAP7_75t_SL_tt_A_Y {lipole gate net capacitance: BUFx8_ASAP7_75t_SL A->Y at tt, gate net 4 whole and its coupling to input A and output Y at the pull-down and pull-up vectors} 1 {gatecap.txt 1}}
+
+test electrical-6.2 {the one instance has net 4 as its extra port and takes the injected current there} -body {
+    set lines [deck_lines $buffer_gatecap]
+    set exposed [lipole::build_dir netlists BUFx8_ASAP7_75t_SL_nets_4.sp]
+    list [expr {".include $exposed" in $lines}] [llength [lsearch -all $lines x*]] \
+        [lsearch -inline $lines xdut*] [lsearch -inline $lines iinject*]
+} -result {1 1 {xdut 0 vdd in_a held gate BUFx8_ASAP7_75t_SL_nets_4} {iinject 0 gate dc 0 ac 1}}
+
+# The pull-down vector of BUFx8 A->Y holds A and Y at 0, the pull-up's both
+# at the supply; net 4 has no source of its own.
+test electrical-6.3 {the BUFx8 gatecap deck holds A and Y at each vector's levels} -body {
+    set lines [deck_lines $buffer_gatecap]
+    list [lsearch -all -inline $lines v*] [llength [lsearch -all $lines "ac lin 1 1e9 1e9"]] \
+        [lsearch -all -inline $lines "alter *"]
+} -result {{{vsup vdd 0 0.70} {vin_a in_a 0 dc 0} {vheld held 0 dc 0}} 2 {{alter vin_a dc = 0} {alter vheld dc = 0} {alter vin_a dc = 0.7} {alter vheld dc = 0.7}}}
+
+# The side input B of XOR2xp5 A->Y/!B stays at 0 on both vectors.
+test electrical-6.4 {the XOR2xp5 gatecap deck holds the side input and exposes net 5} -body {
+    set lines [deck_lines $xor_gatecap]
+    list [lsearch -inline $lines xdut*] [lsearch -all -inline $lines "vin_*"] \
+        [lsearch -all -inline $lines "alter *"]
+} -result {{xdut 0 vdd in_a in_b held gate XOR2xp5_ASAP7_75t_R_nets_5} {{vin_a in_a 0 dc 0} {vin_b in_b 0 dc 0}} {{alter vin_a dc = 0} {alter vin_b dc = 0} {alter vheld dc = 0} {alter vin_a dc = 0.7} {alter vin_b dc = 0} {alter vheld dc = 0.7}}}
+
+test electrical-6.5 {the gatecap deck reads the net's whole capacitance and both couplings at both vectors} -body {
+    set lines [deck_lines $buffer_gatecap]
+    list [lsort -unique [lsearch -all -inline $lines "let *"]] [lsearch -inline $lines "echo *"]
+} -result {{{let input = imag(i(vin_a)/v(gate))/(2*pi*1e9)} {let output = imag(i(vheld)/v(gate))/(2*pi*1e9)} {let whole = imag(1/v(gate))/(2*pi*1e9)}} {echo "$gate_pulldown $gate_pullup $input_pulldown $input_pullup $output_pulldown $output_pullup" > gatecap.txt}}
+
+test electrical-6.6 {a single-stage arc has no gatecap deck} -body {
+    lipole::deck::gatecap $target $inverter $inverter_arc $inverter_stage
+} -returnCodes error -result {INVx1_ASAP7_75t_R A->Y: the gate A is not the internal net of a two-stage arc}
+
+test electrical-6.7 {a two-stage arc gated by a port has no gatecap deck} -body {
+    lipole::deck::gatecap $target $buffer $buffer_arc {kind two-stage gate A}
+} -returnCodes error -result {BUFx8_ASAP7_75t_SL A->Y: the gate A is not the internal net of a two-stage arc}
+
+# Check the gatecap reader on case files
+test electrical-7.1 {a made-up gatecap row gives its values in fF} -body {
+    lipole::electrical::read_gatecap [case_path gatecap_good.txt] made_up
+} -result {gate_fF {pulldown 3.6 pullup 3.8} input_fF {pulldown 0.28 pullup 0.29} output_fF {pulldown 1.4 pullup 1.45}}
+
+test electrical-7.2 {a short gatecap row fails with the deck's name} -body {
+    lipole::electrical::read_gatecap [case_path gatecap_short.txt] gatecap_short
+} -returnCodes error -match glob -result {deck gatecap_short: *gatecap_short.txt holds 4 values, not the 6 of one row}
+
+test electrical-7.3 {a garbled gatecap value fails with the deck's name} -body {
+    lipole::electrical::read_gatecap [case_path gatecap_garbled.txt] gatecap_garbled
+} -returnCodes error -match glob -result {deck gatecap_garbled: unparsed line 2 of *gatecap_garbled.txt: *1.45O00E-15*}
+
+test electrical-7.4 {a gate net capacitance of zero fails with the deck's name} -body {
+    lipole::electrical::read_gatecap [case_path gatecap_nonpositive.txt] gatecap_zero
+} -returnCodes error -result {deck gatecap_zero: gate_fF at the pullup vector is 0.00000E+00, not positive}
+
+test electrical-7.5 {a missing gatecap file fails with the deck's name} -body {
+    lipole::electrical::read_gatecap [case_path gatecap_missing.txt] gatecap_missing
+} -returnCodes error -match glob -result {deck gatecap_missing: cannot read *gatecap_missing.txt}
+
+# Run the BUFx8 gatecap and outcap decks at tt
+puts "electrical.test: running the gatecap and outcap decks of BUFx8_ASAP7_75t_SL A->Y at tt"
+lipole::run::batch [list $buffer_gatecap $buffer_outcap] [dict get $target runs]
+set gate_values [lipole::electrical::gatecap $target $buffer $buffer_arc $buffer_stage]
+set output_values [lipole::electrical::outcap $target $buffer $buffer_arc $buffer_stage]
+puts "electrical.test: BUFx8_ASAP7_75t_SL A->Y net 4 at tt: $gate_values"
+puts "electrical.test: BUFx8_ASAP7_75t_SL A->Y output Y at tt: $output_values"
+
+test electrical-8.1 {every capacitance of net 4 is positive} -body {
+    set wrong {}
+    dict for {quantity values} $gate_values {
+        dict for {network value} $values {
+            if {$value <= 0.0} { lappend wrong "$quantity $network $value fF" }
+        }
+    }
+    set wrong
+} -result {}
+
+test electrical-8.2 {net 4's whole capacitance exceeds its couplings to A and Y together} -body {
+    lmap network {pulldown pullup} {
+        expr {[dict get $gate_values gate_fF $network] > \
+            [dict get $gate_values output_fF $network] + [dict get $gate_values input_fF $network]}
+    }
+} -result {1 1}
+
+# The outcap deck drives net 4 with a voltage and the gatecap deck injects a
+# current into it. Both read the current in Y's held source per volt on net 4.
+test electrical-8.3 {net 4's coupling to Y is within 10% of outcap's coupling at both vectors} -body {
+    set wrong {}
+    foreach network {pulldown pullup} {
+        set value [dict get $gate_values output_fF $network]
+        set expected [dict get $output_values coupling_fF $network]
+        if {[helpers::relative $value $expected] > 0.10} {
+            lappend wrong "$network $value fF against $expected fF"
+        }
+    }
+    set wrong
+} -result {}
+
 helpers::finish

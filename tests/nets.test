@@ -238,6 +238,7 @@ set garbled {
     spef_missing_end.spef {line 55: the file ends without *END}
     spef_unconnected_node.spef {line 58: the resistor between *1:20 and *1:21 is not connected to the tree\
         of the driver pin drv:Y}
+    spef_unconnected_pin.spef {line 28: r2:A is not connected to the tree of the driver pin drv:Y}
     spef_bad_number.spef {line 33: '0.1845x42' is not a number}
     spef_unknown_node.spef {line 49: *1:16 (invx1_m2_10:16) is not a known node (neither a *CONN pin\
         nor a *CAP node)}

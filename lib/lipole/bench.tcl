@@ -77,7 +77,8 @@ proc lipole::bench::driver {cells} {
 
 # Nets bench: lipole's figures of the corner's sample, as the delay stage
 # wrote them, against ladder runs of signoff's netlist. Prints the worst
-# share of each kind of item and of the pi-swap fault's net.
+# share of each kind of item, and that of the pi model's driving point on
+# the pi-swap fault's net.
 proc lipole::bench::nets {} {
     set corner [environment SIGNOFF_CORNER]
     set header [environment SIGNOFF_HEADER]
@@ -115,12 +116,13 @@ proc lipole::bench::nets {} {
         lassign $slot name edge slew item
         set reference [lipole::dcalcflow::reference_of $read]
         set label "$name $edge $slew ps"
-        set value [lindex [dict get $item dp] 0]
         set expected [lindex [dict get $reference dp] 0]
-        set share [lipole::dcalc::share $value $expected]
-        dict lappend kinds dp [list $share $label]
+        set value [lindex [dict get $item dp] 0]
+        dict lappend kinds dp [list [lipole::dcalc::share $value $expected] $label]
         dict lappend errors dp [expr {100.0 * ($value - $expected) / $expected}]
-        if {$name eq $lipole::dcalcflow::fault_net} { lappend fault [list $share $label] }
+        if {$name eq $lipole::dcalcflow::fault_net} {
+            lappend fault [list [lipole::dcalc::share [lindex [dict get $item pi_dp] 0] $expected] $label]
+        }
         dict for {instance pair} [dict get $item sinks] {
             foreach kind {far_delay far_slew} value $pair expected [dict get $reference sinks $instance] {
                 dict lappend kinds $kind [list [lipole::dcalc::share $value $expected] "$label $instance"]
@@ -137,7 +139,9 @@ proc lipole::bench::nets {} {
         puts stderr "lipole: nets at $corner: worst $kind share $share at $label"
     }
     if {[llength $fault]} {
-        puts "dp_share_$lipole::dcalcflow::fault_net = [lindex [lipole::dcalc::worst $fault] 0]"
+        lassign [lipole::dcalc::worst $fault] share label
+        puts "pi_dp_share_$lipole::dcalcflow::fault_net = $share"
+        puts stderr "lipole: nets at $corner: worst share of the pi model's driving point $share at $label"
     }
     puts "items = [llength $slots]"
 }
@@ -145,7 +149,7 @@ proc lipole::bench::nets {} {
 # Tcl stage timing
 
 namespace eval lipole::bench {
-    variable time_units {fit compose arc farend}
+    variable time_units {fit compose arc tree}
     variable figure_share 1e-5
 }
 

@@ -1,26 +1,23 @@
 # Delay calculation: driving point, far end and effective capacitance
 
 namespace eval lipole::dcalc {
-    # far end: the driving-point waveform's time points are cut until
-    # halving the longest step moves no far-end figure by more than
-    # settle_ps, in at most cut_rounds halvings; the source is held at its
-    # last value for at most hold_steps steps after its last point. The
-    # halving stops only where two halvings in a row each moved no figure
-    # by more than settle_margin of settle_ps, so that one more halving
-    # holds the rule too.
+    # coupled run: the step rule's scale is halved until halving it moves
+    # no time of the pin or a sink by more than settle_ps, in at most
+    # cut_rounds halvings. The halving stops only where two halvings in a
+    # row each moved no figure by more than settle_margin of settle_ps, so
+    # that one more halving holds the rule too.
     variable settle_ps 0.05
     variable settle_margin 0.5
     variable cut_rounds 12
+
+    # far end of a given pin waveform: the source is held at its last
+    # value for at most hold_steps steps after its last point
     variable hold_steps 4000
 
     # receiver capacitances follow the sinks' own slews, until none moves
     # by more than cap_share, in at most cap_passes passes
     variable cap_share 0.001
     variable cap_passes 8
-
-    # the driving-point integration runs on until the pin has passed this
-    # share of its swing, so that the far end has a source to the end
-    variable tail_share 0.999
 
     # effective capacitance: passes until it moves by less than ceff_share
     variable ceff_share 0.001
@@ -374,57 +371,6 @@ proc lipole::dcalc::tree_step {parents conductances wire pivots anchors voltages
     return $result
 }
 
-# Far end with the step rule: a first pass steps at the source's own time
-# points, then the longest step starts at the longest of the source's
-# intervals that begin before the last pin passes its last mark, and is
-# halved until two halvings in a row each move no pin's time at any mark by
-# more than settle_margin of settle_ps. One halving alone is not enough,
-# because coarse steps in the source's tail can agree by chance (on
-# bufx8_m2_150 at tt, steps of 110 ps and 55 ps agreed within 0.05 ps while
-# both put the far end's slew 2 ps off), and the moves do not shrink
-# steadily (bufx8_m3m5_250 at ff, rising at 80 ps, moved 0.029, 0.053 and
-# 0.048 ps on three halvings in a row). Returns {times longest move}: the
-# times at the finest step, that step in ps and the larger of the two last
-# moves.
-proc lipole::dcalc::far_end_settled {ladder caps source from to switch marks} {
-    variable settle_ps
-    variable settle_margin
-    variable cut_rounds
-    set first [far_end $ladder $caps $source [expr {[lindex $source end 0] - [lindex $source 0 0]}] \
-        $from $to $switch $marks]
-    set end 0.0
-    dict for {instance times} $first { set end [expr {max($end, [lindex $times end])}] }
-    set longest 0.0
-    foreach point [lrange $source 1 end] previous [lrange $source 0 end-1] {
-        if {[lindex $previous 0] >= $end} break
-        set longest [expr {max($longest, [lindex $point 0] - [lindex $previous 0])}]
-    }
-    set before [far_end $ladder $caps $source $longest $from $to $switch $marks]
-    set moves {}
-    for {set round 0} {$round < $cut_rounds} {incr round} {
-        set longest [expr {0.5 * $longest}]
-        set after [far_end $ladder $caps $source $longest $from $to $switch $marks]
-        lappend moves [largest_move $before $after]
-        set before $after
-        set last [lrange $moves end-1 end]
-        if {[llength $last] == 2 && [tcl::mathfunc::max {*}$last] <= $settle_margin * $settle_ps} {
-            return [list $after $longest [tcl::mathfunc::max {*}$last]]
-        }
-    }
-    error "halving the far end's steps still moved a figure by [format %.4f [lindex $moves end]] ps at a longest step of [format %.4g $longest] ps"
-}
-
-# Largest difference between two sets of pin times, in ps.
-proc lipole::dcalc::largest_move {before after} {
-    set move 0.0
-    dict for {instance times} $before {
-        foreach a $times b [dict get $after $instance] {
-            set move [expr {max($move, abs($a - $b))}]
-        }
-    }
-    return $move
-}
-
 # Shares of an edge's swing at which figures are read, from the
 # thresholds: the slew's first threshold, the middle and its second, and
 # the receiver's input threshold where its capacitance changes.
@@ -587,21 +533,17 @@ proc lipole::dcalc::input_levels {record edge supply} {
         [expr {[dict get $record $on vector $pin] * $supply}]]
 }
 
-# Stage's gate waveform for an input given as {slew_ps S} (a straight ramp
-# of that Liberty slew) or as {wave {{t v} ...}} (s, V at the input pin).
-# A single stage's gate is the input itself. A two-stage arc's gate is an
-# internal net, measured for straight ramps, so a given waveform enters by
-# its own 50% point and slew. load_fF picks the internal net's waveform
-# between the measured loads, held at their ends. Returns {input_mid wave}.
-proc lipole::dcalc::input_wave {context id edge input load_fF} {
+# Stage's input waveform for an input given as {slew_ps S} (a straight ramp
+# of that Liberty slew) or as {wave {{t v} ...}} (s, V at the input pin),
+# which the stage takes as given: a two-stage arc integrates its first stage
+# from the same input. Returns {input_mid wave}.
+proc lipole::dcalc::input_wave {context id edge input} {
     set state [dict get $context states $id]
-    set ramps [dict get $state ramps]
-    if {[dict size $ramps]} {
-        set loads [lsort -real [dict keys [dict get $ramps [lindex [dict keys $ramps] 0]]]]
-        set load_fF [expr {min(max($load_fF, [lindex $loads 0] * 1e15), [lindex $loads end] * 1e15)}]
+    if {[dict size [dict get $state ramps]]} {
+        error "arc $id: the delay calculation integrates every stage and takes no replayed gate waveform"
     }
     if {[dict exists $input slew_ps]} {
-        return [lipole::libflow::stage_wave $context $id $edge [dict get $input slew_ps] $load_fF]
+        return [lipole::libflow::stage_wave $context $id $edge [dict get $input slew_ps] 0.0]
     }
     if {![dict exists $input wave]} { error "an input is {slew_ps S} or {wave {{t v} ...}}, not '$input'" }
     set points [dict get $input wave]
@@ -611,54 +553,35 @@ proc lipole::dcalc::input_wave {context id edge input load_fF} {
     lassign [input_levels [dict get $state record] $edge $supply] from to
     set thresholds [dict get $context thresholds]
     set direction [expr {$to > $from ? "rise" : "fall"}]
-    set middle [expr {$from + ($to - $from) * [dict get $thresholds input_threshold_pct_$direction] / 100.0}]
+    set middle [expr {min($from, $to) + abs($to - $from) * [dict get $thresholds input_threshold_pct_$direction] / 100.0}]
     set input_mid [passes $points $middle]
     if {$input_mid eq {}} { error "the input waveform does not pass its [format %.4g $middle] V threshold" }
 
-    # a single stage follows the input as a share of its swing, from its
-    # last point at the first rail to its first point at the second, since
-    # the integrator's step follows the length of the wave
-    if {![dict size $ramps]} {
-        set shares [lmap point $points {
-            list [lindex $point 0] [expr {([lindex $point 1] - $from) / ($to - $from)}]
-        }]
-        set first 0
-        set last [expr {[llength $shares] - 1}]
-        foreach point $shares position [lsearch -all $shares *] {
-            if {[lindex $point 1] <= 0.0} { set first $position }
-        }
-        foreach point [lreverse $shares] position [lreverse [lsearch -all $shares *]] {
-            if {[lindex $point 1] >= 1.0} { set last $position }
-        }
-        if {$last <= $first} { set last [expr {[llength $shares] - 1}]; set first 0 }
-        return [list $input_mid [lrange $shares $first $last]]
+    # follow the input as a share of its swing, from its last point at the
+    # first rail to its first point at the second, since the integrator's
+    # step follows the length of the wave
+    set shares [lmap point $points {
+        list [lindex $point 0] [expr {([lindex $point 1] - $from) / ($to - $from)}]
+    }]
+    set first 0
+    set last [expr {[llength $shares] - 1}]
+    foreach point $shares position [lsearch -all $shares *] {
+        if {[lindex $point 1] <= 0.0} { set first $position }
     }
-
-    # a two-stage arc takes the measured waveform at the input's own slew
-    set lower [expr {$from + ($to - $from) * [dict get $thresholds slew_lower_threshold_pct_$direction] / 100.0}]
-    set upper [expr {$from + ($to - $from) * [dict get $thresholds slew_upper_threshold_pct_$direction] / 100.0}]
-    if {$direction eq "fall"} { lassign [list $upper $lower] lower upper }
-    set first [passes $points [expr {$direction eq "rise" ? $lower : $upper}]]
-    set last [passes $points [expr {$direction eq "rise" ? $upper : $lower}]]
-    if {$first eq {} || $last eq {}} { error "the input waveform does not pass its slew thresholds" }
-    set slew_ps [expr {($last - $first) * 1e12 * [dict get $thresholds slew_derate_from_library]}]
-    set slews [lsort -real [dict keys $ramps]]
-    set slew_ps [expr {min(max($slew_ps, [lindex $slews 0] * 1e12), [lindex $slews end] * 1e12)}]
-    lassign [lipole::libflow::stage_wave $context $id $edge $slew_ps $load_fF] measured_mid wave
-    return [list $input_mid [lmap point $wave {
-        list [expr {[lindex $point 0] - $measured_mid + $input_mid}] [lindex $point 1]
-    }]]
+    foreach point [lreverse $shares] position [lreverse [lsearch -all $shares *]] {
+        if {[lindex $point 1] >= 1.0} { set last $position }
+    }
+    if {$last <= $first} { set last [expr {[llength $shares] - 1}]; set first 0 }
+    return [list $input_mid [lrange $shares $first $last]]
 }
 
 # Driving point: one side state's stage integrated into a pi load {C1 R
 # C2 ?extra?} (F, ohm, F, F), the far node of the pi one more state, until
-# the pin has passed tail_share of its swing. The far node takes extra
-# more capacitance past the receivers' input threshold. Returns a dict of
-# input_mid (s), the pin's wave {{t v} ...} (s, V) and its delay and slew
-# (ps) by the thresholds.
+# the pin has passed its thresholds and, when given, the share tail of its
+# swing. The far node takes extra more capacitance past the receivers'
+# input threshold. Returns a dict of input_mid (s), the pin's wave {{t v}
+# ...} (s, V) and its delay and slew (ps) by the thresholds.
 proc lipole::dcalc::drive {context id edge input pi {tail {}}} {
-    variable tail_share
-    if {$tail eq {}} { set tail $tail_share }
     lassign $pi c1 resistance c2 extra
     if {$extra eq {}} { set extra 0.0 }
     set circuit [dict get $context circuits $id $edge]
@@ -672,14 +595,13 @@ proc lipole::dcalc::drive {context id edge input pi {tail {}}} {
     } else {
         set c1 [expr {$c1 + $c2}]
     }
-    set load_fF [expr {($c1 + $c2) * 1e15}]
-    lassign [input_wave $context $id $edge $input $load_fF] input_mid wave
+    lassign [input_wave $context $id $edge $input] input_mid wave
 
     # start the integration no later than the input's first move
     set offset [expr {min(0.0, [lindex $wave 0 0] - 1e-12)}]
     set wave [lmap point $wave {list [expr {[lindex $point 0] - $offset}] [lindex $point 1]}]
     lassign [lipole::timing::integrate $circuit $c1 [expr {$input_mid - $offset}] $wave \
-        [lipole::libflow::output_shares $context] [list $vout $states] [list $tail] points] delay transition
+        [lipole::libflow::output_shares $context] [list $vout $states] $tail points] delay transition
     set derate [dict get $context thresholds slew_derate_from_library]
     return [dict create input_mid $input_mid \
         wave [lmap point $points {list [expr {[lindex $point 0] + $offset}] [lindex $point 1]}] \
@@ -698,72 +620,80 @@ proc lipole::dcalc::switch_level {context id edge} {
 # Driver's waveform into a lumped load (F), for the effective capacitance,
 # until it has passed a share of its swing.
 proc lipole::dcalc::lumped {context id edge input share capacitance} {
-    return [dict get [drive $context $id $edge $input [list $capacitance 0.0 0.0] $share] wave]
+    return [dict get [drive $context $id $edge $input [list $capacitance 0.0 0.0] [list $share]] wave]
 }
 
-# One net and edge: the driving point into the net's pi model and the far
-# end of the whole tree. The receivers' capacitances follow each sink's own
-# edge, from tables INSTANCE -> {{slew_ps low_fF high_fF} ...} of the
-# arriving edge. The pi model takes every pin at its low capacitance, and
-# its far node the sum of the pins' increases past their input threshold,
-# since the charge of the pins up to that point sets the driving-point
-# delay. The pi model, the driving point and the far end (by the step rule)
-# are taken again until no capacitance moves by more than cap_share.
-# Returns a dict of times in ps, capacitances in fF and resistances in
-# kohm: pi {C1 R C2 extra}, moments, elmore, dp {delay slew}, sinks
-# INSTANCE -> {delay slew}, caps INSTANCE -> {low high}, passes, step,
-# move, far_seconds (every far end with its step rule, over every pass),
-# input_mid, times, and the source {{t_ps v} ...} with from, to, switch
-# and marks, which a finer far end takes again.
+# One net and edge: the driver and the whole tree integrated together,
+# and beside it the driver into the net's pi model. The receivers'
+# capacitances follow each sink's own edge, from tables INSTANCE ->
+# {{slew_ps low_fF high_fF} ...} of the arriving edge, and are taken again
+# at the sinks' times until none moves by more than cap_share, first at the
+# step rule's first scale and then with the rule settled. The pi model
+# takes every pin at its low capacitance, and its far node the sum of the
+# pins' increases past their input threshold, since the charge of the pins
+# up to that point sets the driving-point delay. Returns a dict of times
+# in ps, capacitances in fF and resistances in kohm: dp {delay slew} and
+# sinks INSTANCE -> {delay slew} of the coupled run, pi {C1 R C2 extra},
+# pi_dp {delay slew}, moments, elmore, caps INSTANCE -> {low high},
+# passes, scale, move, seconds (every coupled run of the item), input_mid,
+# run (the settled coupled run, with the pin's wave), marks and switch.
 proc lipole::dcalc::evaluate {context id edge input network ladder tables} {
     variable cap_share
     variable cap_passes
     set thresholds [dict get $context thresholds]
     set derate [dict get $thresholds slew_derate_from_library]
-    set supply [dict get $context circuits $id $edge supply]
-    lassign [expr {$edge eq "fall" ? [list $supply 0.0] : [list 0.0 $supply]}] from to
     set all [marks $thresholds $edge]
     set marks [lrange $all 0 2]
     set switch [lindex $all 3]
 
-    # start every sink at the input's slew, and take the pins' capacitances
-    # again at the sinks' own slews until none moves by more than cap_share
+    # start every sink at the input's slew
     if {[dict exists $input slew_ps]} {
         set guess [dict get $input slew_ps]
     } else {
         set guess 20.0
     }
     set caps [dict map {instance table} $tables {receiver_at $table $guess}]
-    set far_seconds 0.0
+    set seconds 0.0
+    set settled 0
     for {set pass 1} {1} {incr pass} {
-        set pin_caps [dict map {instance pair} $caps {lindex $pair 0}]
-        set extra 0.0
-        dict for {instance pair} $caps { set extra [expr {$extra + [lindex $pair 1] - [lindex $pair 0]}] }
-        set moments [lipole::reduce::moments $network $pin_caps]
-        lassign [lipole::reduce::pi $moments] c1 kohm c2
-        set pi [list [expr {$c1 * 1e-15}] [expr {$kohm * 1e3}] [expr {$c2 * 1e-15}] [expr {$extra * 1e-15}]]
-        set point [drive $context $id $edge $input $pi]
-        set source [lmap sample [dict get $point wave] {list [expr {[lindex $sample 0] * 1e12}] [lindex $sample 1]}]
         set start [clock microseconds]
-        lassign [far_end_settled $ladder $caps $source $from $to $switch $marks] times step step_move
-        set far_seconds [expr {$far_seconds + ([clock microseconds] - $start) * 1e-6}]
+        set run [list lipole::dcalc::coupled $context $id $edge $input $ladder $caps $marks $switch]
+        if {$settled} {
+            lassign [settle $run] result scale move
+        } else {
+            set result [{*}$run 1.0]
+        }
+        set seconds [expr {$seconds + ([clock microseconds] - $start) * 1e-6}]
         set next [dict map {instance table} $tables {
-            pin_caps $table [dict get $times $instance] $marks $switch $derate
+            pin_caps $table [dict get $result sinks $instance] $marks $switch $derate
         }]
-        set move [largest_cap_move $caps $next]
-        if {$move <= $cap_share} break
+        set cap_move [largest_cap_move $caps $next]
+        if {$cap_move <= $cap_share} {
+            if {$settled} break
+            set settled 1
+            continue
+        }
         if {$pass >= $cap_passes} {
-            error "the receivers' capacitances still moved by [format %.3g [expr {100.0 * $move}]]% after $cap_passes passes"
+            error "the receivers' capacitances still moved by [format %.3g [expr {100.0 * $cap_move}]]% after $cap_passes passes"
         }
         set caps $next
     }
-    set input_mid [expr {[dict get $point input_mid] * 1e12}]
-    set sinks [dict map {instance list} $times {figures $marks $list $input_mid $derate}]
-    return [dict create pi [list $c1 $kohm $c2 $extra] moments $moments \
-        elmore [lipole::reduce::elmore $network $pin_caps] \
-        dp [list [dict get $point delay] [dict get $point slew]] sinks $sinks caps $caps \
-        passes $pass step $step move $step_move far_seconds $far_seconds input_mid $input_mid times $times \
-        from $from to $to switch $switch marks $marks source $source]
+
+    # the pi model at the pins' capacitances
+    set pin_caps [dict map {instance pair} $caps {lindex $pair 0}]
+    set extra 0.0
+    dict for {instance pair} $caps { set extra [expr {$extra + [lindex $pair 1] - [lindex $pair 0]}] }
+    set moments [lipole::reduce::moments $network $pin_caps]
+    lassign [lipole::reduce::pi $moments] c1 kohm c2
+    set pi [list [expr {$c1 * 1e-15}] [expr {$kohm * 1e3}] [expr {$c2 * 1e-15}] [expr {$extra * 1e-15}]]
+    set point [drive $context $id $edge $input $pi]
+
+    set input_mid [dict get $result input_mid]
+    set sinks [dict map {instance list} [dict get $result sinks] {figures $marks $list $input_mid $derate}]
+    return [dict create dp [figures $marks [dict get $result pin] $input_mid $derate] sinks $sinks \
+        pi [list $c1 $kohm $c2 $extra] pi_dp [list [dict get $point delay] [dict get $point slew]] \
+        moments $moments elmore [lipole::reduce::elmore $network $pin_caps] caps $caps passes $pass \
+        scale $scale move $move seconds $seconds input_mid $input_mid run $result marks $marks switch $switch]
 }
 
 # Capacitances {low high} of a receiver pin whose edge passed the marks

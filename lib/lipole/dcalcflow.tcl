@@ -5,17 +5,19 @@ namespace eval lipole::dcalcflow {
     variable sample {
         tt {slews {10 80} nets {invx1_m2_10 invx1_m3_100 bufx8_m2_150 invx1_fanout4_m2 nand2_m3_25
             nand2_trunk3_m3 aoi22_m2_50 aoi22_fanout4_m3 xor2_m4_40 xor2_spread3_m2 bufx8_trunk4_m4
-            bufx8_m5_300}}
-        ss {slews {20} nets {bufx8_m2_150 invx1_m3_100 nand2_trunk3_m3 xor2_spread3_m2}}
-        ff {slews {20} nets {bufx8_m2_150 nand2_m2m4_120 aoi22_trunk2_m2m3 xor2_m3_15}}
+            bufx8_m5_300 bufx8_spread4_m4m3 bufx8_m3_400 invx1_m2_200}}
+        ss {slews {20} nets {bufx8_m2_150 invx1_m3_100 nand2_trunk3_m3 xor2_spread3_m2 bufx8_spread4_m4m3}}
+        ff {slews {20} nets {bufx8_m2_150 nand2_m2m4_120 aoi22_trunk2_m2m3 xor2_m3_15 bufx8_spread4_m4m3}}
     }
 
     # every net of make all takes these slews
     variable slews {10 80}
 
     # the net of each corner on which the sample checks the step rule once
-    # more, and the net whose driving point the pi-swap fault moves
+    # more and measures the driver's own error, and the net whose pi model's
+    # driving point the pi-swap fault moves
     variable step_nets {tt invx1_m3_100 ss bufx8_m2_150 ff nand2_m2m4_120}
+    variable own_nets {tt invx1_m3_100 ss bufx8_m2_150 ff nand2_m2m4_120}
     variable fault_net bufx8_m2_150
 }
 
@@ -83,32 +85,29 @@ proc lipole::dcalcflow::read_receivers {path} {
 }
 
 # Timing context state of one arc of a delivered model: the record, its
-# output capacitance and, for a two-stage arc, its internal net's measured
-# waveforms, from the same decks as the Liberty's.
+# output capacitance and, for a two-stage arc integrated stage by stage, its
+# gate net's capacitances, from the same decks as the Liberty's.
 proc lipole::dcalcflow::arc_state {corner cell model id header} {
     set target [lipole::deck::kit_target $corner]
     set topology [lipole::kit::prepare $cell]
     set record [dict get $model arcs $id]
     set arc [lipole::libflow::arc_of $record $id]
-    set slews [lmap value [dict get $header template index_1] {expr {$value * 1e-12}}]
-    set loads [lmap value [dict get $header template index_2] {expr {$value * 1e-15}}]
     set decks [list [lipole::deck::outcap $target $topology $arc [dict get $record stage] \
         [lipole::libflow::joints $record]]]
-    if {[dict get $record stage kind] eq "two-stage"} {
-        foreach slew $slews {
-            lappend decks [lipole::deck::gateramp $target $topology $arc [dict get $record stage] $slew $loads]
-        }
+    if {[dict exists $record first]} {
+        lappend decks [lipole::deck::gatecap $target $topology $arc [dict get $record stage]]
+    } elseif {[dict get $record stage kind] eq "two-stage"} {
+        error "$cell $id at $corner: a two-stage arc without its first stage cannot be timed"
     }
     set entries [lipole::run::batch $decks]
     set outcap [lipole::electrical::read_outcap [file join [lindex $entries 0] outcap.txt] \
         [dict get [lindex $decks 0] name] [lipole::libflow::joints $record]]
-    set ramps {}
-    foreach slew $slews entry [lrange $entries 1 end] deck [lrange $decks 1 end] {
-        if {$entry eq {}} break
-        dict set ramps $slew [lipole::electrical::read_gateramp [file join $entry gateramp.txt] \
-            [dict get $deck name] $loads]
+    set gatecap {}
+    if {[dict exists $record first]} {
+        set gatecap [lipole::electrical::read_gatecap [file join [lindex $entries 1] gatecap.txt] \
+            [dict get [lindex $decks 1] name]]
     }
-    return [dict create record $record outcap $outcap ramps $ramps]
+    return [dict create record $record outcap $outcap ramps {} gatecap $gatecap]
 }
 
 # Delay and slew tables of one arc from the Liberty stage's tables of its
@@ -143,109 +142,26 @@ proc lipole::dcalcflow::net_tables {network receivers} {
 
 # Run the delay stage at some corners: every net (every 1) or the sample,
 # or only the nets named; with reference 1 also the ladder runs of the
-# kit's netlists. Writes one result file a net and corner.
+# kit's netlists and, for every item, the runs that measure the driver's
+# own error. Without reference the own error is measured on own_nets
+# alone. Writes one result file a net and corner.
 proc lipole::dcalcflow::delays {corners {every 0} {names {}} {reference 0}} {
-    variable step_nets
+    variable own_nets
     set layers [lipole::nets::layer_rc]
     set keys [lipole::flow::pending_keys]
     foreach corner $corners {
         set start [clock milliseconds]
         lassign [plan $corner $every] planned slews
-        if {[llength $names]} {
-            foreach name $names {
-                if {$name ni [lmap path [lipole::netflow::descriptions] {file rootname [file tail $path]}]} {
-                    error "no net $name in tests/cases/nets"
-                }
-            }
-            set planned $names
-        }
-        set delivered [lipole::libflow::cells $corner $keys]
-
-        # build every net and find its cells
-        set nets {}
-        set cells {}
-        foreach name $planned {
-            lassign [network $corner $name $layers] description back
-            set driver [dict get $back driver cell]
-            if {$driver ni $delivered} {
-                if {!$every} { error "net $name at $corner: its driver $driver is not delivered there" }
-                lipole::flow::log "net $name at $corner left out: its driver $driver is not delivered there"
-                continue
-            }
-            dict set nets $name $back
-            lappend cells $driver
-            dict for {instance receiver} [dict get $back receivers] { lappend cells [dict get $receiver cell] }
-        }
-        set cells [lsort -unique $cells]
-        set sides [lipole::netflow::sides $cells $corner]
-
-        # receiver capacitances at the kit's slews, which every cell's
-        # template must share
-        set headers {}
-        foreach cell $cells { dict set headers $cell [lipole::liberty::header $cell $corner] }
-        set first [lindex $cells 0]
-        set index_1 [dict get $headers $first template index_1]
-        foreach cell $cells {
-            if {[dict get $headers $cell template index_1] ne $index_1} {
-                error "$cell at $corner: the kit's slew index differs from that of $first"
-            }
-        }
-        set table_slews [lmap value $index_1 {expr {$value * 1e-12}}]
-        set receivers [lipole::reference::receivers [lipole::deck::kit_target $corner] $cells $sides $table_slews]
-        write_receivers $corner $sides $receivers
-
-        # one job a net for the worker pool
-        set jobs_run {}
-        set outputs {}
-        dict for {name back} $nets {
-            set cell [dict get $back driver cell]
-            set model [lipole::driver::load [lipole::driver::path $corner $cell models]]
-            set pin [lindex [dict get [lipole::nets::cell_pins $cell] inputs] 0]
-            set id [arc_id $model $pin [dict get $sides $cell $pin]]
-            set header [dict get $headers $cell]
-            set items {}
-            foreach edge {fall rise} { foreach slew $slews { lappend items [list $edge $slew] } }
-            set check [expr {$every || ([dict exists $step_nets $corner] && [dict get $step_nets $corner] eq $name)}]
-            set job [lipole::build_dir dcalc $corner $name.job]
-            set out [result_path $corner $name]
-            lipole::write_file $job [dict create corner $corner name $name every $every network $back \
-                cell $cell id $id arc [lipole::libflow::arc_of [dict get $model arcs $id] $id] sides $sides \
-                state [arc_state $corner $cell $model $id $header] thresholds [dict get $header thresholds] \
-                tables [arc_tables $corner $cell [dict get $model arcs $id] $id] \
-                receivers [net_tables $back $receivers] items $items check $check]
-            lappend jobs_run [dict create name "delay-net $corner $name" kind delay-net args [list $job] out $out]
-            lappend outputs $name $out
-        }
-        lipole::flow::log "integrating [dict size $nets] nets at $corner on [lipole::run::jobs] workers"
-        set integrated [clock milliseconds]
-        set counts [lipole::jobs::run $jobs_run]
-        lipole::flow::log "integrated [dict get $counts computed] nets and found [dict get $counts found]\
-            at $corner in [lipole::flow::seconds $integrated] s"
-
-        # the ladder runs of the kit's netlists
+        if {[llength $names]} { set planned [named_nets $names] }
+        set nets [built_nets $corner $planned $every $layers [lipole::libflow::cells $corner $keys]]
+        lassign [measure_receivers $corner $nets] sides headers receivers
+        set own [expr {$reference ? [dict keys $nets] : [own_net $corner $nets]}]
+        set outputs [integrate_nets $corner $nets $sides $headers $receivers $slews $every $own]
         if {$reference} {
-            set ladders {}
-            set slots {}
-            foreach {name out} $outputs {
-                set result [lipole::read_file $out]
-                foreach item [dict get $result items] {
-                    lappend ladders [ladder_item $result $item]
-                    lappend slots [list $name [dict get $item key]]
-                }
-            }
-            lipole::flow::log "running [llength $ladders] ladder decks at $corner"
-            set found {}
-            foreach slot $slots read [lipole::reference::ladders [lipole::deck::kit_target $corner] $ladders] {
-                lassign $slot name key
-                dict set found $name $key [reference_of $read]
-            }
-            foreach {name out} $outputs {
-                set result [lipole::read_file $out]
-                dict set result items [lmap item [dict get $result items] {
-                    dict set item reference [dict get $found $name [dict get $item key]]
-                }]
-                lipole::write_file $out $result
-            }
+            run_references $corner $outputs [dict keys $outputs] $own
+        } elseif {[llength $own]} {
+            run_references $corner $outputs {} $own
+            own_log $corner [dict get $outputs $own]
         }
         lipole::flow::log "delay stage at $corner: [dict size $nets] nets in [lipole::flow::seconds $start] s"
     }
@@ -258,6 +174,172 @@ proc lipole::dcalcflow::delays {corners {every 0} {names {}} {reference 0}} {
         if {[llength $problems]} { error "[llength $problems] delay misses disagree with signoff/pending" }
         lipole::flow::log "every delay miss stands in signoff/pending, and every such row still misses"
     }
+}
+
+# Nets named on the command line, each of which tests/cases/nets must hold.
+proc lipole::dcalcflow::named_nets {names} {
+    set known [lmap path [lipole::netflow::descriptions] {file rootname [file tail $path]}]
+    foreach name $names {
+        if {$name ni $known} { error "no net $name in tests/cases/nets" }
+    }
+    return $names
+}
+
+# The net of a corner's own-error check that the sample holds, or none.
+proc lipole::dcalcflow::own_net {corner nets} {
+    variable own_nets
+    if {[dict exists $own_nets $corner] && [dict exists $nets [dict get $own_nets $corner]]} {
+        return [dict get $own_nets $corner]
+    }
+    return {}
+}
+
+# Build every planned net at a corner and read it back: NAME -> network.
+# A net whose driver is not delivered there is left out of a whole run
+# and fails the sample.
+proc lipole::dcalcflow::built_nets {corner planned every layers delivered} {
+    set nets {}
+    foreach name $planned {
+        lassign [network $corner $name $layers] description back
+        set driver [dict get $back driver cell]
+        if {$driver ni $delivered} {
+            if {!$every} { error "net $name at $corner: its driver $driver is not delivered there" }
+            lipole::flow::log "net $name at $corner left out: its driver $driver is not delivered there"
+            continue
+        }
+        dict set nets $name $back
+    }
+    return $nets
+}
+
+# Side inputs, kit headers and receiver capacitances of every cell that
+# drives or receives one of the nets, at the kit's slews, which every
+# cell's template must share. Returns {sides headers receivers}.
+proc lipole::dcalcflow::measure_receivers {corner nets} {
+    set cells {}
+    dict for {name back} $nets {
+        lappend cells [dict get $back driver cell]
+        dict for {instance receiver} [dict get $back receivers] { lappend cells [dict get $receiver cell] }
+    }
+    set cells [lsort -unique $cells]
+    if {![llength $cells]} { error "no net to time at $corner" }
+    set sides [lipole::netflow::sides $cells $corner]
+    set headers {}
+    foreach cell $cells { dict set headers $cell [lipole::liberty::header $cell $corner] }
+    set first [lindex $cells 0]
+    set index_1 [dict get $headers $first template index_1]
+    foreach cell $cells {
+        if {[dict get $headers $cell template index_1] ne $index_1} {
+            error "$cell at $corner: the kit's slew index differs from that of $first"
+        }
+    }
+    set table_slews [lmap value $index_1 {expr {$value * 1e-12}}]
+    set thresholds [dict map {cell header} $headers {dict get $header thresholds}]
+    set receivers [lipole::reference::receivers [lipole::deck::kit_target $corner] $cells $sides $table_slews $thresholds]
+    write_receivers $corner $sides $receivers
+    return [list $sides $headers $receivers]
+}
+
+# Integrate every net on the worker pool, one job a net, the nets in own
+# with the driver's own error as well. Returns NAME -> result file.
+proc lipole::dcalcflow::integrate_nets {corner nets sides headers receivers slews every own} {
+    variable step_nets
+    set jobs_run {}
+    set outputs {}
+    dict for {name back} $nets {
+        set cell [dict get $back driver cell]
+        set model [lipole::driver::load [lipole::driver::path $corner $cell models]]
+        set pin [lindex [dict get [lipole::nets::cell_pins $cell] inputs] 0]
+        set id [arc_id $model $pin [dict get $sides $cell $pin]]
+        set header [dict get $headers $cell]
+        set items {}
+        foreach edge {fall rise} { foreach slew $slews { lappend items [list $edge $slew] } }
+        set check [expr {$every || ([dict exists $step_nets $corner] && [dict get $step_nets $corner] eq $name)}]
+        set job [lipole::build_dir dcalc $corner $name.job]
+        set out [result_path $corner $name]
+        lipole::write_file $job [dict create corner $corner name $name every $every network $back \
+            cell $cell id $id arc [lipole::libflow::arc_of [dict get $model arcs $id] $id] sides $sides \
+            state [arc_state $corner $cell $model $id $header] thresholds [dict get $header thresholds] \
+            tables [arc_tables $corner $cell [dict get $model arcs $id] $id] \
+            receivers [net_tables $back $receivers] items $items check $check own [expr {$name in $own}]]
+        lappend jobs_run [dict create name "delay-net $corner $name" kind delay-net args [list $job] out $out]
+        dict set outputs $name $out
+    }
+    lipole::flow::log "integrating [dict size $nets] nets at $corner on [lipole::run::jobs] workers"
+    set integrated [clock milliseconds]
+    set counts [lipole::jobs::run $jobs_run]
+    lipole::flow::log "integrated [dict get $counts computed] nets and found [dict get $counts found]\
+        at $corner in [lipole::flow::seconds $integrated] s"
+    return $outputs
+}
+
+# Transistor-level runs of the kit's netlists: the ladder of every item of
+# the nets in ladder_names, and the fixed-load and lumped runs of every
+# item of the nets in own_names, in one batch. Each result file takes
+# them in as reference and own_reference.
+proc lipole::dcalcflow::run_references {corner outputs ladder_names own_names} {
+    set items {}
+    set slots {}
+    foreach name [lsort -unique [concat $ladder_names $own_names]] {
+        set result [lipole::read_file [dict get $outputs $name]]
+        foreach item [dict get $result items] {
+            set key [dict get $item key]
+            if {$name in $ladder_names} {
+                lappend items [ladder_item $result $item]
+                lappend slots [list $name $key reference]
+            }
+            if {$name in $own_names} {
+                lappend items [ladder_item $result $item fixed] [ladder_item $result $item lumped]
+                lappend slots [list $name $key fixed] [list $name $key lumped]
+            }
+        }
+    }
+    lipole::flow::log "running [llength $items] transistor-level decks of whole nets at $corner"
+    set found {}
+    foreach slot $slots read [lipole::reference::ladders [lipole::deck::kit_target $corner] $items] {
+        lassign $slot name key kind
+        dict set found $name $key $kind [reference_of $read]
+    }
+    dict for {name by_key} $found {
+        set out [dict get $outputs $name]
+        set result [lipole::read_file $out]
+        dict set result items [lmap item [dict get $result items] {
+            set runs [dict get $by_key [dict get $item key]]
+            if {[dict exists $runs reference]} { dict set item reference [dict get $runs reference] }
+            if {[dict exists $runs fixed]} {
+                dict set item own_reference [dict create fixed [dict get $runs fixed] lumped [dict get $runs lumped]]
+            }
+            set item
+        }]
+        lipole::write_file $out $result
+    }
+}
+
+# Log the driver's own error of every item of one result file.
+proc lipole::dcalcflow::own_log {corner out} {
+    set result [lipole::read_file $out]
+    foreach item [dict get $result items] {
+        lassign [dict get $item key] edge slew
+        lassign [own_errors $item] fixed lumped
+        lipole::flow::log [format "driver's own error, %s at %s, %s at %s ps: into the tree %+.2f%% delay, %+.2f%% slew;\
+            into the lumped load %+.2f%% delay, %+.2f%% slew" [dict get $result name] $corner $edge $slew {*}$fixed {*}$lumped]
+    }
+}
+
+# The driver's own errors of an item, in percent: {{delay slew} {delay
+# slew}} of the driving point into the tree with fixed receiver loads and
+# into the lumped load, each lipole's against the kit netlist's.
+proc lipole::dcalcflow::own_errors {item} {
+    if {![dict exists $item own_reference]} { error "item [dict get $item key] holds no runs of the driver's own error" }
+    set result {}
+    foreach kind {fixed lumped} key {dp lumped_dp} {
+        set pair {}
+        foreach value [dict get $item own $key] expected [dict get $item own_reference $kind dp] {
+            lappend pair [expr {100.0 * ($value - $expected) / $expected}]
+        }
+        lappend result $pair
+    }
+    return $result
 }
 
 # Items over their allowance in the results of some corners, by pending
@@ -330,16 +412,33 @@ proc lipole::dcalcflow::reference_of {read} {
         }] seconds [dict get $read seconds]]
 }
 
-# Ladder item of one result item, sized by lipole's own figures.
-proc lipole::dcalcflow::ladder_item {result item} {
+# Ladder item of one result item, sized by lipole's own figures: the
+# whole net with its receivers' netlists, with each receiver as a fixed
+# capacitor (fixed), or the driver into one capacitor (lumped).
+proc lipole::dcalcflow::ladder_item {result item {kind ladder}} {
     lassign [dict get $item key] edge slew
-    return [dict create network [dict get $result network] sides [dict get $result sides] \
-        arc [dict get $result arc] edge $edge slew [expr {$slew * 1e-12}] hint [hint $item]]
+    set ladder [dict create network [dict get $result network] sides [dict get $result sides] \
+        arc [dict get $result arc] edge $edge slew [expr {$slew * 1e-12}] hint [hint $item] \
+        thresholds [dict get $result thresholds]]
+    switch -- $kind {
+        ladder {}
+        fixed {
+            dict set ladder loads [dict map {instance fF} [dict get $item own loads] {expr {$fF * 1e-15}}]
+        }
+        lumped {
+            dict set ladder network [lipole::reference::lumped_network [dict get $result network] \
+                [dict get $item own lumped_fF]]
+        }
+        default { error "unknown kind of ladder item '$kind'" }
+    }
+    return $ladder
 }
 
 # The worker's part: every item of one net's job, with the effective
-# capacitances, the cell delay of lipole's own table at them and, where the
-# job asks, the step rule checked once more.
+# capacitances, the cell delay of lipole's own table at them, where the job
+# asks the step rule checked once more, and where it asks the driver's own
+# error: the coupled run with every receiver fixed at its capacitance up
+# to the threshold, and the driver into the lumped total of those loads.
 proc lipole::dcalcflow::net_job {path out} {
     set job [lipole::read_file $path]
     set id [dict get $job id]
@@ -348,6 +447,7 @@ proc lipole::dcalcflow::net_job {path out} {
     set network [dict get $job network]
     set ladder [lipole::dcalc::ladder $network]
     set tables [dict get $job tables]
+    set derate [dict get $job thresholds slew_derate_from_library]
     set items {}
     foreach item [dict get $job items] {
         lassign $item edge slew
@@ -361,30 +461,48 @@ proc lipole::dcalcflow::net_job {path out} {
                 [dict get $tables $edge delay] $slew [lindex $effective 0 0] 1] \
             [lipole::libflow::interpolate [dict get $tables index_1] [dict get $tables index_2] \
                 [dict get $tables $edge slew] $slew [lindex $effective 1 0] 1]]
-        set entry [dict create key $item pi [dict get $result pi] moments [dict get $result moments] \
-            elmore [dict get $result elmore] dp [dict get $result dp] sinks [dict get $result sinks] \
-            caps [dict get $result caps] passes [dict get $result passes] step [dict get $result step] \
-            move [dict get $result move] far_seconds [dict get $result far_seconds] \
+        set entry [dict create key $item dp [dict get $result dp] sinks [dict get $result sinks] \
+            pi [dict get $result pi] pi_dp [dict get $result pi_dp] moments [dict get $result moments] \
+            elmore [dict get $result elmore] caps [dict get $result caps] passes [dict get $result passes] \
+            scale [dict get $result scale] move [dict get $result move] tree_seconds [dict get $result seconds] \
             effective $effective nldm $nldm]
+        set marks [dict get $result marks]
+        set switch [dict get $result switch]
 
-        # halve the settled steps once more and see that no figure moves
+        # halve the settled step rule once more and see that no figure moves
         if {[dict get $job check]} {
-            set finer [lipole::dcalc::far_end $ladder [dict get $result caps] [dict get $result source] \
-                [expr {0.5 * [dict get $result step]}] [dict get $result from] [dict get $result to] \
-                [dict get $result switch] [dict get $result marks]]
-            set check [lipole::dcalc::largest_move [dict get $result times] $finer]
+            set finer [lipole::dcalc::coupled $context $id $edge $input $ladder [dict get $result caps] \
+                $marks $switch [expr {0.5 * [dict get $result scale]}]]
+            set check [lipole::dcalc::coupled_move [dict get $result run] $finer]
             if {$check > $lipole::dcalc::settle_ps} {
-                error "net [dict get $job name] at [dict get $job corner], $edge at $slew ps: halving the far end's\
-                    settled steps once more moved a figure by [format %.4f $check] ps"
+                error "net [dict get $job name] at [dict get $job corner], $edge at $slew ps: halving the coupled\
+                    run's settled steps once more moved a figure by [format %.4f $check] ps"
             }
             dict set entry check_move $check
+        }
+
+        # the driver into the same tree with fixed receiver loads, and lumped
+        if {[dict get $job own]} {
+            set loads [dict map {instance pair} [dict get $result caps] {lindex $pair 0}]
+            set fixed_caps [dict map {instance fF} $loads {list $fF $fF}]
+            lassign [lipole::dcalc::settle [list lipole::dcalc::coupled $context $id $edge $input $ladder \
+                $fixed_caps $marks $switch]] fixed
+            set input_mid [dict get $fixed input_mid]
+            set lumped_fF [tcl::mathop::+ 0.0 {*}[dict values $loads] {*}[dict get $ladder caps]]
+            set lumped [lipole::dcalc::drive $context $id $edge $input [list [expr {$lumped_fF * 1e-15}] 0.0 0.0]]
+            dict set entry own [dict create loads $loads lumped_fF $lumped_fF \
+                dp [lipole::dcalc::figures $marks [dict get $fixed pin] $input_mid $derate] \
+                sinks [dict map {instance times} [dict get $fixed sinks] {
+                    lipole::dcalc::figures $marks $times $input_mid $derate
+                }] \
+                lumped_dp [list [dict get $lumped delay] [dict get $lumped slew]]]
         }
         dict set entry seconds [expr {([clock microseconds] - $start) * 1e-6}]
         lappend items $entry
     }
     lipole::write_file $out [dict create corner [dict get $job corner] name [dict get $job name] \
         every [dict get $job every] network $network cell [dict get $job cell] id $id arc [dict get $job arc] \
-        sides [dict get $job sides] items $items]
+        sides [dict get $job sides] thresholds [dict get $job thresholds] items $items]
 }
 
 # Delay calculation of one net of a SPEF file against a driver model file,
@@ -453,10 +571,12 @@ proc ::lipole::dcalc {spef model_path args} {
         set result [lipole::dcalc::evaluate $context $id $edge [list slew_ps $slew] $network $ladder $of_edge]
         lassign [dict get $result pi] c1 r c2 extra
         lassign [dict get $result dp] delay transition
+        lassign [dict get $result pi_dp] pi_delay pi_transition
         lassign [lipole::dcalc::effective $context $id $edge [list slew_ps $slew] [dict get $result pi]] first second
         lappend lines "$edge: pi C1 [format %.4f $c1] fF, R [format %.4f $r] kohm, C2 [format %.4f $c2] fF,\
             and [format %.4f $extra] fF more on C2 past the receivers' input threshold" \
             "$edge: driving point delay [format %.3f $delay] ps, slew [format %.3f $transition] ps" \
+            "$edge: pi model's driving point delay [format %.3f $pi_delay] ps, slew [format %.3f $pi_transition] ps" \
             "$edge: effective capacitance [lipole::dcalcflow::ceff_text $first] to the middle threshold, [lipole::dcalcflow::ceff_text $second] to the slew's second"
         dict for {instance pair} [dict get $result sinks] {
             lassign $pair sink_delay sink_slew

@@ -98,13 +98,21 @@ proc lipole::deck::logic {target topology vectors {internal {}}} {
         text $text outputs {logic.txt 1}]
 }
 
-# Output swept at each supply of a family, with the arc's vector for the network.
+# Output swept at each supply of a family, with the arc's vector for the
+# network. An output that is an internal net (a first stage's) is forced
+# through an extra port.
 proc lipole::deck::sweep {target topology arc network family supplies} {
     set cell [dict get $topology cell]
     set vector [dict get $arc $network]
     set output [dict get $arc output]
     set ports [port_nodes $topology $vector $output]
-    set map [concat [common_map $target $cell] [list @FAMILY@ $family \
+    set netlist [netlist $target $cell]
+    set subckt $cell
+    if {$output ni [dict get $topology ports]} {
+        lassign [lipole::kit::expose $topology $output [lipole::logic::net_node $topology $output]] netlist subckt
+        lappend ports out
+    }
+    set map [concat [list @NETLIST@ $netlist @SUBCKT@ $subckt] [common_map $target $cell] [list @FAMILY@ $family \
         @ARC@ [dict get $arc id] @NETWORK@ $network @OUTPUT@ out \
         @PORTS@ [join $ports] @SUPPLIES@ [join $supplies]]]
     set text [string map $map [template supply]]
@@ -285,9 +293,15 @@ proc lipole::deck::device {target topology element network vector family supplie
 proc lipole::deck::capacitance {target topology arc network net} {
     set cell [dict get $topology cell]
     set corner [dict get $target corner]
-    lassign [lipole::kit::expose $topology $net [lipole::logic::net_node $topology $net]] netlist subckt
-    set ports [port_nodes $topology [dict get $arc $network] [dict get $arc output]]
-    lappend ports node
+    set output [dict get $arc output]
+    set ports [port_nodes $topology [dict get $arc $network] $output]
+    if {$output in [dict get $topology ports]} {
+        lassign [lipole::kit::expose $topology $net [lipole::logic::net_node $topology $net]] netlist subckt
+        lappend ports node
+    } else {
+        lassign [lipole::kit::expose_nets $topology [list $net $output]] netlist subckt
+        lappend ports node out
+    }
     set level [format %.4g [expr {0.5 * [lipole::corner $corner supply]}]]
     set map [concat [list @NETLIST@ $netlist @SUBCKT@ $subckt @ARC@ [dict get $arc id] \
         @NETWORK@ $network @NET@ $net @OUTPUT_LEVEL@ $level @PORTS@ [join $ports] \

@@ -174,18 +174,51 @@ proc lipole::electrical::outcap {target topology arc stage {joints {}}} {
 # the input's 50% level and the slew thresholds' levels, in V; the ramp's
 # begin and length, the stop time after settle, and the step, at most
 # step_limit and a twentieth of the ramp, in s.
-proc lipole::deck::edge_timing {supply slew settle step_limit} {
-    lassign $lipole::slew_shares lower upper
+# Given the thresholds of a Liberty header and the directions of the input
+# and of the measured edge, the slew is a Liberty slew and the levels are
+# the header's: input (the input's threshold), output (the edge's delay
+# threshold), and low and high (the edge's slew thresholds), in V.
+proc lipole::deck::edge_timing {supply slew settle step_limit {thresholds {}} {input rise} {edge rise}} {
     set begin $lipole::electrical::ramp_begin
-    set ramp [expr {$slew / ($upper - $lower)}]
-    return [dict create half [format %.4g [expr {0.5 * $supply}]] \
-        low [format %.4g [expr {$lower * $supply}]] high [format %.4g [expr {$upper * $supply}]] \
-        begin $begin ramp $ramp stop [format %.4g [expr {$begin + $ramp + $settle}]] \
+    if {![llength $thresholds]} {
+        lassign $lipole::slew_shares lower upper
+        set ramp [expr {$slew / ($upper - $lower)}]
+        return [dict create half [format %.4g [expr {0.5 * $supply}]] \
+            low [format %.4g [expr {$lower * $supply}]] high [format %.4g [expr {$upper * $supply}]] \
+            begin $begin ramp $ramp stop [format %.4g [expr {$begin + $ramp + $settle}]] \
+            step [format %.4g [expr {min($step_limit, $ramp / 20.0)}]]]
+    }
+
+    # stretch the ramp so that its own slew thresholds lie the derated slew apart
+    set ramp [ramp_length $thresholds $input $slew]
+    set levels [dict create begin $begin ramp $ramp stop [format %.4g [expr {$begin + $ramp + $settle}]] \
         step [format %.4g [expr {min($step_limit, $ramp / 20.0)}]]]
+    foreach {key name direction} [list input input_threshold_pct $input output output_threshold_pct $edge \
+            low slew_lower_threshold_pct $edge high slew_upper_threshold_pct $edge] {
+        dict set levels $key [format %.4g [expr {[dict get $thresholds ${name}_$direction] / 100.0 * $supply}]]
+    }
+    return $levels
+}
+
+# Length of a straight ramp in one direction whose slew, between that
+# direction's slew thresholds and derated, is the Liberty slew given.
+proc lipole::deck::ramp_length {thresholds direction slew} {
+    set lower [expr {[dict get $thresholds slew_lower_threshold_pct_$direction] / 100.0}]
+    set upper [expr {[dict get $thresholds slew_upper_threshold_pct_$direction] / 100.0}]
+    return [expr {$slew / [dict get $thresholds slew_derate_from_library] / ($upper - $lower)}]
+}
+
+# Direction of the input's move on the edge of the output that the arc's
+# network turns on (fall: the pull-down).
+proc lipole::deck::input_direction {arc edge} {
+    set pin [dict get $arc pin]
+    set on [expr {$edge eq "fall" ? "pulldown" : "pullup"}]
+    set off [expr {$edge eq "fall" ? "pullup" : "pulldown"}]
+    return [expr {[dict get $arc $on $pin] > [dict get $arc $off $pin] ? "rise" : "fall"}]
 }
 
 # The input's move on the edge of the output that the arc's network turns
-# on (fall: the pull-down): its direction and the points of its ramp.
+# on: its direction and the points of its ramp.
 proc lipole::deck::input_edge {arc edge supply begin ramp} {
     set pin [dict get $arc pin]
     set on [expr {$edge eq "fall" ? "pulldown" : "pullup"}]
@@ -309,4 +342,106 @@ proc lipole::electrical::gateramp {target topology arc stage slews loads} {
         dict set result $slew [read_gateramp [file join $entry gateramp.txt] [dict get $deck name] $loads]
     }
     return $result
+}
+
+# Capacitance of a two-stage arc's internal gate net at its two vectors: the
+# net's whole capacitance and its coupling to the arc's input and output.
+# One instance has the net exposed and free at DC for the injected current,
+# every input held at the vector's level and the output held at the rail.
+proc lipole::deck::gatecap {target topology arc stage} {
+    set cell [dict get $topology cell]
+    set corner [dict get $target corner]
+    set supply [lipole::corner $corner supply]
+    set frequency $lipole::electrical::frequency
+    set pin [dict get $arc pin]
+    set gate [dict get $stage gate]
+    set output [dict get $arc output]
+    set inputs [dict get $topology inputs]
+    if {[dict get $stage kind] ne "two-stage" || $gate in [dict get $topology ports]} {
+        error "$cell [dict get $arc id]: the gate $gate is not the internal net of a two-stage arc"
+    }
+
+    # expose the gate net as an extra port
+    lassign [lipole::kit::expose_nets $topology [list $gate]] netlist subckt
+
+    # connect the instance
+    set ports {}
+    foreach port [dict get $topology ports] {
+        set node [string tolower $port]
+        switch -exact -- [string toupper $port] {
+            VSS { lappend ports 0 }
+            VDD { lappend ports vdd }
+            default {
+                if {$port in $inputs} {
+                    lappend ports in_$node
+                } elseif {$port eq $output} {
+                    lappend ports held
+                } else {
+                    lappend ports open_$node
+                }
+            }
+        }
+    }
+    lappend ports gate
+
+    # hold every input and step through the two vectors
+    set sources {}
+    foreach input $inputs {
+        set level [expr {[dict get $arc pulldown $input] ? $supply : 0}]
+        lappend sources "vin_[string tolower $input] in_[string tolower $input] 0 dc $level"
+    }
+    set meter vin_[string tolower $pin]
+    set analyses {}
+    foreach network {pulldown pullup} {
+        foreach input $inputs {
+            set level [expr {[dict get $arc $network $input] ? $supply : 0}]
+            lappend analyses "alter vin_[string tolower $input] dc = $level"
+        }
+        set rail [expr {$network eq "pulldown" ? 0 : $supply}]
+        lappend analyses \
+            "alter vheld dc = $rail" \
+            "ac lin 1 $frequency $frequency" \
+            "let whole = imag(1/v(gate))/(2*pi*$frequency)" \
+            "let input = imag(i($meter)/v(gate))/(2*pi*$frequency)" \
+            "let output = imag(i(vheld)/v(gate))/(2*pi*$frequency)" \
+            "set gate_$network = \"\$&whole\"" \
+            "set input_$network = \"\$&input\"" \
+            "set output_$network = \"\$&output\""
+    }
+    set values {$gate_pulldown $gate_pullup $input_pulldown $input_pullup $output_pulldown $output_pullup}
+
+    set map [concat [list @NETLIST@ $netlist @SUBCKT@ $subckt @ARC@ [dict get $arc id] \
+        @GATE@ $gate @PIN@ $pin @OUTPUT@ $output @SOURCES@ [join $sources \n] \
+        @HELD_LEVEL@ 0 @PORTS@ [join $ports] @ANALYSES@ [join $analyses \n] @VALUES@ $values] \
+        [common_map $target $cell]]
+    set text [string map $map [template gatecap]]
+    set name [safe gatecap-$cell-$corner-[dict get $arc id]]
+    return [dict create name $name text $text outputs {gatecap.txt 1}]
+}
+
+# Read the gate net's capacitances of a finished gatecap run, in fF. Only the
+# whole capacitance must be positive; a coupling is read as it comes.
+proc lipole::electrical::read_gatecap {path name} {
+    if {[catch {lipole::run::read_table $path} rows]} {
+        error "deck $name: $rows"
+    }
+    set row [lindex $rows 0]
+    if {[llength $rows] != 1 || [llength $row] != 6} {
+        error "deck $name: $path holds [llength [concat {*}$rows]] values, not the 6 of one row"
+    }
+    set result {}
+    foreach quantity {gate_fF gate_fF input_fF input_fF output_fF output_fF} \
+            network {pulldown pullup pulldown pullup pulldown pullup} value $row {
+        if {$quantity eq "gate_fF" && $value <= 0.0} {
+            error "deck $name: $quantity at the $network vector is $value, not positive"
+        }
+        dict set result $quantity $network [format %.4g [expr {$value * 1e15}]]
+    }
+    return $result
+}
+
+proc lipole::electrical::gatecap {target topology arc stage} {
+    set deck [lipole::deck::gatecap $target $topology $arc $stage]
+    set entry [lindex [lipole::run::batch [list $deck] [dict get $target runs]] 0]
+    return [read_gatecap [file join $entry gatecap.txt] [dict get $deck name]]
 }

@@ -109,6 +109,7 @@ proc lipole::flow::drivers {cells corners} {
                 dict set arc stage [lipole::logic::stage $topology $arc $truth $nets]
                 dict set arc structure [lipole::logic::structure $topology $arc $truth $nets]
                 dict set arc networks [networks $topology $arc $truth $nets]
+                dict set arc first [first_stage $topology $arc $truth $nets]
                 lappend arcs $arc
             }
             dict set jobs $corner $cell truth $truth
@@ -149,6 +150,32 @@ proc lipole::flow::drivers {cells corners} {
                 }
                 lappend slots [list $corner $cell $id gate]
                 lappend decks [lipole::deck::gate $target $topology $arc [dict get $arc stage]]
+
+                # the first stage's families, node capacitances and device families
+                set first [dict get $arc first]
+                if {$first ne {}} {
+                    set first_id [dict get $first id]
+                    foreach network {pulldown pullup} {
+                        dict for {family deck} [family_decks $target $topology $first $network] {
+                            lappend slots [list $corner $cell $first_id $network $family]
+                            lappend decks $deck
+                        }
+                        set tree [dict get $first networks $network tree]
+                        foreach net [lipole::stack::joints $tree] {
+                            lappend slots [list $corner $cell $first_id $network capacitance $net]
+                            lappend decks [lipole::deck::capacitance $target $topology $first $network $net]
+                        }
+                        foreach element [lipole::stack::leaves $tree] {
+                            dict set element output [dict get $arc output]
+                            set name [lipole::stack::name $element]
+                            foreach family {supply threshold} {
+                                lappend slots [list $corner $cell $first_id $network device $name $family]
+                                lappend decks [lipole::deck::device $target $topology $element $network \
+                                    [dict get $first $network] $family $supplies]
+                            }
+                        }
+                    }
+                }
 
                 # A two-stage arc's input moves before its output stage does, so the
                 # rising output is read with the inputs at the pull-up's vector.
@@ -204,7 +231,12 @@ proc lipole::flow::drivers {cells corners} {
             foreach arc [dict get $job arcs] {
                 set path [arc_path $corner $cell [dict get $arc id] job]
                 set out [arc_path $corner $cell [dict get $arc id] result]
-                lipole::write_file $path [arc_job $corner $arc [dict get $cell_entries [dict get $arc id]] $starts]
+                set first_entries {}
+                if {[dict get $arc first] ne {}} {
+                    set first_entries [dict get $cell_entries [dict get $arc first id]]
+                }
+                lipole::write_file $path [arc_job $corner $arc [dict get $cell_entries [dict get $arc id]] $starts \
+                    $first_entries]
                 lappend jobs_run [dict create name "prove-arc $corner $cell [dict get $arc id]" kind prove-arc \
                     args [list $path] out $out]
             }
@@ -233,6 +265,35 @@ proc lipole::flow::drivers {cells corners} {
         }
     }
     return $summary
+}
+
+# First stage of a two-stage arc whose gate is an internal net: the arc that
+# drives that net from the same input pin, with the net as its output. Its
+# pull-down network conducts at whichever of the arc's two vectors holds the
+# net low, and its pull-up at the other. Empty for every other arc.
+proc lipole::flow::first_stage {topology arc truth nets} {
+    set cell [dict get $topology cell]
+    set stage [dict get $arc stage]
+    set gate [dict get $stage gate]
+    if {[dict get $stage kind] ne "two-stage" || $gate in [dict get $topology ports]} { return {} }
+    set index [lipole::logic::index $topology $truth]
+    set vectors {}
+    foreach network {pulldown pullup} {
+        set vector [dict get $arc $network]
+        set level [dict get [lipole::logic::levels $topology $truth $nets $index $vector] $gate]
+        if {$level ni {0 1}} { error "$cell [dict get $arc id]: the gate net $gate is not at a rail at the $network vector" }
+        dict set vectors $level $vector
+    }
+    if {[dict size $vectors] != 2} { error "$cell [dict get $arc id]: the gate net $gate does not switch between the arc's vectors" }
+    set first [dict create id [dict get $arc id]/first pin [dict get $arc pin] output $gate \
+        pulldown [dict get $vectors 0] pullup [dict get $vectors 1]]
+    set first_stage [lipole::logic::stage $topology $first $truth $nets]
+    if {[dict get $first_stage kind] ne "single" || [dict get $first_stage gate] ne [dict get $arc pin]} {
+        error "$cell [dict get $arc id]: the gate net $gate is not driven by the input [dict get $arc pin] alone"
+    }
+    dict set first stage $first_stage
+    dict set first networks [networks $topology $first $truth $nets]
+    return $first
 }
 
 # Structure of an arc's two networks: the oriented tree of the devices that
@@ -266,14 +327,28 @@ proc lipole::flow::arc_path {corner cell id kind} {
     return [lipole::build_dir fit arcs $corner $cell [lipole::deck::safe $id]-$kind.txt]
 }
 
-# Everything a worker needs to compose and prove one arc.
-proc lipole::flow::arc_job {corner arc entries starts} {
+# Everything a worker needs to compose and prove one arc, with its first
+# stage's networks where it has one.
+proc lipole::flow::arc_job {corner arc entries starts {first_entries {}}} {
     set rise [expr {[dict exists $entries gate_rise] ? [dict get $entries gate_rise] : [dict get $entries gate]}]
     set job [dict create corner $corner starts $starts gate [dict get $entries gate] gate_rise $rise \
         record [dict create id [dict get $arc id] pin [dict get $arc pin] \
             output [dict get $arc output] when [dict get $arc when] sense [dict get $arc sense] \
             stage [dict get $arc stage] structure [dict get $arc structure] \
             held [dict get $arc networks held]]]
+    dict for {network part} [network_parts $corner $arc $entries] { dict set job $network $part }
+    if {[dict get $arc first] ne {}} {
+        set first [dict get $arc first]
+        dict set job first [dict merge [dict create gate [dict get $first pin] output [dict get $first output] \
+            held [dict get $first networks held]] [network_parts $corner $first $first_entries]]
+    }
+    return $job
+}
+
+# Each network of an arc as a job takes it: its vector, tree, device fits,
+# families and internal node capacitances.
+proc lipole::flow::network_parts {corner arc entries} {
+    set parts {}
     foreach network {pulldown pullup} {
         set tree [dict get $arc networks $network tree]
         set devices {}
@@ -290,11 +365,11 @@ proc lipole::flow::arc_job {corner arc entries starts} {
             if {$value <= 0.0} { error "net $net of [dict get $arc id] $network: capacitance $value F is not positive" }
             dict set capacitances $net [format %.4g [expr {$value * 1e15}]]
         }
-        dict set job $network [dict create vector [dict get $arc $network] tree $tree \
+        dict set parts $network [dict create vector [dict get $arc $network] tree $tree \
             devices $devices supply [dict get $entries $network supply] \
             near [dict get $entries $network near] capacitances $capacitances]
     }
-    return $job
+    return $parts
 }
 
 # Fit and proof of one device family, written where the arcs read it.
@@ -327,23 +402,22 @@ proc lipole::flow::prove_arc {path out} {
     set errors {}
     set composed {}
     foreach network {pulldown pullup} {
-        set part [dict get $job $network]
-        set devices {}
-        set records {}
-        dict for {name file} [dict get $part devices] {
-            set fit [lipole::read_file $file]
-            dict set devices $name [dict get $fit parameters]
-            dict set records $name $fit
+        lassign [prove_network $corner [dict get $job $network] $network] part pair points
+        foreach point $points { lappend errors "[list $id] $network $point" }
+        dict set record $network $part
+        dict set composed $network $pair
+    }
+
+    # the first stage's networks on their own supply families
+    if {[dict exists $job first]} {
+        set first [dict create gate [dict get $job first gate] output [dict get $job first output] \
+            held [dict get $job first held]]
+        foreach network {pulldown pullup} {
+            lassign [prove_network $corner [dict get $job first $network] $network] part pair points
+            foreach point $points { lappend errors "[list $id/first] $network $point" }
+            dict set first $network $part
         }
-        set curves [curves [dict create supply [dict get $part supply] near [dict get $part near]] \
-            $network $corner]
-        set proof [lipole::proof::composed [dict get $part tree] $devices $corner $curves]
-        foreach point [dict get $proof points] { lappend errors "[list $id] $network $point" }
-        dict unset proof points
-        dict set record $network [dict create vector [dict get $part vector] \
-            structure [dict get $part tree] capacitances_fF [dict get $part capacitances] \
-            devices $records proof $proof]
-        dict set composed $network [list [dict get $part tree] $devices]
+        dict set record first $first
     }
 
     # stage current of both composed networks on the gate family, the rising
@@ -363,6 +437,37 @@ proc lipole::flow::prove_arc {path out} {
     dict set record gate_family [dict create errors $gate_errors \
         budget [lipole::proof::stage_worst $gate_errors [dict get $job starts]]]
     lipole::write_file $out [list $record $errors]
+}
+
+# One network of a job composed from its device fits and proved on its own
+# supply family: {part {tree devices} points}, the part as the model holds
+# it and the proof's points.
+proc lipole::flow::prove_network {corner part network} {
+    set devices {}
+    set records {}
+    dict for {name file} [dict get $part devices] {
+        set fit [lipole::read_file $file]
+        dict set devices $name [dict get $fit parameters]
+        dict set records $name $fit
+    }
+    if {[catch {curves [dict create supply [dict get $part supply] near [dict get $part near]] \
+            $network $corner} curves]} {
+        error "$network network, deck \"[deck_title [dict get $part supply]]\" or\
+            \"[deck_title [dict get $part near]]\": $curves"
+    }
+    set proof [lipole::proof::composed [dict get $part tree] $devices $corner $curves]
+    set points [dict get $proof points]
+    dict unset proof points
+    return [list [dict create vector [dict get $part vector] structure [dict get $part tree] \
+        capacitances_fF [dict get $part capacitances] devices $records proof $proof] \
+        [list [dict get $part tree] $devices] $points]
+}
+
+# Title line of the deck that a cache entry holds, or the entry itself.
+proc lipole::flow::deck_title {entry} {
+    set path [file join $entry deck.sp]
+    if {[catch {lipole::read_file $path} text]} { return $entry }
+    return [lindex [split $text \n] 0]
 }
 
 proc lipole::flow::model_of {corner cell job} {

@@ -13,7 +13,7 @@ namespace eval lipole::jobs {
             lib/lipole/fit.tcl lib/lipole/deck.tcl lib/lipole/run.tcl}
         timing-arc {lib/lipole/libflow.tcl lib/lipole/timing.tcl lib/lipole/stack.tcl lib/lipole/model.tcl
             lib/lipole/electrical.tcl lib/lipole/flow.tcl}
-        delay-net {lib/lipole/dcalcflow.tcl lib/lipole/dcalc.tcl lib/lipole/libflow.tcl lib/lipole/timing.tcl
+        delay-net {lib/lipole/dcalcflow.tcl lib/lipole/dcalc.tcl lib/lipole/coupled.tcl lib/lipole/libflow.tcl lib/lipole/timing.tcl
             lib/lipole/stack.tcl lib/lipole/model.tcl lib/lipole/electrical.tcl lib/lipole/reduce.tcl
             lib/lipole/flow.tcl}
     }

@@ -318,9 +318,11 @@ proc lipole::libflow::misses {interpolated value} {
 }
 
 # Context of the timing model for side states given as id -> {record
-# outcap ramps}: each state's circuit at both edges, with the mean of the
-# output and coupling capacitances at the pull-down and pull-up vectors,
-# settled at the edge's first vector.
+# outcap ramps ?gatecap?}: each state's circuit at both edges, with the mean
+# of the output and coupling capacitances at the pull-down and pull-up
+# vectors, settled at the edge's first vector. A two-stage arc with its gate
+# net's capacitances (gatecap) is integrated stage by stage; without them it
+# is driven by its internal net's measured waveforms (ramps).
 proc lipole::libflow::context {corner states thresholds} {
     set supply [lipole::corner $corner supply]
     set mean [list apply {{pair} {expr {0.5 * ([dict get $pair pulldown] + [dict get $pair pullup])}}}]
@@ -331,9 +333,16 @@ proc lipole::libflow::context {corner states thresholds} {
         dict for {net pair} [dict get $outcap joints_fF] {
             foreach network {pulldown pullup} { dict set couplings $network:$net [{*}$mean $pair] }
         }
+        set first_fF {}
+        if {[dict exists $state gatecap] && [dict size [dict get $state gatecap]]} {
+            set gatecap [dict get $state gatecap]
+            set first_fF [dict create gate [{*}$mean [dict get $gatecap gate_fF]] \
+                input [{*}$mean [dict get $gatecap input_fF]]]
+        }
         foreach edge {fall rise} {
             set circuit [lipole::timing::circuit [dict get $state record] $edge $supply \
-                [{*}$mean [dict get $outcap output_fF]] [{*}$mean [dict get $outcap coupling_fF]] $couplings]
+                [{*}$mean [dict get $outcap output_fF]] [{*}$mean [dict get $outcap coupling_fF]] $couplings \
+                $first_fF]
             dict set context circuits $id $edge $circuit
             dict set context settled $id $edge [lipole::timing::settle $circuit]
         }

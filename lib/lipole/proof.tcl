@@ -92,7 +92,8 @@ proc lipole::proof::pct {share} {
     return [format %.2f [expr {100.0 * $share}]]
 }
 
-# Worst figure of a model over its arcs and networks: {pct where}.
+# Worst figure of a model over its arcs and networks, first stages
+# included: {pct where}.
 proc lipole::proof::model_worst {model {key proof}} {
     set pairs {}
     dict for {arc record} [dict get $model arcs] {
@@ -100,6 +101,11 @@ proc lipole::proof::model_worst {model {key proof}} {
             set proof [dict get $record $network $key]
             lappend pairs [list [dict get $proof worst_pct] \
                 [list $arc $network {*}[dict get $proof worst_at]]]
+            if {[dict exists $record first $network $key]} {
+                set proof [dict get $record first $network $key]
+                lappend pairs [list [dict get $proof worst_pct] \
+                    [list $arc/first $network {*}[dict get $proof worst_at]]]
+            }
         }
     }
     return [worst $pairs]

@@ -12,7 +12,7 @@ namespace eval lipole::reference {
     variable settle_elmores 8
     variable elmore_pin_fF 1.0
 
-    # with a hint (the latest time from the input's 50% point at which the
+    # with a hint (the latest time from the input's threshold at which the
     # delay calculator puts a pin past its last threshold) the settling
     # time is a base plus a multiple of it instead
     variable hint_base 200e-12
@@ -87,22 +87,92 @@ proc lipole::reference::place {topology ports port node} {
     return [lreplace $ports $position $position $node]
 }
 
-# Measures of a node's delay from the input and its slew
-proc lipole::reference::edge_measures {label node input edge timing} {
-    dict with timing {}
-    if {$edge eq "rise"} {
-        set slew "trig $node val=$low rise=1 targ $node val=$high rise=1"
-    } else {
-        set slew "trig $node val=$high fall=1 targ $node val=$low fall=1"
+# Check the thresholds of a Liberty header: every one a number, each
+# percentage within 0 to 100 with the slew's lower one below its upper, and
+# a positive derate.
+proc lipole::reference::check_thresholds {thresholds where} {
+    if {[catch {dict size $thresholds}]} { error "$where: the thresholds '$thresholds' are not a dict" }
+    foreach name $lipole::liberty::thresholds {
+        if {![dict exists $thresholds $name]} { error "$where: the thresholds give no $name" }
+        set value [dict get $thresholds $name]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$where: the threshold $name is '$value', not a number"
+        }
+        if {$name eq "slew_derate_from_library"} {
+            if {$value <= 0.0} { error "$where: the threshold $name is $value, not positive" }
+        } elseif {$value <= 0.0 || $value >= 100.0} {
+            error "$where: the threshold $name is $value, not a percentage between 0 and 100"
+        }
     }
-    return [list "meas tran delay_$label trig v(in) val=$half $input=1 targ $node val=$half $edge=1" \
-        "meas tran slew_$label $slew"]
+    foreach edge {rise fall} {
+        set lower [dict get $thresholds slew_lower_threshold_pct_$edge]
+        set upper [dict get $thresholds slew_upper_threshold_pct_$edge]
+        if {$lower >= $upper} {
+            error "$where: the threshold slew_lower_threshold_pct_$edge ($lower) is not below\
+                slew_upper_threshold_pct_$edge ($upper)"
+        }
+    }
+}
+
+# Measures of a node's delay from the input and its slew
+# A derate other than 1 measures the span between the slew thresholds and
+# scales it. A derate of 1 measures the slew itself, so the decks of a kit
+# with that derate keep their text and their runs in the cache.
+proc lipole::reference::edge_measures {label node direction edge timing derate} {
+    set low [dict get $timing low]
+    set high [dict get $timing high]
+    if {$edge eq "rise"} {
+        set span "trig $node val=$low rise=1 targ $node val=$high rise=1"
+    } else {
+        set span "trig $node val=$high fall=1 targ $node val=$low fall=1"
+    }
+    set measures [list "meas tran delay_$label trig v(in) val=[dict get $timing input] $direction=1\
+        targ $node val=[dict get $timing output] $edge=1"]
+    if {$derate == 1.0} {
+        lappend measures "meas tran slew_$label $span"
+    } else {
+        lappend measures "meas tran span_$label $span" "let slew_$label = $derate * span_$label"
+    }
+    return $measures
+}
+
+# Fixed loads of a network's receivers, one positive capacitance in F for
+# every receiver and none for anything else
+proc lipole::reference::check_loads {network loads} {
+    set where "net [dict get $network name]"
+    if {[catch {dict size $loads}]} { error "$where: the loads '$loads' are not a dict" }
+    set receivers [dict get $network receivers]
+    dict for {instance value} $loads {
+        if {![dict exists $receivers $instance]} { error "$where: the loads name $instance, which is not a receiver" }
+    }
+    foreach instance [dict keys $receivers] {
+        if {![dict exists $loads $instance]} { error "$where: the loads give no capacitance for receiver $instance" }
+        set value [dict get $loads $instance]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0.0} {
+            error "$where: the load '$value' of receiver $instance is not a positive number of F"
+        }
+    }
+}
+
+# The driver of a network alone into one capacitor of fF at its pin, as a
+# network named NAME-lumped
+proc lipole::reference::lumped_network {network fF} {
+    set name [dict get $network name]
+    if {![string is double -strict $fF] || [regexp -nocase {nan|inf} $fF] || $fF <= 0.0} {
+        error "net $name: the lumped load '$fF' is not a positive number of fF"
+    }
+    set driver [dict get $network driver]
+    return [dict create name $name-lumped driver $driver receivers {} \
+        caps [dict create [dict get $driver node] $fF] resistors {}]
 }
 
 # Transistor-level transient of a whole net: the driver switches on a ramp
 # at its arc's input, the wire is every resistor and capacitance of the
 # network, and every receiver is its own cell with its side inputs tied.
-proc lipole::deck::ladder {target network sides arc edge slew {hint {}}} {
+# The levels and the ramp follow the thresholds of a Liberty header. With
+# loads (instance -> F), every receiver is a fixed capacitor at its node
+# instead. A network without receivers measures the driving point alone.
+proc lipole::deck::ladder {target network sides arc edge slew thresholds {hint {}} {loads {}}} {
     set net [dict get $network name]
     set corner [dict get $target corner]
     set supply [lipole::corner $corner supply]
@@ -111,13 +181,18 @@ proc lipole::deck::ladder {target network sides arc edge slew {hint {}}} {
     if {![string is double -strict $slew] || $slew <= 0.0} {
         error "$where: slew '$slew' is not a positive number of seconds"
     }
+    lipole::reference::check_thresholds $thresholds $where
+    set fixed [expr {[llength $loads] > 0}]
+    if {$fixed} { lipole::reference::check_loads $network $loads }
     set names [lipole::reference::node_names $network]
     set driver [dict get $network driver]
     set receivers [dict get $network receivers]
 
     # collect the topology of every cell
+    set cells [list [dict get $driver cell]]
+    if {!$fixed} { lappend cells {*}[lmap {instance receiver} $receivers {dict get $receiver cell}] }
     set topologies {}
-    foreach cell [list [dict get $driver cell] {*}[lmap {instance receiver} $receivers {dict get $receiver cell}]] {
+    foreach cell $cells {
         if {![dict exists $topologies $cell]} {
             dict set topologies $cell [lipole::reference::topology $target $cell]
         }
@@ -141,11 +216,13 @@ proc lipole::deck::ladder {target network sides arc edge slew {hint {}}} {
     }
     set capacitors {}
     set index 0
+    set total 0.0
     dict for {node fF} [dict get $network caps] {
         if {![string is double -strict $fF] || $fF < 0.0} {
             error "$where: capacitance '$fF' at node $node is not a number of fF of at least 0"
         }
         lappend capacitors "cwire[incr index] [dict get $names $node] 0 [format %.12g [expr {$fF * 1e-15}]]"
+        set total [expr {$total + $fF}]
     }
 
     # time the transient from the wire's Elmore delays
@@ -159,8 +236,10 @@ proc lipole::deck::ladder {target network sides arc edge slew {hint {}}} {
         if {![string is double -strict $hint] || $hint <= 0.0} { error "$where: the hint '$hint' is not a positive time" }
         set settle [expr {$lipole::reference::hint_base + $lipole::reference::hint_share * $hint}]
     }
-    set timing [edge_timing $supply $slew $settle $lipole::reference::ladder_step]
+    set direction [input_direction $arc $edge]
+    set timing [edge_timing $supply $slew $settle $lipole::reference::ladder_step $thresholds $direction $edge]
     lassign [input_edge $arc $edge $supply [dict get $timing begin] [dict get $timing ramp]] input points
+    set derate [dict get $thresholds slew_derate_from_library]
 
     # connect the driver
     set cell [dict get $driver cell]
@@ -177,40 +256,56 @@ proc lipole::deck::ladder {target network sides arc edge slew {hint {}}} {
     set driver_node [dict get $names [dict get $driver node]]
     set driver_ports [lipole::reference::place $topology $ports $output $driver_node]
 
-    # connect every receiver and load its outputs
+    # connect every receiver and load its outputs, or place its fixed load
     set used {}
     set lines {}
-    set measures [lipole::reference::edge_measures dp v($driver_node) $input $edge $timing]
+    set measures [lipole::reference::edge_measures dp v($driver_node) $input $edge $timing $derate]
     set values {$&delay_dp $&slew_dp}
     set index 0
     dict for {instance receiver} $receivers {
         incr index
-        set cell [dict get $receiver cell]
-        set pin [dict get $receiver pin]
-        set topology [dict get $topologies $cell]
-        if {$pin ni [dict get $topology inputs]} { error "$where: $pin is not an input of receiver $instance ($cell)" }
-        set vector [lipole::reference::side_vector $sides $topology $pin "$where, receiver $instance"]
         set name [lipole::reference::unique used $instance]
-        set ports [port_nodes $topology $vector {} o_${name}_]
         set node [dict get $names [dict get $receiver node]]
-        lappend lines "x$name [join [lipole::reference::place $topology $ports $pin $node]] $cell"
-        foreach port [dict get $topology outputs] {
-            lappend lines "cload_${name}_[string tolower $port] o_${name}_[string tolower $port] 0\
-                $lipole::reference::receiver_load"
+        if {$fixed} {
+            lappend lines "cfixed_$name $node 0 [format %.12g [dict get $loads $instance]]"
+        } else {
+            set cell [dict get $receiver cell]
+            set pin [dict get $receiver pin]
+            set topology [dict get $topologies $cell]
+            if {$pin ni [dict get $topology inputs]} { error "$where: $pin is not an input of receiver $instance ($cell)" }
+            set vector [lipole::reference::side_vector $sides $topology $pin "$where, receiver $instance"]
+            set ports [port_nodes $topology $vector {} o_${name}_]
+            lappend lines "x$name [join [lipole::reference::place $topology $ports $pin $node]] $cell"
+            foreach port [dict get $topology outputs] {
+                lappend lines "cload_${name}_[string tolower $port] o_${name}_[string tolower $port] 0\
+                    $lipole::reference::receiver_load"
+            }
         }
-        lappend measures {*}[lipole::reference::edge_measures $index v($node) $input $edge $timing]
+        lappend measures {*}[lipole::reference::edge_measures $index v($node) $input $edge $timing $derate]
         lappend values "\$&delay_$index" "\$&slew_$index"
     }
 
+    # name the load in the title and head the receivers' lines
+    if {![dict size $receivers]} {
+        set sinks "a lumped load of [format %.6g $total] fF"
+    } elseif {$fixed} {
+        set sinks "fixed loads at [join [dict keys $receivers]]"
+        set lines [linsert $lines 0 "* fixed loads in place of the receivers, in farads"]
+    } else {
+        set sinks [join [dict keys $receivers]]
+        set lines [linsert $lines 0 "* receivers and their output loads"]
+    }
+
     set map [concat [common_map $target [dict get $driver cell]] [list @NET@ $net @DRIVER@ [dict get $driver cell] \
-        @PIN@ [dict get $arc pin] @OUTPUT@ $output @EDGE@ $edge @SINKS@ [join [dict keys $receivers]] @SLEW@ $slew \
+        @PIN@ [dict get $arc pin] @OUTPUT@ $output @EDGE@ $edge @SINKS@ $sinks @SLEW@ $slew \
         @INCLUDES@ [join $includes \n] @RAMP@ $points @DRIVER_PORTS@ [join $driver_ports] \
         @RECEIVERS@ [join $lines \n] @RESISTORS@ [join $resistors \n] @CAPACITORS@ [join $capacitors \n] \
         @STEP@ [dict get $timing step] @STOP@ [dict get $timing stop] \
         @MEASURES@ [join $measures \n] @VALUES@ [join $values]]]
     set text [string map $map [template ladder]]
-    set name [safe ladder-$net-$corner-$edge-[format %g [expr {$slew * 1e12}]]ps]
-    return [dict create name $name text $text outputs {ladder.txt 1}]
+    set name ladder-$net-$corner-$edge-[format %g [expr {$slew * 1e12}]]ps
+    if {$fixed} { append name -fixed }
+    return [dict create name [safe $name] text $text outputs {ladder.txt 1}]
 }
 
 # Read the one row of a reference run, every value a positive number
@@ -262,21 +357,31 @@ proc lipole::reference::read_ladder {path log name receivers} {
 }
 
 # Run ladder decks and read them
-# Each item is a dict of network, sides, arc, edge, slew and, if it has
-# one, hint. Returns one dict for each item, in order: the deck's name and
-# what read_ladder gives. A run sized by a hint that fails is run again
-# with the hint doubled, at most hint_rounds times, because a hint that
-# came out too early would otherwise end the run before its measures.
+# Each item is a dict of network, sides, arc, edge, slew, thresholds and,
+# if it has them, hint and loads. Returns one dict for each item, in order:
+# the deck's name and what read_ladder gives. A run sized by a hint that
+# fails is run again with the hint doubled, at most hint_rounds times,
+# because a hint that came out too early would otherwise end the run
+# before its measures.
 proc lipole::reference::ladders {target items} {
     variable hint_rounds
+
+    # check every item's thresholds and loads
+    foreach item $items {
+        set where "net [dict get $item network name]"
+        if {![dict exists $item thresholds]} { error "$where: the ladder item gives no thresholds" }
+        if {[dict exists $item loads]} { check_loads [dict get $item network] [dict get $item loads] }
+    }
+
     set pending [lsearch -all $items *]
     set done {}
     for {set round 0} {1} {incr round} {
         set decks [lmap index $pending {
             set item [lindex $items $index]
             set hint [expr {[dict exists $item hint] ? [dict get $item hint] * 2 ** $round : {}}]
+            set loads [expr {[dict exists $item loads] ? [dict get $item loads] : {}}]
             lipole::deck::ladder $target [dict get $item network] [dict get $item sides] [dict get $item arc] \
-                [dict get $item edge] [dict get $item slew] $hint
+                [dict get $item edge] [dict get $item slew] [dict get $item thresholds] $hint $loads
         }]
         if {![catch {lipole::run::batch $decks [dict get $target runs]} entries]} {
             foreach index $pending deck $decks entry $entries { dict set done $index [list $deck $entry] }
@@ -321,26 +426,44 @@ proc lipole::reference::receiver_pins {topology sides} {
 
 # Charge into a receiver's input on a ramp at every slew and both edges of
 # the pin: one instance each, with its own source and the other inputs at
-# the pin's side levels. The source is ideal, so the pin passes its 50%
-# point and its upper slew threshold at fixed shares of the ramp.
-proc lipole::deck::receiver {target topology sides slews} {
+# the pin's side levels. The source is ideal, so the pin passes its input
+# threshold and its last slew threshold at fixed shares of the ramp, which
+# the thresholds of a Liberty header give.
+proc lipole::deck::receiver {target topology sides slews thresholds} {
     set cell [dict get $topology cell]
     set corner [dict get $target corner]
     set supply [format %.4g [lipole::corner $corner supply]]
     set load $lipole::reference::receiver_load
-    lassign $lipole::slew_shares lower upper
     set begin $lipole::electrical::ramp_begin
+    lipole::reference::check_thresholds $thresholds "cell $cell"
     if {![llength $slews]} { error "cell $cell: no slews given" }
-    set ramps [lmap slew $slews {
+    foreach slew $slews {
         if {![string is double -strict $slew] || $slew <= 0.0} {
             error "cell $cell: slew '$slew' is not a positive number of seconds"
         }
-        expr {$slew / ($upper - $lower)}
-    }]
-    set step [format %.4g [expr {$lipole::reference::receiver_share * [tcl::mathfunc::min {*}$ramps]}]]
-    set stop [format %.4g [expr {$begin + [tcl::mathfunc::max {*}$ramps] + $lipole::reference::receiver_settle}]]
-    set half [expr {0.5 * $supply}]
-    set rest [expr {($upper - 0.5) * $supply}]
+    }
+
+    # share of the swing at the input threshold and at the last slew
+    # threshold, and the ramp of every slew, on each edge
+    set shares {}
+    set ramps {}
+    foreach edge {rise fall} {
+        set switch [expr {[dict get $thresholds input_threshold_pct_$edge] / 100.0}]
+        if {$edge eq "rise"} {
+            set last [expr {[dict get $thresholds slew_upper_threshold_pct_rise] / 100.0}]
+        } else {
+            set switch [expr {1.0 - $switch}]
+            set last [expr {1.0 - [dict get $thresholds slew_lower_threshold_pct_fall] / 100.0}]
+        }
+        if {$last <= $switch} {
+            error "cell $cell: the input threshold on the $edge edge is not ahead of the last slew threshold"
+        }
+        dict set shares $edge [list $switch $last]
+        dict set ramps $edge [lmap slew $slews {ramp_length $thresholds $edge $slew}]
+    }
+    set every [concat {*}[dict values $ramps]]
+    set step [format %.4g [expr {$lipole::reference::receiver_share * [tcl::mathfunc::min {*}$every]}]]
+    set stop [format %.4g [expr {$begin + [tcl::mathfunc::max {*}$every] + $lipole::reference::receiver_settle}]]
 
     # place one instance for each pin, edge and slew
     set sources {}
@@ -358,11 +481,14 @@ proc lipole::deck::receiver {target topology sides slews} {
             } else {
                 lassign [list $supply 0 1] from to sign
             }
-            foreach slew $slews ramp $ramps {
+            lassign [dict get $shares $edge] switch last
+            set low [format %.6g [expr {$switch * $supply}]]
+            set high [format %.6g [expr {($last - $switch) * $supply}]]
+            foreach slew $slews ramp [dict get $ramps $edge] {
                 incr index
                 set node pin_$index
-                set middle [format %.6g [expr {$begin + 0.5 * $ramp}]]
-                set threshold [format %.6g [expr {$begin + $upper * $ramp}]]
+                set middle [format %.6g [expr {$begin + $switch * $ramp}]]
+                set threshold [format %.6g [expr {$begin + $last * $ramp}]]
                 lappend sources "v$node $node 0 pwl(0 $from $begin $from [format %.6g [expr {$begin + $ramp}]] $to)"
                 set ports [port_nodes $topology $vector {} i${index}_]
                 set ports [lipole::reference::place $topology $ports $pin $node]
@@ -372,14 +498,23 @@ proc lipole::deck::receiver {target topology sides slews} {
                 }
                 lappend measures "meas tran q_low_$index integ i(v$node) from=$begin to=$middle" \
                     "meas tran q_high_$index integ i(v$node) from=$middle to=$threshold" \
-                    "let c_low_$index = $sign * q_low_$index / [format %.6g $half]" \
-                    "let c_high_$index = $sign * q_high_$index / [format %.6g $rest]"
+                    "let c_low_$index = $sign * q_low_$index / $low" \
+                    "let c_high_$index = $sign * q_high_$index / $high"
                 lappend values "\$&c_low_$index" "\$&c_high_$index"
             }
         }
     }
 
-    set map [concat [common_map $target $cell] [list @SLEWS@ [join $slews] @LOAD@ $load \
+    # name the input threshold in the title
+    set rise [dict get $thresholds input_threshold_pct_rise]
+    set fall [dict get $thresholds input_threshold_pct_fall]
+    if {$rise == $fall} {
+        set switch "[lipole::fmt $rise]% point"
+    } else {
+        set switch "input threshold ([lipole::fmt $rise]% rising, [lipole::fmt $fall]% falling)"
+    }
+
+    set map [concat [common_map $target $cell] [list @SWITCH@ $switch @SLEWS@ [join $slews] @LOAD@ $load \
         @SOURCES@ [join $sources \n] @INSTANCES@ [join $instances \n] @STEP@ $step @STOP@ $stop \
         @MEASURES@ [join $measures \n] @VALUES@ [join $values]]]
     set text [string map $map [template receiver]]
@@ -388,8 +523,8 @@ proc lipole::deck::receiver {target topology sides slews} {
 }
 
 # Read a finished receiver run: pin -> edge -> {slew low high} for each slew,
-# the capacitances in F up to the 50% point and from there to the upper
-# slew threshold.
+# the capacitances in F up to the input threshold and from there to the
+# last slew threshold.
 proc lipole::reference::read_receiver {path name topology pins slews} {
     foreach pin $pins {
         if {$pin ni [dict get $topology inputs]} {
@@ -400,8 +535,8 @@ proc lipole::reference::read_receiver {path name topology pins slews} {
     foreach pin $pins {
         foreach edge {rise fall} {
             foreach slew $slews {
-                lappend labels "capacitance of $pin up to 50% on the $edge edge at $slew s" \
-                    "capacitance of $pin from 50% on the $edge edge at $slew s"
+                lappend labels "capacitance of $pin up to its input threshold on the $edge edge at $slew s" \
+                    "capacitance of $pin past its input threshold on the $edge edge at $slew s"
             }
         }
     }
@@ -421,18 +556,23 @@ proc lipole::reference::read_receiver {path name topology pins slews} {
     return $result
 }
 
-# Receiver capacitances of several cells, one deck a cell and slew, since
-# one transient of every slew takes the fastest ramp's step to the slowest
-# ramp's end: cell -> pin -> edge -> {slew low high} for each slew.
-proc lipole::reference::receivers {target cells sides slews} {
+# Receiver capacitances of several cells, each at the thresholds of its own
+# Liberty header (thresholds: cell -> the header's thresholds), one deck a
+# cell and slew, since one transient of every slew takes the fastest ramp's
+# step to the slowest ramp's end: cell -> pin -> edge -> {slew low high}
+# for each slew.
+proc lipole::reference::receivers {target cells sides slews thresholds} {
     set decks {}
     set slots {}
     set topologies {}
     foreach cell $cells {
+        if {[catch {dict exists $thresholds $cell} found] || !$found} {
+            error "cell $cell: the thresholds give none for this cell"
+        }
         set topology [topology $target $cell]
         dict set topologies $cell $topology
         foreach slew $slews {
-            lappend decks [lipole::deck::receiver $target $topology $sides [list $slew]]
+            lappend decks [lipole::deck::receiver $target $topology $sides [list $slew] [dict get $thresholds $cell]]
             lappend slots [list $cell $slew]
         }
     }

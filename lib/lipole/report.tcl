@@ -31,7 +31,10 @@ proc lipole::report::drivers {cells corners command {histograms {}}} {
         for each device element (the devices that conduct between the same two nets)\
         and is judged on every point of its own supply family, which no device fit\
         read. The bound is $lipole::proof::bound_pct% over the proof supplies. The\
-        near-threshold family is reported without a bound." ""]
+        near-threshold family is reported without a bound. A two-stage arc whose\
+        output stage is gated by an internal net also has its first stage, the\
+        networks that drive that net from the input (ARC/first), each judged on its\
+        own supply family with the net forced." ""]
     set misses {}
     foreach corner $corners {
         set proof [lipole::proof::proof_supplies $corner]
@@ -51,9 +54,13 @@ proc lipole::report::drivers {cells corners command {histograms {}}} {
         set device_rows {}
         foreach cell $cells {
             set model [lipole::driver::load [lipole::driver::path $corner $cell fit]]
-            dict for {id record} [dict get $model arcs] {
-                foreach network {pulldown pullup} {
-                    set part [dict get $record $network]
+            dict for {arc record} [dict get $model arcs] {
+                set parts {}
+                foreach network {pulldown pullup} { lappend parts $arc $network [dict get $record $network] }
+                if {[dict exists $record first]} {
+                    foreach network {pulldown pullup} { lappend parts $arc/first $network [dict get $record first $network] }
+                }
+                foreach {id network part} $parts {
                     set figures [dict get $part proof]
                     set cells_of_row [list $cell $id $network [tree_text [dict get $part structure]] \
                         [dict get $figures worst_pct]]
@@ -126,7 +133,11 @@ proc lipole::report::tree_text {part {nested 0}} {
 # A cell's miss: its worst point, and for a single device the region there.
 proc lipole::report::miss {model} {
     lassign [dict get $model worst_at] arc network supply vd
-    set part [dict get $model arcs $arc $network]
+    if {[regexp {^(.*)/first$} $arc -> id]} {
+        set part [dict get $model arcs $id first $network]
+    } else {
+        set part [dict get $model arcs $arc $network]
+    }
     set elements [lipole::stack::leaves [dict get $part structure]]
     if {[llength $elements] == 1} {
         set name [lipole::stack::name [lindex $elements 0]]
@@ -443,16 +454,17 @@ proc lipole::report::dcalc {corners command} {
         "Made by `$command` at commit [commit]. Every net of `tests/cases/nets` whose driver is delivered\
         at the corner is driven on its driver's first input by a straight ramp at 10 ps and at 80 ps\
         (Liberty slew, 10% to 90%), and at ss and ff also at the 20 ps of the sign-off's sample, on\
-        both edges of its driver's output. lipole integrates the fitted\
-        driver into the net's pi model and the driving-point waveform through the whole tree read back\
-        from its SPEF, with two capacitances for each receiver pin. The reference is one ngspice\
-        transient of the driver's and receivers' transistor netlists with every R and C of the SPEF,\
-        each receiver's output loaded with 0.72 fF. Delays run from the input's 50% point to the pin's\
-        50% point and slews between 10% and 90%. An error is (lipole - ngspice) / ngspice, and a\
-        share is the error over 5% of ngspice or 2 ps, whichever is larger. The effective\
-        capacitances and the cell delay of lipole's own table at them are reported only, and never\
-        drive the far end. lipole's far end is timed in `tclsh` over every halving of its step rule\
-        and every pass over the receivers' capacitances, and ngspice's time is that of the run that\
+        both edges of its driver's output. lipole integrates the fitted driver and the whole tree read\
+        back from the net's SPEF together, with two capacitances for each receiver pin, and gives the\
+        driving point and every sink from that one run. The driver into the net's pi model is\
+        integrated beside it. The reference is one ngspice transient of the driver's and receivers'\
+        transistor netlists with every R and C of the SPEF, each receiver's output loaded with 0.72\
+        fF. Delays run from the input's 50% point to the pin's 50% point and slews between 10% and\
+        90%, the thresholds of the kit's Liberty header. An error is (lipole - ngspice) / ngspice, and\
+        a share is the error over 5% of ngspice or 2 ps, whichever is larger. The effective\
+        capacitances and the cell delay of lipole's own table at them are reported only. lipole's\
+        time is that of every coupled run of the item in `tclsh` (every pass over the receivers'\
+        capacitances and every halving of the step rule), and ngspice's time is that of the run that\
         filled its cache entry." ""]
 
     # gather every item
@@ -464,7 +476,9 @@ proc lipole::report::dcalc {corners command} {
             set result [lipole::read_file $path]
             if {![dict get $result every]} { error "$path comes from the sample; run lipole delays -every -reference" }
             foreach item [dict get $result items] {
-                if {![dict exists $item reference]} { error "$path holds no reference runs; run lipole delays -every -reference" }
+                foreach key {reference own_reference} {
+                    if {![dict exists $item $key]} { error "$path holds no $key runs; run lipole delays -every -reference" }
+                }
                 dict lappend rows $corner [list [dict get $result name] [dict get $result network] $item]
             }
         }
@@ -473,36 +487,42 @@ proc lipole::report::dcalc {corners command} {
 
     # summary of each corner
     lappend lines "## Summary" "" \
-        [row {corner items "driving point worst (%)" "far-end delay worst (%)" "far-end delay median (%)"
-            "far-end slew worst (%)" "far-end slew median (%)" "worst share (driving point, delay, slew)"}] \
-        [row [lrepeat 8 ---]]
+        [row {corner items "driving point worst (%)" "pi model's driving point worst (%)" "far-end delay worst (%)"
+            "far-end delay median (%)" "far-end slew worst (%)" "far-end slew median (%)"
+            "worst share (driving point, delay, slew)" "lipole / ngspice time, median (range)"}] \
+        [row [lrepeat 10 ---]]
     set aims {}
     foreach corner $corners {
-        set errors {dp {} delay {} slew {}}
+        set errors {dp {} pi {} delay {} slew {}}
         set shares {dp {} delay {} slew {}}
+        set ratios {}
         foreach entry [dict get $rows $corner] {
             lassign $entry name network item
             set reference [dict get $item reference]
-            foreach kind {dp} value [list [lindex [dict get $item dp] 0]] expected [list [lindex [dict get $reference dp] 0]] {
+            set expected [lindex [dict get $reference dp] 0]
+            foreach kind {dp pi} value [list [lindex [dict get $item dp] 0] [lindex [dict get $item pi_dp] 0]] {
                 dict lappend errors $kind [expr {100.0 * ($value - $expected) / $expected}]
-                dict lappend shares $kind [lipole::dcalc::share $value $expected]
             }
+            dict lappend shares dp [lipole::dcalc::share [lindex [dict get $item dp] 0] $expected]
             dict for {instance pair} [dict get $item sinks] {
                 foreach kind {delay slew} value $pair expected [dict get $reference sinks $instance] {
                     dict lappend errors $kind [expr {100.0 * ($value - $expected) / $expected}]
                     dict lappend shares $kind [lipole::dcalc::share $value $expected]
                 }
             }
+            lappend ratios [expr {[dict get $item tree_seconds] / [dict get $reference seconds]}]
         }
         set cells [list $corner [llength [dict get $rows $corner]]]
         set worst {}
-        foreach kind {dp delay slew} {
+        foreach kind {dp pi delay slew} {
             set magnitudes [lmap value [dict get $errors $kind] {expr {abs($value)}}]
             dict set worst $kind [tcl::mathfunc::max {*}$magnitudes]
             lappend cells [format %.2f [dict get $worst $kind]]
-            if {$kind ne "dp"} { lappend cells [format %.2f [lipole::dcalc::median $magnitudes]] }
+            if {$kind in {delay slew}} { lappend cells [format %.2f [lipole::dcalc::median $magnitudes]] }
         }
         lappend cells [join [lmap kind {dp delay slew} {format %.3f [tcl::mathfunc::max {*}[dict get $shares $kind]]}] {, }]
+        lappend cells "[format %.3f [lipole::dcalc::median $ratios]] ([format %.3f [tcl::mathfunc::min {*}$ratios]]\
+            to [format %.3f [tcl::mathfunc::max {*}$ratios]])"
         lappend lines [row $cells]
         dict set aims $corner $worst
     }
@@ -515,12 +535,40 @@ proc lipole::report::dcalc {corners command} {
             far-end slew [format %.2f $slew]% worst ([aim_text $slew 6.0])."
     }
 
+    # the driver's own error
+    lappend lines "" "## The driver's own error" "" \
+        "The driver's own error is measured apart from the tree and the receivers. The fitted driver and\
+        the tree with every receiver as one fixed capacitance (its capacitance up to the input threshold,\
+        as the coupled run settled it) are integrated together, and the driver's transistor netlist\
+        drives the same tree and capacitances in ngspice. The lumped-load error of the same arc is the\
+        fitted driver against its netlist into one capacitor of the tree's total capacitance with those\
+        pins. The target for the driving point into the tree is 1% of delay and slew." "" \
+        [row {corner items "delay worst (%)" "delay median (%)" "slew worst (%)" "slew median (%)"
+            "items within 1% (delay, slew)" "lumped delay worst (%)" "lumped slew worst (%)"}] \
+        [row [lrepeat 9 ---]]
+    foreach corner $corners {
+        set own {delay {} slew {} lumped_delay {} lumped_slew {}}
+        foreach entry [dict get $rows $corner] {
+            lassign $entry name network item
+            lassign [lipole::dcalcflow::own_errors $item] fixed lumped
+            foreach kind {delay slew} value $fixed lumped_value $lumped {
+                dict lappend own $kind [expr {abs($value)}]
+                dict lappend own lumped_$kind [expr {abs($lumped_value)}]
+            }
+        }
+        set within [lmap kind {delay slew} {llength [lmap value [dict get $own $kind] {expr {$value <= 1.0 ? 1 : [continue]}}]}]
+        lappend lines [row [list $corner [llength [dict get $own delay]] \
+            [format %.2f [tcl::mathfunc::max {*}[dict get $own delay]]] [format %.2f [lipole::dcalc::median [dict get $own delay]]] \
+            [format %.2f [tcl::mathfunc::max {*}[dict get $own slew]]] [format %.2f [lipole::dcalc::median [dict get $own slew]]] \
+            [join $within {, }] [format %.2f [tcl::mathfunc::max {*}[dict get $own lumped_delay]]] \
+            [format %.2f [tcl::mathfunc::max {*}[dict get $own lumped_slew]]]]]
+    }
+
     # the far end of the shortest net
     lappend lines "" "## The far end of invx1_m2_5" "" \
-        "The far-end step, the tree driven by the driving-point waveform, aims at 0.5%. Its own part of\
-        the error is the far-end delay's error less the driving point's, in ps, over ngspice's\
-        far-end delay." "" \
-        [row {corner edge "input slew (ps)" "far-end delay error (%)" "driving-point error (ps)" "far-end step's own error (%)"}] \
+        "The far end's own part of the error is the far-end delay's error less the driving point's, in ps,\
+        over ngspice's far-end delay. It aims at 0.5%." "" \
+        [row {corner edge "input slew (ps)" "far-end delay error (%)" "driving-point error (ps)" "far end's own error (%)"}] \
         [row [lrepeat 6 ---]]
     foreach corner $corners {
         foreach entry [dict get $rows $corner] {
@@ -541,23 +589,31 @@ proc lipole::report::dcalc {corners command} {
     # every item
     foreach corner $corners {
         lappend lines "" "## Nets at $corner" "" \
-            [row {net edge "slew (ps)" "driving point (ps)" "error (%)" sink "far-end delay (ps)" "error (%)"
+            "Each row gives lipole / ngspice. The own error is the driving point's delay and slew into the\
+            tree with fixed pins, and the lumped error the same into one capacitor, both against the\
+            driver's netlist." "" \
+            [row {net edge "slew (ps)" "driving point (ps)" "error (%)" "pi model error (%)"
+                "own error, delay / slew (%)" "lumped error, delay / slew (%)" sink "far-end delay (ps)" "error (%)"
                 "far-end slew (ps)" "error (%)" "Ceff to 50% / 90% (fF)" "table delay at Ceff (ps)"
-                "lipole far end (s)" "ngspice (s)" ratio}] \
-            [row [lrepeat 15 ---]]
+                "lipole (s)" "ngspice (s)" ratio}] \
+            [row [lrepeat 18 ---]]
         foreach entry [dict get $rows $corner] {
             lassign $entry name network item
             lassign [dict get $item key] edge slew
             set reference [dict get $item reference]
             lassign [dict get $item dp] dp
+            lassign [dict get $item pi_dp] pi_dp
             lassign [dict get $reference dp] dp_reference
             lassign [dict get $item effective] first second
+            lassign [lipole::dcalcflow::own_errors $item] fixed lumped
             set ceff "[ceff_cell $first] / [ceff_cell $second]"
-            set ratio [expr {[dict get $item far_seconds] / [dict get $reference seconds]}]
+            set ratio [expr {[dict get $item tree_seconds] / [dict get $reference seconds]}]
             set lead [list $name $edge $slew "[format %.2f $dp] / [format %.2f $dp_reference]" \
-                [format %+.2f [expr {100.0 * ($dp - $dp_reference) / $dp_reference}]]]
+                [format %+.2f [expr {100.0 * ($dp - $dp_reference) / $dp_reference}]] \
+                [format %+.2f [expr {100.0 * ($pi_dp - $dp_reference) / $dp_reference}]] \
+                [join [lmap value $fixed {format %+.2f $value}] { / }] [join [lmap value $lumped {format %+.2f $value}] { / }]]
             set tail [list $ceff [format %.2f [lindex [dict get $item nldm] 0]] \
-                [format %.3f [dict get $item far_seconds]] [format %.3f [dict get $reference seconds]] [format %.3f $ratio]]
+                [format %.3f [dict get $item tree_seconds]] [format %.3f [dict get $reference seconds]] [format %.3f $ratio]]
             dict for {instance pair} [dict get $item sinks] {
                 lassign $pair delay transition
                 lassign [dict get $reference sinks $instance] delay_reference slew_reference
@@ -566,7 +622,7 @@ proc lipole::report::dcalc {corners command} {
                     [format %+.2f [expr {100.0 * ($delay - $delay_reference) / $delay_reference}]] \
                     "[format %.2f $transition] / [format %.2f $slew_reference]" \
                     [format %+.2f [expr {100.0 * ($transition - $slew_reference) / $slew_reference}]]] $tail]]
-                set lead [lrepeat 5 {}]
+                set lead [lrepeat 8 {}]
                 set tail [lrepeat 5 {}]
             }
         }

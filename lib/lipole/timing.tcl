@@ -42,12 +42,14 @@ proc lipole::timing::table {p supply} {
 
 # Elements of one network of an arc, each with its dipole's current table:
 # {network name from to gates table}. Nets are those of the oriented tree.
-proc lipole::timing::elements {record network supply} {
+# The first stage's networks take the label first_pulldown or first_pullup.
+proc lipole::timing::elements {record network supply {label {}}} {
     set part [dict get $record $network]
+    if {$label eq {}} { set label $network }
     set result {}
     foreach element [lipole::stack::leaves [dict get $part structure]] {
         set name [lipole::stack::name $element]
-        lappend result [list $network $name [dict get $element from] [dict get $element to] \
+        lappend result [list $label $name [dict get $element from] [dict get $element to] \
             [dict get $element gates] [table [dict get $part devices $name parameters] $supply]]
     }
     return $result
@@ -56,8 +58,14 @@ proc lipole::timing::elements {record network supply} {
 # Circuit of one arc's output stage for one edge (fall: the pull-down turns
 # on). The stage's gate moves; every other gate net holds its level at the
 # edge's final vector. States are the output and every internal node of the
-# two networks, each with its capacitance.
-proc lipole::timing::circuit {record edge supply output_fF coupling_fF {node_couplings_fF {}}} {
+# two networks, each with its capacitance. A two-stage arc whose record holds
+# its first stage is integrated stage by stage when first_fF gives the gate
+# net's whole capacitance (gate) and its coupling to the input pin (input):
+# the input pin moves, the first stage's networks drive the gate net, which
+# is a state, and the output stage's gates follow it. The output's coupling
+# and the output stage's node couplings are then to the gate net, which also
+# couples back to the output.
+proc lipole::timing::circuit {record edge supply output_fF coupling_fF {node_couplings_fF {}} {first_fF {}}} {
     set output [dict get $record output]
     set final [expr {$edge eq "fall" ? "pulldown" : "pullup"}]
     set first [expr {$edge eq "fall" ? "pullup" : "pulldown"}]
@@ -66,8 +74,6 @@ proc lipole::timing::circuit {record edge supply output_fF coupling_fF {node_cou
     dict for {net level} [dict get $record held $final] {
         dict set held $net [expr {$level * $supply}]
     }
-    set from [expr {[dict get $record held $first $gate] * $supply}]
-    set to [expr {[dict get $record held $final $gate] * $supply}]
     set elements [concat [elements $record pulldown $supply] [elements $record pullup $supply]]
     set nodes {}
     foreach network {pulldown pullup} {
@@ -79,9 +85,55 @@ proc lipole::timing::circuit {record edge supply output_fF coupling_fF {node_cou
     dict for {name value} $nodes {
         dict set couplings $name [expr {[dict exists $node_couplings_fF $name] ? [dict get $node_couplings_fF $name] * 1e-15 : 0.0}]
     }
-    return [dict create edge $edge output $output supply $supply gate $gate held $held \
-        gate_from $from gate_to $to elements $elements nodes $nodes couplings $couplings \
-        output_capacitance [expr {$output_fF * 1e-15}] coupling [expr {$coupling_fF * 1e-15}]]
+    set circuit [dict create edge $edge output $output supply $supply \
+        output_capacitance [expr {$output_fF * 1e-15}]]
+    if {![dict exists $record first] || ![llength $first_fF]} {
+        set from [expr {[dict get $record held $first $gate] * $supply}]
+        set to [expr {[dict get $record held $final $gate] * $supply}]
+        return [dict merge $circuit [dict create gate $gate held $held gate_from $from gate_to $to \
+            elements $elements nodes $nodes couplings $couplings \
+            coupling [expr {$coupling_fF * 1e-15}]]]
+    }
+
+    # both stages: the input pin moves and the gate net is a state
+    if {![dict exists $first_fF gate] || ![dict exists $first_fF input]} {
+        error "[dict get $record id]: a two-stage arc integrated stage by stage needs its gate net's capacitances"
+    }
+    set pin [dict get $record pin]
+    set from [expr {[dict get $record $first vector $pin] * $supply}]
+    set to [expr {[dict get $record $final vector $pin] * $supply}]
+    set stage [dict get $record first]
+    set first_final [expr {[dict get $stage pulldown vector] eq [dict get $record $final vector] ? "pulldown" : "pullup"}]
+    dict unset held $gate
+    dict for {net level} [dict get $stage held $first_final] {
+        if {$net ne $pin} { dict set held $net [expr {$level * $supply}] }
+    }
+    lappend elements {*}[elements $stage pulldown $supply first_pulldown] \
+        {*}[elements $stage pullup $supply first_pullup]
+    set gate_couplings $couplings
+    set couplings [dict map {name value} $couplings {expr {0.0}}]
+    foreach network {pulldown pullup} {
+        dict for {net capacitance} [dict get $stage $network capacitances_fF] {
+            dict set nodes first_$network:$net [expr {$capacitance * 1e-15}]
+            dict set couplings first_$network:$net 0.0
+            dict set gate_couplings first_$network:$net 0.0
+        }
+    }
+    dict set nodes gate:$gate [expr {[dict get $first_fF gate] * 1e-15}]
+    dict set couplings gate:$gate [expr {[dict get $first_fF input] * 1e-15}]
+    dict set gate_couplings gate:$gate 0.0
+
+    # start the gate net at its level at the edge's first vector
+    set level [expr {[dict get $record held $first $gate] * $supply}]
+    set initial [dict create gate:$gate $level]
+    foreach network {pulldown pullup} {
+        dict for {net capacitance} [dict get $stage $network capacitances_fF] {
+            dict set initial first_$network:$net [expr {$network eq "pulldown" ? 0.5 * $level : 0.5 * ($level + $supply)}]
+        }
+    }
+    return [dict merge $circuit [dict create gate $pin held $held gate_from $from gate_to $to \
+        elements $elements nodes $nodes couplings $couplings coupling 0.0 initial $initial \
+        stage_gate gate:$gate gate_couplings $gate_couplings gate_coupling [expr {$coupling_fF * 1e-15}]]]
 }
 
 # Circuit with a pi load on its output: the output node keeps the near
@@ -107,7 +159,10 @@ proc lipole::timing::with_pi {circuit resistance capacitance {extra 0.0} {level 
 # Circuit in the form the step loop reads: lists indexed by state, with
 # each element's nets coded as positions in {vout 0 supply states...} and
 # as the output (-1), a state's index or neither (-2) for its currents, and
-# its gate as the stage's (1) or held at a level.
+# its gate as the stage's moving gate (-1), held at a level (-2) or a state's
+# index. A two-stage circuit integrated stage by stage adds the gate net's
+# index, each state's coupling to it and to the output, and the output's
+# coupling to it.
 proc lipole::timing::compile {circuit names} {
     set supply [dict get $circuit supply]
     set gate [dict get $circuit gate]
@@ -118,24 +173,38 @@ proc lipole::timing::compile {circuit names} {
     set elements {}
     foreach element [dict get $circuit elements] {
         lassign $element network name from to gates table
-        set moved [expr {$gate in $gates}]
-        set level [expr {$moved ? 0.0 : [dict get $circuit held [lindex $gates 0]]}]
+        if {$gate in $gates} {
+            set gate_code -1
+            set level 0.0
+        } elseif {[dict exists $index gate:[lindex $gates 0]]} {
+            set gate_code [dict get $index gate:[lindex $gates 0]]
+            set level 0.0
+        } else {
+            set gate_code -2
+            set level [dict get $circuit held [lindex $gates 0]]
+        }
         set codes {}
         set into {}
         foreach net [list $from $to] {
             if {$net eq $output} {
                 lappend codes 0
+                lappend into -1
             } elseif {$net eq "VSS"} {
                 lappend codes 1
+                lappend into -2
             } elseif {$net eq "VDD"} {
                 lappend codes 2
-            } else {
+                lappend into -2
+            } elseif {[dict exists $index $network:$net]} {
                 lappend codes [expr {[dict get $index $network:$net] + 3}]
+                lappend into [dict get $index $network:$net]
+            } else {
+                lappend codes [expr {[dict get $index gate:$net] + 3}]
+                lappend into [dict get $index gate:$net]
             }
-            lappend into [expr {$net eq $output ? -1 : ([dict exists $index $network:$net] ? [dict get $index $network:$net] : -2)}]
         }
         lassign $table gate_low count rows
-        lappend elements [list [expr {$network eq "pulldown"}] {*}$codes {*}$into $moved $level \
+        lappend elements [list [string match *pulldown $network] {*}$codes {*}$into $gate_code $level \
             $gate_low [expr {$count - 1 - 1e-9}] $rows]
     }
     set caps [lmap name $names {dict get $circuit nodes $name}]
@@ -145,8 +214,15 @@ proc lipole::timing::compile {circuit names} {
         set pi [list [dict get $circuit pi] [dict get $index pi:far]]
         if {[dict exists $circuit pi_piece]} { lappend pi {*}[dict get $circuit pi_piece] }
     }
+    set stage {}
+    if {[dict exists $circuit stage_gate]} {
+        set stage [list [dict get $index [dict get $circuit stage_gate]] \
+            [lmap name $names {expr {[dict exists $circuit gate_couplings $name] ? [dict get $circuit gate_couplings $name] : 0.0}}] \
+            [lmap name $names {expr {$name eq [dict get $circuit stage_gate] ? [dict get $circuit gate_coupling] : 0.0}}] \
+            [dict get $circuit gate_coupling]]
+    }
     return [list $supply $elements $caps $couplings $pi [dict get $circuit coupling] \
-        [dict get $circuit output_capacitance] $names]
+        [dict get $circuit output_capacitance] $names $stage]
 }
 
 # Currents of a compiled circuit: {into_output into}, into a list by state.
@@ -157,8 +233,14 @@ proc lipole::timing::compiled_currents {compiled vout states vgate} {
     set into [lrepeat [llength $states] 0.0]
     set potentials [list $vout 0.0 $supply {*}$states]
     foreach element $elements {
-        lassign $element pulldown from to from_into to_into moved level gate_low last rows
-        set absolute [expr {$moved ? $vgate : $level}]
+        lassign $element pulldown from to from_into to_into gate_code level gate_low last rows
+        if {$gate_code == -1} {
+            set absolute $vgate
+        } elseif {$gate_code == -2} {
+            set absolute $level
+        } else {
+            set absolute [lindex $states $gate_code]
+        }
         set high [lindex $potentials $from]
         set low [lindex $potentials $to]
         if {$pulldown} {
@@ -339,8 +421,10 @@ proc lipole::timing::compiled_residuals {compiled ctotal vout states out0 into0 
     set next [compiled_currents $compiled [lindex $trial 0] $trial_states $g1]
     if {$next eq {}} { return {} }
     lassign $next out1 into1
-    lassign $compiled supply elements caps couplings pi coupling
+    lassign $compiled supply elements caps couplings pi coupling output_capacitance names stage
     set old [expr {1.0 - $weight}]
+    if {[llength $stage]} { return [stage_residuals $compiled $ctotal $vout $states $out0 $into0 $g0 $g1 $dt $trial \
+        $out1 $into1 $weight] }
     set values [list [expr {$ctotal * ([lindex $trial 0] - $vout) - $coupling * ($g1 - $g0)
         - $dt * ($old * $out0 + $weight * $out1)}]]
     set far [expr {[llength $pi] > 2 ? [lindex $pi 1] : -1}]
@@ -354,6 +438,34 @@ proc lipole::timing::compiled_residuals {compiled ctotal vout states out0 into0 
         }
         lappend values [expr {$charge - $node_coupling * ($g1 - $g0)
             - $dt * ($old * $current0 + $weight * $current1)}]
+        incr index
+    }
+    return $values
+}
+
+# Residuals of a circuit integrated stage by stage: those of the single
+# stage, with each state's coupling to the gate net and to the output, and
+# the output's coupling to the gate net.
+proc lipole::timing::stage_residuals {compiled ctotal vout states out0 into0 g0 g1 dt trial out1 into1 weight} {
+    lassign $compiled supply elements caps couplings pi coupling output_capacitance names stage
+    lassign $stage gate_index gate_couplings output_couplings output_gate_coupling
+    set old [expr {1.0 - $weight}]
+    set trial_states [lrange $trial 1 end]
+    set moved [expr {[lindex $trial_states $gate_index] - [lindex $states $gate_index]}]
+    set swing [expr {[lindex $trial 0] - $vout}]
+    set values [list [expr {$ctotal * $swing - $coupling * ($g1 - $g0) - $output_gate_coupling * $moved
+        - $dt * ($old * $out0 + $weight * $out1)}]]
+    set far [expr {[llength $pi] > 2 ? [lindex $pi 1] : -1}]
+    set index 0
+    foreach value $trial_states before $states capacitance $caps node_coupling $couplings \
+            gate_coupling $gate_couplings output_coupling $output_couplings current0 $into0 current1 $into1 {
+        set charge [expr {$capacitance * ($value - $before)}]
+        if {$index == $far} {
+            lassign $pi conductance far extra level sign
+            set charge [expr {$charge + $sign * $extra * (max(0.0, $sign * ($value - $level)) - max(0.0, $sign * ($before - $level)))}]
+        }
+        lappend values [expr {$charge - $node_coupling * ($g1 - $g0) - $gate_coupling * $moved
+            - $output_coupling * $swing - $dt * ($old * $current0 + $weight * $current1)}]
         incr index
     }
     return $values
@@ -424,7 +536,11 @@ proc lipole::timing::settle {circuit} {
     set states {}
     dict for {name capacitance} [dict get $circuit nodes] {
         set network [lindex [split $name :] 0]
-        dict set states $name [expr {$network eq "pulldown" ? 0.5 * $vout : 0.5 * ($vout + $supply)}]
+        if {[dict exists $circuit initial $name]} {
+            dict set states $name [dict get $circuit initial $name]
+        } else {
+            dict set states $name [expr {$network eq "pulldown" ? 0.5 * $vout : 0.5 * ($vout + $supply)}]
+        }
     }
     set names [dict keys $states]
     set compiled [compile $circuit $names]
@@ -457,8 +573,9 @@ proc lipole::timing::settle {circuit} {
 # start ({vout states}, the circuit's settled state) or settles first. With
 # levels (shares of the output's swing), a third value lists the time at
 # which the output passes each. With record, the named variable receives
-# the output's waveform, a list of {time voltage} at every step taken.
-proc lipole::timing::integrate {circuit load input_mid wave thresholds {start {}} {levels {}} {record {}}} {
+# the output's waveform, a list of {time voltage} at every step taken, and
+# with watch, the states' voltages as {time v...} in the order of start.
+proc lipole::timing::integrate {circuit load input_mid wave thresholds {start {}} {levels {}} {record {}} {watch {}}} {
     variable step_share
     variable ramp_share
     variable step_limit
@@ -487,6 +604,10 @@ proc lipole::timing::integrate {circuit load input_mid wave thresholds {start {}
     if {$record ne {}} {
         upvar 1 $record points
         set points [list [list $t $vout]]
+    }
+    if {$watch ne {}} {
+        upvar 1 $watch watched
+        set watched [list [list $t {*}$states]]
     }
     for {set count 0} {$count < $step_limit} {incr count} {
 
@@ -519,6 +640,7 @@ proc lipole::timing::integrate {circuit load input_mid wave thresholds {start {}
         set vout $vnext
         set states $states_next
         if {$record ne {}} { lappend points [list $t $vout] }
+        if {$watch ne {}} { lappend watched [list $t {*}$states] }
         if {[dict size $crossed] == [llength $marks] && $t > $wave_end} {
             set first [dict get $crossed [expr {($falling ? $upper : $lower) * $supply}]]
             set mid [dict get $crossed [expr {$middle * $supply}]]

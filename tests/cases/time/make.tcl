@@ -6,9 +6,10 @@
 # families of NAND2x2_ASAP7_75t_L's lower pull-down device A:5-VSS at tt,
 # the pull-down of its arc A->Y/B with its devices' refined parameters and
 # its own supply families, the Liberty job of its pin A (with the kit
-# Liberty file named without its folder), and the far end of
-# BUFx8_ASAP7_75t_SL into 300 um of M5 (309 nodes) falling at 10 ps, as the
-# delay stage's first pass gives it. Run it as
+# Liberty file named without its folder), and the driver and the whole
+# tree of BUFx8_ASAP7_75t_SL into 300 um of M5 (309 nodes) falling at 10
+# ps, at the receiver's capacitances and the step rule's scale that the
+# delay stage settles on. Run it as
 #     tclsh tests/cases/time/make.tcl
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
@@ -56,7 +57,7 @@ set job [lipole::read_file [lipole::libflow::job_path tt $cell A->Y job]]
 dict set job header file [file tail [dict get $job header file]]
 lipole::write_file [file join $here arc.tcl] "$mark\n$job\n"
 
-# the far end of the 300-segment line at its first pass
+# the driver and the 300-segment line together, at its settled scale
 set job [lipole::read_file [lipole::build_dir dcalc tt bufx8_m5_300.job]]
 set id [dict get $job id]
 set context [lipole::libflow::context tt [dict create $id [dict get $job state]] [dict get $job thresholds]]
@@ -64,8 +65,8 @@ set network [dict get $job network]
 set ladder [lipole::dcalc::ladder $network]
 set tables [dict map {instance edges} [dict get $job receivers] {dict get $edges fall}]
 set result [lipole::dcalc::evaluate $context $id fall {slew_ps 10} $network $ladder $tables]
-lipole::write_file [file join $here farend.tcl] "$mark\n[list network $network \
-    caps [dict get $result caps] source [dict get $result source] longest [dict get $result step] \
-    from [dict get $result from] to [dict get $result to] switch [dict get $result switch] \
-    marks [dict get $result marks]]\n"
+lipole::write_file [file join $here tree.tcl] "$mark\n[list corner tt id $id state [dict get $job state] \
+    thresholds [dict get $job thresholds] network $network edge fall input {slew_ps 10} \
+    caps [dict get $result caps] marks [dict get $result marks] switch [dict get $result switch] \
+    scale [dict get $result scale]]\n"
 puts "wrote the inputs of bench-time in $here"

@@ -1,13 +1,13 @@
 # lipole
 
-lipole models the output stage of an ASAP7 standard cell as two networks, the pull-up and the pull-down seen from the output pin, each composed from one fitted nonlinear dipole for each device element. The dipole and its seven-parameter fitting protocol come from the doctoral thesis *Phenomenological study and modelling of elementary TTL and CMOS logic functions under electromagnetically coupled disturbances* (B. Heddebaut, University of Lille, 1992), chapter IV, with a smooth gate overdrive and a gate-drive term added. Every number comes from lipole's own ngspice runs on the kit's transistor netlists. The models drive an NLDM Liberty and a delay calculator that integrates the fitted driver into each net's pi model and the driving-point waveform through the whole RC tree, which ngspice runs of the full nets confirm.
+lipole models the output stage of an ASAP7 standard cell as two networks, the pull-up and the pull-down seen from the output pin, each composed from one fitted nonlinear dipole for each device element. The dipole and its seven-parameter fitting protocol come from the doctoral thesis *Phenomenological study and modelling of elementary TTL and CMOS logic functions under electromagnetically coupled disturbances* (B. Heddebaut, University of Lille, 1992), chapter IV, with a smooth gate overdrive and a gate-drive term added. Every number comes from lipole's own ngspice runs on the kit's transistor netlists. The models drive an NLDM Liberty and a delay calculator that integrates the fitted driver and each net's whole RC tree together, which ngspice runs of the full nets confirm.
 
 | stage | command | writes | built |
 | --- | --- | --- | --- |
 | drivers | `lipole drivers`, `lipole report` | driver models `build/models/CORNER/CELL.tcl`, `reports/drivers.md` | yes |
 | nets | `lipole nets` | SPEF and Verilog of every net, moments, pi models and Elmore delays, `reports/nets.md` | yes |
 | timing | `lipole liberty`, `lipole unequal` | `build/lib/lipole_CORNER.lib`, FAx1 at unequal loads | yes, without internal power |
-| delay calculation | `lipole delays`, `lipole dcalc`, `lipole dcalc-report` | driving-point and far-end delay and slew, effective capacitances, `reports/dcalc.md` | yes |
+| delay calculation | `lipole delays`, `lipole dcalc`, `lipole dcalc-report` | driving-point and far-end delay and slew of the driver and whole tree together, the pi model's driving point, effective capacitances, the driver's own error, `reports/dcalc.md` | yes |
 | OpenSTA peers and mapping | | each OpenSTA calculator beside lipole, a design mapped by Yosys | no (`lipole-peers`, `lipole-mapping`) |
 | timed paths | | waveforms stage by stage, SDF | no (`lipole-paths`, `lipole-sdf`) |
 | playback | | ngspice subcircuits of the models | no (`lipole-playback`) |
@@ -41,6 +41,6 @@ Every ngspice run, fit, composition and integration is filed in the run cache (`
 
 ## Sign-off
 
-Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that open items remain, and that every check that failed stands in `signoff/pending`. `signoff/lipole.toml` gives the Liberty of each corner, which signoff's liberty, logic, arcs and reference checks judge whole against ngspice and the kit's own tables, and it holds the composed networks of NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL within 5% of Idsat at every corner and the worst delivered model of each corner to the same bound. Its nets bench runs ngspice on the whole ladder of a fixed sample of nets at each corner (12 at tt, 4 at ss and 4 at ff) and holds lipole's driving-point delay and far-end delay and slew at every sink within 5% or 2 ps, whichever is larger, at tt, ss and ff. It must catch three planted faults: theta flipped in every device dipole where the model file is written, the pull-up's dipole used for a falling output in the timing stage, and the pi model's near and far capacitances swapped on BUFx8_ASAP7_75t_SL driving 150 um of M2. INVx1_ASAP7_75t_R misses the driver bound at ff and is left out of the delivered models and of the Liberty at that corner. FAx1_ASAP7_75t_L is left out of the Liberty at every corner, because OpenSTA cannot look its sum output up at its carry output's own load, and an own check compares that delay with ngspice instead. Arcs whose tables miss 5% or 2 ps are left out of the Liberty. Each of these stands in `signoff/pending` with its measured error, and `reports/timing.md` gives the figures of the run that made it. A pass does not cover the parts that `signoff/pending` lists as not built.
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that open items remain, and that every check that failed stands in `signoff/pending`. `signoff/lipole.toml` gives the Liberty of each corner, which signoff's liberty, logic, arcs and reference checks judge whole against ngspice and the kit's own tables, and it holds the composed networks of NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL within 5% of Idsat at every corner and the worst delivered model of each corner to the same bound. Its nets bench runs ngspice on the whole ladder of a fixed sample of nets at each corner (15 at tt, 5 at ss and 5 at ff) and holds lipole's driving-point delay and far-end delay and slew at every sink within 5% or 2 ps, whichever is larger, at tt, ss and ff, and the driving-point delay of the pi model of BUFx8_ASAP7_75t_SL driving 150 um of M2 to the same bound. It must catch three planted faults: theta flipped in every device dipole where the model file is written, the pull-up's dipole used for a falling output in the timing stage, and the pi model's near and far capacitances swapped on that net. INVx1_ASAP7_75t_R misses the driver bound at ff and is left out of the delivered models and of the Liberty at that corner. FAx1_ASAP7_75t_L is left out of the Liberty at every corner, because OpenSTA cannot look its sum output up at its carry output's own load, and an own check compares that delay with ngspice instead. Arcs whose tables miss 5% or 2 ps are left out of the Liberty. Each of these stands in `signoff/pending` with its measured error, and `reports/timing.md` gives the figures of the run that made it. A pass does not cover the parts that `signoff/pending` lists as not built.
 
 The user guide is `doc/guide.md`, and the project's review of its plan is `doc/design_review.rst`.

@@ -8,9 +8,9 @@ For every arc of a cell, lipole finds the devices that conduct under each networ
 
 A net joins the output of one cell to the inputs of others through wire segments. For every net of `tests/cases/nets`, lipole builds an RC tree from the layer values of the platform's `setRC.tcl`, writes it as SPEF with a Verilog netlist of the driver and the receivers, and reads the SPEF back. Every figure of the net is computed from the tree that was read back, and OpenSTA reads the same file. The receivers load the tree with their input capacitances from lipole's own ngspice runs. The reduction gives the first three moments of the driving-point admittance, the pi model of O'Brien and Savarino and the Elmore delay to every sink, and OpenSTA's wire delay on the same files is reported beside the Elmore delay (see Nets).
 
-lipole times a net by integrating the composed networks of its driver's arc into the net's pi model, with the far node of the pi as one more state, and by applying the waveform at the driver pin as an ideal source at the root of the whole RC tree. Each receiver pin takes one capacitance up to its input threshold and another beyond it, both from lipole's own ngspice runs. The effective capacitance is computed against the same driver and reported, but it never drives the far end. The delays and slews at the driver pin and at every sink are compared with one ngspice transient of the whole net, in which the driver and the receivers are their transistor netlists (see Delay calculation).
+lipole times a net by integrating the composed networks of its driver's arc and the whole RC tree together, with the tree reduced to its pins at every step, so that the driving point and every sink come from one run. A two-stage arc is integrated stage by stage, its first stage composed from device dipoles like any network. Each receiver pin takes one capacitance up to its input threshold and another beyond it, both from lipole's own ngspice runs. The driver into the net's pi model and the effective capacitance are computed beside these figures and reported, but they drive nothing. The delays and slews at the driver pin and at every sink are compared with one ngspice transient of the whole net, in which the driver and the receivers are their transistor netlists, and the driver's own error is measured apart, with every receiver as one fixed capacitance (see Delay calculation).
 
-The driver stage is built, with stacks composed from device dipoles, the gate-family check, the small-signal capacitance of every internal node and the error histograms. The gate family is reported without a bound (`lipole-gate-family`). The timing stage is built: it integrates each arc's composed networks into a lumped load, with every internal node of a stack as a state of its own, and writes an NLDM Liberty for each corner, which `signoff` judges whole (see Timing model and Liberty). The nets stage is built as well, with the net descriptions, the RC trees, their SPEF and Verilog, the receivers' pin capacitances, the moments, pi models and Elmore delays and the OpenSTA reading of every net. The delay calculation is built, with the driving point into the pi model, the far end through the whole tree, the effective capacitance, the ladder references in ngspice and the nets bench that `signoff` runs at each corner. Internal power, OpenSTA's delay calculators as peers beside lipole's, SDF, timed paths, the mapping of a design onto the Liberty, the playback subcircuit, the switching current and the holding resistance are not built. Each stands in `signoff/pending`.
+The driver stage is built, with stacks composed from device dipoles, the gate-family check, the small-signal capacitance of every internal node and the error histograms. The gate family is reported without a bound (`lipole-gate-family`). The timing stage is built: it integrates each arc's composed networks into a lumped load, with every internal node of a stack as a state of its own, and writes an NLDM Liberty for each corner, which `signoff` judges whole (see Timing model and Liberty). The nets stage is built as well, with the net descriptions, the RC trees, their SPEF and Verilog, the receivers' pin capacitances, the moments, pi models and Elmore delays and the OpenSTA reading of every net. The delay calculation is built, with the driver and the whole tree integrated together, the pi model's driving point, the effective capacitance, the ladder references in ngspice, the driver's own error and the nets bench that `signoff` runs at each corner. Internal power, OpenSTA's delay calculators as peers beside lipole's, SDF, timed paths, the mapping of a design onto the Liberty, the playback subcircuit, the switching current and the holding resistance are not built. Each stands in `signoff/pending`.
 
 ### Data flow
 
@@ -87,7 +87,7 @@ Run every command from the project's root.
 | `tclsh bin/lipole dcalc-report` | writes `reports/dcalc.md` from `build/dcalc` of every corner, which must hold the reference runs |
 | `tclsh bin/lipole bench driver` | the driver bench, run by `signoff` at each corner |
 | `tclsh bin/lipole bench nets` | the nets bench, run by `signoff` at each corner |
-| `tclsh bin/lipole bench-time ?-against TREE? ?-repeats N? ?-rounds N?` | times one device fit, one composed network's proof, one stack arc's 49 integrations and one far-end integration of a 300-segment line on the inputs in `tests/cases/time`, and with `-against` the same units on another tree's library, in alternation, with the ratio of each and the largest change of its figures |
+| `tclsh bin/lipole bench-time ?-against TREE? ?-repeats N? ?-rounds N?` | times one device fit, one composed network's proof, one stack arc's 49 integrations and one coupled run of BUFx8_ASAP7_75t_SL and a 300-segment line on the inputs in `tests/cases/time`, and with `-against` the same units on another tree's library, in alternation, with the ratio of each and the largest change of its figures |
 | `tclsh bin/lipole fit-device CORNER NETWORK SUPPLY_RUN THRESHOLD_RUN OUT` | fits and judges one device dipole from the cache entries of its supply and threshold families and writes the fit record to OUT |
 | `tclsh bin/lipole prove-arc JOB OUT` | composes both networks of one arc from the device fits that the job file names, proves them and the stage current on the gate family, and writes the arc's record and proof points to OUT |
 | `tclsh bin/lipole kit CELL` | prepares one cell's netlist and prints its ports, inputs, outputs and internal nets |
@@ -265,6 +265,12 @@ Timed in `tclsh` on a sweep of 1001 points at tt, one composed evaluation took t
 The dipole has no body term, because stacked devices showed no body effect in a probe (0.02% at the same Vgs and Vds with the source raised by 0.25 V).
 
 A probe with the project's own decks and fit first reproduced the composition on NAND2x2_ASAP7_75t_L `A->Y/B` at tt. The device dipoles `B:Y-5` and `A:5-VSS` came within 1.76% and 1.51% of Idsat on their own families, and the composed pull-down within 3.04% on the network's supply family (at 0.60 V). On the gate family it gave 2.32 to 2.82% from 0.35 V up (7.45% at 0.30 V), where one dipole for the whole network had missed by 43.28% at 0.45 V.
+
+### The first stage of a two-stage arc
+
+An arc whose output stage is gated by an internal net (net 4 of BUFx8_ASAP7_75t_SL, net 5 of XOR2xp5_ASAP7_75t_R on `A->Y/!B` and `B->Y/!A`) also has a first stage: the networks that drive that net from the arc's input pin. The switch-level walk runs from the internal net to the rails at the arc's two vectors. The first stage's pull-down conducts at the vector that holds the net low and its pull-up at the other, and its model file entry is `ARC/first` (`first` in the arc's record, with its gate, its output net, the held levels and both networks). On BUFx8_ASAP7_75t_SL the first stage is `A:4-VSS` (NM0 and NM1) and `A:4-VDD` (NM10 and NM11). On XOR2xp5_ASAP7_75t_R `A->Y/!B` it is `A:5-VSS` (NM0) and the stack `B:5-9 + A:9-VDD` (NM6 and NM5), whose node 9 gets its capacitance like any internal node. An arc whose first stage is not driven by its input pin alone stops the run with a message that names the net.
+
+The first stage's networks are built, fitted, composed and proved like every network. Their supply and near-threshold families force the internal net through an extra port of a copy of the netlist (`build/netlists/CELL_gate_NET.sp`), and their device families take the cell's output as the element's output, so that the drain is forced at the merged net. Each network is proved on all the points of its own supply family, which no device fit read, with the same 5% bound, and the cell's figure is the worst over its arcs and their first stages. In the run that made `reports/drivers.md`, BUFx8_ASAP7_75t_SL's worst point is on its first stage at every corner (4.87% at tt, 4.21% at ss and 4.49% at ff, each on the pull-up at the top validation supply). The first stage has no gate family. The delay calculation integrates both stages together (see Two-stage drivers), with the internal net's capacitance and its coupling to the input pin from `decks/gatecap.sp` (a unit AC current into the exposed net at 1 GHz, with every input and the output held, at the arc's two vectors), and its coupling to the output from the output capacitance deck. The Liberty's two-stage tables still replay the internal net from the gate-ramp decks.
 
 ### Internal node capacitance
 
@@ -489,13 +495,13 @@ The driver and the receivers are INVx1_ASAP7_75t_R, NAND2x2_ASAP7_75t_L, AOI22x1
 
 The segments must form a tree with the driver at its root. Every point has one parent, every segment is reached from `driver`, every receiver sits on a point that a segment reaches, and every branch ends in a receiver. A description that breaks one of these rules, leaves out a key, or names a cell or pin that is not allowed stops the run with a message that names the file and, where there is one, the point, segment or receiver at fault. A receiver without its pin is named by its point. The cases of `tests/cases/nets_bad/` fail in these ways.
 
-The sample holds 29 nets:
+The sample holds 32 nets:
 
 | topology | nets | shape |
 | --- | --- | --- |
-| line | 14 | one receiver at 5 to 300 um on M2 to M5, with three lines that change layer on the way |
+| line | 16 | one receiver at 5 to 400 um on M2 to M5, with three lines that change layer on the way |
 | trunk | 7 | 2 to 4 branches of unequal length from one split point, or, in xor2_trunk3_m3, from a trunk that splits twice |
-| fanout | 8 | 1 to 4 receivers at one point (5 nets), or 2 to 4 receivers spread along a trunk (3 nets) |
+| fanout | 9 | 1 to 4 receivers at one point (5 nets), two receivers 25 and 40 um from one hub (nand2_fanout2_m3), or 2 to 4 receivers spread along a trunk (3 nets) |
 
 The receivers of a net differ in cell and pin. Three nets come from the design review. bufx8_m2_150 (BUFx8_ASAP7_75t_SL into 150 um of M2 and one INVx1_ASAP7_75t_R input) is the net of the pi-swap fault, invx1_m2_10 is the short net of the path floor, and invx1_m3_100 (INVx1_ASAP7_75t_R into 100 um of M3 and one INVx1_ASAP7_75t_R input) has the driver, wire and receiver of the case in which a waveform taken from the effective capacitance alone missed the far-end slew.
 
@@ -643,33 +649,35 @@ The nets stage gates nothing itself. Its nets are timed and judged by the delay 
 
 ## Delay calculation
 
-The delay calculation times a net from its driver's input to the driver pin and to every sink. The driver is the fitted model, integrated into the net's pi model, and the waveform that it gives at the driver pin drives the whole RC tree read back from the SPEF (DR1). Each receiver pin takes two capacitances, and both follow the slew that reaches the pin. The effective capacitance is computed beside these figures and reported, but it never drives the far end. Each net, edge and input slew is an item, and every item can be compared with one ngspice transient of the whole net.
+The delay calculation times a net from its driver's input to the driver pin and to every sink. The fitted driver and the whole RC tree read back from the SPEF are integrated together, so the driving point and every sink come from one run, and each receiver pin takes two capacitances that follow the slew that reaches it. The driver into the net's pi model is integrated beside it and reported, because the pi is the reduction that an STA uses and the effective capacitance is taken against it, but it drives nothing. Each net, edge and input slew is an item, and every item can be compared with one ngspice transient of the whole net.
 
-### Driving point
+### Driver and tree together
 
-The driving point is integrated as the timing stage integrates a table point (see Integration), with the arc's composed networks, every internal node of a stack as a state, the same step control and the same start. The load is the net's pi model (O'Brien and Savarino, see Reduction) in place of a lumped capacitor. C1 sits at the pin together with the cell's own output capacitance, and the far node behind R holds C2 and is one more state of the integration.
+The integration is the timing stage's (see Integration): the arc's composed networks, every internal node of a stack as a state, trapezoidal steps solved by Newton passes with a difference Jacobian taken on the first pass (at most 30), and the same start from the arc's DC state. The load is the whole tree. The tree's nodes are its pins (the driver's pin and every receiver's pin, each node once) and the nodes between them. At every step each capacitor of the tree is its trapezoidal companion, and the nodes that are not pins are eliminated from the leaves towards the pins. That leaves a dense system over the pins, whose rows hold the tree's reduced conductances and right sides, and the cell's own states beside them. Newton's passes solve that system, with the driver's current and the cell's output capacitance and coupling on the driver's pin and each receiver's charge on its own pin, and one pass back gives every other node. The elimination depends only on the step's length, so it is kept for each length (at most 64 lengths at once). A tree that is one node gives back the timing stage's lumped-load integration.
 
-The pi model is made with every receiver pin at its low capacitance, the charge that the pin takes up to its own 50% point. Once the far node passes the receivers' input threshold, it takes in addition the sum of the pins' increases (high less low capacitance), and the charge stays continuous across the threshold. A single capacitance for each pin, its charge up to 90% of the swing, made the driving point of invx1_fanout4_m2 at tt 12.5% late (falling output, 10 ps). In a probe of that item (not a committed test), ngspice gave 28.74 ps with the four receivers replaced by those single capacitances, lipole 28.89 ps, and ngspice with the real receivers 25.67 ps. The error therefore lay in the receivers' single capacitance, and every one of the four receivers added to it. With the split capacitance, the run that made `reports/dcalc.md` gives 25.94 ps for that item (+1.05%).
+A receiver pin takes its low capacitance up to its input threshold and its high capacitance beyond it. A step in which a pin of two different capacitances crosses its threshold is cut where it crosses. The cut is found by secants on the step's length, started from the step's start, within 1e-6 of the swing and in at most 8 cuts, past which the item fails. The pin bends within the step, so a straight cut alone approaches the crossing slowly from one side (invx1_m2_5 at tt, rising at 10 ps, did not place its NAND2x2_ASAP7_75t_L receiver's switch within 8 straight cuts).
 
-The input is a straight ramp given by its Liberty slew, or any waveform given as time and voltage pairs at the input pin. A single stage follows the waveform as given. The stage of a two-stage arc is driven by its internal net, whose waveform the gate-ramp decks measured for straight ramps. That waveform is taken at the input's own slew and at the pi's total capacitance, and it is placed on the input's own 50% point, so a waveform given as pairs enters by its 50% point and its 10% to 90% slew alone. The integration runs until the pin has passed 99.9% of its swing, so that the far end has a source for its whole edge. Delay runs from the input's 50% point to the pin's and slew from 10% to 90%, by the kit's thresholds.
+### The step rule
 
-### Far end
+The step limits the change of the driver's pin and of every sink to 2% of the supply, and while the input moves a step is at most 10% of the time it takes, each times a scale. A step that moves a pin by more than its limit, or that does not converge, is halved, and a step that moves the pins by less than a quarter of the limit lets the next one grow by half. Steps land on the corners of the input's waveform. A run stops at 200000 steps with an error. The scale starts at 1 and is halved until two halvings in a row each move no pin's time at any mark by more than 0.025 ps, at most 12 times, past which the item fails (DR24). A pin's marks are the slew's first threshold, the middle threshold and the slew's second threshold.
 
-The pin's waveform is applied as an ideal source at the root of the tree, with every resistor and node capacitance of the SPEF read back. Each step follows the trapezoidal rule and is solved directly by one pass from the leaves to the root and one back. The steps fall on the source's time points, and each interval of the source is cut into equal steps no longer than a longest step. After the source's last point the source is held at its last value until every pin has passed its last mark, for at most 4000 steps. A pin's marks are the slew's first threshold, the middle threshold and the slew's second threshold.
+One halving alone is not enough, because coarse steps can agree by chance, and the moves do not shrink steadily either (bufx8_m3m5_250 at ff, rising at 80 ps, moved by 0.029, 0.053 and 0.048 ps on three halvings in a row in the first design's far end). The limit of 0.025 ps, half of 0.05 ps, leaves room for one more halving to hold within 0.05 ps, and the stage checks that on some nets (see Running the delay stage). In the run that made `reports/dcalc.md` the settled scale lay between 1/32 and 1/4, and one more halving moved no time of any item by more than 0.0044 ps.
 
-A receiver pin takes its low capacitance up to the input threshold and its high capacitance beyond it. A step in which a pin crosses its threshold is cut where the pin crosses, so that the change falls on the crossing.
+### Two-stage drivers
 
-The longest step is set by halving (DR24):
+The output stage of BUFx8_ASAP7_75t_SL is gated by its internal net 4, and two arcs of XOR2xp5_ASAP7_75t_R by net 5. The delay calculation integrates such an arc stage by stage. The first stage (the networks that drive the internal net from the input pin, see The first stage of a two-stage arc) drives the internal net, which is a state with its own capacitance, its coupling to the input pin and its coupling to the output, and the output stage's gates follow that state. A waveform given at the input pin therefore drives the first stage as it is given.
 
-1. A first pass steps at the source's own time points.
-2. The longest step starts at the longest interval of the source that begins before the last pin passes its last mark in the first pass.
-3. The step is halved until two halvings in a row each move no pin's time at any mark by more than 0.025 ps, at most 12 times. Past that the item fails.
+The Liberty's two-stage tables still replay the internal net from the gate-ramp decks, which ngspice runs into lumped loads (see Integration). Into a resistive net that replay made the fitted BUFx8_ASAP7_75t_SL early (DR28). A probe on bufx8_m2_150 and bufx8_spread4_m4m3 at tt and ss (input slews of 10 and 80 ps, both edges, every pin as one fixed capacitor, BUFx8_ASAP7_75t_SL's netlist into the same pi in ngspice, not a committed test) found the pi's driving-point delay 1.12 to 2.42 ps early with the replayed net 4, and 0.23 to 0.59 ps early when lipole's output stage was driven by ngspice's own net 4 of the same run. Up to its 50% point the replay follows ngspice's net 4 into a lumped load within 0.05 ps. Beyond it, net 4 under the pi stalls while the pin falls fast and the output stage's coupling holds it back (tt, bufx8_m2_150, falling at 10 ps: net 4 reached 70% of its swing 3.9 ps later than the replay). The output stage's capacitances and dipoles moved the figures by -0.28 to +0.19 ps, alike into both loads. Integrated stage by stage, the fitted BUFx8_ASAP7_75t_SL is 0.7 to 2.9% early at the driving point of bufx8_m2_150 at tt in the run that made `reports/dcalc.md`, where the replay into the whole tree had made it 7.4 to 9.6% early.
 
-One halving alone is not enough, because coarse steps in the source's tail can agree by chance. On bufx8_m2_150 at tt, steps of 110 ps and 55 ps agreed within 0.05 ps while both put the far-end slew 2 ps off. The moves do not shrink steadily either, and bufx8_m3m5_250 at ff (rising, 80 ps) moved by 0.029, 0.053 and 0.048 ps on three halvings in a row. The limit of 0.025 ps, half of 0.05 ps, leaves room for one more halving to hold within 0.05 ps, and the stage checks that on some nets (see Running the delay stage).
+### The pi model's driving point
+
+The pi model (O'Brien and Savarino, see Reduction) is made with every receiver pin at its low capacitance, the charge that the pin takes up to its own 50% point. The driver is integrated into it with C1 at the pin together with the cell's own output capacitance, and the far node behind R holds C2 and is one more state. Once the far node passes the receivers' input threshold, it takes in addition the sum of the pins' increases (high less low capacitance), and the charge stays continuous across the threshold. A single capacitance for each pin, its charge up to 90% of the swing, made the pi's driving point of invx1_fanout4_m2 at tt 12.5% late (falling output, 10 ps) in a probe of the first design (not a committed test).
+
+The pi cannot follow branched or long resistive nets (DR26). In the run that made `reports/dcalc.md`, its driving-point delay on bufx8_m3_400 (400 um of M3) is +6.7 to +15.0% at tt, where the driver and the whole tree together give -0.7 to -2.9%. The nets bench holds the pi's driving point on bufx8_m2_150 alone, where the pi-swap fault moves it (see The pi-swap fault).
 
 ### Receiver pins
 
-Each input pin of the nets' cells has two capacitances for each arriving edge, from lipole's own ngspice runs (`decks/receiver.sp`, DR23). One deck for each cell and slew holds one instance for each input pin and edge. Each instance has its own ideal ramp on the pin, its other inputs tied as the net's Verilog ties them (the side state of the pin's first arc), and every output loaded with 0.72 fF. The charge into the pin up to its 50% point, over half the supply, is the low capacitance. The charge from there to 90% of the swing, over 40% of the supply, is the high capacitance. The capacitances are tabulated at the seven slews of the kit's delay template (5 to 320 ps), read linearly between them and held beyond the ends. INVx1_ASAP7_75t_R A at tt gave these values in the run that made `reports/dcalc.md`, in fF:
+Each input pin of the nets' cells has two capacitances for each arriving edge, from lipole's own ngspice runs (`decks/receiver.sp`, DR23). One deck for each cell and slew holds one instance for each input pin and edge. Each instance has its own ideal ramp on the pin, its other inputs tied as the net's Verilog ties them (the side state of the pin's first arc), and every output loaded with 0.72 fF. The charge into the pin up to its input threshold, over the voltage moved, is the low capacitance. The charge from there to the slew's last threshold, over the voltage moved on that part, is the high capacitance. The levels are those of the kit's Liberty header for the pin's edge (50% and 90% of the swing in ASAP7), and the ramp of a Liberty slew crosses the edge's two slew thresholds in the slew divided by `slew_derate_from_library`. The capacitances are tabulated at the seven slews of the kit's delay template (5 to 320 ps), read linearly between them and held beyond the ends. INVx1_ASAP7_75t_R A at tt gave these values in the run that made `reports/dcalc.md`, in fF:
 
 | slew (ps) | rising low | rising high | falling low | falling high |
 | --- | --- | --- | --- | --- |
@@ -680,50 +688,66 @@ Each input pin of the nets' cells has two capacitances for each arriving edge, f
 
 The deck sets `.option abstol=1e-11`. The input sources carry about 5 pA of gate leakage, which fails ngspice's default current tolerance of 1 pA and costs Newton iterations on every step, and a NAND2x2_ASAP7_75t_L deck without the option ran for 14 minutes. It also sets `.option klu`, which solves the matrix of a deck of many instances in about 70% of the time that the default solver takes, to the same figures.
 
-An edge at the far end is no ramp, and its tail from the middle up lasts longer than that of a ramp of the same 10% to 90% slew. Each pin's low capacitance is therefore read at the slew of a straight ramp that crosses 10% to 50% in the same time as the pin, and its high capacitance at the slew of a ramp that crosses 50% to 90% in the same time. The first pass takes every pin at the input's slew (20 ps for an input given as a waveform). The pi model, the driving point and the far end are then taken again with the capacitances that the sinks' own edges give, until no capacitance moves by more than 0.1%, in at most 8 passes.
+An edge at the far end is no ramp, and its tail from the middle up lasts longer than that of a ramp of the same 10% to 90% slew. Each pin's low capacitance is therefore read at the slew of a straight ramp that crosses 10% to 50% in the same time as the pin, and its high capacitance at the slew of a ramp that crosses 50% to 90% in the same time. The first run takes every pin at the input's slew (20 ps for an input given as a waveform), at the step rule's first scale. The driver and the tree are then integrated again with the capacitances that the sinks' own edges give, until no capacitance moves by more than 0.1%, then with the step rule settled, and again until a settled run moves no capacitance by more than 0.1%, in at most 8 runs in all. In the run that made `reports/dcalc.md`, 271 items took 3 runs, 175 took 4, 14 took 5 and 4 took 6. The pi model takes the capacitances of the last run.
 
 ### Effective capacitance
 
 The effective capacitance is found against the fitted driver into a lumped load. It starts at C1 + C2. Each pass integrates the driver into the present value, takes the charge that the pi load takes under that waveform up to the time the waveform passes the middle threshold, and divides it by the voltage moved. The far node follows R exactly along each straight piece of the waveform and takes the receivers' extra capacitance past their threshold. The value is settled when a pass moves it by 0.1% or less, and a value that has not settled after 30 passes is reported as a miss. A second value is taken in the same way up to the slew's second threshold, starting from the first.
 
-The cell delay of lipole's own tables (the Liberty stage's tables of the arc) is read at the input slew and the first value, and the table's slew at the second value, on the edge cell's extension where a value lies outside the index. These figures are reported only. On invx1_m3_100 at tt (falling, 10 ps), the run that made `reports/dcalc.md` gives 8.128 fF and 13.792 fF, and the table gives 33.15 ps at the first value, where the driving point is 41.18 ps and ngspice 41.06 ps.
+The cell delay of lipole's own tables (the Liberty stage's tables of the arc) is read at the input slew and the first value, and the table's slew at the second value, on the edge cell's extension where a value lies outside the index. These figures are reported only. On invx1_m3_100 at tt (falling, 10 ps), the run that made `reports/dcalc.md` gives 8.128 fF and 13.792 fF, and the table gives 33.15 ps at the first value, where the driving point is 41.22 ps and ngspice 41.06 ps.
 
 ### Reference runs
 
 The reference of an item is one ngspice transient of the whole net (`decks/ladder.sp`):
 
-- The driver is its transistor netlist. Its arc's input is a straight ramp of the item's slew from 10% to 90%, and its other inputs are tied by the vector of the network that turns on.
+- The driver is its transistor netlist. Its arc's input is a straight ramp that crosses the slew thresholds of its own edge in the item's slew divided by `slew_derate_from_library`, and its other inputs are tied by the vector of the network that turns on.
 - The wire is every resistor and capacitance of the SPEF read back, each node with its own name.
 - Each receiver is its own transistor netlist, with its other inputs tied as the net's Verilog ties them and every output loaded with 0.72 fF.
 - The step is at most 0.25 ps. Halving it to 0.125 ps moved delays by at most 0.003 ps and slews by at most 0.009 ps on invx1_m2_10 and bufx8_m2_150 at tt, 20 ps (a probe, not a committed test).
 - After the ramp, the run lasts 800 ps plus 8 times the largest Elmore delay of the net with 1 fF on every pin. When the delay calculator's result is given as a hint, it lasts 200 ps plus 1.5 times the latest delay plus slew of the driving point or any sink instead. A run that fails within its hinted length is run again with the hint doubled, at most three times, because a hint that came out too early would otherwise end the run before its measures. A run that still fails, or one without a hint, fails with the deck's name.
 
-The deck measures the delay from the input's 50% point to each pin's 50% point and the slew from 10% to 90%. Its last line, `rusage totalcputime`, makes ngspice print `Total elapsed time (seconds)` into `run.log`, which is read as the run's own wall time. An item's error is (lipole - ngspice) / ngspice, and its share is the absolute error over the larger of 5% of ngspice and 2 ps.
+The deck measures the delay from the input's crossing of its input threshold to each pin's crossing of its output threshold, and the slew between the pin's slew thresholds multiplied by `slew_derate_from_library`. Every level is taken from the kit's Liberty header, for the input's own edge and for the pin's edge, and the item passes it as `thresholds`. ASAP7 gives 50%, 50%, 10% to 90% and a derate of 1. Its last line, `rusage totalcputime`, makes ngspice print `Total elapsed time (seconds)` into `run.log`, which is read as the run's own wall time. An item's error is (lipole - ngspice) / ngspice, and its share is the absolute error over the larger of 5% of ngspice and 2 ps.
+
+Two more kinds of run separate the driver's own error from that of the wire and the receivers. An item with `loads` gives every receiver instance a positive capacitance in F, and its deck places one capacitor to ground at each receiver node in place of the receiver's cell. The driver's netlist is still included and every sink is measured as before, in the same order. Its deck name ends in `_fixed`. A network without receivers, such as the one that `lipole::reference::lumped_network` gives, holds the driver into the capacitance at its own node, and the deck measures the driving point alone. On invx1_m2_10 at tt (falling, 20 ps), 0.455 fF in place of r1 moved the delays by less than 0.1%, and the driver into the lumped 2.30 fF of wire and pin gave 16.14 ps, against 16.43 ps at the ladder's far end.
+
+### The driver's own error
+
+The error budget gives the driving point 1% of delay and slew, measured with the tree and the receivers taken out of the comparison (DR28). For each item the stage integrates the fitted driver together with the same tree in which every receiver is one fixed capacitance, its low capacitance from the item's last run, with the same step rule. ngspice runs the driver's netlist into the same tree and capacitances (a fixed-load ladder, see Reference runs). The difference of the two driving points is the driver's own error into a resistive net. Beside it, the fitted driver and its netlist drive one capacitor of the tree's total, wire and fixed pins together, which gives the lumped-load error of the same arc. `lipole delays -every -reference` measures both on every item, and `lipole delays` alone on one net a corner of the sample (invx1_m3_100 at tt, bufx8_m2_150 at ss and nand2_m2m4_120 at ff), where it logs each item's figures.
 
 ### Results
 
-The figures below come from `tclsh bin/lipole delays -every -reference; tclsh bin/lipole dcalc-report` at commit 5b64bd3, which wrote `reports/dcalc.md`. Every net of `tests/cases/nets` was timed at 10 and 80 ps, and at ss and ff also at 20 ps, on both edges, against the ladder runs of the kit netlists. The seven INVx1_ASAP7_75t_R nets were left out at ff, where that driver is not delivered. The errors are in % of ngspice.
+The figures below come from the run that made `reports/dcalc.md`, which names its command and commit. Every net of `tests/cases/nets` was timed at 10 and 80 ps, and at ss and ff also at 20 ps, on both edges, against the ladder runs of the kit netlists. The seven INVx1_ASAP7_75t_R nets were left out at ff, where that driver is not delivered. The errors are in % of ngspice, and the time is that of every coupled run of an item against its ladder's, both with seven runs at once.
 
-| corner | items | driving point worst | far-end delay worst | far-end delay median | far-end slew worst | far-end slew median | worst share (driving point, delay, slew) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 116 | 7.66 | 5.84 | 1.21 | 11.82 | 0.84 | 0.942, 1.106, 1.434 |
-| ss | 174 | 6.19 | 6.20 | 1.10 | 11.09 | 0.84 | 0.900, 1.241, 1.918 |
-| ff | 132 | 8.62 | 6.26 | 1.80 | 11.19 | 0.77 | 0.741, 1.250, 0.888 |
+| corner | items | driving point worst | pi model's driving point worst | far-end delay worst | far-end delay median | far-end slew worst | far-end slew median | worst share (driving point, delay, slew) | time, median (range) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 128 | 4.73 | 14.97 | 4.00 | 0.98 | 11.84 | 0.62 | 0.903, 0.800, 1.436 | 1.47 (0.42 to 8.38) |
+| ss | 192 | 4.05 | 15.98 | 3.65 | 0.81 | 11.10 | 0.78 | 0.810, 0.730, 1.927 | 1.10 (0.36 to 5.83) |
+| ff | 144 | 6.00 | 11.65 | 5.79 | 1.68 | 11.31 | 0.66 | 0.977, 1.158, 0.905 | 1.21 (0.15 to 5.77) |
 
-No driving-point delay exceeds its allowance. The largest driving-point errors lie on short delays, such as nand2_m2m4_120 at ff (rising, 10 ps), 14.64 ps against 16.02 ps (-8.62%, share 0.691). Three items exceed their allowance at tt, eight at ss and seven at ff, all on nets outside the corner's sample (see What the delay calculation does not do). Every item of the sample stays within its allowance against the kit netlists, and the worst shares of the sample are 0.873 at tt (far-end delay of bufx8_trunk4_m4 at r2, rising, 80 ps), 0.662 at ss (far-end slew of nand2_trunk3_m3 at r1, falling, 20 ps) and 0.701 at ff (far-end slew of aoi22_trunk2_m2m3 at r2, falling, 20 ps).
+No driving-point delay exceeds its allowance. Every item of the sample stays within its allowance against the kit netlists, and the worst shares of the sample are 0.690, 0.745 and 0.917 at tt (driving point of xor2_spread3_m2, far-end delay of bufx8_trunk4_m4 at r2, far-end slew of nand2_m3_25), 0.518, 0.458 and 0.650 at ss and 0.706, 0.895 and 0.708 at ff. Thirteen items exceed their allowance, all on nets outside the corner's sample: ten far-end slews and three far-end delays, each at a receiver whose two capacitances do not follow its input stage (see What the delay calculation does not do).
+
+The driver's own error, against its 1% target:
+
+| corner | items | delay worst | delay median | slew worst | slew median | items within 1% (delay, slew) | lumped-load delay worst | lumped-load slew worst |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 128 | 4.53 | 1.40 | 7.20 | 1.19 | 60, 54 | 4.28 | 5.51 |
+| ss | 192 | 3.92 | 0.92 | 7.52 | 1.56 | 104, 74 | 3.76 | 4.08 |
+| ff | 144 | 5.65 | 3.55 | 8.10 | 1.91 | 23, 38 | 5.35 | 6.89 |
+
+The largest own delay errors are those of XOR2xp5_ASAP7_75t_R `A->Y/!B`, a two-stage arc integrated stage by stage (+4.5% at tt on xor2_m3_15, falling at 10 ps), and NAND2x2_ASAP7_75t_L `A->Y/B` at ff (-5.6% on nand2_trunk3_m3, rising at 10 ps). The largest own slew errors lie on falling edges of BUFx8_ASAP7_75t_SL and NAND2x2_ASAP7_75t_L into branched nets. The own error of an item is close to the lumped-load error of its arc, so it is the fitted driver's and not the tree's.
 
 The three nets of the design review gave these figures at tt with a 10 ps input, lipole against ngspice in ps:
 
 | net | edge | driving-point delay | far-end delay | far-end slew |
 | --- | --- | --- | --- | --- |
-| bufx8_m2_150 | fall | 17.45 / 18.02 (-3.13%) | 97.12 / 98.68 (-1.58%) | 196.66 / 196.39 (+0.14%) |
-| bufx8_m2_150 | rise | 16.67 / 17.03 (-2.13%) | 97.85 / 99.38 (-1.54%) | 200.83 / 200.48 (+0.18%) |
-| invx1_m3_100 | fall | 41.18 / 41.06 (+0.29%) | 73.12 / 73.07 (+0.07%) | 143.97 / 144.13 (-0.10%) |
-| invx1_m3_100 | rise | 53.73 / 53.49 (+0.46%) | 85.76 / 85.72 (+0.05%) | 178.00 / 177.60 (+0.23%) |
-| invx1_m2_10 | fall | 12.80 / 12.64 (+1.23%) | 13.48 / 13.34 (+1.09%) | 19.15 / 19.90 (-3.78%) |
-| invx1_m2_10 | rise | 14.71 / 14.48 (+1.60%) | 15.40 / 15.18 (+1.44%) | 25.24 / 26.40 (-4.39%) |
+| bufx8_m2_150 | fall | 17.52 / 18.02 (-2.73%) | 97.76 / 98.68 (-0.93%) | 196.72 / 196.39 (+0.17%) |
+| bufx8_m2_150 | rise | 16.54 / 17.03 (-2.90%) | 98.40 / 99.38 (-0.98%) | 200.89 / 200.48 (+0.20%) |
+| invx1_m3_100 | fall | 41.22 / 41.06 (+0.38%) | 73.17 / 73.07 (+0.13%) | 143.92 / 144.13 (-0.14%) |
+| invx1_m3_100 | rise | 53.73 / 53.49 (+0.45%) | 85.78 / 85.72 (+0.08%) | 177.92 / 177.60 (+0.18%) |
+| invx1_m2_10 | fall | 12.81 / 12.64 (+1.37%) | 13.50 / 13.34 (+1.22%) | 19.14 / 19.90 (-3.80%) |
+| invx1_m2_10 | rise | 14.73 / 14.48 (+1.71%) | 15.42 / 15.18 (+1.55%) | 25.24 / 26.40 (-4.38%) |
 
-The far-end slew of invx1_m3_100, which a waveform from the effective capacitance alone missed by 38% (DR1), comes within 0.23%. The results files of the same run give the following. Every item was checked with one more halving of its far end's settled step, and none moved by more than 0.037 ps. The settled longest step lay between 0.43 and 6.4 ps. The receivers' capacitances settled in 2 passes on 241 items, 3 on 165, 4 on 13 and 5 on 3, and both effective capacitances settled on every item.
+The far-end slew of invx1_m3_100, which a waveform from the effective capacitance alone missed by 38% (DR1), comes within 0.18%. Both effective capacitances settled on every item.
 
 ### The nets bench
 
@@ -731,9 +755,11 @@ The far-end slew of invx1_m3_100, which a waveform from the effective capacitanc
 
 | corner | input slews (ps) | nets |
 | --- | --- | --- |
-| tt | 10, 80 | invx1_m2_10, invx1_m3_100, bufx8_m2_150, invx1_fanout4_m2, nand2_m3_25, nand2_trunk3_m3, aoi22_m2_50, aoi22_fanout4_m3, xor2_m4_40, xor2_spread3_m2, bufx8_trunk4_m4, bufx8_m5_300 |
-| ss | 20 | bufx8_m2_150, invx1_m3_100, nand2_trunk3_m3, xor2_spread3_m2 |
-| ff | 20 | bufx8_m2_150, nand2_m2m4_120, aoi22_trunk2_m2m3, xor2_m3_15 |
+| tt | 10, 80 | invx1_m2_10, invx1_m3_100, bufx8_m2_150, invx1_fanout4_m2, nand2_m3_25, nand2_trunk3_m3, aoi22_m2_50, aoi22_fanout4_m3, xor2_m4_40, xor2_spread3_m2, bufx8_trunk4_m4, bufx8_m5_300, bufx8_spread4_m4m3, bufx8_m3_400, invx1_m2_200 |
+| ss | 20 | bufx8_m2_150, invx1_m3_100, nand2_trunk3_m3, xor2_spread3_m2, bufx8_spread4_m4m3 |
+| ff | 20 | bufx8_m2_150, nand2_m2m4_120, aoi22_trunk2_m2m3, xor2_m3_15, bufx8_spread4_m4m3 |
+
+bufx8_m3_400 (BUFx8_ASAP7_75t_SL into 400 um of M3 and one INVx1_ASAP7_75t_R input) and invx1_m2_200 (INVx1_ASAP7_75t_R into 200 um of M2 and one INVx1_ASAP7_75t_R input) are lines whose pi model missed its driving point, and bufx8_spread4_m4m3 missed its near sink's far-end delay while the pi gave its driving point. A net joins the sample at a corner once it holds there in the whole run, and every net that still misses at a corner stands in `signoff/pending` (see What the delay calculation does not do).
 
 The bench prints these lines:
 
@@ -742,7 +768,7 @@ The bench prints these lines:
 | `dp_share`, `far_delay_share`, `far_slew_share` | the worst share of the driving-point delays, of the far-end delays at every sink and of the far-end slews at every sink |
 | `dp_worst_pct`, `far_delay_worst_pct`, `far_slew_worst_pct` | the worst absolute error of each kind, in % of ngspice |
 | `dp_median_pct`, `far_delay_median_pct`, `far_slew_median_pct` | the median absolute error of each kind |
-| `dp_share_bufx8_m2_150` | the worst driving-point share of bufx8_m2_150 |
+| `pi_dp_share_bufx8_m2_150` | the worst share of the pi model's driving-point delay on bufx8_m2_150 |
 | `items` | the number of items |
 
 Each spec row holds its figure at 1 or less, at tt, ss and ff:
@@ -752,38 +778,38 @@ Each spec row holds its figure at 1 or less, at tt, ss and ff:
 | `nets_driving_point` | `nets.dp_share` |
 | `nets_far_delay` | `nets.far_delay_share` |
 | `nets_far_slew` | `nets.far_slew_share` |
-| `nets_driving_point_bufx8_m2_150` | `nets.dp_share_bufx8_m2_150` |
+| `nets_pi_driving_point_bufx8_m2_150` | `nets.pi_dp_share_bufx8_m2_150` |
 
 The bench stops with the file's name when a result of the sample is missing, so you must run `lipole delays` at the corner first. Note that under `signoff` the bench's ladder runs go one at a time, and its run folder shows one worker.
 
 ### The pi-swap fault
 
-The fault `pi_swap` (`tests/faults/pi_swap.patch`) swaps C1 and C2 where `lipole::reduce::pi` makes the pi model, so the driver sees C2 at its pin and C1 behind R (DR10). `signoff` builds the patched copy with `tclsh bin/lipole delays -corners tt -nets bufx8_m2_150`, and it must fail the spec row `nets_driving_point_bufx8_m2_150`. A run of the delay stage on a copy patched in this way, with the code of commit 0e4323e, gave these errors on bufx8_m2_150 at tt, beside those of the run that made `reports/dcalc.md`:
+The fault `pi_swap` (`tests/faults/pi_swap.patch`) swaps C1 and C2 where `lipole::reduce::pi` makes the pi model, so the driver sees C2 at its pin and C1 behind R (DR10). `signoff` builds the patched copy with `tclsh bin/lipole delays -corners tt -nets bufx8_m2_150`, and it must fail the spec row `nets_pi_driving_point_bufx8_m2_150`. The driving point and the far end of the driver and the whole tree take no pi, so the fault moves only the pi's driving point and the effective capacitances. `tclsh bin/lipole delays -corners tt -nets bufx8_m2_150 -reference` on a copy patched in this way, with the code of the run that made `reports/dcalc.md`, gave these errors of the pi's driving-point delay on bufx8_m2_150 at tt, beside those of that run:
 
-| edge | input slew (ps) | driving-point delay, swapped | driving-point delay, clean |
+| edge | input slew (ps) | swapped | clean |
 | --- | --- | --- | --- |
-| fall | 10 | +46.7% (share 4.21) | -3.13% |
-| fall | 80 | +25.5% | -4.03% |
-| rise | 10 | +52.8% (share 4.50) | -2.13% |
-| rise | 80 | +30.9% | -4.02% |
+| fall | 10 | +43.1% (share 3.88) | +0.86% |
+| fall | 80 | +23.7% (share 3.79) | +0.39% |
+| rise | 10 | +50.4% (share 4.29) | +1.24% |
+| rise | 80 | +28.0% (share 3.89) | -0.91% |
 
-The far-end delay went from between -1.54% and -2.00% clean to between +5.2% and +6.3% swapped. In the CI run of commit 0e4323e that `reports/runtime.md` times, `signoff run` caught the fault on the row's value at tt, a share of 4.50.
+The driving point and the far end of the coupled run were the same to the hundredth of a percent in both.
 
 ### Running the delay stage
 
-`make` runs `tclsh bin/lipole delays -every -reference` and then `tclsh bin/lipole dcalc-report`, and `make delays` and `make dcalc-report` run them alone. `make check` removes `build/dcalc` and runs `tclsh bin/lipole delays`, which times the sign-off's sample without reference runs. The stage needs the driver models, the tables of `lipole liberty`, `FLOW_HOME` and `PDK_ROOT`. At each corner that `-corners` names (tt, ss and ff by default), it works in these steps:
+`make` runs `tclsh bin/lipole delays -every -reference` and then `tclsh bin/lipole dcalc-report`, and `make delays` and `make dcalc-report` run them alone. `make check` removes `build/dcalc` and runs `tclsh bin/lipole delays`, which times the sign-off's sample without ladder runs. The stage needs the driver models, the tables of `lipole liberty`, `FLOW_HOME` and `PDK_ROOT`. At each corner that `-corners` names (tt, ss and ff by default), it works in these steps:
 
 1. It builds each net's SPEF and reads it back. Without `-every` these are the nets of the sample. `-every` takes every net of `tests/cases/nets` at 10 and 80 ps, and at ss and ff also at 20 ps, and leaves out, with a log line, each net whose driver is not delivered at the corner. `-nets` replaces either set with the nets it names.
 2. It measures the receivers of every cell of those nets at the template's slews.
-3. It writes one job for each net and runs `lipole delay-net` on the worker pool. The driver switches its first input, with the other inputs at the side state of that pin's first arc, and every item is taken on both edges. On one net of each corner of the sample (invx1_m3_100 at tt, bufx8_m2_150 at ss and nand2_m2m4_120 at ff), and on every net with `-every`, the far end is taken once more at half the settled step, and the stage fails if a time moves by more than 0.05 ps.
-4. With `-reference`, it runs the ladder of every item on the kit netlists, with lipole's figures as the hint, and adds the figures to the results.
+3. It writes one job for each net and runs `lipole delay-net` on the worker pool. The driver switches its first input, with the other inputs at the side state of that pin's first arc, and every item is taken on both edges. On one net of each corner of the sample (invx1_m3_100 at tt, bufx8_m2_150 at ss and nand2_m2m4_120 at ff), and on every net with `-every`, the coupled run is taken once more at half the settled scale, and the stage fails if a time moves by more than 0.05 ps. The same nets, and with `-reference` every net, also take the driver's own error.
+4. With `-reference`, it runs the ladder of every item on the kit netlists, with lipole's figures as the hint, and the fixed-load and lumped runs of the driver's own error, and adds the figures to the results. Without `-reference`, it runs the last two for the nets of step 3 alone and logs their errors.
 
 | file | contents |
 | --- | --- |
 | `build/spef/CORNER/NAME.spef` | the net's SPEF |
 | `build/dcalc/CORNER/receivers.tcl` | the side inputs (`sides`) and the capacitances (`receivers`, each cell, pin and edge with `{slew low high}` in s and F) of the corner's cells |
 | `build/dcalc/CORNER/NAME.job` | the job of one net, with its tree, the driver's arc, the side inputs, the arc's electrical results and tables, the receivers' tables and the items |
-| `build/dcalc/CORNER/NAME.tcl` | a Tcl dict of the net, its tree, the driver's arc and side inputs, and one entry for each item |
+| `build/dcalc/CORNER/NAME.tcl` | a Tcl dict of the net, its tree, the driver's arc, side inputs and thresholds, and one entry for each item |
 | `reports/dcalc.md` | the report, from every corner's results |
 
 The entry of an item holds these keys, with times in ps, capacitances in fF and resistances in kohm:
@@ -791,22 +817,25 @@ The entry of an item holds these keys, with times in ps, capacitances in fF and 
 | key | contents |
 | --- | --- |
 | `key` | `{edge slew}` |
-| `pi` | `{C1 R C2 extra}`, with every pin at its low capacitance, and the sum of the pins' increases |
-| `moments`, `elmore` | the moments and each sink's Elmore delay, with every pin at its low capacitance |
-| `dp` | the driving point's `{delay slew}` |
+| `dp` | the driving point's `{delay slew}`, from the driver and the whole tree together |
 | `sinks` | each sink's `{delay slew}` |
+| `pi` | `{C1 R C2 extra}`, with every pin at its low capacitance, and the sum of the pins' increases |
+| `pi_dp` | the pi model's driving point, `{delay slew}` |
+| `moments`, `elmore` | the moments and each sink's Elmore delay, with every pin at its low capacitance |
 | `caps` | each sink's `{low high}` |
-| `passes` | the passes over the receivers' capacitances |
-| `step`, `move` | the far end's settled longest step and the larger of its last two moves |
+| `passes` | the coupled runs over the receivers' capacitances |
+| `scale`, `move` | the step rule's settled scale and the larger of its last two moves |
 | `check_move` | the move of one more halving, where the stage checked it |
 | `effective` | `{first second}`, each `{value passes converged}` |
 | `nldm` | the delay of lipole's table at the first value and its slew at the second |
-| `far_seconds`, `seconds` | the time of every far end of the item with its step rule, and of the whole item, in s |
+| `own` | where the stage takes the driver's own error, the fixed `loads`, `lumped_fF`, and lipole's `dp`, `sinks` and `lumped_dp` |
+| `tree_seconds`, `seconds` | the time of every coupled run of the item, and of the whole item, in s |
 | `reference` | with `-reference`, the ladder's `dp`, `sinks` and `seconds` |
+| `own_reference` | the ngspice runs of the driver's own error, `fixed` and `lumped`, each with `dp` |
 
-Note that `lipole delays` deletes a net's old result before it integrates, and without `-reference` it writes no reference figures, so `lipole dcalc-report` stops after `make check` until `lipole delays -every -reference` has run again. The stage adds the cells of the nets it runs to `receivers.tcl` and keeps the cells that the file already holds. With `-every -reference` it then holds every net's items over their allowance against the rows `lipole-dcalc-miss:NET/CORNER` of `signoff/pending`, and fails when a miss has no row or a row of a corner that ran no longer misses. The stage logs the nets it integrates and the ladder decks it runs at each corner, with the workers and the times.
+Note that `lipole delays` deletes a net's old result before it integrates, and without `-reference` it writes no ladder figures, so `lipole dcalc-report` stops after `make check` until `lipole delays -every -reference` has run again. The stage adds the cells of the nets it runs to `receivers.tcl` and keeps the cells that the file already holds. With `-every -reference` it then holds every net's items over their allowance against the rows `lipole-dcalc-miss:NET/CORNER` of `signoff/pending`, and fails when a miss has no row or a row of a corner that ran no longer misses. The stage logs the nets it integrates and the decks it runs at each corner, with the workers and the times.
 
-`reports/dcalc.md` gives the worst and median errors and the worst shares of each corner, the far-end aims, the far end of invx1_m2_5, and a row for every net, edge, slew and sink with the effective capacitances, the table delay at the first of them, and the times of lipole's far end and of the ngspice run. Note that the far end's time is taken over every halving of its step rule and every pass over the receivers' capacitances, and the ngspice time is that of the run that filled the cache entry. `lipole dcalc-report` stops on a result that `-every` did not make or that holds no reference runs.
+`reports/dcalc.md` gives the worst and median errors and the worst shares of each corner with the time of lipole's coupled runs against ngspice's as a ratio, the far-end aims, the driver's own error, the far end of invx1_m2_5, and a row for every net, edge, slew and sink with the pi model's and the driver's own errors, the effective capacitances, the table delay at the first of them, and both times. `lipole dcalc-report` stops on a result that `-every` did not make or that holds no ladder or own-error runs.
 
 ### The dcalc command and the Tcl procedures
 
@@ -824,45 +853,57 @@ tclsh bin/lipole dcalc build/spef/tt/bufx8_m2_150.spef build/models/tt/BUFx8_ASA
 | `-arc ID` | the arc of the driver's first input at its side state | the model's arc |
 | `-receivers FILE` | `build/dcalc/CORNER/receivers.tcl` of the model's corner | the receivers' side inputs and capacitances |
 
-The first line names the net, the corner, the driver, its arc and the input slew. For each edge the command then prints the pi model with the extra capacitance that the far node takes past the receivers' input threshold, the driving-point delay and slew, both effective capacitances (a value that did not settle is marked as a miss), and one line with the delay and slew of each sink:
+The first line names the net, the corner, the driver, its arc and the input slew. For each edge the command then prints the pi model with the extra capacitance that the far node takes past the receivers' input threshold, the driving-point delay and slew of the driver and the whole tree, the pi model's driving point, both effective capacitances (a value that did not settle is marked as a miss), and one line with the delay and slew of each sink:
 
 ```
 net NAME at CORNER: driver CELL ARC, input slew S ps
 EDGE: pi C1 ... fF, R ... kohm, C2 ... fF, and ... fF more on C2 past the receivers' input threshold
 EDGE: driving point delay ... ps, slew ... ps
+EDGE: pi model's driving point delay ... ps, slew ... ps
 EDGE: effective capacitance ... fF to the middle threshold, ... fF to the slew's second
 EDGE: sink INSTANCE/PIN delay ... ps, slew ... ps
 ```
 
-The command fails with the file and the net on a net that the SPEF does not hold, a driver cell that lipole does not know or that is not the model's cell, a SPEF that does not parse, a missing or garbled receivers file and a sink without a receiver capacitance. It runs the arc's output-capacitance deck, and for a two-stage arc its gate-ramp decks, through the run cache, so it needs `PDK_ROOT` and `FLOW_HOME`. The same text comes from `lipole::dcalc` in `tclsh` or at the `sta` prompt, after `lappend auto_path lib` and `package require lipole` in the project's root.
+The command fails with the file and the net on a net that the SPEF does not hold, a driver cell that lipole does not know or that is not the model's cell, a SPEF that does not parse (a receiver pin that no resistor reaches among them, named with its line) and a missing or garbled receivers file, and with the sink on a sink without a receiver capacitance. It runs the arc's output-capacitance deck, and for a two-stage arc its gate-net capacitance deck, through the run cache, so it needs `PDK_ROOT` and `FLOW_HOME`. The same text comes from `lipole::dcalc` in `tclsh` or at the `sta` prompt, after `lappend auto_path lib` and `package require lipole` in the project's root.
 
 These procedures run in `tclsh` and in `sta`:
 
 | command | returns |
 | --- | --- |
 | `lipole::dcalc SPEF MODEL ?-net NAME? ?-slew PS? ?-edge EDGE? ?-arc ID? ?-receivers FILE?` | the command's text |
-| `lipole::dcalc::ladder NETWORK` | the tree of a network that `lipole::nets::read_spef` gives, ordered from the driver pin out, for the far end |
-| `lipole::dcalc::evaluate CONTEXT ID EDGE INPUT NETWORK LADDER TABLES` | one item, a dict with `pi`, `moments`, `elmore`, `dp`, `sinks`, `caps`, `passes`, `step`, `move`, `far_seconds`, `input_mid` and the driving point's waveform as `source` |
-| `lipole::dcalc::drive CONTEXT ID EDGE INPUT PI ?TAIL?` | the driving point into PI `{C1 R C2 ?extra?}` (F, ohm, F, F), a dict of `input_mid` (s), `wave` (`{t v}` in s and V), `delay` and `slew` (ps), integrated until the pin has passed TAIL of its swing (0.999) |
-| `lipole::dcalc::far_end LADDER CAPS SOURCE LONGEST FROM TO SWITCH MARKS ?RECORD?` | each sink's times (ps) at MARKS, at one longest step, and with RECORD 1 also each pin's waveform |
-| `lipole::dcalc::far_end_settled LADDER CAPS SOURCE FROM TO SWITCH MARKS` | `{times longest move}`, the times at the settled step, that step and the larger of the last two moves (ps) |
+| `lipole::dcalc::ladder NETWORK` | the tree of a network that `lipole::nets::read_spef` gives, ordered from the driver pin out |
+| `lipole::dcalc::evaluate CONTEXT ID EDGE INPUT NETWORK LADDER TABLES` | one item, a dict with `dp`, `sinks`, `pi`, `pi_dp`, `moments`, `elmore`, `caps`, `passes`, `scale`, `move`, `seconds`, `input_mid`, `marks`, `switch` and the settled coupled run as `run` |
+| `lipole::dcalc::coupled CONTEXT ID EDGE INPUT LADDER CAPS MARKS SWITCH SCALE` | one coupled run of the driver and the whole tree: `input_mid`, the driver pin's times at MARKS as `pin`, each sink's as `sinks`, `steps` and the pin's waveform as `wave` (`{t v}` in ps and V) |
+| `lipole::dcalc::settle RUN` | `{result scale move}`, the coupled run that the command prefix RUN gives at the settled scale, that scale and the larger of its last two moves (ps) |
+| `lipole::dcalc::drive CONTEXT ID EDGE INPUT PI ?LEVELS?` | the driving point into PI `{C1 R C2 ?extra?}` (F, ohm, F, F), a dict of `input_mid` (s), `wave` (`{t v}` in s and V), `delay` and `slew` (ps), integrated until the pin has also passed the shares LEVELS of its swing |
+| `lipole::dcalc::far_end LADDER CAPS SOURCE LONGEST FROM TO SWITCH MARKS ?RECORD?` | each sink's times (ps) at MARKS with the pin's waveform SOURCE as an ideal source at the root, at one longest step, and with RECORD 1 also each pin's waveform |
 | `lipole::dcalc::effective CONTEXT ID EDGE INPUT PI` | `{first second}` for PI `{C1 R C2 extra}` (fF, kohm, fF, fF), each `{value_fF passes converged}` |
 | `lipole::dcalc::ceff PI DRIVE LEVEL ?START?` | `{value passes converged}` in F, against a driver that DRIVE gives |
-| `lipole::reference::receivers TARGET CELLS SIDES SLEWS` | each cell, pin and edge with `{slew low high}` for each slew, in s and F |
-| `lipole::deck::ladder TARGET NETWORK SIDES ARC EDGE SLEW ?HINT?` | the ladder deck of one item, for `lipole::run::batch` |
+| `lipole::reference::receivers TARGET CELLS SIDES SLEWS THRESHOLDS` | each cell, pin and edge with `{slew low high}` for each slew, in s and F |
+| `lipole::deck::receiver TARGET TOPOLOGY SIDES SLEWS THRESHOLDS` | the receiver deck of one cell, for `lipole::run::batch` |
+| `lipole::deck::ladder TARGET NETWORK SIDES ARC EDGE SLEW THRESHOLDS ?HINT? ?LOADS?` | the ladder deck of one item, for `lipole::run::batch` |
 | `lipole::reference::ladders TARGET ITEMS` | runs ladder decks and gives each one's `name`, `dp`, `sinks` (delays and slews in s) and `seconds` |
+| `lipole::reference::lumped_network NETWORK FF` | a network named after NETWORK with `-lumped` added, whose driver drives FF fF at its own node alone |
 
-CONTEXT is the timing context of the Liberty stage, which `lipole::dcalc` builds with `lipole::libflow::context` from `lipole::dcalcflow::arc_state`, and ID is the model's arc. INPUT is `{slew_ps S}` or `{wave {{t v} ...}}` in s and V at the input pin. TABLES gives each sink's `{slew_ps low_fF high_fF}` rows of the arriving edge, and CAPS each sink's `{low high}` in fF. SOURCE is the driving point's waveform as `{t v}` in ps and V, FROM and TO are its rails in V, SWITCH is the input threshold and MARKS the ascending marks, both as shares of the swing, and LONGEST is in ps. DRIVE is a command prefix that, given a lumped load in F, returns the driver's waveform into it, and LEVEL is in V. TARGET is `lipole::deck::kit_target CORNER`, or `lipole::deck::signoff_target` for signoff's netlist, SIDES gives each cell's pins with the levels of their other inputs (`lipole::netflow::sides`), ARC is the driver's arc as `lipole::libflow::arc_of` gives it, and SLEW and HINT are in s. ITEMS is a list of dicts of `network`, `sides`, `arc`, `edge` and `slew`.
+CONTEXT is the timing context of the Liberty stage, which `lipole::dcalc` builds with `lipole::libflow::context` from `lipole::dcalcflow::arc_state`, and ID is the model's arc. INPUT is `{slew_ps S}` or `{wave {{t v} ...}}` in s and V at the input pin. TABLES gives each sink's `{slew_ps low_fF high_fF}` rows of the arriving edge, and CAPS each sink's `{low high}` in fF. MARKS are the ascending marks and SWITCH the input threshold, both as shares of the swing, and SCALE scales the step rule's limits. SOURCE is a driving point's waveform as `{t v}` in ps and V, FROM and TO are its rails in V, and LONGEST is in ps. DRIVE is a command prefix that, given a lumped load in F, returns the driver's waveform into it, and LEVEL is in V. TARGET is `lipole::deck::kit_target CORNER`, or `lipole::deck::signoff_target` for signoff's netlist, SIDES gives each cell's pins with the levels of their other inputs (`lipole::netflow::sides`), ARC is the driver's arc as `lipole::libflow::arc_of` gives it, and SLEW and HINT are in s. THRESHOLDS is the `thresholds` dict of `lipole::liberty::header CELL CORNER`, and for `lipole::reference::receivers` a dict of each cell's own. LOADS gives every receiver instance its fixed capacitance in F. ITEMS is a list of dicts of `network`, `sides`, `arc`, `edge`, `slew` and `thresholds`, and optionally `hint` and `loads`.
 
 ### What the delay calculation does not do
 
-The pi model does not hold the driving point of branched resistive nets of BUFx8_ASAP7_75t_SL. In the results files of the run that made `reports/dcalc.md`, the driving-point slew of bufx8_spread4_m4m3 (four receivers spread along 180 um of M4 and M3) is 9 to 24% fast at tt, 4 to 9% at ss and 20 to 34% at ff, and the near sink r1 follows that tail. Its far-end delay at r1 misses at every corner, by -5.5% at tt, -6.2% at ss and -6.2% at ff in the worst item. On bufx8_trunk4_m4 (100 um of M4 that splits into four branches of M3), the driving-point slew is 25 to 39% fast at ff, and three items miss there (worst -6.2%). That net holds at tt, where it is in the sample.
+A receiver pin is two capacitances, and no capacitance gives the far-end slew of a short net or the late Miller charge that a receiver's input stage takes (DR27). The receiver NAND2x2_ASAP7_75t_L A takes more charge past its 50% point in the ladder than its capacitance from a ramp gives: in a probe at ss, falling at 20 ps (not a committed test), 2.16 fF in the ladder against 1.93 fF from a ramp of the same 50% to 90% time. In the run that made `reports/dcalc.md`, these nets miss outside the sample, each at a receiver:
 
-The receiver NAND2x2_ASAP7_75t_L A takes more charge past its 50% point in the ladder than its capacitance from a ramp gives. In a probe at ss, falling at 20 ps (not a committed test), it took 2.16 fF in the ladder against 1.93 fF from a ramp of the same 50% to 90% time. On invx1_m2_5, the shortest net, the far-end slew misses by -11.8% at tt and -11.0% at ss in the worst items, and the far-end step's own part of the delay error reaches -2.21% at tt and -1.44% at ss (rising, 10 ps), where its budget is 0.5%.
+| net | corner | items over the allowance | worst item |
+| --- | --- | --- | --- |
+| invx1_m2_5 | tt | 1 | far-end slew at r1 (NAND2x2_ASAP7_75t_L A), falling at 10 ps, -11.9% (share 1.436) |
+| invx1_m2_5 | ss | 3 | far-end slew at r1, falling at 20 ps, -11.1% (share 1.927) |
+| invx1_m2_10 | ss | 1 | far-end slew at r1 (INVx1_ASAP7_75t_R A), rising at 20 ps, -5.0% (share 1.002) |
+| nand2_fanout1_m3 | ss | 2 | far-end slew at r1 (XOR2xp5_ASAP7_75t_R A), falling at 20 ps, -5.1% (share 1.014) |
+| nand2_fanout2_m3 | tt | 1 | far-end slew at r2 (BUFx8_ASAP7_75t_SL A), falling at 10 ps, -5.2% (share 1.045) |
+| nand2_fanout2_m3 | ss | 2 | far-end slew at r2, falling at 10 ps, -5.5% (share 1.093) |
+| bufx8_trunk4_m4 | ff | 3 | far-end delay at r2 (NAND2x2_ASAP7_75t_L A), rising at 10 ps, -5.8% (share 1.158), where the other three sinks are within -2.7% |
 
-nand2_fanout1_m3 (NAND2x2_ASAP7_75t_L into 45 um of M3 and a stub of 2 um of M2 to one XOR2xp5_ASAP7_75t_R input) misses the far-end slew at ss by -5.0% (share 1.005), in one item.
+nand2_fanout2_m3 is NAND2x2_ASAP7_75t_L into 30 um of M3 that splits into 25 um to an INVx1_ASAP7_75t_R input and 40 um to a BUFx8_ASAP7_75t_SL input. On invx1_m2_5 the far end's own part of the delay error (the far-end error less the driving point's) reaches -2.21% at tt and -1.45% at ss (rising, 10 ps), where its budget is 0.5%.
 
-The driving point's budget is 1%, and 157 of the 422 driving-point delays are within it (median 1.33%). The far end aims at 4% on delay and 6% on slew, and it reaches 5.84% and 11.82% at tt, 6.20% and 11.09% at ss and 6.26% and 11.19% at ff. The far end with its step rule also aims at a hundredth of the time of the net's ngspice run. In the results files of the run that made `reports/dcalc.md`, timed over every halving of its step rule and every pass over the receivers' capacitances, it took 1.8% to 213% of that time (median 21.6%), and the whole item, with the driving point and the effective capacitances, 5.1% to 280% (median 57%). The ngspice times are those of the runs that filled the cache, seven at once. Each of these misses stands in `signoff/pending` (see Sign-off and the pending list). OpenSTA's calculators are not yet run beside lipole's (`lipole-peers`).
+The driver's own error meets its 1% target on 60 of 128 items at tt, 104 of 192 at ss and 23 of 144 at ff (see Results). The far end aims at 4% on delay and 6% on slew, and it reaches 4.00% and 11.84% at tt, 3.65% and 11.10% at ss and 5.79% and 11.31% at ff. The integration of the driver and the whole tree also aims at a hundredth of the time of the net's ngspice run, and it took 0.15 to 8.4 times that time (median 1.47 at tt, 1.10 at ss and 1.21 at ff) over every run of an item. The Liberty's two-stage tables still replay the internal net (see Two-stage drivers), and the first stage's integrated internal net is not yet checked against the gate-ramp decks. Each of these misses stands in `signoff/pending` (see Sign-off and the pending list). OpenSTA's calculators are not yet run beside lipole's (`lipole-peers`).
 
 ## Sign-off and the pending list
 
@@ -885,7 +926,7 @@ A spec row must hold at every corner, so a cell has a row of its own only when i
 | `driver_BUFx8_ASAP7_75t_SL` | `driver.worst_pct_BUFx8_ASAP7_75t_SL` |
 | `driver_delivered` | `driver.delivered_worst_pct` |
 
-The file also defines the bench `nets` (`tclsh bin/lipole bench nets`), which judges lipole's delays on the sign-off's sample of nets against ladder runs of signoff's netlist. Its lines and its four spec rows, `nets_driving_point`, `nets_far_delay`, `nets_far_slew` and `nets_driving_point_bufx8_m2_150`, are given in The nets bench.
+The file also defines the bench `nets` (`tclsh bin/lipole bench nets`), which judges lipole's delays on the sign-off's sample of nets against ladder runs of signoff's netlist. Its lines and its four spec rows, `nets_driving_point`, `nets_far_delay`, `nets_far_slew` and `nets_pi_driving_point_bufx8_m2_150`, are given in The nets bench.
 
 INVx1_ASAP7_75t_R misses at ff and stands in `signoff/pending` as `lipole-driver:INVx1_ASAP7_75t_R/ff` with its error, and as `lipole:liberty:INVx1_ASAP7_75t_R/ff/present`, signoff's own key for a cell left out of a corner's library. The arcs left out of the Liberty stand there as `lipole-arc:CELL/CORNER/ARC`, each with its measured error, and the misses of the unequal-load check as `lipole-unequal:...`. signoff does not see the `lipole-arc` rows, since the arc is no longer in the library, and nothing checks that such a row still misses. `lipole check-pending` fails when a miss lacks its row or a row no longer misses. The delay calculation's misses stand there too. Each net outside a corner's sample that misses its allowance at that corner has a row `lipole-dcalc-miss:NET/CORNER` with its number of items over the allowance and its worst item. `lipole delays -every -reference` fails when such a miss has no row or such a row no longer misses. `lipole-dcalc-aim`, `lipole-dcalc-speed`, `lipole-budget-driving-point` and `lipole-budget-far-end` give the far end's aims, the speed aim and the error budget's targets for the driving point and the far-end step, each with its figures, and nothing checks that these four still miss. The other rows of `signoff/pending` name the parts that are not built yet and the unit tests that fail for a known reason (`lipole-test:NAME`), and `lipole-scaling` notes that the run cache does not carry over to a machine whose kit lies at another path (DR25). The row `lipole-gate-family` gives the worst budget figure of each kind of arc over the three corners.
 
@@ -913,20 +954,21 @@ A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models
 | `tests/histogram.test` | bins with values on their edges in both orders, quantiles, error lists, the Markdown table and the SVG figure |
 | `tests/flow.test` | the pending rows against the bound and the fit points |
 | `tests/jobs.test` | job keys that do not depend on where the project or a job file lies, that change with one byte more in an input file, in a file that a job file names, in a run folder's name or in a source file of the kind (and only for the kinds that run it), an unknown kind and a folder outside the cache, filed results read back, torn, garbled, mislabelled, with garbled sizes, without a header or missing, a job computed once and then found, a garbled result reported with the job's name and computed again, a result left under its temporary name, a failed job that files nothing, a warm rerun of INVx1_ASAP7_75t_R and BUFx8_ASAP7_75t_SL at tt that finds every job, a rerun after INVx1_ASAP7_75t_R's netlist is touched that computes that cell's jobs alone, and the traced source files and file reads of a job of each kind against its list and its arguments |
-| `tests/benchtime.test` | a unit's output read good, garbled, short, with a figure that is no number or a negative time, the largest change of figures just under and just past its limit in both orders, figures of unequal count, the far-end unit run on this tree, a tree without a library, an unknown unit and a missing input |
+| `tests/benchtime.test` | a unit's output read good, garbled, short, with a figure that is no number or a negative time, the largest change of figures just under and just past its limit in both orders, figures of unequal count, the unit of the driver and the whole tree run on this tree, a tree without a library, an unknown unit and a missing input |
 | `tests/run.test` | output reading, the threshold table, failed runs, the cache key (OSDI binary, include paths, the memo of include hashes by size and time of change, nested includes), the run folder's `.spiceinit` and commands on the worker pool |
 | `tests/sta.test` | the same composed driver current in `tclsh` and in OpenSTA |
 | `tests/nets.test` | the layer table of the platform's `setRC.tcl`, scratch copies of it with a changed, a garbled, a negative and a zero value, M1 refused with its reason, a layer that the file lacks and a missing file, via stacks up and down, a two-segment tree on `tests/cases/setrc_round.tcl` against hand counts and totals, the failing descriptions of `tests/cases/nets_bad`, the SPEF of two nets written, read back and written again unchanged, its header and connections, the garbled cases `tests/cases/spef_*.spef`, the tied inputs of the Verilog, and every net of the sample built, written and read back |
 | `tests/reduce.test` | the moments, pi model and Elmore delay of a two-segment net against hand values within 0.1%, unequal branches in both orders and a tie, a uniform line of 100 sections against the moments of the distributed line within 1%, and the errors for loops, nodes off the tree and resistances that are not positive |
 | `tests/pins.test` | the input capacitances of INVx1_ASAP7_75t_R and NAND2x2_ASAP7_75t_L at tt, the inverter's again with 40 ps edges within 10%, garbled pin capacitance rows, the kit Liberty file of a cell, a cell group cut at its closing brace, a trimmed NAND2x2 file that OpenSTA reads without a warning, and the OpenSTA logs of `tests/cases/sta_logs` |
 | `tests/timing.test` | the integrator with linear resistors standing in for both dipoles (from `tests/helpers.tcl`) into a capacitor, a step and a 40 ps ramp against the closed form within 0.1% on both edges, the same ramp given as a three-point waveform with the output's crossing times, the waveform's reading and its errors, an edge that needs more steps than the limit, and the fitted INVx1_ASAP7_75t_R against an ngspice transient within 5% |
-| `tests/electrical.test` | the outcap and gateramp decks (titles, sources, analyses, loads, levels, exposed nets), their output files made up, garbled, short, missing, not positive or not ascending, and ngspice runs of INVx1_ASAP7_75t_R and BUFx8_ASAP7_75t_SL at tt |
+| `tests/electrical.test` | the outcap, gateramp and gate-net capacitance decks (titles, sources, analyses, loads, levels, exposed nets), their output files made up, garbled, short, missing, not positive or not ascending, and ngspice runs of INVx1_ASAP7_75t_R and BUFx8_ASAP7_75t_SL at tt |
 | `tests/liberty.test` | the header of the tt kit file against the thresholds, units and index read by hand, a header without thresholds, a template without index_2, a missing file, the LEF area, functions from truth tables, SDF conditions, the leakage deck and its output, and a written library of two made-up cells read by OpenSTA and Yosys |
 | `tests/libflow.test` | bilinear interpolation on a table whose entries all differ, off the grid in both axes and in the last interval, points just outside the index, the slowest side state in both orders, the refinement limit just inside and past both of its bounds, the internal net's times off the grid in both axes, in the last interval and on an axis of one value, the waveform carried on to the rails, the grouping of arcs by pin, the timing groups with a listed arc, a missing and a garbled tables file, and one round of refinement on two made-up planes whose slowest bends, against a hand count |
 | `tests/cascade.test` | the unequal-load bound just inside and past both limits, the pending rows of its misses, the gate output's arc, the cascade deck's loads and ties, and its output made up, short, garbled, missing and negative |
 | `tests/netsta.test` | every net built and read by OpenSTA at tt, failing on any error or warning line and on a sink without a wire delay, invx1_m2_10 read at ss and ff, and the moments taken from the SPEF that OpenSTA read |
-| `tests/dcalc.test` | the far end of one RC segment against its closed form on both edges, a receiver that switches from its low to its high capacitance at its 50% crossing against the closed form, a pin of two capacitances between the pins of either one, a near pin's switch slowing the far pin of a fanout, the step rule on a line of 300 segments against a cut four times finer, halvings just past and just inside the margin, a line that needs more halvings than the count, a source that never brings the far end to its last mark and receivers without or with a garbled capacitance, the pi model and Elmore delay of a two-segment net and its effective capacitance against hand calculations, a pure capacitor, a load that does not settle in 30 passes and one that settles on the 30th, the far node's extra capacitance on both edges, a driver that never reaches the level, the driving point with the stand-in resistors into a pi against a fine Runge-Kutta run (also with extra capacitance past the threshold on both edges), a pi of 1 ohm against a lumped load, an input waveform against the same ramp given by its slew, a pi whose resistance is not positive, table and receiver interpolation inside and outside the index, and the share, worst and median |
-| `tests/reference.test` | the ladder deck of a hand-written line (name, includes, every resistor and capacitance, tied and loaded cells, step and length, measures of both edges, a receiver that the side inputs leave out, node names that differ in case or punctuation, and signoff's single netlist), the receiver deck's instances and charge measures and a cell that the side inputs leave out, the ladder and receiver outputs read good, short, garbled, failed, negative or missing and a log without its run time, ngspice ladder runs of invx1_m2_10 at tt on both edges, a measure that does not resolve, a run too short for its hint run again doubled and one that runs out of rounds, and the receiver capacitances of INVx1_ASAP7_75t_R A at tt at 5 and 80 ps within 5% of the probe's values |
-| `tests/dcalcflow.test` | the `lipole dcalc` errors (a net that the SPEF does not hold, an unknown driver cell, a SPEF that does not parse, a sink without a receiver capacitance, a missing and a garbled receivers file, a driver that is not the model's, and bad options), the command on invx1_m2_10 at tt on both edges, its sink within 5% or 2 ps of the ladder run, the same text in `sta`, the arc of a pin by its side inputs in either order, the ladder's hint, the sample against the delivered drivers, the misses against `signoff/pending` both ways, a share just past 1 and one at 1, a receivers file that keeps the cells of an earlier run, and the nets bench without the stage's results |
+| `tests/dcalc.test` | the far end of a given source (`lipole::dcalc::far_end`) against the closed form of one RC segment on both edges and of a step into a pin that switches capacitance, a pin of two capacitances between the pins of either one and a near pin's switch slowing a far one, a source that never brings the far end to its last mark and receivers without or with a garbled capacitance, the pi model and Elmore delay of a two-segment net and its effective capacitance against hand calculations, a pure capacitor, a load that does not settle in 30 passes and one that settles on the 30th, the far node's extra capacitance on both edges, a driver that never reaches the level, the driving point with the stand-in resistors into a pi against a fine Runge-Kutta run (also with extra capacitance past the threshold on both edges), a pi of 1 ohm against a lumped load, an input waveform against the same ramp given by its slew, a pi whose resistance is not positive, table and receiver interpolation inside and outside the index, the share, worst and median, the far end's kept pivots, and the driver and the whole tree together: a ramp behind a resistor into a two-segment tree against the circuit's closed form, a tree of one capacitor against the timing stage's lumped load within 0.01 ps on both edges, the pin's waveform as an ideal source at the root against the coupled sinks within 0.01 ps, the elimination of a four-sink tree against a dense solve of the whole tree, halvings just past and just inside the margin, a count of halvings that runs out, the largest move at the pin or a sink in either order, receivers without or with a garbled capacitance and a scale that is not positive, a count of steps just short and just enough, and a switch that cannot be placed without a cut |
+| `tests/reference.test` | the ladder deck of a hand-written line (name, includes, every resistor and capacitance, tied and loaded cells, step and length, measures of both edges, a receiver that the side inputs leave out, node names that differ in case or punctuation, and signoff's single netlist), the same line with fixed loads and as a lumped load and loads that miss a receiver, are not positive or name another instance, both decks at made-up thresholds that differ on every count and edge (ramp, levels and derate) and thresholds that lack a key or hold a non-number, the receiver deck's instances and charge measures and a cell that the side inputs leave out, the ladder and receiver outputs read good, short, garbled, failed, negative or missing and a log without its run time, ngspice ladder runs of invx1_m2_10 at tt on both edges, a measure that does not resolve, a run too short for its hint run again doubled and one that runs out of rounds, its falling run with a fixed load within 10% of the ladder and into its lumped total faster than the far end, and the receiver capacitances of INVx1_ASAP7_75t_R A at tt at 5 and 80 ps within 5% of the probe's values |
+| `tests/dcalcflow.test` | the `lipole dcalc` errors (a net that the SPEF does not hold, an unknown driver cell, a SPEF that does not parse, a SPEF whose tree leaves a receiver pin unconnected, a sink without a receiver capacitance, a missing and a garbled receivers file, a driver that is not the model's, and bad options), the command on invx1_m2_10 at tt on both edges with the pi model's driving point, its sink within 5% or 2 ps of the ladder run, the same text in `sta`, the arc of a pin by its side inputs in either order, the ladder's hint, the sample against the delivered drivers, the misses against `signoff/pending` both ways, a share just past 1 and one at 1, a receivers file that keeps the cells of an earlier run, the driver's own errors of an item and an item without their runs, the fixed-load and lumped ladder items and an unknown kind, and the nets bench without the stage's results |
+| `tests/twostage.test` | the first stages of BUFx8_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_R at tt walked from the kit netlists (the devices of each network, written from the netlists), a buffer of two stand-in inverters integrated stage by stage against a Runge-Kutta run of its two coupled nodes on both edges, an input given as pairs that trace a ramp against the ramp within 0.01 ps, a two-stage circuit without its gate net's coupling to the input, a first-stage family missing or garbled failing with its deck's title, and BUFx8_ASAP7_75t_SL fitted at tt and driven by a charging input against its netlist within 5% or 2 ps |
 
 The stage current of the composed networks (`lipole::proof::stage_composed`), the capacitance deck and the second gate deck of a two-stage arc have no unit test of their own. They are exercised only by `lipole drivers`. Likewise the nets report (`lipole::report::nets`) and the results files of `build/nets` are exercised only by `lipole nets`. The delay stage itself (`lipole::dcalcflow::delays` and `net_job`), the delay report and the bench's ladder runs are exercised only by `lipole delays`, `lipole dcalc-report` and `signoff run`. `lipole::dcalc::evaluate`, `effective` and `pin_caps`, which reads each pin's capacitances at the slews of its own edge, have no test of their own and run in `tests/dcalcflow.test` through the command.
