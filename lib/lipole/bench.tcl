@@ -77,8 +77,9 @@ proc lipole::bench::driver {cells} {
 
 # Nets bench: lipole's figures of the corner's sample, as the delay stage
 # wrote them, against ladder runs of signoff's netlist. Prints the worst
-# share of each kind of item, and that of the pi model's driving point on
-# the pi-swap fault's net.
+# share of each kind of item (the driving point's delay and slew, every
+# sink's delay and slew), and that of the pi model's driving point on the
+# pi-swap fault's net.
 proc lipole::bench::nets {} {
     set corner [environment SIGNOFF_CORNER]
     set header [environment SIGNOFF_HEADER]
@@ -109,17 +110,18 @@ proc lipole::bench::nets {} {
     set reads [lipole::reference::ladders $target $ladders]
 
     # shares of every item
-    set kinds {dp {} far_delay {} far_slew {}}
-    set errors {dp {} far_delay {} far_slew {}}
+    set kinds {dp {} dp_slew {} far_delay {} far_slew {}}
+    set errors {dp {} dp_slew {} far_delay {} far_slew {}}
     set fault {}
     foreach slot $slots read $reads {
         lassign $slot name edge slew item
         set reference [lipole::dcalcflow::reference_of $read]
         set label "$name $edge $slew ps"
         set expected [lindex [dict get $reference dp] 0]
-        set value [lindex [dict get $item dp] 0]
-        dict lappend kinds dp [list [lipole::dcalc::share $value $expected] $label]
-        dict lappend errors dp [expr {100.0 * ($value - $expected) / $expected}]
+        foreach kind {dp dp_slew} value [dict get $item dp] reference_value [dict get $reference dp] {
+            dict lappend kinds $kind [list [lipole::dcalc::share $value $reference_value] $label]
+            dict lappend errors $kind [expr {100.0 * ($value - $reference_value) / $reference_value}]
+        }
         if {$name eq $lipole::dcalcflow::fault_net} {
             lappend fault [list [lipole::dcalc::share [lindex [dict get $item pi_dp] 0] $expected] $label]
         }
@@ -130,7 +132,7 @@ proc lipole::bench::nets {} {
             }
         }
     }
-    foreach kind {dp far_delay far_slew} {
+    foreach kind {dp dp_slew far_delay far_slew} {
         lassign [lipole::dcalc::worst [dict get $kinds $kind]] share label
         puts "${kind}_share = $share"
         set magnitudes [lmap value [dict get $errors $kind] {expr {abs($value)}}]

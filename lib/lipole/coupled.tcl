@@ -282,13 +282,7 @@ proc lipole::dcalc::coupled {context id edge input ladder caps marks switch scal
     set loads [lrepeat [llength $pins] {}]
     set kinked [lrepeat [llength $pins] 0]
     dict for {instance node} [dict get $ladder sinks] {
-        if {![dict exists $caps $instance]} { error "receiver $instance has no capacitance" }
-        lassign [dict get $caps $instance] low high
-        foreach value [list $low $high] {
-            if {![string is double -strict $value] || $value < 0.0} {
-                error "receiver $instance: capacitance '$value' is not a number of fF of 0 or more"
-            }
-        }
+        lassign [receiver_caps $caps $instance] low high
         set position [lindex [dict get $shape role] $node]
         set pair [lindex $loads $position]
         if {$pair eq {}} { set pair {0.0 0.0} }

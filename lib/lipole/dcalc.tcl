@@ -108,13 +108,7 @@ proc lipole::dcalc::far_end {ladder caps source longest from to switch marks {re
     set pins {}
     set zeros {}
     dict for {instance node} [dict get $ladder sinks] {
-        if {![dict exists $caps $instance]} { error "receiver $instance has no capacitance" }
-        lassign [dict get $caps $instance] low high
-        foreach value [list $low $high] {
-            if {![string is double -strict $value] || $value < 0.0} {
-                error "receiver $instance: capacitance '$value' is not a number of fF of 0 or more"
-            }
-        }
+        lassign [receiver_caps $caps $instance] low high
         lappend pins [list $instance $node $low $high]
         dict set zeros $node 0.0
     }
@@ -251,6 +245,19 @@ proc lipole::dcalc::far_end {ladder caps source longest from to switch marks {re
     }
     if {$record} { return [list $result $waves] }
     return $result
+}
+
+# Capacitances {low high} of a receiver in CAPS, INSTANCE -> {low high}
+# (fF), each a number of 0 or more.
+proc lipole::dcalc::receiver_caps {caps instance} {
+    if {![dict exists $caps $instance]} { error "receiver $instance has no capacitance" }
+    lassign [dict get $caps $instance] low high
+    foreach value [list $low $high] {
+        if {![string is double -strict $value] || $value < 0.0} {
+            error "receiver $instance: capacitance '$value' is not a number of fF of 0 or more"
+        }
+    }
+    return [list $low $high]
 }
 
 # Whether every pin has passed every mark.

@@ -22,6 +22,21 @@ proc lipole::electrical::gate_level {topology arc stage network supply} {
     return [expr {$network eq "pulldown" ? $supply : 0}]
 }
 
+# Sources that hold every input of an AC deck, at the pull-down's vector.
+proc lipole::electrical::input_sources {arc inputs supply} {
+    return [lmap pin $inputs {
+        format "vin_%s in_%s 0 dc %s" [string tolower $pin] [string tolower $pin] \
+            [expr {[dict get $arc pulldown $pin] ? $supply : 0}]
+    }]
+}
+
+# Commands that set every input of an AC deck to a network's vector.
+proc lipole::electrical::input_levels {arc inputs network supply} {
+    return [lmap pin $inputs {
+        format "alter vin_%s dc = %s" [string tolower $pin] [expr {[dict get $arc $network $pin] ? $supply : 0}]
+    }]
+}
+
 # Output and coupling capacitance of an arc at its two vectors. One instance
 # has its output free for the injected current; the other has its output held
 # at the rail and its gate driven by the AC source.
@@ -91,17 +106,10 @@ proc lipole::deck::outcap {target topology arc stage {joints {}}} {
     }
 
     # hold every input and step both instances through the two vectors
-    set sources {}
-    foreach pin $inputs {
-        set level [expr {[dict get $arc pulldown $pin] ? $supply : 0}]
-        lappend sources "vin_[string tolower $pin] in_[string tolower $pin] 0 dc $level"
-    }
+    set sources [lipole::electrical::input_sources $arc $inputs $supply]
     set analyses {}
     foreach network {pulldown pullup} {
-        foreach pin $inputs {
-            set level [expr {[dict get $arc $network $pin] ? $supply : 0}]
-            lappend analyses "alter vin_[string tolower $pin] dc = $level"
-        }
+        lappend analyses {*}[lipole::electrical::input_levels $arc $inputs $network $supply]
         set rail [expr {$network eq "pulldown" ? 0 : $supply}]
         lappend analyses \
             "alter vgate dc = [lipole::electrical::gate_level $topology $arc $stage $network $supply]" \
@@ -385,18 +393,11 @@ proc lipole::deck::gatecap {target topology arc stage} {
     lappend ports gate
 
     # hold every input and step through the two vectors
-    set sources {}
-    foreach input $inputs {
-        set level [expr {[dict get $arc pulldown $input] ? $supply : 0}]
-        lappend sources "vin_[string tolower $input] in_[string tolower $input] 0 dc $level"
-    }
+    set sources [lipole::electrical::input_sources $arc $inputs $supply]
     set meter vin_[string tolower $pin]
     set analyses {}
     foreach network {pulldown pullup} {
-        foreach input $inputs {
-            set level [expr {[dict get $arc $network $input] ? $supply : 0}]
-            lappend analyses "alter vin_[string tolower $input] dc = $level"
-        }
+        lappend analyses {*}[lipole::electrical::input_levels $arc $inputs $network $supply]
         set rail [expr {$network eq "pulldown" ? 0 : $supply}]
         lappend analyses \
             "alter vheld dc = $rail" \

@@ -127,52 +127,23 @@ proc lipole::flow::drivers {cells corners} {
             set topology [dict get $jobs $corner $cell topology]
             foreach arc [dict get $jobs $corner $cell arcs] {
                 set id [dict get $arc id]
+                set output [dict get $arc output]
                 foreach network {pulldown pullup} {
-                    dict for {family deck} [family_decks $target $topology $arc $network] {
-                        lappend slots [list $corner $cell $id $network $family]
+                    foreach {slot deck} [network_decks $corner $cell $target $topology $arc $network $output $supplies] {
+                        lappend slots $slot
                         lappend decks $deck
-                    }
-                    set vector [dict get $arc $network]
-                    set tree [dict get $arc networks $network tree]
-                    foreach net [lipole::stack::joints $tree] {
-                        lappend slots [list $corner $cell $id $network capacitance $net]
-                        lappend decks [lipole::deck::capacitance $target $topology $arc $network $net]
-                    }
-                    foreach element [lipole::stack::leaves $tree] {
-                        dict set element output [dict get $arc output]
-                        set name [lipole::stack::name $element]
-                        foreach family {supply threshold} {
-                            lappend slots [list $corner $cell $id $network device $name $family]
-                            lappend decks [lipole::deck::device $target $topology $element $network \
-                                $vector $family $supplies]
-                        }
                     }
                 }
                 lappend slots [list $corner $cell $id gate]
                 lappend decks [lipole::deck::gate $target $topology $arc [dict get $arc stage]]
 
                 # the first stage's families, node capacitances and device families
-                set first [dict get $arc first]
-                if {$first ne {}} {
-                    set first_id [dict get $first id]
+                if {[dict get $arc first] ne {}} {
                     foreach network {pulldown pullup} {
-                        dict for {family deck} [family_decks $target $topology $first $network] {
-                            lappend slots [list $corner $cell $first_id $network $family]
+                        foreach {slot deck} [network_decks $corner $cell $target $topology [dict get $arc first] \
+                                $network $output $supplies] {
+                            lappend slots $slot
                             lappend decks $deck
-                        }
-                        set tree [dict get $first networks $network tree]
-                        foreach net [lipole::stack::joints $tree] {
-                            lappend slots [list $corner $cell $first_id $network capacitance $net]
-                            lappend decks [lipole::deck::capacitance $target $topology $first $network $net]
-                        }
-                        foreach element [lipole::stack::leaves $tree] {
-                            dict set element output [dict get $arc output]
-                            set name [lipole::stack::name $element]
-                            foreach family {supply threshold} {
-                                lappend slots [list $corner $cell $first_id $network device $name $family]
-                                lappend decks [lipole::deck::device $target $topology $element $network \
-                                    [dict get $first $network] $family $supplies]
-                            }
                         }
                     }
                 }
@@ -265,6 +236,33 @@ proc lipole::flow::drivers {cells corners} {
         }
     }
     return $summary
+}
+
+# Decks of one network of an arc or of its first stage, as a flat list of
+# slot and deck: its supply and near-threshold families, each internal
+# node's capacitance and each element's device families, with output as the
+# elements' output, so that a first stage's drain is forced at its merged
+# net.
+proc lipole::flow::network_decks {corner cell target topology arc network output supplies} {
+    set id [dict get $arc id]
+    set result {}
+    dict for {family deck} [family_decks $target $topology $arc $network] {
+        lappend result [list $corner $cell $id $network $family] $deck
+    }
+    set tree [dict get $arc networks $network tree]
+    foreach net [lipole::stack::joints $tree] {
+        lappend result [list $corner $cell $id $network capacitance $net] \
+            [lipole::deck::capacitance $target $topology $arc $network $net]
+    }
+    foreach element [lipole::stack::leaves $tree] {
+        dict set element output $output
+        set name [lipole::stack::name $element]
+        foreach family {supply threshold} {
+            lappend result [list $corner $cell $id $network device $name $family] \
+                [lipole::deck::device $target $topology $element $network [dict get $arc $network] $family $supplies]
+        }
+    }
+    return $result
 }
 
 # First stage of a two-stage arc whose gate is an internal net: the arc that

@@ -487,23 +487,25 @@ proc lipole::report::dcalc {corners command} {
 
     # summary of each corner
     lappend lines "## Summary" "" \
-        [row {corner items "driving point worst (%)" "pi model's driving point worst (%)" "far-end delay worst (%)"
-            "far-end delay median (%)" "far-end slew worst (%)" "far-end slew median (%)"
-            "worst share (driving point, delay, slew)" "lipole / ngspice time, median (range)"}] \
-        [row [lrepeat 10 ---]]
+        [row {corner items "driving-point delay worst (%)" "driving-point slew worst (%)"
+            "pi model's driving point worst (%)" "far-end delay worst (%)" "far-end delay median (%)"
+            "far-end slew worst (%)" "far-end slew median (%)"
+            "worst share (driving-point delay, slew, far-end delay, slew)" "lipole / ngspice time, median (range)"}] \
+        [row [lrepeat 11 ---]]
     set aims {}
     foreach corner $corners {
-        set errors {dp {} pi {} delay {} slew {}}
-        set shares {dp {} delay {} slew {}}
+        set errors {dp {} dp_slew {} pi {} delay {} slew {}}
+        set shares {dp {} dp_slew {} delay {} slew {}}
         set ratios {}
         foreach entry [dict get $rows $corner] {
             lassign $entry name network item
             set reference [dict get $item reference]
-            set expected [lindex [dict get $reference dp] 0]
-            foreach kind {dp pi} value [list [lindex [dict get $item dp] 0] [lindex [dict get $item pi_dp] 0]] {
-                dict lappend errors $kind [expr {100.0 * ($value - $expected) / $expected}]
+            lassign [dict get $reference dp] expected expected_slew
+            foreach kind {dp pi dp_slew} value [list [lindex [dict get $item dp] 0] [lindex [dict get $item pi_dp] 0] \
+                    [lindex [dict get $item dp] 1]] reference_value [list $expected $expected $expected_slew] {
+                dict lappend errors $kind [expr {100.0 * ($value - $reference_value) / $reference_value}]
+                if {$kind ne "pi"} { dict lappend shares $kind [lipole::dcalc::share $value $reference_value] }
             }
-            dict lappend shares dp [lipole::dcalc::share [lindex [dict get $item dp] 0] $expected]
             dict for {instance pair} [dict get $item sinks] {
                 foreach kind {delay slew} value $pair expected [dict get $reference sinks $instance] {
                     dict lappend errors $kind [expr {100.0 * ($value - $expected) / $expected}]
@@ -514,13 +516,13 @@ proc lipole::report::dcalc {corners command} {
         }
         set cells [list $corner [llength [dict get $rows $corner]]]
         set worst {}
-        foreach kind {dp pi delay slew} {
+        foreach kind {dp dp_slew pi delay slew} {
             set magnitudes [lmap value [dict get $errors $kind] {expr {abs($value)}}]
             dict set worst $kind [tcl::mathfunc::max {*}$magnitudes]
             lappend cells [format %.2f [dict get $worst $kind]]
             if {$kind in {delay slew}} { lappend cells [format %.2f [lipole::dcalc::median $magnitudes]] }
         }
-        lappend cells [join [lmap kind {dp delay slew} {format %.3f [tcl::mathfunc::max {*}[dict get $shares $kind]]}] {, }]
+        lappend cells [join [lmap kind {dp dp_slew delay slew} {format %.3f [tcl::mathfunc::max {*}[dict get $shares $kind]]}] {, }]
         lappend cells "[format %.3f [lipole::dcalc::median $ratios]] ([format %.3f [tcl::mathfunc::min {*}$ratios]]\
             to [format %.3f [tcl::mathfunc::max {*}$ratios]])"
         lappend lines [row $cells]
@@ -592,11 +594,11 @@ proc lipole::report::dcalc {corners command} {
             "Each row gives lipole / ngspice. The own error is the driving point's delay and slew into the\
             tree with fixed pins, and the lumped error the same into one capacitor, both against the\
             driver's netlist." "" \
-            [row {net edge "slew (ps)" "driving point (ps)" "error (%)" "pi model error (%)"
+            [row {net edge "slew (ps)" "driving point (ps)" "error (%)" "driving-point slew (ps)" "error (%)" "pi model error (%)"
                 "own error, delay / slew (%)" "lumped error, delay / slew (%)" sink "far-end delay (ps)" "error (%)"
                 "far-end slew (ps)" "error (%)" "Ceff to 50% / 90% (fF)" "table delay at Ceff (ps)"
                 "lipole (s)" "ngspice (s)" ratio}] \
-            [row [lrepeat 18 ---]]
+            [row [lrepeat 20 ---]]
         foreach entry [dict get $rows $corner] {
             lassign $entry name network item
             lassign [dict get $item key] edge slew
@@ -608,8 +610,12 @@ proc lipole::report::dcalc {corners command} {
             lassign [lipole::dcalcflow::own_errors $item] fixed lumped
             set ceff "[ceff_cell $first] / [ceff_cell $second]"
             set ratio [expr {[dict get $item tree_seconds] / [dict get $reference seconds]}]
+            lassign [dict get $item dp] - dp_slew
+            lassign [dict get $reference dp] - dp_slew_reference
             set lead [list $name $edge $slew "[format %.2f $dp] / [format %.2f $dp_reference]" \
                 [format %+.2f [expr {100.0 * ($dp - $dp_reference) / $dp_reference}]] \
+                "[format %.2f $dp_slew] / [format %.2f $dp_slew_reference]" \
+                [format %+.2f [expr {100.0 * ($dp_slew - $dp_slew_reference) / $dp_slew_reference}]] \
                 [format %+.2f [expr {100.0 * ($pi_dp - $dp_reference) / $dp_reference}]] \
                 [join [lmap value $fixed {format %+.2f $value}] { / }] [join [lmap value $lumped {format %+.2f $value}] { / }]]
             set tail [list $ceff [format %.2f [lindex [dict get $item nldm] 0]] \
@@ -622,7 +628,7 @@ proc lipole::report::dcalc {corners command} {
                     [format %+.2f [expr {100.0 * ($delay - $delay_reference) / $delay_reference}]] \
                     "[format %.2f $transition] / [format %.2f $slew_reference]" \
                     [format %+.2f [expr {100.0 * ($transition - $slew_reference) / $slew_reference}]]] $tail]]
-                set lead [lrepeat 8 {}]
+                set lead [lrepeat 10 {}]
                 set tail [lrepeat 5 {}]
             }
         }

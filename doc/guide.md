@@ -718,13 +718,13 @@ The error budget gives the driving point 1% of delay and slew, measured with the
 
 The figures below come from the run that made `reports/dcalc.md`, which names its command and commit. Every net of `tests/cases/nets` was timed at 10 and 80 ps, and at ss and ff also at 20 ps, on both edges, against the ladder runs of the kit netlists. The seven INVx1_ASAP7_75t_R nets were left out at ff, where that driver is not delivered. The errors are in % of ngspice, and the time is that of every coupled run of an item against its ladder's, both with seven runs at once.
 
-| corner | items | driving point worst | pi model's driving point worst | far-end delay worst | far-end delay median | far-end slew worst | far-end slew median | worst share (driving point, delay, slew) | time, median (range) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 128 | 4.73 | 14.97 | 4.00 | 0.98 | 11.84 | 0.62 | 0.903, 0.800, 1.436 | 1.47 (0.42 to 8.38) |
-| ss | 192 | 4.05 | 15.98 | 3.65 | 0.81 | 11.10 | 0.78 | 0.810, 0.730, 1.927 | 1.10 (0.36 to 5.83) |
-| ff | 144 | 6.00 | 11.65 | 5.79 | 1.68 | 11.31 | 0.66 | 0.977, 1.158, 0.905 | 1.21 (0.15 to 5.77) |
+| corner | items | driving-point delay worst | driving-point slew worst | pi model's driving point worst | far-end delay worst | far-end delay median | far-end slew worst | far-end slew median | worst share (driving-point delay, slew, far-end delay, slew) | time, median (range) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 128 | 4.73 | 10.47 | 14.97 | 4.00 | 0.98 | 11.84 | 0.62 | 0.903, 1.568, 0.800, 1.436 | 1.52 (0.41 to 9.48) |
+| ss | 192 | 4.05 | 10.00 | 15.98 | 3.65 | 0.81 | 11.10 | 0.78 | 0.810, 1.708, 0.730, 1.927 | 1.14 (0.39 to 5.78) |
+| ff | 144 | 6.00 | 9.54 | 11.65 | 5.79 | 1.68 | 11.31 | 0.66 | 0.977, 1.908, 1.158, 0.905 | 1.24 (0.15 to 5.65) |
 
-No driving-point delay exceeds its allowance. Every item of the sample stays within its allowance against the kit netlists, and the worst shares of the sample are 0.690, 0.745 and 0.917 at tt (driving point of xor2_spread3_m2, far-end delay of bufx8_trunk4_m4 at r2, far-end slew of nand2_m3_25), 0.518, 0.458 and 0.650 at ss and 0.706, 0.895 and 0.708 at ff. Thirteen items exceed their allowance, all on nets outside the corner's sample: ten far-end slews and three far-end delays, each at a receiver whose two capacitances do not follow its input stage (see What the delay calculation does not do).
+No driving-point delay exceeds its allowance. The sample's driving-point delays and far-end delays and slews stay within their allowance against the kit netlists, with worst shares of 0.690, 0.745 and 0.917 at tt (driving point of xor2_spread3_m2, far-end delay of bufx8_trunk4_m4 at r2, far-end slew of nand2_m3_25), 0.518, 0.458 and 0.650 at ss and 0.706, 0.895 and 0.708 at ff. The driving point's slew does not: falling edges into branched nets are fast, by up to 7.8% on nand2_trunk3_m3 at tt (10 ps, share 1.568) and 10.5% over the whole run, where the far-end slews of the same items hold (-3.1% at r1 on that item). The driver's own slew error into the same tree with fixed pins is most of it (-6.5% on that item, against -3.8% into one capacitor), so it lies in the fitted driver's tail current, and it stands in `signoff/pending` as `lipole-dcalc-driving-point-slew`. Thirteen items exceed their allowance, all on nets outside the corner's sample: ten far-end slews and three far-end delays, each at a receiver whose two capacitances do not follow its input stage (see What the delay calculation does not do).
 
 The driver's own error, against its 1% target:
 
@@ -765,9 +765,9 @@ The bench prints these lines:
 
 | line | value |
 | --- | --- |
-| `dp_share`, `far_delay_share`, `far_slew_share` | the worst share of the driving-point delays, of the far-end delays at every sink and of the far-end slews at every sink |
-| `dp_worst_pct`, `far_delay_worst_pct`, `far_slew_worst_pct` | the worst absolute error of each kind, in % of ngspice |
-| `dp_median_pct`, `far_delay_median_pct`, `far_slew_median_pct` | the median absolute error of each kind |
+| `dp_share`, `dp_slew_share`, `far_delay_share`, `far_slew_share` | the worst share of the driving-point delays and slews, of the far-end delays at every sink and of the far-end slews at every sink |
+| `dp_worst_pct`, `dp_slew_worst_pct`, `far_delay_worst_pct`, `far_slew_worst_pct` | the worst absolute error of each kind, in % of ngspice |
+| `dp_median_pct`, `dp_slew_median_pct`, `far_delay_median_pct`, `far_slew_median_pct` | the median absolute error of each kind |
 | `pi_dp_share_bufx8_m2_150` | the worst share of the pi model's driving-point delay on bufx8_m2_150 |
 | `items` | the number of items |
 
@@ -780,7 +780,7 @@ Each spec row holds its figure at 1 or less, at tt, ss and ff:
 | `nets_far_slew` | `nets.far_slew_share` |
 | `nets_pi_driving_point_bufx8_m2_150` | `nets.pi_dp_share_bufx8_m2_150` |
 
-The bench stops with the file's name when a result of the sample is missing, so you must run `lipole delays` at the corner first. Note that under `signoff` the bench's ladder runs go one at a time, and its run folder shows one worker.
+The driving point's slew has no spec row yet, because it misses its allowance on the sample at every corner (`lipole-dcalc-driving-point-slew`). The bench stops with the file's name when a result of the sample is missing, so you must run `lipole delays` at the corner first. Note that under `signoff` the bench's ladder runs go one at a time, and its run folder shows one worker.
 
 ### The pi-swap fault
 
