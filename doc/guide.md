@@ -716,13 +716,13 @@ The error budget gives the driving point 1% of delay and slew, measured with the
 
 ### Results
 
-The figures below come from the run that made `reports/dcalc.md`, which names its command and commit. Every net of `tests/cases/nets` was timed at 10 and 80 ps, and at ss and ff also at 20 ps, on both edges, against the ladder runs of the kit netlists. The seven INVx1_ASAP7_75t_R nets were left out at ff, where that driver is not delivered. The errors are in % of ngspice, and the time is that of every coupled run of an item against its ladder's, both with seven runs at once.
+The figures below come from the run that made `reports/dcalc.md`, which names its command and commit. Every net of `tests/cases/nets` was timed at 10 and 80 ps, and at ss and ff also at 20 ps, on both edges, against the ladder runs of the kit netlists. The seven INVx1_ASAP7_75t_R nets were left out at ff, where that driver is not delivered. The errors are in % of ngspice, and the time is that of every coupled run of an item against its ladder's, lipole with six runs at once on six cores and ngspice with seven at once when its run filled the cache.
 
 | corner | items | driving-point delay worst | driving-point slew worst | pi model's driving point worst | far-end delay worst | far-end delay median | far-end slew worst | far-end slew median | worst share (driving-point delay, slew, far-end delay, slew) | time, median (range) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 128 | 4.73 | 10.47 | 14.97 | 4.00 | 0.98 | 11.84 | 0.62 | 0.903, 1.568, 0.800, 1.436 | 1.52 (0.41 to 9.48) |
-| ss | 192 | 4.05 | 10.00 | 15.98 | 3.65 | 0.81 | 11.10 | 0.78 | 0.810, 1.708, 0.730, 1.927 | 1.14 (0.39 to 5.78) |
-| ff | 144 | 6.00 | 9.54 | 11.65 | 5.79 | 1.68 | 11.31 | 0.66 | 0.977, 1.908, 1.158, 0.905 | 1.24 (0.15 to 5.65) |
+| tt | 128 | 4.73 | 10.47 | 14.97 | 4.00 | 0.98 | 11.84 | 0.62 | 0.903, 1.568, 0.800, 1.436 | 1.50 (0.35 to 8.15) |
+| ss | 192 | 4.05 | 10.00 | 15.98 | 3.65 | 0.81 | 11.10 | 0.78 | 0.810, 1.708, 0.730, 1.927 | 1.02 (0.36 to 6.17) |
+| ff | 144 | 6.00 | 9.54 | 11.65 | 5.79 | 1.68 | 11.31 | 0.66 | 0.977, 1.908, 1.158, 0.905 | 1.09 (0.15 to 5.88) |
 
 No driving-point delay exceeds its allowance. The sample's driving-point delays and far-end delays and slews stay within their allowance against the kit netlists, with worst shares of 0.690, 0.745 and 0.917 at tt (driving point of xor2_spread3_m2, far-end delay of bufx8_trunk4_m4 at r2, far-end slew of nand2_m3_25), 0.518, 0.458 and 0.650 at ss and 0.706, 0.895 and 0.708 at ff. The driving point's slew does not: falling edges into branched nets are fast, by up to 7.8% on nand2_trunk3_m3 at tt (10 ps, share 1.568) and 10.5% over the whole run, where the far-end slews of the same items hold (-3.1% at r1 on that item). The driver's own slew error into the same tree with fixed pins is most of it (-6.5% on that item, against -3.8% into one capacitor), so it lies in the fitted driver's tail current, and it stands in `signoff/pending` as `lipole-dcalc-driving-point-slew`. Thirteen items exceed their allowance, all on nets outside the corner's sample: ten far-end slews and three far-end delays, each at a receiver whose two capacitances do not follow its input stage (see What the delay calculation does not do).
 
@@ -903,7 +903,7 @@ A receiver pin is two capacitances, and no capacitance gives the far-end slew of
 
 nand2_fanout2_m3 is NAND2x2_ASAP7_75t_L into 30 um of M3 that splits into 25 um to an INVx1_ASAP7_75t_R input and 40 um to a BUFx8_ASAP7_75t_SL input. On invx1_m2_5 the far end's own part of the delay error (the far-end error less the driving point's) reaches -2.21% at tt and -1.45% at ss (rising, 10 ps), where its budget is 0.5%.
 
-The driver's own error meets its 1% target on 60 of 128 items at tt, 104 of 192 at ss and 23 of 144 at ff (see Results). The far end aims at 4% on delay and 6% on slew, and it reaches 4.00% and 11.84% at tt, 3.65% and 11.10% at ss and 5.79% and 11.31% at ff. The integration of the driver and the whole tree also aims at a hundredth of the time of the net's ngspice run, and it took 0.15 to 8.4 times that time (median 1.47 at tt, 1.10 at ss and 1.21 at ff) over every run of an item. The Liberty's two-stage tables still replay the internal net (see Two-stage drivers), and the first stage's integrated internal net is not yet checked against the gate-ramp decks. Each of these misses stands in `signoff/pending` (see Sign-off and the pending list). OpenSTA's calculators are not yet run beside lipole's (`lipole-peers`).
+The driver's own error meets its 1% target on 60 of 128 items at tt, 104 of 192 at ss and 23 of 144 at ff (see Results). The far end aims at 4% on delay and 6% on slew, and it reaches 4.00% and 11.84% at tt, 3.65% and 11.10% at ss and 5.79% and 11.31% at ff. The integration of the driver and the whole tree also aims at a hundredth of the time of the net's ngspice run, and it took 0.15 to 8.2 times that time (median 1.50 at tt, 1.02 at ss and 1.09 at ff) over every run of an item. The Liberty's two-stage tables still replay the internal net (see Two-stage drivers), and the first stage's integrated internal net is not yet checked against the gate-ramp decks. Each of these misses stands in `signoff/pending` (see Sign-off and the pending list). OpenSTA's calculators are not yet run beside lipole's (`lipole-peers`).
 
 ## Sign-off and the pending list
 

@@ -63,4 +63,7 @@ A CI run of 0e4323e on a clean clone pinned to two cores with `taskset -c 0,1`, 
 
 A CI run of 4968525 on a clean clone pinned to two cores with `taskset -c 0,1`, with small probes on the machine's other cores, ended with exit 0 and SIGNOFF OPEN after 1984 s of `make check` (33.1 minutes). Its split was tests 89.5 s, decks 394.4 s, device fits 139.2 s, composition and proof 152.5 s, the Liberty 201.5 s at tt, 191.2 s at ss and 159.8 s at ff, the delay stage 40.2 s at tt, 16.4 s at ss and 16.4 s at ff, and then `signoff run` (logic 204 s, spec 204 s and arcs 214 s side by side, faults 326 s). The fault builds found the results of every job that their patches do not touch in the copied cache, so the faults took less than half their time at 0e4323e.
 
+
+A CI run of 98dcd2f on a clean clone pinned to two cores with `taskset -c 0,1`, with the machine's other six cores busy with the whole delay run of the same code for most of its time, stopped after 47.5 minutes from its start with SIGNOFF FAIL, because the planted fault `pullup_for_fall` no longer applied to the changed `lib/lipole/timing.tcl` (its patch is brought to the new code in the next commit). Every other check passed or stood open on listed rows only. Its split was tests 128.5 s, decks 503.1 s, device fits 254.9 s, composition and proof 215.1 s, the Liberty 203.0 s at tt, 249.9 s at ss and 230.4 s at ff, the delay stage 196.6 s at tt, 48.3 s at ss and 51.0 s at ff (the sample of 15, 5 and 5 nets integrated with the whole tree, and the driver's own error on one net a corner), and then `signoff run` (logic 230 s, spec 302 s and arcs 306 s side by side, faults 404 s for the two that applied). The delay stage took 296 s against 73 s at 4968525.
+
 The budget is 60 minutes on two cores.
