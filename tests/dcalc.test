@@ -714,6 +714,13 @@ test dcalc-8.5 {halvings that move a figure just past the margin go on, and two 
     set result
 } -result {0 0.0625 0 0 0.25 0}
 
+test dcalc-8.11 {a run at scale 1 that the caller holds is not taken again} -body {
+    set ::scripted {10.0 10.024}
+    set held [dict create pin {0.0 10.0 1.0} sinks [dict create r1 {0.0 10.0 1.0}]]
+    lassign [lipole::dcalc::settle scripted_run $held] result scale move
+    list [format %.4g $scale] [llength $::scripted] [lindex [dict get $result pin] 1]
+} -result {0.25 0 10.024}
+
 test dcalc-8.6 {a run that needs more halvings than the count allows fails} -body {
     set saved $lipole::dcalc::cut_rounds
     set lipole::dcalc::cut_rounds 2

@@ -441,14 +441,15 @@ proc lipole::dcalc::coupled_move {before after} {
 # and is halved until two halvings in a row each move no time of the pin
 # or of a sink by more than settle_margin of settle_ps, because one
 # halving can agree by chance on coarse steps and the moves do not always
-# shrink steadily. Returns {result scale move}: the run at the finest
-# scale, that scale and the larger of the two last moves.
-proc lipole::dcalc::settle {run} {
+# shrink steadily. A run at scale 1 that the caller already holds is
+# given as first and not taken again. Returns {result scale move}: the run
+# at the finest scale, that scale and the larger of the two last moves.
+proc lipole::dcalc::settle {run {first {}}} {
     variable settle_ps
     variable settle_margin
     variable cut_rounds
     set scale 1.0
-    set before [{*}$run $scale]
+    set before [expr {$first eq {} ? [{*}$run $scale] : $first}]
     set moves {}
     for {set round 0} {$round < $cut_rounds} {incr round} {
         set scale [expr {0.5 * $scale}]

@@ -662,11 +662,12 @@ proc lipole::dcalc::evaluate {context id edge input network ladder tables} {
     set caps [dict map {instance table} $tables {receiver_at $table $guess}]
     set seconds 0.0
     set settled 0
+    set first {}
     for {set pass 1} {1} {incr pass} {
         set start [clock microseconds]
         set run [list lipole::dcalc::coupled $context $id $edge $input $ladder $caps $marks $switch]
         if {$settled} {
-            lassign [settle $run] result scale move
+            lassign [settle $run $first] result scale move
         } else {
             set result [{*}$run 1.0]
         }
@@ -678,8 +679,10 @@ proc lipole::dcalc::evaluate {context id edge input network ladder tables} {
         if {$cap_move <= $cap_share} {
             if {$settled} break
             set settled 1
+            set first $result
             continue
         }
+        set first {}
         if {$pass >= $cap_passes} {
             error "the receivers' capacitances still moved by [format %.3g [expr {100.0 * $cap_move}]]% after $cap_passes passes"
         }

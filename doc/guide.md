@@ -688,7 +688,7 @@ Each input pin of the nets' cells has two capacitances for each arriving edge, f
 
 The deck sets `.option abstol=1e-11`. The input sources carry about 5 pA of gate leakage, which fails ngspice's default current tolerance of 1 pA and costs Newton iterations on every step, and a NAND2x2_ASAP7_75t_L deck without the option ran for 14 minutes. It also sets `.option klu`, which solves the matrix of a deck of many instances in about 70% of the time that the default solver takes, to the same figures.
 
-An edge at the far end is no ramp, and its tail from the middle up lasts longer than that of a ramp of the same 10% to 90% slew. Each pin's low capacitance is therefore read at the slew of a straight ramp that crosses 10% to 50% in the same time as the pin, and its high capacitance at the slew of a ramp that crosses 50% to 90% in the same time. The first run takes every pin at the input's slew (20 ps for an input given as a waveform), at the step rule's first scale. The driver and the tree are then integrated again with the capacitances that the sinks' own edges give, until no capacitance moves by more than 0.1%, then with the step rule settled, and again until a settled run moves no capacitance by more than 0.1%, in at most 8 runs in all. In the run that made `reports/dcalc.md`, 271 items took 3 runs, 175 took 4, 14 took 5 and 4 took 6. The pi model takes the capacitances of the last run.
+An edge at the far end is no ramp, and its tail from the middle up lasts longer than that of a ramp of the same 10% to 90% slew. Each pin's low capacitance is therefore read at the slew of a straight ramp that crosses 10% to 50% in the same time as the pin, and its high capacitance at the slew of a ramp that crosses 50% to 90% in the same time. The first run takes every pin at the input's slew (20 ps for an input given as a waveform), at the step rule's first scale. The driver and the tree are then integrated again with the capacitances that the sinks' own edges give, until no capacitance moves by more than 0.1%, then with the step rule settled, which starts from the last run at the first scale, and again until a settled run moves no capacitance by more than 0.1%, in at most 8 runs in all. In the run that made `reports/dcalc.md`, 271 items took 3 runs, 175 took 4, 14 took 5 and 4 took 6. The pi model takes the capacitances of the last run.
 
 ### Effective capacitance
 
@@ -874,7 +874,7 @@ These procedures run in `tclsh` and in `sta`:
 | `lipole::dcalc::ladder NETWORK` | the tree of a network that `lipole::nets::read_spef` gives, ordered from the driver pin out |
 | `lipole::dcalc::evaluate CONTEXT ID EDGE INPUT NETWORK LADDER TABLES` | one item, a dict with `dp`, `sinks`, `pi`, `pi_dp`, `moments`, `elmore`, `caps`, `passes`, `scale`, `move`, `seconds`, `input_mid`, `marks`, `switch` and the settled coupled run as `run` |
 | `lipole::dcalc::coupled CONTEXT ID EDGE INPUT LADDER CAPS MARKS SWITCH SCALE` | one coupled run of the driver and the whole tree: `input_mid`, the driver pin's times at MARKS as `pin`, each sink's as `sinks`, `steps` and the pin's waveform as `wave` (`{t v}` in ps and V) |
-| `lipole::dcalc::settle RUN` | `{result scale move}`, the coupled run that the command prefix RUN gives at the settled scale, that scale and the larger of its last two moves (ps) |
+| `lipole::dcalc::settle RUN ?FIRST?` | `{result scale move}`, the coupled run that the command prefix RUN gives at the settled scale, that scale and the larger of its last two moves (ps); FIRST is a run at scale 1 already taken, which is not taken again |
 | `lipole::dcalc::drive CONTEXT ID EDGE INPUT PI ?LEVELS?` | the driving point into PI `{C1 R C2 ?extra?}` (F, ohm, F, F), a dict of `input_mid` (s), `wave` (`{t v}` in s and V), `delay` and `slew` (ps), integrated until the pin has also passed the shares LEVELS of its swing |
 | `lipole::dcalc::far_end LADDER CAPS SOURCE LONGEST FROM TO SWITCH MARKS ?RECORD?` | each sink's times (ps) at MARKS with the pin's waveform SOURCE as an ideal source at the root, at one longest step, and with RECORD 1 also each pin's waveform |
 | `lipole::dcalc::effective CONTEXT ID EDGE INPUT PI` | `{first second}` for PI `{C1 R C2 extra}` (fF, kohm, fF, fF), each `{value_fF passes converged}` |
@@ -966,7 +966,7 @@ A `signoff run signoff/lipole.toml` at commit 0a22c88, with the delivered models
 | `tests/libflow.test` | bilinear interpolation on a table whose entries all differ, off the grid in both axes and in the last interval, points just outside the index, the slowest side state in both orders, the refinement limit just inside and past both of its bounds, the internal net's times off the grid in both axes, in the last interval and on an axis of one value, the waveform carried on to the rails, the grouping of arcs by pin, the timing groups with a listed arc, a missing and a garbled tables file, and one round of refinement on two made-up planes whose slowest bends, against a hand count |
 | `tests/cascade.test` | the unequal-load bound just inside and past both limits, the pending rows of its misses, the gate output's arc, the cascade deck's loads and ties, and its output made up, short, garbled, missing and negative |
 | `tests/netsta.test` | every net built and read by OpenSTA at tt, failing on any error or warning line and on a sink without a wire delay, invx1_m2_10 read at ss and ff, and the moments taken from the SPEF that OpenSTA read |
-| `tests/dcalc.test` | the far end of a given source (`lipole::dcalc::far_end`) against the closed form of one RC segment on both edges and of a step into a pin that switches capacitance, a pin of two capacitances between the pins of either one and a near pin's switch slowing a far one, a source that never brings the far end to its last mark and receivers without or with a garbled capacitance, the pi model and Elmore delay of a two-segment net and its effective capacitance against hand calculations, a pure capacitor, a load that does not settle in 30 passes and one that settles on the 30th, the far node's extra capacitance on both edges, a driver that never reaches the level, the driving point with the stand-in resistors into a pi against a fine Runge-Kutta run (also with extra capacitance past the threshold on both edges), a pi of 1 ohm against a lumped load, an input waveform against the same ramp given by its slew, a pi whose resistance is not positive, table and receiver interpolation inside and outside the index, the share, worst and median, the far end's kept pivots, and the driver and the whole tree together: a ramp behind a resistor into a two-segment tree against the circuit's closed form, a tree of one capacitor against the timing stage's lumped load within 0.01 ps on both edges, the pin's waveform as an ideal source at the root against the coupled sinks within 0.01 ps, the elimination of a four-sink tree against a dense solve of the whole tree, halvings just past and just inside the margin, a count of halvings that runs out, the largest move at the pin or a sink in either order, receivers without or with a garbled capacitance and a scale that is not positive, a count of steps just short and just enough, and a switch that cannot be placed without a cut |
+| `tests/dcalc.test` | the far end of a given source (`lipole::dcalc::far_end`) against the closed form of one RC segment on both edges and of a step into a pin that switches capacitance, a pin of two capacitances between the pins of either one and a near pin's switch slowing a far one, a source that never brings the far end to its last mark and receivers without or with a garbled capacitance, the pi model and Elmore delay of a two-segment net and its effective capacitance against hand calculations, a pure capacitor, a load that does not settle in 30 passes and one that settles on the 30th, the far node's extra capacitance on both edges, a driver that never reaches the level, the driving point with the stand-in resistors into a pi against a fine Runge-Kutta run (also with extra capacitance past the threshold on both edges), a pi of 1 ohm against a lumped load, an input waveform against the same ramp given by its slew, a pi whose resistance is not positive, table and receiver interpolation inside and outside the index, the share, worst and median, the far end's kept pivots, and the driver and the whole tree together: a ramp behind a resistor into a two-segment tree against the circuit's closed form, a tree of one capacitor against the timing stage's lumped load within 0.01 ps on both edges, the pin's waveform as an ideal source at the root against the coupled sinks within 0.01 ps, the elimination of a four-sink tree against a dense solve of the whole tree, halvings just past and just inside the margin, a run at scale 1 given to the rule and not taken again, a count of halvings that runs out, the largest move at the pin or a sink in either order, receivers without or with a garbled capacitance and a scale that is not positive, a count of steps just short and just enough, and a switch that cannot be placed without a cut |
 | `tests/reference.test` | the ladder deck of a hand-written line (name, includes, every resistor and capacitance, tied and loaded cells, step and length, measures of both edges, a receiver that the side inputs leave out, node names that differ in case or punctuation, and signoff's single netlist), the same line with fixed loads and as a lumped load and loads that miss a receiver, are not positive or name another instance, both decks at made-up thresholds that differ on every count and edge (ramp, levels and derate) and thresholds that lack a key or hold a non-number, the receiver deck's instances and charge measures and a cell that the side inputs leave out, the ladder and receiver outputs read good, short, garbled, failed, negative or missing and a log without its run time, ngspice ladder runs of invx1_m2_10 at tt on both edges, a measure that does not resolve, a run too short for its hint run again doubled and one that runs out of rounds, its falling run with a fixed load within 10% of the ladder and into its lumped total faster than the far end, and the receiver capacitances of INVx1_ASAP7_75t_R A at tt at 5 and 80 ps within 5% of the probe's values |
 | `tests/dcalcflow.test` | the `lipole dcalc` errors (a net that the SPEF does not hold, an unknown driver cell, a SPEF that does not parse, a SPEF whose tree leaves a receiver pin unconnected, a sink without a receiver capacitance, a missing and a garbled receivers file, a driver that is not the model's, and bad options), the command on invx1_m2_10 at tt on both edges with the pi model's driving point, its sink within 5% or 2 ps of the ladder run, the same text in `sta`, the arc of a pin by its side inputs in either order, the ladder's hint, the sample against the delivered drivers, the misses against `signoff/pending` both ways, a share just past 1 and one at 1, a receivers file that keeps the cells of an earlier run, the driver's own errors of an item and an item without their runs, the fixed-load and lumped ladder items and an unknown kind, and the nets bench without the stage's results |
 | `tests/twostage.test` | the first stages of BUFx8_ASAP7_75t_SL and XOR2xp5_ASAP7_75t_R at tt walked from the kit netlists (the devices of each network, written from the netlists), a buffer of two stand-in inverters integrated stage by stage against a Runge-Kutta run of its two coupled nodes on both edges, an input given as pairs that trace a ramp against the ramp within 0.01 ps, a two-stage circuit without its gate net's coupling to the input, a first-stage family missing or garbled failing with its deck's title, and BUFx8_ASAP7_75t_SL fitted at tt and driven by a charging input against its netlist within 5% or 2 ps |
