@@ -182,6 +182,11 @@ DR12 to DR15 come from the second review, which read the plan against the requir
      - medium
      - No table: the dynamic receiver needs small-signal capacitances at DC points and the stages that lipole already fits.
      - Not built (DR27). No such table was built, and the receiver decks stay at one a cell and slew.
+   * - DR31
+     - Tables missed ngspice between the arcs check's points, at slow slews and on XOR2 at light loads.
+     - high
+     - Every grid point and cell centre is compared; missing arcs are left out.
+     - ``lipole tables``, the tables bench.
 
 Cases of the second review
 --------------------------

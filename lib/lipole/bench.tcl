@@ -239,3 +239,33 @@ proc lipole::bench::time_stages {{against {}} {repeats 3} {rounds 1}} {
         error "figures moved by more than [format %g $figure_share] of their value between the trees: [join $moved {, }]"
     }
 }
+
+# Tables bench: every delay and slew of the corner's delivered library, at
+# every point of each table's index and at the centre of every grid cell,
+# against a transient of signoff's netlist into the lumped load; with
+# LIPOLE_TABLE_POINTS set to sample, at the sample of lipole::tables::points
+# alone. Prints the worst share, the worst and median error and the count
+# of each kind.
+proc lipole::bench::tables {} {
+    set which every
+    if {[info exists ::env(LIPOLE_TABLE_POINTS)] && $::env(LIPOLE_TABLE_POINTS) ne {}} {
+        set which $::env(LIPOLE_TABLE_POINTS)
+        if {$which ni {every sample}} { error "LIPOLE_TABLE_POINTS must be every or sample, not '$which'" }
+    }
+    set corner [environment SIGNOFF_CORNER]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    set folder [environment SIGNOFF_DIR]
+    set target [lipole::deck::signoff_target $corner $header $netlist [file join $folder runs]]
+    set path [lipole::build_dir lib lipole_$corner.lib]
+    if {![file readable $path]} { error "no library $path: run lipole liberty at $corner first" }
+    set figures [lipole::tables::library_figures $target $path $which]
+    puts stderr "lipole: tables at $corner: [expr {$which eq "every" ? "every point" : "the sample of points"}]"
+    dict for {kind entry} [lipole::tables::summary $figures] {
+        puts "${kind}_share = [dict get $entry share]"
+        puts "${kind}_worst_pct = [dict get $entry worst_pct]"
+        puts "${kind}_median_pct = [dict get $entry median_pct]"
+        puts "${kind}_figures = [dict get $entry count]"
+        puts stderr "lipole: tables at $corner: worst $kind share [dict get $entry share] at [dict get $entry label]"
+    }
+}

@@ -168,10 +168,10 @@ proc lipole::libflow::liberty {corners {chosen -}} {
 
         # a library of one cell, as the committed sample
         foreach cell $cells group $groups {
-            if {$corner eq "tt" && $cell eq "INVx1_ASAP7_75t_R"} {
-                lipole::liberty::write [lipole::build_dir lib sample_tt_INVx1.lib] $corner \
+            if {$corner eq "tt" && $cell eq "NAND2x2_ASAP7_75t_L"} {
+                lipole::liberty::write [lipole::build_dir lib sample_tt_NAND2x2.lib] $corner \
                     [dict get $headers $cell] [list $group] \
-                    "lipole liberty (lib/lipole/libflow.tcl), INVx1_ASAP7_75t_R alone"
+                    "lipole liberty (lib/lipole/libflow.tcl), NAND2x2_ASAP7_75t_L alone"
             }
         }
 
@@ -592,8 +592,8 @@ proc lipole::libflow::cell_dict {corner cell model topology leakage keys} {
 
 # Timing groups of a cell: each side state's group with its when, then for
 # each input pin and output with more than one state a group without when
-# that takes the slowest state, unless an arc of that pin is left out by
-# its key in signoff/pending.
+# that takes the slowest state, unless an arc of that pin, or that group
+# itself by the key of PIN->OUTPUT, is left out in signoff/pending.
 proc lipole::libflow::timing_groups {corner cell model keys} {
     set timing {}
     dict for {pair ids} [pairs $model] {
@@ -609,7 +609,7 @@ proc lipole::libflow::timing_groups {corner cell model keys} {
         set shape [dict create output $output related_pin $pin \
             index_1 [dict get $tables index_1] index_2 [dict get $tables index_2]]
         set senses {}
-        set complete 1
+        set complete [expr {[arc_key $cell $corner [join $pair ->]] ni $keys}]
         set chosen {}
         foreach id $ids {
             set record [dict get $model arcs $id]

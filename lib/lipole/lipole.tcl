@@ -90,7 +90,7 @@ proc lipole::fmt {value {digits 6}} {
     return [format %.${digits}g $value]
 }
 
-foreach lipole_part {kit deck run jobs logic model stack fit proof flow report histogram bench nets pins reduce kitlib netflow timing electrical liberty libflow cascade reference dcalc coupled dcalcflow} {
+foreach lipole_part {kit deck run jobs logic model stack fit proof flow report histogram bench nets pins reduce kitlib netflow timing electrical liberty libflow cascade reference dcalc coupled dcalcflow tables} {
     source [file join $lipole::libdir $lipole_part.tcl]
 }
 unset lipole_part

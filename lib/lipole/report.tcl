@@ -398,6 +398,9 @@ proc lipole::report::timing {json_path command} {
             lappend lines ""
         }
 
+        # every table point of the timing model against ngspice
+        lappend lines {*}[table_points $corner]
+
         # the time of the timing stage
         set path [lipole::build_dir lib lipole_$corner.time]
         if {[file readable $path]} {
@@ -409,6 +412,40 @@ proc lipole::report::timing {json_path command} {
         }
     }
     return [join $lines \n]
+}
+
+# Lines on the comparison of every table point with ngspice at a corner,
+# from build/tables/CORNER.tcl when `lipole tables` has run there.
+proc lipole::report::table_points {corner} {
+    set path [lipole::build_dir tables $corner.tcl]
+    if {![file readable $path]} {
+        return [list "Every table point against ngspice: not in this build (`lipole tables` has not run at $corner)." ""]
+    }
+    set result [lipole::read_file $path]
+    set lines [list "Every table point against ngspice (`tclsh bin/lipole tables` at commit\
+        [dict get $result commit], `build/tables/$corner.tcl`: every grid point and grid-cell centre of\
+        every arc of the timing model, those left out of the Liberty too, on the kit netlist, in\
+        [dict get $result seconds] s on [dict get $result workers] workers):" "" \
+        [row {kind figures "worst share" "at" "worst error (%)" "median error (%)"}] [row [lrepeat 6 ---]]]
+    dict for {kind entry} [dict get $result summary] {
+        lappend lines [row [list $kind [dict get $entry count] [format %.3f [dict get $entry share]] \
+            [dict get $entry label] [format %.2f [dict get $entry worst_pct]] [format %.2f [dict get $entry median_pct]]]]
+    }
+    lappend lines ""
+    set misses [dict get $result misses]
+    if {![dict size $misses]} {
+        lappend lines "No arc's tables miss 5% or 2 ps." ""
+        return $lines
+    }
+    lappend lines "Arcs whose tables miss 5% or 2 ps, left out of the Liberty by their rows in\
+        `signoff/pending`, each with its worst figure:" ""
+    dict for {key figure} $misses {
+        lassign $figure share error pct value expected label
+        lappend lines [format "- `%s`: %s, %.2f ps against %.2f ps (%+.2f ps, %+.1f%%, share %.3f)" \
+            $key $label $value $expected $error $pct $share]
+    }
+    lappend lines ""
+    return $lines
 }
 
 # Worst error of each kind of item, cell by cell, at one corner: the item

@@ -36,9 +36,9 @@ The stages run in this order.
 | kit header | `lib/lipole/liberty.tcl` | the kit Liberty of `$FLOW_HOME/platforms/asap7/lib/NLDM` that holds the cell at the corner, and `$FLOW_HOME/platforms/asap7/lef` | thresholds, units, the delay template's index, the cell's area |
 | electrical | `lib/lipole/electrical.tcl`, `decks/outcap.sp`, `decks/gateramp.sp`, `decks/leakage.sp` | prepared netlists, the driver models | each arc's output capacitance and couplings, a two-stage arc's internal ramp, each cell's leakage at every input vector |
 | timing | `lib/lipole/timing.tcl`, `lib/lipole/libflow.tcl` (`timing-arc`) | driver models, electrical results, kit header | `build/liberty/CORNER/CELL/PIN->OUTPUT-tables.txt` |
-| Liberty | `lib/lipole/liberty.tcl`, `lib/lipole/libflow.tcl` | tables, truth tables, pin capacitances, leakage, `signoff/pending` | `build/lib/lipole_CORNER.lib`, `build/lib/lipole_CORNER.time`, `build/lib/sample_tt_INVx1.lib` |
+| Liberty | `lib/lipole/liberty.tcl`, `lib/lipole/libflow.tcl` | tables, truth tables, pin capacitances, leakage, `signoff/pending` | `build/lib/lipole_CORNER.lib`, `build/lib/lipole_CORNER.time`, `build/lib/sample_tt_NAND2x2.lib` |
 | unequal loads | `lib/lipole/cascade.tcl`, `decks/cascade.sp` | FAx1_ASAP7_75t_L's driver model | `build/cascade/CORNER.txt` |
-| timing report | `lib/lipole/report.tcl` | `build/signoff/lipole/report.json`, `build/cascade`, `build/lib` | `reports/timing.md`, `reports/lipole_tt_INVx1.lib` |
+| timing report | `lib/lipole/report.tcl` | `build/signoff/lipole/report.json`, `build/cascade`, `build/lib` | `reports/timing.md`, `reports/lipole_tt_NAND2x2.lib` |
 | receiver capacitance | `lib/lipole/reference.tcl`, `decks/receiver.sp` | prepared netlists, the side inputs of the nets' Verilog, the slews of the kit's delay template | the low and the high capacitance of every input pin of the nets' cells at each slew and edge, in `build/dcalc/CORNER/receivers.tcl` |
 | delays | `lib/lipole/dcalc.tcl`, `lib/lipole/dcalcflow.tcl` (`delay-net`) | `tests/cases/nets`, layer RC, driver models, electrical results, the Liberty stage's tables, receiver capacitances | `build/spef/CORNER/NAME.spef`, `build/dcalc/CORNER/NAME.job`, `build/dcalc/CORNER/NAME.tcl` |
 | ladder references | `lib/lipole/reference.tcl`, `decks/ladder.sp` | the SPEF read back, prepared netlists, side inputs, the delay results | the ngspice delay and slew of the driving point and every sink, and the run's time, added to `build/dcalc/CORNER/NAME.tcl` |
@@ -64,9 +64,10 @@ Run every command from the project's root.
 
 | command | effect |
 | --- | --- |
-| `make` | `lipole drivers`, then `lipole report`, `lipole nets`, `lipole liberty`, `lipole unequal`, `lipole delays -every -reference` and `lipole dcalc-report` |
-| `make check` | `make test`, removes `build/fit`, `build/models`, `build/lib`, `build/liberty`, `build/cascade` and `build/dcalc`, then `lipole drivers`, `lipole check-pending`, `lipole liberty`, `lipole unequal`, `lipole delays` and `signoff run signoff/lipole.toml`, and prints `signoff/pending` |
+| `make` | `lipole drivers`, then `lipole report`, `lipole nets`, `lipole liberty`, `lipole tables`, `lipole unequal`, `lipole delays -every -reference` and `lipole dcalc-report` |
+| `make check` | `make test`, removes `build/fit`, `build/models`, `build/lib`, `build/liberty`, `build/cascade` and `build/dcalc`, then `lipole drivers`, `lipole check-pending`, `lipole liberty`, `lipole unequal`, `lipole delays` and `signoff run signoff/lipole.toml` with `LIPOLE_TABLE_POINTS=sample`, and prints `signoff/pending` |
 | `make liberty` | `lipole liberty` |
+| `make tables` | `lipole tables` |
 | `make unequal` | `lipole unequal` |
 | `make nets` | `lipole nets` |
 | `make delays` | `lipole delays -every -reference` |
@@ -79,7 +80,8 @@ Run every command from the project's root.
 | `tclsh bin/lipole check-pending ?-cells CELLS? ?-corners CORNERS?` | fails unless every model that misses the bound stands in `signoff/pending` and every such row still misses |
 | `tclsh bin/lipole liberty ?-cells CELLS? ?-corners CORNERS?` | runs the electrical decks of every delivered model, integrates the tables of every input pin and output on the worker pool and writes `build/lib/lipole_CORNER.lib` with the given cells that the corner's library holds |
 | `tclsh bin/lipole unequal ?-corners CORNERS?` | compares FAx1_ASAP7_75t_L's SN at unequal loads with ngspice, writes `build/cascade/CORNER.txt`, and fails unless every miss stands in `signoff/pending` and every such row still misses |
-| `tclsh bin/lipole timing-report` | writes `reports/timing.md` from the last `signoff run` and the build, and copies the INVx1_ASAP7_75t_R sample library to `reports/lipole_tt_INVx1.lib` |
+| `tclsh bin/lipole tables ?-corners CORNERS?` | runs every table point of every arc of the corner's cells against ngspice, writes `build/tables/CORNER.tcl`, and fails unless every arc whose tables miss stands in `signoff/pending` and every such row still misses |
+| `tclsh bin/lipole timing-report` | writes `reports/timing.md` from the last `signoff run` and the build, and copies the NAND2x2_ASAP7_75t_L sample library to `reports/lipole_tt_NAND2x2.lib` |
 | `tclsh bin/lipole timing-arc JOB OUT` | integrates the tables of one input pin and output, every side state and both edges, from a job file that `lipole liberty` writes |
 | `tclsh bin/lipole delays ?-corners CORNERS? ?-nets NETS? ?-every? ?-reference?` | builds the sign-off's sample of nets at each corner (every net with `-every`, or the nets that `-nets` names), measures their receivers, times every net on the worker pool and writes `build/dcalc/CORNER`, and with `-reference` runs the ladder of every item and adds its figures |
 | `tclsh bin/lipole delay-net JOB OUT` | times every edge and slew of one net from a job file that `lipole delays` writes |
@@ -87,6 +89,7 @@ Run every command from the project's root.
 | `tclsh bin/lipole dcalc-report` | writes `reports/dcalc.md` from `build/dcalc` of every corner, which must hold the reference runs |
 | `tclsh bin/lipole bench driver` | the driver bench, run by `signoff` at each corner |
 | `tclsh bin/lipole bench nets` | the nets bench, run by `signoff` at each corner |
+| `tclsh bin/lipole bench tables` | the tables bench, run by `signoff` at each corner, at every point or, with `LIPOLE_TABLE_POINTS=sample`, at the sample |
 | `tclsh bin/lipole bench-time ?-against TREE? ?-repeats N? ?-rounds N?` | times one device fit, one composed network's proof, one stack arc's 49 integrations and one coupled run of BUFx8_ASAP7_75t_SL and a 300-segment line on the inputs in `tests/cases/time`, and with `-against` the same units on another tree's library, in alternation, with the ratio of each and the largest change of its figures |
 | `tclsh bin/lipole fit-device CORNER NETWORK SUPPLY_RUN THRESHOLD_RUN OUT` | fits and judges one device dipole from the cache entries of its supply and threshold families and writes the fit record to OUT |
 | `tclsh bin/lipole prove-arc JOB OUT` | composes both networks of one arc from the device fits that the job file names, proves them and the stage current on the gate family, and writes the arc's record and proof points to OUT |
@@ -110,6 +113,7 @@ The run times of `make`, of the delay stage and of CI are given in `reports/runt
 | `LIPOLE_JOBS` | the core count | number of ngspice workers, of fit and proof workers, of OpenSTA runs and of the delay stage's `delay-net` workers |
 | `LIPOLE_BUILD` | `build` in the project | folder of every generated file |
 | `LIPOLE_CACHE` | `cache` in the build folder | folder of the run cache |
+| `LIPOLE_TABLE_POINTS` | `every` | points of the tables bench: `every`, or `sample` for the sample that `make check` runs |
 | `LIPOLE_KITLIB` | `lipole-kitlib` in `$TMPDIR`, or in `/tmp` | folder of the trimmed copies of the kit Liberty that OpenSTA reads |
 
 Note that `make clean` and `make check` remove folders under the project's own `build/`, even when `LIPOLE_BUILD` points elsewhere. The Makefile variables `TCLSH` and `SIGNOFF` name the two commands it calls. `signoff` sets `SIGNOFF_CORNER`, `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR` for the bench, which stops if one of them is missing.
@@ -446,7 +450,25 @@ Each side state's timing group carries its `when` and `sdf_cond`. For an input p
 
 ### What the Liberty holds
 
-`build/lib/lipole_CORNER.lib` has the kit's units and thresholds, the corner's operating conditions, and each cell's area, pins, directions, functions from the logic runs, pin capacitances, leakage and timing. FAx1_ASAP7_75t_L is left out at every corner (`lipole:liberty:FAx1_ASAP7_75t_L/CORNER/present`, DR12). Its sum output SN is gated by its carry output CON, so SN's delay follows CON's load, and no Liberty form gives SN's delay at CON's own load without a warning in OpenSTA 3.1. INVx1_ASAP7_75t_R is left out at ff, where its driver model is not delivered. The Liberty carries no internal power (`lipole-internal-power`). signoff compares no energy while the Liberty has none, and it refuses a `[models] differs` entry for energy that meets nothing, so that entry is not written.
+`build/lib/lipole_CORNER.lib` has the kit's units and thresholds, the corner's operating conditions, and each cell's area, pins, directions, functions from the logic runs, pin capacitances, leakage and timing. FAx1_ASAP7_75t_L is left out at every corner (`lipole:liberty:FAx1_ASAP7_75t_L/CORNER/present`, DR12). Its sum output SN is gated by its carry output CON, so SN's delay follows CON's load, and no Liberty form gives SN's delay at CON's own load without a warning in OpenSTA 3.1. INVx1_ASAP7_75t_R is left out at ff, where its driver model is not delivered.
+
+Every arc whose tables miss 5% or 2 ps at a grid point or grid-cell centre (see Every table point against ngspice) is left out by its row in `signoff/pending`. In the run of `tclsh bin/lipole tables` that `reports/timing.md` reports, 6666, 7300 and 6526 delays and as many slews were compared at tt, ss and ff, with median errors of 0.76%, 0.90% and 0.93% on delay and 1.64%, 1.54% and 1.88% on slew. These arcs missed and are left out:
+
+| corner | arcs left out | worst share | where |
+| --- | --- | --- | --- |
+| tt | INVx1_ASAP7_75t_R `A->Y`; AOI22x1_ASAP7_75t_SL `B2->Y` at `B1&!A2&!A1` and `B1&A2&!A1`; XOR2xp5_ASAP7_75t_R `B->Y/!A` | 1.636 | INVx1 `cell_rise` at 320 ps into 0.72 fF, 43.48 ps against 40.19 ps |
+| ss | INVx1_ASAP7_75t_R `A->Y`; both arcs of NAND2x2_ASAP7_75t_L; AOI22x1_ASAP7_75t_SL `B2->Y` at `B1&!A2&!A1`, `B1&!A2&A1` and `B1&A2&!A1`; XOR2xp5_ASAP7_75t_R `B->Y/!A` and `B->Y/A` | 1.979 | XOR2xp5 `B->Y/!A` `rise_transition` at 40 ps into 0.72 fF, 32.72 ps against 36.68 ps |
+| ff | NAND2x2_ASAP7_75t_L `B->Y/A`; all twelve arcs of AOI22x1_ASAP7_75t_SL; XOR2xp5_ASAP7_75t_R `B->Y/!A` | 1.608 | AOI22x1 `B2->Y/B1&A2&!A1` `cell_fall` at 320 ps into 0.72 fF, 14.72 ps against 17.94 ps |
+
+Two causes account for them. On slow input edges (160 to 320 ps) the output switches while the input is part of the way, where the composed networks carry a partial gate drive, and there the device dipoles pass too much current near threshold: the INVx1_ASAP7_75t_R pull-down at tt gives 38% too much at 0.30 V and 118% at 0.25 V on its own threshold family, and the AOI22x1_ASAP7_75t_SL pull-down at ff 8 to 26% too much with B2 at 0.25 to 0.40 V (DC probes of the kit netlist against `lipole::driver::current`, not committed tests). 202 of the 273 device dipoles sit on the refinement's lower bound of n (1.0). On XOR2xp5_ASAP7_75t_R `B->Y`, the output stage, driven by net 5's waveform as ngspice measures it, gives a rising slew 5 to 11% fast at fast input slews into light loads. A cell whose every arc is left out (INVx1_ASAP7_75t_R at tt and ss, NAND2x2_ASAP7_75t_L at ss, AOI22x1_ASAP7_75t_SL at ff) keeps its pins, function, capacitances and leakage but has no timing group, so a timer finds no arc through it, and the tt and ss libraries hold no inverter. The Liberty carries no internal power (`lipole-internal-power`). signoff compares no energy while the Liberty has none, and it refuses a `[models] differs` entry for energy that meets nothing, so that entry is not written.
+
+### Every table point against ngspice
+
+`lipole tables` compares every delay and slew that the timing model gives a table, at every point of the table's index and at the centre of every grid cell, with a transient of the kit's netlist (`decks/table.sp`). It covers every arc and side state of the corner's cells, those that `signoff/pending` leaves out of the library too, and the group without `when` of each input pin and output. The related pin gets a straight ramp whose slew thresholds lie the index slew apart, so it runs rail to rail in the slew divided by 0.8 under the kit's thresholds and derate of 1. The side pins sit at the state's levels, and the output drives a lumped capacitor of the index load. Delay runs from the input's threshold to the output's, and slew between the slew thresholds, multiplied by the derate. At a grid point the figure is the table's entry, and at a centre it is the table read bilinearly between the four entries around it, as a Liberty reader reads it. A group without `when` is compared, point by point, with the greatest figure of its states' runs, as its table takes the greatest entry. The share of a figure is its error over 5% of ngspice or 2 ps, whichever is larger, the arcs check's bound, and a delay may be negative, because on a slow input edge into a light load the output can pass its threshold before the input does.
+
+One deck runs one side state, edge and input slew, with one transient for each load. The step is the smaller of 1 ps and a tenth of the slew, and each transient ends half a step past a whole number of steps with its longest step at 0.999 of the step, because XOR2xp5_ASAP7_75t_R runs of 3 ns and more at ss and ff otherwise stopped at their last point with "timestep too small". The deck sets `.option abstol=1e-11`, as the receiver decks do: without it a NAND2x2_ASAP7_75t_L deck at tt took steps near 0.05 ps and 7.5 minutes instead of 1.2 s, and its figures moved by less than 0.01 ps. The transient runs on after the ramp for 100 ps times the least power of 2 that covers 100 ps plus 1.5 times the table's delay and slew at that point, so a table that moves a little keeps its decks in the cache. A deck whose measures do not resolve, or that ngspice stops, runs again twice as long, at most twice, and then stops the stage with the deck's name. The stage writes every figure, its commit and its time to `build/tables/CORNER.tcl`, logs the worst share, worst error and median error of each kind, and fails unless every arc whose tables miss stands in `signoff/pending` under `lipole-arc:CELL/CORNER/ARC` and every such row of the corner still misses. A group without `when` that misses needs a row of its own, `lipole-arc:CELL/CORNER/PIN->OUTPUT`, only while none of its states has one, since it is left out with any of them.
+
+The tables bench (`lipole bench tables`) makes the same comparison on the library that signoff judges, read back from `build/lib/lipole_CORNER.lib`, and on signoff's netlist, and prints `delay_share`, `slew_share`, the worst and median error and the count of each kind. Its spec rows `tables_delay` and `tables_slew` hold both shares at 1 or less at tt, ss and ff. With `LIPOLE_TABLE_POINTS=sample`, which `make check` sets, it runs the sample of each table instead of every point: the grid points of the two fastest and the two slowest slews at the two lightest loads and the heaviest, and the centres of the first and last slew interval in the first and last load interval. The library reader accepts the Liberty that lipole writes: times in ps, loads in fF, every group's `when` a conjunction of pins that gives every other input a level, and each side state `positive_unate` or `negative_unate`. Anything else stops the bench with the file, cell and group named.
 
 ### FAx1 at unequal loads
 
@@ -454,7 +476,7 @@ Each side state's timing group carries its `when` and `sdf_cond`. For an input p
 
 ### Sign-off
 
-`signoff/lipole.toml` gives each corner's `lib`. signoff's liberty, logic, arcs and reference checks judge each library whole: OpenSTA and Yosys read it, the functions are simulated, every table is compared with ngspice at one grid point and one point between grid points, pin capacitance and leakage within a factor of 1.35, and the median error against the kit's tables of the corner must stay within 25%. The fault `pullup_for_fall` (`tests/faults/pullup_for_fall.patch`) makes the timing stage integrate a falling output with the dipole of the pull-up's first device in place of every pull-down device. XOR2xp5_ASAP7_75t_R's two networks differ most: on `A->Y/!B` at tt its pull-down gives 107.6 uA and its pull-up 46.4 uA at full drive and full drain voltage, 2.32 times apart. Its fault entry rebuilds that cell's Liberty at tt (`tclsh bin/lipole liberty -corners tt -cells XOR2xp5_ASAP7_75t_R`) and must fail the arcs item `XOR2xp5_ASAP7_75t_R/tt/delay/B-Y@!A/fall`.
+`signoff/lipole.toml` gives each corner's `lib`. signoff's liberty, logic, arcs and reference checks judge each library whole: OpenSTA and Yosys read it, the functions are simulated, every table is compared with ngspice at one grid point and one point between grid points, pin capacitance and leakage within a factor of 1.35, and the median error against the kit's tables of the corner must stay within 25%. The fault `pullup_for_fall` (`tests/faults/pullup_for_fall.patch`) makes the timing stage integrate a falling output with the dipole of the pull-up's first device in place of every pull-down device. XOR2xp5_ASAP7_75t_R's two networks differ most: on `A->Y/!B` at tt its pull-down gives 107.6 uA and its pull-up 46.4 uA at full drive and full drain voltage, 2.32 times apart. Its fault entry rebuilds that cell's Liberty at tt (`tclsh bin/lipole liberty -corners tt -cells XOR2xp5_ASAP7_75t_R`) and must fail the arcs item `XOR2xp5_ASAP7_75t_R/tt/delay/A-Y@!B/fall`, the falling delay of that arc.
 
 ## Nets
 
@@ -926,9 +948,9 @@ A spec row must hold at every corner, so a cell has a row of its own only when i
 | `driver_BUFx8_ASAP7_75t_SL` | `driver.worst_pct_BUFx8_ASAP7_75t_SL` |
 | `driver_delivered` | `driver.delivered_worst_pct` |
 
-The file also defines the bench `nets` (`tclsh bin/lipole bench nets`), which judges lipole's delays on the sign-off's sample of nets against ladder runs of signoff's netlist. Its lines and its four spec rows, `nets_driving_point`, `nets_far_delay`, `nets_far_slew` and `nets_pi_driving_point_bufx8_m2_150`, are given in The nets bench.
+The file also defines the bench `nets` (`tclsh bin/lipole bench nets`), which judges lipole's delays on the sign-off's sample of nets against ladder runs of signoff's netlist. Its lines and its four spec rows, `nets_driving_point`, `nets_far_delay`, `nets_far_slew` and `nets_pi_driving_point_bufx8_m2_150`, are given in The nets bench. The bench `tables` (`tclsh bin/lipole bench tables`) and its spec rows `tables_delay` and `tables_slew` are given in Every table point against ngspice.
 
-INVx1_ASAP7_75t_R misses at ff and stands in `signoff/pending` as `lipole-driver:INVx1_ASAP7_75t_R/ff` with its error, and as `lipole:liberty:INVx1_ASAP7_75t_R/ff/present`, signoff's own key for a cell left out of a corner's library. The arcs left out of the Liberty stand there as `lipole-arc:CELL/CORNER/ARC`, each with its measured error, and the misses of the unequal-load check as `lipole-unequal:...`. signoff does not see the `lipole-arc` rows, since the arc is no longer in the library, and nothing checks that such a row still misses. `lipole check-pending` fails when a miss lacks its row or a row no longer misses. The delay calculation's misses stand there too. Each net outside a corner's sample that misses its allowance at that corner has a row `lipole-dcalc-miss:NET/CORNER` with its number of items over the allowance and its worst item. `lipole delays -every -reference` fails when such a miss has no row or such a row no longer misses. `lipole-dcalc-aim`, `lipole-dcalc-speed`, `lipole-budget-driving-point` and `lipole-budget-far-end` give the far end's aims, the speed aim and the error budget's targets for the driving point and the far-end step, each with its figures, and nothing checks that these four still miss. The other rows of `signoff/pending` name the parts that are not built yet and the unit tests that fail for a known reason (`lipole-test:NAME`), and `lipole-scaling` notes that the run cache does not carry over to a machine whose kit lies at another path (DR25). The row `lipole-gate-family` gives the worst budget figure of each kind of arc over the three corners.
+INVx1_ASAP7_75t_R misses at ff and stands in `signoff/pending` as `lipole-driver:INVx1_ASAP7_75t_R/ff` with its error, and as `lipole:liberty:INVx1_ASAP7_75t_R/ff/present`, signoff's own key for a cell left out of a corner's library. The arcs left out of the Liberty stand there as `lipole-arc:CELL/CORNER/ARC`, each with its measured error, and the misses of the unequal-load check as `lipole-unequal:...`. signoff does not see the `lipole-arc` rows, since the arc is no longer in the library. `lipole tables` (part of `make`, not of `make check`) fails when an arc whose tables miss lacks its row or such a row no longer misses. `lipole check-pending` fails when a miss lacks its row or a row no longer misses. The delay calculation's misses stand there too. Each net outside a corner's sample that misses its allowance at that corner has a row `lipole-dcalc-miss:NET/CORNER` with its number of items over the allowance and its worst item. `lipole delays -every -reference` fails when such a miss has no row or such a row no longer misses. `lipole-dcalc-aim`, `lipole-dcalc-speed`, `lipole-budget-driving-point` and `lipole-budget-far-end` give the far end's aims, the speed aim and the error budget's targets for the driving point and the far-end step, each with its figures, and nothing checks that these four still miss. The other rows of `signoff/pending` name the parts that are not built yet and the unit tests that fail for a known reason (`lipole-test:NAME`), and `lipole-scaling` notes that the run cache does not carry over to a machine whose kit lies at another path (DR25). The row `lipole-gate-family` gives the worst budget figure of each kind of arc over the three corners.
 
 The fault `flip_theta` (`tests/faults/flip_theta.patch`) flips the sign of theta in every device dipole in `lipole::driver::write`, where the model file is written, after the protocol and the refinement, so the fits themselves are unchanged. `signoff` applies it to a copy of the project, rebuilds the fit at tt with `tclsh bin/lipole drivers -corners tt`, and must see the spec row `driver_NAND2x2_ASAP7_75t_L` fail. Note that the flip leaves a dipole whose theta is held at 0 unchanged. Every AOI22x1_ASAP7_75t_SL device at tt holds theta at 0, so that cell stays at 2.60% under the fault and its row cannot catch it. The stacked pull-down devices of NAND2x2_ASAP7_75t_L hold theta at 0 as well, but its single-device pull-ups do not. In a probe of the flipped models at tt, NAND2x2_ASAP7_75t_L went to 59.41%, XOR2xp5_ASAP7_75t_R to 111.77%, FAx1_ASAP7_75t_L to 40.11% and INVx1_ASAP7_75t_R to 101.42%.
 
