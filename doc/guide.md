@@ -699,7 +699,7 @@ The pi cannot follow branched or long resistive nets (DR26). In the run that mad
 
 ### Receiver pins
 
-Each input pin of the nets' cells has two capacitances for each arriving edge, from lipole's own ngspice runs (`decks/receiver.sp`, DR23). One deck for each cell and slew holds one instance for each input pin and edge. Each instance has its own ideal ramp on the pin, its other inputs tied as the net's Verilog ties them (the side state of the pin's first arc), and every output loaded with 0.72 fF. The charge into the pin up to its input threshold, over the voltage moved, is the low capacitance. The charge from there to the slew's last threshold, over the voltage moved on that part, is the high capacitance. The levels are those of the kit's Liberty header for the pin's edge (50% and 90% of the swing in ASAP7), and the ramp of a Liberty slew crosses the edge's two slew thresholds in the slew divided by `slew_derate_from_library`. The capacitances are tabulated at the seven slews of the kit's delay template (5 to 320 ps), read linearly between them and held beyond the ends. INVx1_ASAP7_75t_R A at tt gave these values in the run that made `reports/dcalc.md`, in fF:
+Each input pin of the nets' cells has two capacitances for each arriving edge, from lipole's own ngspice runs (`decks/receiver.sp`, DR23). The receivers' own output load is not modelled. Their capacitances, and every far-end figure in this guide, hold for receivers whose outputs carry 0.72 fF, as in the reference runs, and a more heavily loaded receiver takes less Miller charge. One deck for each cell and slew holds one instance for each input pin and edge. Each instance has its own ideal ramp on the pin, its other inputs tied as the net's Verilog ties them (the side state of the pin's first arc), and every output loaded with 0.72 fF. The charge into the pin up to its input threshold, over the voltage moved, is the low capacitance. The charge from there to the slew's last threshold, over the voltage moved on that part, is the high capacitance. The levels are those of the kit's Liberty header for the pin's edge (50% and 90% of the swing in ASAP7), and the ramp of a Liberty slew crosses the edge's two slew thresholds in the slew divided by `slew_derate_from_library`. The capacitances are tabulated at the seven slews of the kit's delay template (5 to 320 ps), read linearly between them and held beyond the ends. INVx1_ASAP7_75t_R A at tt gave these values in the run that made `reports/dcalc.md`, in fF:
 
 | slew (ps) | rising low | rising high | falling low | falling high |
 | --- | --- | --- | --- | --- |
@@ -911,7 +911,7 @@ CONTEXT is the timing context of the Liberty stage, which `lipole::dcalc` builds
 
 ### What the delay calculation does not do
 
-A receiver pin is two capacitances, and no capacitance gives the far-end slew of a short net or the late Miller charge that a receiver's input stage takes (DR27). The receiver NAND2x2_ASAP7_75t_L A takes more charge past its 50% point in the ladder than its capacitance from a ramp gives: in a probe at ss, falling at 20 ps (not a committed test), 2.16 fF in the ladder against 1.93 fF from a ramp of the same 50% to 90% time. In the run that made `reports/dcalc.md`, these nets miss outside the sample, each at a receiver:
+A receiver pin is two capacitances, and no capacitance gives the far-end slew of a short net or the late Miller charge that a receiver's input stage takes (DR27). The far-end figures hold for receivers whose outputs carry 0.72 fF; the receivers' own output load is not modelled. The receiver NAND2x2_ASAP7_75t_L A takes more charge past its 50% point in the ladder than its capacitance from a ramp gives: in a probe at ss, falling at 20 ps (not a committed test), 2.16 fF in the ladder against 1.93 fF from a ramp of the same 50% to 90% time. In the run that made `reports/dcalc.md`, these nets miss outside the sample, each at a receiver:
 
 | net | corner | items over the allowance | worst item |
 | --- | --- | --- | --- |
