@@ -373,35 +373,16 @@ proc lipole::reference::ladders {target items} {
         if {[dict exists $item loads]} { check_loads [dict get $item network] [dict get $item loads] }
     }
 
-    set pending [lsearch -all $items *]
-    set done {}
-    for {set round 0} {1} {incr round} {
-        set decks [lmap index $pending {
-            set item [lindex $items $index]
-            set hint [expr {[dict exists $item hint] ? [dict get $item hint] * 2 ** $round : {}}]
-            set loads [expr {[dict exists $item loads] ? [dict get $item loads] : {}}]
-            lipole::deck::ladder $target [dict get $item network] [dict get $item sides] [dict get $item arc] \
-                [dict get $item edge] [dict get $item slew] [dict get $item thresholds] $hint $loads
-        }]
-        if {![catch {lipole::run::batch $decks [dict get $target runs]} entries]} {
-            foreach index $pending deck $decks entry $entries { dict set done $index [list $deck $entry] }
-            break
-        }
-        set message $entries
-        set failed {}
-        foreach index $pending deck $decks {
-            set entry [file join [lipole::run::cache_dir] [lipole::run::key [dict get $deck text]]]
-            if {[file isdirectory $entry]} {
-                dict set done $index [list $deck $entry]
-            } else {
-                lappend failed $index
-            }
-        }
-        set hinted [lmap index $failed {expr {[dict exists [lindex $items $index] hint] ? $index : [continue]}}]
-        if {$round >= $hint_rounds || [llength $hinted] < [llength $failed]} { error $message }
-        lipole::flow::log "[llength $failed] ladder runs failed within their hinted length; running them again twice as long"
-        set pending $failed
-    }
+    set done [lipole::run::rounds [llength $items] [list apply {{items target index round} {
+        set item [lindex $items $index]
+        set hint [expr {[dict exists $item hint] ? [dict get $item hint] * 2 ** $round : {}}]
+        set loads [expr {[dict exists $item loads] ? [dict get $item loads] : {}}]
+        lipole::deck::ladder $target [dict get $item network] [dict get $item sides] [dict get $item arc] \
+            [dict get $item edge] [dict get $item slew] [dict get $item thresholds] $hint $loads
+    }} $items $target] $hint_rounds [dict get $target runs] "ladder runs" [list apply {{items failed} {
+        expr {[llength [lmap index $failed {expr {[dict exists [lindex $items $index] hint] ? $index : [continue]}}]]
+            == [llength $failed]}
+    }} $items]]
     set results {}
     foreach index [lsearch -all $items *] {
         lassign [dict get $done $index] deck entry

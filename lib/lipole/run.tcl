@@ -345,6 +345,39 @@ proc lipole::run::batch {decks {runs {}}} {
     return $entries
 }
 
+# Run decks in rounds: build is a command prefix that, given an item's
+# index (0 to count - 1) and the round, gives its deck, which is expected to
+# run twice as long at each round. The items whose runs fail are built and
+# run again at the next round, at most rounds times after the first, while
+# retry (a command prefix given the failed indices, if any) allows it, and
+# the batch's error stops the rounds otherwise. Returns index -> {deck
+# entry}.
+proc lipole::run::rounds {count build rounds runs label {retry {}}} {
+    set pending {}
+    for {set index 0} {$index < $count} {incr index} { lappend pending $index }
+    set done {}
+    for {set round 0} {1} {incr round} {
+        set decks [lmap index $pending {{*}$build $index $round}]
+        if {![catch {batch $decks $runs} entries]} {
+            foreach index $pending deck $decks entry $entries { dict set done $index [list $deck $entry] }
+            return $done
+        }
+        set message $entries
+        set failed {}
+        foreach index $pending deck $decks {
+            set entry [file join [cache_dir] [key [dict get $deck text]]]
+            if {[file isdirectory $entry]} {
+                dict set done $index [list $deck $entry]
+            } else {
+                lappend failed $index
+            }
+        }
+        if {$round >= $rounds || ($retry ne {} && ![{*}$retry $failed])} { error $message }
+        lipole::flow::log "[llength $failed] $label failed within their length; running them again twice as long"
+        set pending $failed
+    }
+}
+
 # Run commands (each a list of words) on the pool, as many at once as there
 # are workers. A command that exits non-zero is an error that names it and
 # gives its output.

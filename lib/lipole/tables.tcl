@@ -404,37 +404,14 @@ proc lipole::tables::measure {target topology_of requests thresholds} {
             }
         }
     }
-    set pending [lsearch -all $runs *]
-    set done {}
-    for {set round 0} {1} {incr round} {
-        set decks [lmap index $pending {
-            set run [lindex $runs $index]
-            set loads [dict get $run loads]
-            set settles [lmap load $loads {
-                expr {2 ** $round * [settle [dict get $run hints $load]]}
-            }]
-            lipole::deck::table $target [dict get $topologies [dict get $run cell]] [dict get $run arc] \
-                [dict get $run edge] [expr {[dict get $run slew] * 1e-12}] \
-                [lmap load $loads {expr {$load * 1e-15}}] $settles $thresholds
-        }]
-        if {![catch {lipole::run::batch $decks [dict get $target runs]} entries]} {
-            foreach index $pending deck $decks entry $entries { dict set done $index [list $deck $entry] }
-            break
-        }
-        set message $entries
-        set failed {}
-        foreach index $pending deck $decks {
-            set entry [file join [lipole::run::cache_dir] [lipole::run::key [dict get $deck text]]]
-            if {[file isdirectory $entry]} {
-                dict set done $index [list $deck $entry]
-            } else {
-                lappend failed $index
-            }
-        }
-        if {$round >= $hint_rounds} { error $message }
-        lipole::flow::log "[llength $failed] table runs failed within their length; running them again twice as long"
-        set pending $failed
-    }
+    set done [lipole::run::rounds [llength $runs] [list apply {{runs topologies target thresholds index round} {
+        set run [lindex $runs $index]
+        set loads [dict get $run loads]
+        set settles [lmap load $loads {expr {2 ** $round * [lipole::tables::settle [dict get $run hints $load]]}}]
+        lipole::deck::table $target [dict get $topologies [dict get $run cell]] [dict get $run arc] \
+            [dict get $run edge] [expr {[dict get $run slew] * 1e-12}] \
+            [lmap load $loads {expr {$load * 1e-15}}] $settles $thresholds
+    }} $runs $topologies $target $thresholds] $hint_rounds [dict get $target runs] "table runs"]
     set results {}
     foreach index [lsearch -all $runs *] {
         set run [lindex $runs $index]
