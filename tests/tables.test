@@ -333,7 +333,7 @@ test tables-9.4 {a run that gives too few numbers or a slew below 0 fails, and a
         [catch {lipole::tables::read_run $bad deck 1} two] $two [lipole::tables::read_run $early deck 1]
 } -result {1 {deck deck: /*short.txt holds 3 values, not the 4 of one row} 1 {deck deck: /*negative.txt gives the slew -2e-11, not a positive time} {{-0.015 20.0}}} -match glob
 
-test tables-10.1 {the table deck agrees with the start transient's waveform on INVx1 at tt} -body {
+test tables-10.1 {the table deck's delay and slew agree with the start transient's waveform on INVx1 at tt} -body {
     # the start deck ramps at 320 ps into 0.72 fF with a fixed 1 ps step and
     # writes the waveform; its 50% crossings are read here by linear steps
     set topology [lipole::kit::prepare INVx1_ASAP7_75t_R]
@@ -342,28 +342,30 @@ test tables-10.1 {the table deck agrees with the start transient's waveform on I
     set entry [lindex [lipole::run::batch [list $start_deck]] 0]
     set rows [lipole::run::read_table [file join $entry start.txt]]
     set crossings {}
-    foreach column {1 3} direction {fall rise} {
+    foreach column {1 3 3 3} direction {fall rise rise rise} level {0.35 0.35 0.07 0.63} {
         set last {}
         foreach row $rows {
             set time [lindex $row 0]
             set value [lindex $row $column]
             if {$last ne {}} {
                 lassign $last t0 v0
-                if {($direction eq "fall" && $v0 > 0.35 && $value <= 0.35) || ($direction eq "rise" && $v0 < 0.35 && $value >= 0.35)} {
-                    lappend crossings [expr {$t0 + ($time - $t0) * (0.35 - $v0) / ($value - $v0)}]
+                if {($direction eq "fall" && $v0 > $level && $value <= $level) || ($direction eq "rise" && $v0 < $level && $value >= $level)} {
+                    lappend crossings [expr {$t0 + ($time - $t0) * ($level - $v0) / ($value - $v0)}]
                     break
                 }
             }
             set last [list $time $value]
         }
     }
-    set by_hand [expr {([lindex $crossings 1] - [lindex $crossings 0]) * 1e12}]
+    lassign $crossings input_mid output_mid output_low output_high
+    set by_hand [expr {($output_mid - $input_mid) * 1e12}]
+    set slew_by_hand [expr {($output_high - $output_low) * 1e12}]
     set requests [dict create {INVx1_ASAP7_75t_R A->Y} [dict create cell INVx1_ASAP7_75t_R \
         state {pin A output Y sides {} sense negative_unate} edges {rise {320 {0.72 60}}}]]
     set results [lipole::tables::measure $target [lipole::tables::topology_of $target] $requests $asap7]
-    set table [lindex [dict get $results {INVx1_ASAP7_75t_R A->Y} rise [lipole::tables::point_key 320 0.72]] 0]
-    list [format %.2f $table] [expr {abs($table - $by_hand) < 0.05}]
-} -result {40.19 1}
+    lassign [dict get $results {INVx1_ASAP7_75t_R A->Y} rise [lipole::tables::point_key 320 0.72]] table table_slew
+    list [format %.2f $table] [expr {abs($table - $by_hand) < 0.05}] [expr {abs($table_slew - $slew_by_hand) < 0.05}]
+} -result {40.19 1 1}
 
 test tables-10.2 {a run too short for its measures fails after its reruns} -body {
     set saved [list $lipole::tables::settle_base $lipole::tables::settle_share]
