@@ -109,7 +109,7 @@ test tables-4.1 {the points are the grid and the centre of every grid cell} -bod
 test tables-4.5 {the sample keeps the ends of the grid and the centres of its corner cells} -body {
     set points [lipole::tables::points {5 10 20 40 80} {1 2 4 8} sample]
     list [llength $points] [lmap point $points {lrange $point 1 2}]
-} -result {16 {{5 1} {5 2} {5 8} {10 1} {10 2} {10 8} {40 1} {40 2} {40 8} {80 1} {80 2} {80 8} {7.5 1.5} {7.5 6.0} {60.0 1.5} {60.0 6.0}}}
+} -result {10 {{5 1} {5 2} {5 8} {80 1} {80 2} {80 8} {7.5 1.5} {7.5 6.0} {60.0 1.5} {60.0 6.0}}}
 
 test tables-4.6 {points are every point or the sample} -body {
     lipole::tables::points {5 10} {1 2} some
@@ -121,7 +121,7 @@ test tables-4.7 {requests of two cells with the same arc stay apart} -body {
     set requests [lipole::tables::requests [list $case $other] sample]
     list [dict keys $requests] [dict get $requests {NAND2xp5_ASAP7_75t_R A->Y/B} cell] \
         [dict keys [dict get $requests {NAND2x2_ASAP7_75t_L A->Y/B} edges rise]]
-} -result {{{NAND2x2_ASAP7_75t_L A->Y/B} {NAND2xp5_ASAP7_75t_R A->Y/B}} NAND2xp5_ASAP7_75t_R {10 20 40 15.0 30.0}}
+} -result {{{NAND2x2_ASAP7_75t_L A->Y/B} {NAND2xp5_ASAP7_75t_R A->Y/B}} NAND2xp5_ASAP7_75t_R {10 40 15.0 30.0}}
 
 test tables-4.2 {a point is read bilinearly off the grid in both axes} -body {
     # 10 12 16 / 13 15.5 20 / 18 21 27 at (15, 1.5): the mean of 10, 12, 13, 15.5

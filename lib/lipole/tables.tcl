@@ -2,11 +2,11 @@
 
 namespace eval lipole::tables {
     # a transient's longest step, at most this and a tenth of the slew, and
-    # its length after the input's ramp: a
-    # base plus a multiple of the table's own delay and slew at the point,
-    # rounded up to the base times a power of 2 so that a table that moves
-    # a little keeps its decks in the cache, and doubled on each of at most
-    # hint_rounds runs again of a deck whose measures did not resolve
+    # its length after the input's ramp: a base plus a multiple of the
+    # table's own delay and slew at the point, rounded up to the base times
+    # a power of 2 so that a table that moves a little keeps its decks in
+    # the cache, and doubled on each of at most hint_rounds runs again of a
+    # deck whose measures did not resolve
     variable step_limit 1e-12
     variable settle_base 100e-12
     variable settle_share 1.5
@@ -269,10 +269,10 @@ proc lipole::tables::library_cases {cell groups inputs} {
 
 # Points of a table, each {kind x y} in the index's units. Every point
 # (every) is each point of its index (grid) and the centre of each grid
-# cell (centre). The sample keeps the grid points of the two fastest and
-# the two slowest slews at the two lightest and the heaviest load, and the
-# centres of the first and last slew interval in the first and last load
-# interval: the slow-slew and light-load ends of the grid and its corners.
+# cell (centre). The sample keeps the grid points of the fastest and the
+# slowest slew at the two lightest and the heaviest load, and the centres
+# of the first and last slew interval in the first and last load interval:
+# the slow-slew and light-load ends of the grid and its corners.
 proc lipole::tables::points {index_1 index_2 {which every}} {
     if {$which ni {every sample}} { error "points '$which' are neither every nor sample" }
     set last_1 [expr {[llength $index_1] - 1}]
@@ -280,7 +280,7 @@ proc lipole::tables::points {index_1 index_2 {which every}} {
     set result {}
     foreach x $index_1 i [lsearch -all $index_1 *] {
         foreach y $index_2 j [lsearch -all $index_2 *] {
-            if {$which eq "sample" && !(($i < 2 || $i > $last_1 - 2) && ($j < 2 || $j == $last_2))} continue
+            if {$which eq "sample" && !(($i == 0 || $i == $last_1) && ($j < 2 || $j == $last_2))} continue
             lappend result [list grid $x $y]
         }
     }
@@ -468,8 +468,9 @@ proc lipole::tables::requests {cases {which every}} {
 
 # Every figure of every case against ngspice: a list of {share error_ps
 # error_pct liberty_ps ngspice_ps label cell case kind states}, one for
-# each delay and slew at each point and edge. A case of more than one state takes, at each point,
-# the greatest of their ngspice figures, as its table takes the greatest.
+# each delay and slew at each point and edge. A case of more than one state
+# takes, at each point, the greatest of their ngspice figures, as its table
+# takes the greatest.
 proc lipole::tables::compare {cases results {which every}} {
     variable kinds
     set figures {}

@@ -41,6 +41,6 @@ Every ngspice run, fit, composition and integration is filed in the run cache (`
 
 ## Sign-off
 
-Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that open items remain, and that every check that failed stands in `signoff/pending`. `signoff/lipole.toml` gives the Liberty of each corner, which signoff's liberty, logic, arcs and reference checks judge whole against ngspice and the kit's own tables, and it holds the composed networks of NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL within 5% of Idsat at every corner and the worst delivered model of each corner to the same bound. Its nets bench runs ngspice on the whole ladder of a fixed sample of nets at each corner (15 at tt, 5 at ss and 5 at ff) and holds lipole's driving-point delay and far-end delay and slew at every sink within 5% or 2 ps, whichever is larger, at tt, ss and ff with every receiver output at 0.72 fF, and the driving-point delay of the pi model of BUFx8_ASAP7_75t_SL driving 150 um of M2 to the same bound. Its tables bench runs every delivered delay and slew table on that netlist and holds each figure within 5% or 2 ps at tt, ss and ff, at the grid points of the two fastest and two slowest slews at the two lightest loads and the heaviest, and at the centres of the grid's corner cells, in `make check`; `make` compares every grid point and grid-cell centre of every arc. It must catch three planted faults: theta flipped in every device dipole where the model file is written, the pull-up's dipole used for a falling output in the timing stage, and the pi model's near and far capacitances swapped on that net. INVx1_ASAP7_75t_R misses the driver bound at ff and is left out of the delivered models and of the Liberty at that corner. FAx1_ASAP7_75t_L is left out of the Liberty at every corner, because OpenSTA cannot look its sum output up at its carry output's own load, and an own check compares that delay with ngspice instead. Arcs whose tables miss 5% or 2 ps at any grid point or grid-cell centre are left out of the Liberty: 4 side-state arcs at tt, 8 at ss and 14 at ff, among them INVx1_ASAP7_75t_R's only arc at tt and ss, both arcs of NAND2x2_ASAP7_75t_L at ss and every arc of AOI22x1_ASAP7_75t_SL at ff, so those cells keep no timing there and the tt and ss libraries hold no inverter. Each of these stands in `signoff/pending` with its measured error, and `reports/timing.md` gives the figures of the run that made it. A pass does not cover the parts that `signoff/pending` lists as not built.
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that open items remain, and that every check that failed stands in `signoff/pending`. `signoff/lipole.toml` gives the Liberty of each corner, which signoff's liberty, logic, arcs and reference checks judge whole against ngspice and the kit's own tables, and it holds the composed networks of NAND2x2_ASAP7_75t_L, AOI22x1_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_R, FAx1_ASAP7_75t_L and BUFx8_ASAP7_75t_SL within 5% of Idsat at every corner and the worst delivered model of each corner to the same bound. Its nets bench runs ngspice on the whole ladder of a fixed sample of nets at each corner (15 at tt, 5 at ss and 5 at ff) and holds lipole's driving-point delay and far-end delay and slew at every sink within 5% or 2 ps, whichever is larger, at tt, ss and ff with every receiver output at 0.72 fF, and the driving-point delay of the pi model of BUFx8_ASAP7_75t_SL driving 150 um of M2 to the same bound. Its tables bench runs every delivered delay and slew table on that netlist and holds each figure within 5% or 2 ps at tt, ss and ff, at the grid points of the fastest and slowest slew at the two lightest loads and the heaviest, and at the centres of the grid's corner cells, in `make check`; `make` compares every grid point and grid-cell centre of every arc. It must catch three planted faults: theta flipped in every device dipole where the model file is written, the pull-up's dipole used for a falling output in the timing stage, and the pi model's near and far capacitances swapped on that net. INVx1_ASAP7_75t_R misses the driver bound at ff and is left out of the delivered models and of the Liberty at that corner. FAx1_ASAP7_75t_L is left out of the Liberty at every corner, because OpenSTA cannot look its sum output up at its carry output's own load, and an own check compares that delay with ngspice instead. Arcs whose tables miss 5% or 2 ps at any grid point or grid-cell centre are left out of the Liberty: 4 side-state arcs at tt, 8 at ss and 14 at ff, among them INVx1_ASAP7_75t_R's only arc at tt and ss, both arcs of NAND2x2_ASAP7_75t_L at ss and every arc of AOI22x1_ASAP7_75t_SL at ff, so those cells keep no timing there and the tt and ss libraries hold no inverter. Each of these stands in `signoff/pending` with its measured error, and `reports/timing.md` gives the figures of the run that made it. A pass does not cover the parts that `signoff/pending` lists as not built.
 
 The user guide is `doc/guide.md`, and the project's review of its plan is `doc/design_review.rst`.

@@ -468,7 +468,7 @@ Two causes account for them. On slow input edges (160 to 320 ps) the output swit
 
 One deck runs one side state, edge and input slew, with one transient for each load. The step is the smaller of 1 ps and a tenth of the slew, and each transient ends half a step past a whole number of steps with its longest step at 0.999 of the step, because XOR2xp5_ASAP7_75t_R runs of 3 ns and more at ss and ff otherwise stopped at their last point with "timestep too small". The deck sets `.option abstol=1e-11`, as the receiver decks do: without it a NAND2x2_ASAP7_75t_L deck at tt took steps near 0.05 ps and 7.5 minutes instead of 1.2 s, and its figures moved by less than 0.01 ps. The transient runs on after the ramp for 100 ps times the least power of 2 that covers 100 ps plus 1.5 times the table's delay and slew at that point, so a table that moves a little keeps its decks in the cache. A deck whose measures do not resolve, or that ngspice stops, runs again twice as long, at most twice, and then stops the stage with the deck's name. The stage writes every figure, its commit and its time to `build/tables/CORNER.tcl`, logs the worst share, worst error and median error of each kind, and fails unless every arc whose tables miss stands in `signoff/pending` under `lipole-arc:CELL/CORNER/ARC` and every such row of the corner still misses. A group without `when` that misses needs a row of its own, `lipole-arc:CELL/CORNER/PIN->OUTPUT`, only while none of its states has one, since it is left out with any of them.
 
-The tables bench (`lipole bench tables`) makes the same comparison on the library that signoff judges, read back from `build/lib/lipole_CORNER.lib`, and on signoff's netlist, and prints `delay_share`, `slew_share`, the worst and median error and the count of each kind. Its spec rows `tables_delay` and `tables_slew` hold both shares at 1 or less at tt, ss and ff. With `LIPOLE_TABLE_POINTS=sample`, which `make check` sets, it runs the sample of each table instead of every point: the grid points of the two fastest and the two slowest slews at the two lightest loads and the heaviest, and the centres of the first and last slew interval in the first and last load interval. The library reader accepts the Liberty that lipole writes: times in ps, loads in fF, every group's `when` a conjunction of pins that gives every other input a level, and each side state `positive_unate` or `negative_unate`. Anything else stops the bench with the file, cell and group named.
+The tables bench (`lipole bench tables`) makes the same comparison on the library that signoff judges, read back from `build/lib/lipole_CORNER.lib`, and on signoff's netlist, and prints `delay_share`, `slew_share`, the worst and median error and the count of each kind. Its spec rows `tables_delay` and `tables_slew` hold both shares at 1 or less at tt, ss and ff. With `LIPOLE_TABLE_POINTS=sample`, which `make check` sets, it runs the sample of each table instead of every point: the grid points of the fastest and the slowest slew at the two lightest loads and the heaviest, and the centres of the first and last slew interval in the first and last load interval. The library reader accepts the Liberty that lipole writes: times in ps, loads in fF, every group's `when` a conjunction of pins that gives every other input a level, and each side state `positive_unate` or `negative_unate`. Anything else stops the bench with the file, cell and group named.
 
 ### FAx1 at unequal loads
 

@@ -14,6 +14,7 @@ These are wall-clock times of the main job and of CI on this machine (8 cores; C
 | ac3260a | warm `make`, 6 workers, with other runs beside it | 18 min 1 s | every fit, composition and integration done again |
 | this change | `make` with every deck and the drivers' and tt delay jobs filed, 8 workers | 5 min 45 s | the Liberty's integrations 70.0 s, 73.0 s and 59.3 s, the delay jobs at ss and ff 40.8 s and 55.3 s |
 | this change | warm `make`, 8 workers | 44 s | drivers 8.3 s, report 7.0 s, nets 6.6 s, liberty 3.8 s, unequal 4.4 s, delays 16.3 s, dcalc-report 0.4 s, each target timed alone after the whole run |
+| 7aaaf7f | `lipole tables` (every table point at three corners) with an empty run cache, 6 workers on six cores beside a CI run pinned to the other two | 13 min 2 s | tt 236.5 s, ss 297.5 s, ff 247.9 s, for 640, 572 and 606 decks of 5126, 4736 and 4882 transients |
 
 The nets stage alone (29 nets at three corners, with the pin capacitance decks and one OpenSTA run a net) took 16.6 s cold and 11.0 s warm on 8 workers, with the code of commit f633755.
 
@@ -65,5 +66,9 @@ A CI run of 4968525 on a clean clone pinned to two cores with `taskset -c 0,1`, 
 
 
 A CI run of 98dcd2f on a clean clone pinned to two cores with `taskset -c 0,1`, with the machine's other six cores busy with the whole delay run of the same code for most of its time, stopped after 47.5 minutes from its start with SIGNOFF FAIL, because the planted fault `pullup_for_fall` no longer applied to the changed `lib/lipole/timing.tcl` (its patch is brought to the new code in the next commit). Every other check passed or stood open on listed rows only. Its split was tests 128.5 s, decks 503.1 s, device fits 254.9 s, composition and proof 215.1 s, the Liberty 203.0 s at tt, 249.9 s at ss and 230.4 s at ff, the delay stage 196.6 s at tt, 48.3 s at ss and 51.0 s at ff (the sample of 15, 5 and 5 nets integrated with the whole tree, and the driver's own error on one net a corner), and then `signoff run` (logic 230 s, spec 302 s and arcs 306 s side by side, faults 404 s for the two that applied). The delay stage took 296 s against 73 s at 4968525.
+
+A CI run of 7aaaf7f on a clean clone with all 8 cores ended with exit 0 and SIGNOFF OPEN (liberty open on the four listed `present` rows only) after 1397 s of `make check`; its `signoff run` took 218 s for the spec check, whose tables bench ran the sample of that commit (640, 512 and 192 delays and as many slews at tt, ss and ff, one ngspice run at a time under signoff), and 339 s for the faults.
+
+A CI run of 48dc0c3 on a clean clone pinned to two cores with `taskset -c 0,1`, with `lipole tables` at an empty cache on the other six cores for its first 13 minutes, ended with exit 0 and SIGNOFF OPEN after 3153 s of `make check` (52.6 minutes). Its split was tests 144.4 s, decks 503.2 s, device fits 252.7 s, composition and proof 173.9 s, the Liberty 244.1 s at tt, 238.6 s at ss and 224.4 s at ff, the delay stage 221.2 s at tt, 54.0 s at ss and 43.9 s at ff, and then `signoff run` (logic 377 s, spec 629 s and arcs 604 s side by side, faults 360 s). The spec and arcs checks took twice their time at 98dcd2f, the tables bench's sample beside them. The next commit cuts that sample to the fastest and the slowest slew in place of the two fastest and two slowest, from 192, 144 and 60 decks of 512, 384 and 160 transients to 128, 96 and 40 decks of 320, 240 and 100 transients at tt, ss and ff.
 
 The budget is 60 minutes on two cores.
