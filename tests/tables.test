@@ -362,7 +362,7 @@ test tables-10.1 {the table deck's delay and slew agree with the start transient
     set slew_by_hand [expr {($output_high - $output_low) * 1e12}]
     set requests [dict create {INVx1_ASAP7_75t_R A->Y} [dict create cell INVx1_ASAP7_75t_R \
         state {pin A output Y sides {} sense negative_unate} edges {rise {320 {0.72 60}}}]]
-    set results [lipole::tables::measure $target [lipole::tables::topology_of $target] $requests $asap7]
+    set results [lipole::tables::measure $target $requests $asap7]
     lassign [dict get $results {INVx1_ASAP7_75t_R A->Y} rise [lipole::tables::point_key 320 0.72]] table table_slew
     list [format %.2f $table] [expr {abs($table - $by_hand) < 0.05}] [expr {abs($table_slew - $slew_by_hand) < 0.05}]
 } -result {40.19 1 1}
@@ -373,7 +373,7 @@ test tables-10.2 {a run too short for its measures fails after its reruns} -body
     set lipole::tables::settle_share 0.0
     set requests [dict create {INVx1_ASAP7_75t_R A->Y} [dict create cell INVx1_ASAP7_75t_R \
         state {pin A output Y sides {} sense negative_unate} edges {rise {160 {23.04 0}}}]]
-    set code [catch {lipole::tables::measure $target [lipole::tables::topology_of $target] $requests $asap7} message]
+    set code [catch {lipole::tables::measure $target $requests $asap7} message]
     lassign $saved lipole::tables::settle_base lipole::tables::settle_share
     list $code [string match {*deck table_INVx1_ASAP7_75t_R_tt_A_Y_rise_160ps: *out of interval*} $message]
 } -result {1 1}
@@ -383,10 +383,10 @@ test tables-10.3 {halving the step at the fastest slew moves no figure by 0.05 p
     set requests [dict create {INVx1_ASAP7_75t_R A->Y} [dict create cell INVx1_ASAP7_75t_R \
         state {pin A output Y sides {} sense negative_unate} edges {fall {5 {0.72 20}} rise {5 {0.72 20}}}]]
     set key [lipole::tables::point_key 5 0.72]
-    set coarse [lipole::tables::measure $target [lipole::tables::topology_of $target] $requests $asap7]
+    set coarse [lipole::tables::measure $target $requests $asap7]
     set saved $lipole::tables::step_limit
     set lipole::tables::step_limit 0.25e-12
-    set fine [lipole::tables::measure $target [lipole::tables::topology_of $target] $requests $asap7]
+    set fine [lipole::tables::measure $target $requests $asap7]
     set lipole::tables::step_limit $saved
     set moves {}
     foreach edge {fall rise} {

@@ -389,14 +389,14 @@ proc lipole::tables::read_run {path name count} {
 # being the latest time past the input's threshold that the table puts the
 # output's last threshold at. Returns {CELL ID} -> EDGE -> point key ->
 # {delay slew} in ps.
-proc lipole::tables::measure {target topology_of requests thresholds} {
+proc lipole::tables::measure {target requests thresholds} {
     variable hint_rounds
     set runs {}
     set topologies {}
     dict for {state_key request} $requests {
         set arc [arc [lindex $state_key 1] [dict get $request state]]
         set cell [dict get $request cell]
-        if {![dict exists $topologies $cell]} { dict set topologies $cell [{*}$topology_of $cell] }
+        if {![dict exists $topologies $cell]} { dict set topologies $cell [lipole::reference::topology $target $cell] }
         dict for {edge slews} [dict get $request edges] {
             dict for {slew loads} $slews {
                 lappend runs [dict create cell $cell arc $arc key $state_key edge $edge slew $slew \
@@ -506,11 +506,6 @@ proc lipole::tables::compare {cases results {which every}} {
     return $figures
 }
 
-# Topology builder for a target: signoff's netlist or the kit's.
-proc lipole::tables::topology_of {target} {
-    return [list lipole::reference::topology $target]
-}
-
 # Figures of a delivered library at a corner against ngspice on a target,
 # at every point or the sample.
 proc lipole::tables::library_figures {target path {which every}} {
@@ -520,7 +515,7 @@ proc lipole::tables::library_figures {target path {which every}} {
         set topology [lipole::reference::topology $target $cell]
         lappend cases {*}[library_cases $cell $groups [dict get $topology inputs]]
     }
-    set results [measure $target [topology_of $target] [requests $cases $which] [dict get $library thresholds]]
+    set results [measure $target [requests $cases $which] [dict get $library thresholds]]
     return [compare $cases $results $which]
 }
 
@@ -640,7 +635,7 @@ proc lipole::tables::stage {corners} {
         set thresholds [dict get [lipole::liberty::header $cell $corner] thresholds]
         set requests [requests $cases]
         lipole::flow::log "running every table point of [llength $cases] groups at $corner"
-        set results [measure $target [topology_of $target] $requests $thresholds]
+        set results [measure $target $requests $thresholds]
         set figures [compare $cases $results]
         set found [misses $figures $corner $keys]
         set summary [summary $figures]
